@@ -1,0 +1,50 @@
+"""Negative conductance of the stage against the tank's loss, .ac at the oscillation frequency."""
+
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from elvnr import measure, runs, spice  # noqa: E402
+
+COMMON_DRIVE = "idrivep 0 xdut.bp dc 0 ac 1\nidriven 0 xdut.bn dc 0 ac 1"
+
+
+def main():
+    corner = spice.corner()
+    folder = corner["folder"]
+    codes = runs.trimmed_codes(corner, folder)
+    band, tail = codes["band"], codes["tail"]
+    frequency = runs.frequency(corner, band, tail, 0.75, folder, "oscillation")
+
+    stage = runs.side_admittance(corner, band, tail, runs.STAGE, frequency, folder, "stage")
+    loaded = runs.side_admittance(corner, band, tail, runs.LOADED_CORE, frequency, folder, "loaded_core")
+    coil = runs.side_admittance(corner, band, tail, runs.COIL, frequency, folder, "coil")
+
+    # the bank, varactor, buffer and detector loss is what the loaded core adds to the stage
+    tank = loaded - stage + coil
+    ratio = -stage.real / tank.real
+
+    # common mode: the whole macro driven on both bases together
+    control = ["ac dec 200 1g 200g", "wrdata common_mode.txt real(v(xdut.bp)) imag(v(xdut.bp))"]
+    deck = runs.small_signal_deck(corner, band, tail, runs.MACRO, COMMON_DRIVE, control, "elvnr common mode")
+    spice.run(deck, folder, "common_mode")
+    _, (real_p, imag_p) = measure.read_wrdata(folder / "common_mode.txt")
+    common = 1.0 / (real_p + 1j * imag_p)
+    crossings = numpy.nonzero(numpy.diff(numpy.sign(common.imag)) > 0)[0]
+    resonant = common.real[crossings] if len(crossings) else common.real
+
+    print(f"band_code = {band}")
+    print(f"tail_code = {tail}")
+    print(f"fosc_ghz = {frequency / 1e9:.4f}")
+    print(f"stage_g_ms = {stage.real * 1e3:.3f}")
+    print(f"tank_g_ms = {tank.real * 1e3:.3f}")
+    print(f"gneg_ratio = {ratio:.3f}")
+    print(f"cm_resonances = {len(crossings)}")
+    print(f"cm_resonance_g_ms = {numpy.min(resonant) * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    main()

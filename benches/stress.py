@@ -1,0 +1,65 @@
+"""Peak VCE of every npn13G2 and peak voltage across every lv MOS terminal pair."""
+
+import itertools
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from elvnr import measure, netlist, runs, spice  # noqa: E402
+
+TAIL = 7
+CASES = [(band, vtune) for band in (0, 15) for vtune in (0.2, 1.3)]
+TOP_NODES = "vcc vdig 0 en band0 band1 band2 band3 tail0 tail1 tail2 vtune out det det_ref".split()
+
+
+def devices(corner):
+    text = "\n".join(
+        path.read_text()
+        for path in (corner["netlist"], Path("circuits/elvnr_core.sp"), Path("circuits/elvnr.sp"))
+    )
+    found = netlist.kit_devices(netlist.parse_subcircuits(text), "elvnr", TOP_NODES, "xdut")
+    if not any(kind == "npn13g2" for _, kind, _ in found) or not any(kind.startswith("sg13_lv") for _, kind, _ in found):
+        raise netlist.NetlistError("no npn13G2 or no lv MOS device found in the macro")
+    return found
+
+
+def main():
+    corner = spice.corner()
+    folder = corner["folder"]
+    found = devices(corner)
+    nodes = sorted({node for _, _, terminals in found for node in terminals.values()} - {"0"})
+    probes = ("v(xdut.bp)", "v(xdut.bn)") + tuple(f"v({node})" for node in nodes)
+
+    vce_peak = (0.0, "")
+    mos_peak = (0.0, "")
+    for band, vtune in CASES:
+        name = f"stress_band{band}_vtune{vtune:g}".replace(".", "p")
+        time, waves = runs.startup(corner, band, TAIL, vtune, folder, name, save=probes)
+
+        # every run must reach a steady oscillation, or its peaks mean nothing
+        measure.t90(time, waves[0] - waves[1], runs.ENABLE_TIME, runs.STARTUP_WINDOW)
+
+        voltage = dict(zip(nodes, waves[2:]))
+        voltage["0"] = numpy.zeros_like(time)
+        for path, kind, terminals in found:
+            if kind == "npn13g2":
+                value = float(numpy.max(voltage[terminals["c"]] - voltage[terminals["e"]]))
+                if value > vce_peak[0]:
+                    vce_peak = (value, f"{path} band {band} vtune {vtune}")
+            else:
+                for first, second in itertools.combinations("dgsb", 2):
+                    value = float(numpy.max(numpy.abs(voltage[terminals[first]] - voltage[terminals[second]])))
+                    if value > mos_peak[0]:
+                        mos_peak = (value, f"{path} {first}{second} band {band} vtune {vtune}")
+
+    print(f"worst npn13G2: {vce_peak[1]}")
+    print(f"worst lv MOS pair: {mos_peak[1]}")
+    print(f"vce_peak_v = {vce_peak[0]:.4f}")
+    print(f"mos_peak_v = {mos_peak[0]:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,26 @@
+* elvnr_coil: lumped centre-tapped differential coil, Q = 15 at 24 GHz per half
+
+.subckt elvnr_coil bp bn ct gnd
+
+* half windings, coupled
+* l = 78.6p with k = 0.4 gives 110 pH a side in the differential mode
+* both halves are written in the direction of the differential current, so the coupling aids it
+lp bp wp 78.6p
+ln wn bn 78.6p
+kpn lp ln 0.4
+
+* series loss
+* 1.11 ohm is wL/Q at 24.15 GHz; tc1 is aluminium's, so Q falls to about 12 at 105 C
+rp wp ct 1.11 tc1=3e-3
+rn ct wn 1.11 tc1=3e-3
+
+* interwinding capacitance
+cw bp bn 4f
+
+* substrate capacitance and its loss, each end
+csp bp sp 6f
+rsp sp gnd 60
+csn bn sn 6f
+rsn sn gnd 60
+
+.ends elvnr_coil

@@ -1,0 +1,65 @@
+* elvnr_tail: en-gated reference and 3-bit tail dac, one set of legs a side
+
+.subckt elvnr_tail emp emn vbias en tail0 tail1 tail2 vcc vdig gnd
+
+* reference, 150 uA at typical
+xrref vcc vbias gnd rppd w=1u l=16u
+xqref vbias vbias eref gnd npn13G2 Nx=1
+xmref eref en gnd gnd sg13_lv_nmos w=2u l=0.13u
+* trickle keeps the hbt thermal node alive when en is low
+xtref eref gnd gnd rhigh w=0.5u l=100u
+
+* bit enables, en and tail bit
+xnand0 g0b en tail0 vdig gnd elvnr_tail_nand
+xinv0 g0 g0b vdig gnd elvnr_tail_inv
+xnand1 g1b en tail1 vdig gnd elvnr_tail_nand
+xinv1 g1 g1b vdig gnd elvnr_tail_inv
+xnand2 g2b en tail2 vdig gnd elvnr_tail_nand
+xinv2 g2 g2b vdig gnd elvnr_tail_inv
+
+* legs, emp side
+* base leg 1.5 mA, then 0.3, 0.6, 1.2 mA; emitter switch width tracks nx
+xqpb emp vbias epb gnd npn13G2 Nx=10
+xmpb epb en gnd gnd sg13_lv_nmos w=20u l=0.13u ng=4
+xtpb epb gnd gnd rhigh w=0.5u l=100u
+xqp0 emp vbias ep0 gnd npn13G2 Nx=2
+xmp0 ep0 g0 gnd gnd sg13_lv_nmos w=4u l=0.13u
+xtp0 ep0 gnd gnd rhigh w=0.5u l=100u
+xqp1 emp vbias ep1 gnd npn13G2 Nx=4
+xmp1 ep1 g1 gnd gnd sg13_lv_nmos w=8u l=0.13u ng=2
+xtp1 ep1 gnd gnd rhigh w=0.5u l=100u
+xqp2 emp vbias ep2 gnd npn13G2 Nx=8
+xmp2 ep2 g2 gnd gnd sg13_lv_nmos w=16u l=0.13u ng=4
+xtp2 ep2 gnd gnd rhigh w=0.5u l=100u
+
+* legs, emn side
+xqnb emn vbias enb gnd npn13G2 Nx=10
+xmnb enb en gnd gnd sg13_lv_nmos w=20u l=0.13u ng=4
+xtnb enb gnd gnd rhigh w=0.5u l=100u
+xqn0 emn vbias en0 gnd npn13G2 Nx=2
+xmn0 en0 g0 gnd gnd sg13_lv_nmos w=4u l=0.13u
+xtn0 en0 gnd gnd rhigh w=0.5u l=100u
+xqn1 emn vbias en1 gnd npn13G2 Nx=4
+xmn1 en1 g1 gnd gnd sg13_lv_nmos w=8u l=0.13u ng=2
+xtn1 en1 gnd gnd rhigh w=0.5u l=100u
+xqn2 emn vbias en2 gnd npn13G2 Nx=8
+xmn2 en2 g2 gnd gnd sg13_lv_nmos w=16u l=0.13u ng=4
+xtn2 en2 gnd gnd rhigh w=0.5u l=100u
+
+* wire load of the bias line
+xwvb vbias gnd cparasitic c=10f
+
+.ends elvnr_tail
+
+.subckt elvnr_tail_nand y a b vdig gnd
+xpa y a vdig vdig sg13_lv_pmos w=1u l=0.13u
+xpb y b vdig vdig sg13_lv_pmos w=1u l=0.13u
+xna y a mid gnd sg13_lv_nmos w=1u l=0.13u
+xnb mid b gnd gnd sg13_lv_nmos w=1u l=0.13u
+.ends elvnr_tail_nand
+
+.subckt elvnr_tail_inv y a vdig gnd
+* sized to drive up to 32 um of switch gate on both sides
+xp y a vdig vdig sg13_lv_pmos w=3u l=0.13u
+xn y a gnd gnd sg13_lv_nmos w=1.5u l=0.13u
+.ends elvnr_tail_inv

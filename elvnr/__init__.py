@@ -1,0 +1,1 @@
+"""Trim, measurements and model of the elvnr VCO macro."""

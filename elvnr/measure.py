@@ -1,0 +1,310 @@
+"""Measurements on ngspice waveforms."""
+
+from pathlib import Path
+
+import numpy as np
+
+MIN_PERIODS = 5
+MIN_AMPLITUDE_CYCLES = 3
+SETTLED_TOLERANCE = 0.01
+HYSTERESIS = 0.1
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file.
+
+    Returns (time, values). values is a dict keyed by vector name when the file
+    has a header line (set wr_vecnames), else a list of arrays in saved order.
+    Both the default layout (x y pairs, x repeated) and wr_singlescale are read
+    when the header names them. Without a header the pair layout is required.
+    """
+    try:
+        path = Path(path)
+    except TypeError:
+        raise ValueError(f"{path!r} is not a path") from None
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+
+    lines = [line.split() for line in path.read_text().splitlines()]
+    lines = [fields for fields in lines if fields]
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+
+    names = None
+    if not _is_number(lines[0][0]):
+        names = lines[0]
+        lines = lines[1:]
+    if not lines:
+        raise ValueError(f"{path}: no data rows")
+
+    width = len(lines[0])
+    rows = []
+    for number, fields in enumerate(lines, start=2 if names else 1):
+        if len(fields) != width:
+            raise ValueError(f"{path}: line {number} has {len(fields)} columns, expected {width}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}: line {number} does not parse") from None
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: data contain NaN or inf")
+    if names is not None and len(names) != width:
+        raise ValueError(f"{path}: header names {len(names)} columns, data have {width}")
+
+    # column layout
+    scale = table[:, 0]
+    if names is not None and width >= 2 and names[1:].count(names[0]) == 0:
+        vectors = [table[:, column] for column in range(1, width)]
+        vector_names = names[1:]
+    else:
+        if width < 2 or width % 2:
+            raise ValueError(f"{path}: {width} columns do not form x y pairs")
+        for column in range(2, width, 2):
+            if not np.array_equal(table[:, column], scale):
+                raise ValueError(f"{path}: scale column {column + 1} differs from column 1")
+        vectors = [table[:, column] for column in range(1, width, 2)]
+        vector_names = names[1::2] if names is not None else None
+
+    if np.any(np.diff(scale) < 0):
+        raise ValueError(f"{path}: scale is not monotonic")
+
+    if vector_names is None:
+        return scale, vectors
+    if len(set(vector_names)) != len(vector_names):
+        raise ValueError(f"{path}: repeated vector names")
+    return scale, dict(zip(vector_names, vectors))
+
+
+def frequency(t, v, start, stop):
+    """Oscillation frequency in Hz over whole periods in [start, stop]."""
+    t, v = _waveform(t, v)
+    t, v = _window(t, v, start, stop)
+    crossings = rising_crossings(t, v - _time_mean(t, v))
+    if len(crossings) < MIN_PERIODS + 1:
+        raise ValueError(f"{len(crossings) - 1} whole periods in the window, need {MIN_PERIODS}")
+    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+
+
+def rising_crossings(t, v):
+    """Times at which v rises through zero, linearly interpolated.
+
+    A crossing counts only after v has been below -10% of its half swing, so
+    ripple near zero cannot add crossings.
+    """
+    t, v = _waveform(t, v)
+    threshold = HYSTERESIS * 0.5 * (np.max(v) - np.min(v))
+    if threshold <= 0:
+        return np.array([])
+
+    candidates = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    below = np.concatenate(([0], np.cumsum(v < -threshold)))
+    previous = np.concatenate(([0], candidates[:-1] + 1))
+    armed = below[candidates + 1] - below[previous] > 0
+    index = candidates[armed]
+
+    fraction = -v[index] / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def cycle_amplitudes(t, v, reference=None):
+    """Half peak-to-peak of each cycle between consecutive rising crossings.
+
+    reference is the level the crossings are taken about (default the time
+    mean of the record). Returns (cycle mid times, amplitudes).
+    """
+    t, v = _waveform(t, v)
+    if reference is None:
+        reference = _time_mean(t, v)
+    crossings = rising_crossings(t, v - reference)
+    if len(crossings) < 2:
+        raise ValueError("fewer than two rising crossings, no whole cycle")
+
+    middles = 0.5 * (crossings[:-1] + crossings[1:])
+    edges = np.searchsorted(t, crossings)
+    amplitudes = np.empty(len(middles))
+    for k in range(len(middles)):
+        segment = v[edges[k] : edges[k + 1]]
+        if segment.size == 0:
+            raise ValueError("cycle without samples, record too coarse")
+        amplitudes[k] = 0.5 * (segment.max() - segment.min())
+    return middles, amplitudes
+
+
+def peak_amplitude(t, v, start, stop):
+    """Mean cycle amplitude in [start, stop], in the unit of v."""
+    t, v = _waveform(t, v)
+    t, v = _window(t, v, start, stop)
+    _, amplitudes = cycle_amplitudes(t, v)
+    if len(amplitudes) < MIN_AMPLITUDE_CYCLES:
+        raise ValueError(f"{len(amplitudes)} whole cycles in the window, need {MIN_AMPLITUDE_CYCLES}")
+    return float(np.mean(amplitudes))
+
+
+def t90(t, v, enable_time, window):
+    """Time from enable_time until the cycle amplitude reaches 90% of final and stays.
+
+    The final amplitude is the mean over the last window of the record. The
+    window before it must agree within 1%, else the record has not settled and
+    ValueError is raised.
+    """
+    t, v = _waveform(t, v)
+    if not window > 0:
+        raise ValueError("window must be positive")
+    end = t[-1]
+    if end - 2 * window < enable_time:
+        raise ValueError("record shorter than enable time plus two windows")
+
+    # crossings about the settled level, because a single-ended node drifts while the bias settles
+    settled = t >= end - 2 * window
+    middles, amplitudes = cycle_amplitudes(t, v, reference=_time_mean(t[settled], v[settled]))
+
+    last = middles >= end - window
+    before = (middles >= end - 2 * window) & ~last
+    if last.sum() < MIN_AMPLITUDE_CYCLES or before.sum() < MIN_AMPLITUDE_CYCLES:
+        raise ValueError("too few cycles in the settling windows")
+    final = np.mean(amplitudes[last])
+    earlier = np.mean(amplitudes[before])
+    if not final > 0 or abs(final - earlier) > SETTLED_TOLERANCE * final:
+        raise ValueError(f"amplitude not settled: {earlier:.6g} then {final:.6g}")
+
+    level = 0.9 * final
+    short = np.nonzero(amplitudes < level)[0]
+    if short.size == 0:
+        raise ValueError("amplitude above 90% from the first cycle, start-up not in the record")
+    k = short[-1] + 1
+    if k >= len(amplitudes):
+        raise ValueError("amplitude below 90% at the last cycle")
+
+    # interpolate between the last short cycle and the first one that stays above
+    fraction = (level - amplitudes[k - 1]) / (amplitudes[k] - amplitudes[k - 1])
+    crossing = middles[k - 1] + fraction * (middles[k] - middles[k - 1])
+    if crossing < enable_time:
+        raise ValueError("90% reached before enable")
+    return float(crossing - enable_time)
+
+
+def common_mode_ratio(t, vp, vn, start, stop):
+    """Fundamental of (vp + vn)/2 over that of (vp - vn)/2 at the oscillation frequency."""
+    t, vp = _waveform(t, vp)
+    _, vn = _waveform(t, vn)
+    t_window, vp = _window(t, vp, start, stop)
+    _, vn = _window(t, vn, start, stop)
+    common = 0.5 * (vp + vn)
+    differential = 0.5 * (vp - vn)
+
+    crossings = rising_crossings(t_window, differential - _time_mean(t_window, differential))
+    if len(crossings) < MIN_PERIODS + 1:
+        raise ValueError(f"{len(crossings) - 1} whole periods in the window, need {MIN_PERIODS}")
+    first, last = crossings[0], crossings[-1]
+    omega = 2 * np.pi * (len(crossings) - 1) / (last - first)
+
+    # whole periods only, so DC and harmonics fall out of the single bin
+    inside = (t_window > first) & (t_window < last)
+    times = np.concatenate(([first], t_window[inside], [last]))
+    common = np.interp(times, t_window, common)
+    differential = np.interp(times, t_window, differential)
+    phasor = np.exp(-1j * omega * times)
+    common_amplitude = abs(np.trapezoid(common * phasor, times))
+    differential_amplitude = abs(np.trapezoid(differential * phasor, times))
+    if not differential_amplitude > 0:
+        raise ValueError("no differential fundamental")
+    return float(common_amplitude / differential_amplitude)
+
+
+def overlap_pct(f_at_low_vtune, f_at_high_vtune):
+    """Least overlap of adjacent bands in percent of the band step, and its pair.
+
+    Each band spans the min and max of its two readings. A gap gives a negative
+    figure. Returns (overlap, (band, band + 1)).
+    """
+    low_end = _finite_array(f_at_low_vtune, "frequencies at low vtune")
+    high_end = _finite_array(f_at_high_vtune, "frequencies at high vtune")
+    if low_end.ndim != 1 or low_end.shape != high_end.shape:
+        raise ValueError("both ends need one frequency per band")
+    if len(low_end) < 2:
+        raise ValueError("need at least two bands")
+
+    bottoms = np.minimum(low_end, high_end)
+    tops = np.maximum(low_end, high_end)
+    centres = 0.5 * (bottoms + tops)
+    steps = np.abs(np.diff(centres))
+    if np.any(steps == 0):
+        raise ValueError("two adjacent bands share a centre, no band step")
+    overlaps = 100 * (np.minimum(tops[:-1], tops[1:]) - np.maximum(bottoms[:-1], bottoms[1:])) / steps
+
+    band = int(np.argmin(overlaps))
+    return float(overlaps[band]), (band, band + 1)
+
+
+def kvco_ratios(vtune, freqs):
+    """Least and greatest ratio of local KVCO to band mean KVCO over every band.
+
+    vtune holds 7 points: both ends of the control range and five across its
+    central 80%. freqs has one row of 7 frequencies per band. The band mean is
+    taken between the two ends, the local slopes between consecutive central
+    points.
+    """
+    vtune = _finite_array(vtune, "vtune")
+    freqs = _finite_array(freqs, "frequencies")
+    if vtune.shape != (7,):
+        raise ValueError("vtune needs exactly 7 points")
+    if np.any(np.diff(vtune) <= 0):
+        raise ValueError("vtune must rise")
+    if freqs.ndim != 2 or freqs.shape[1] != 7 or freqs.shape[0] < 1:
+        raise ValueError("frequencies need shape (bands, 7)")
+
+    mean_kvco = (freqs[:, -1] - freqs[:, 0]) / (vtune[-1] - vtune[0])
+    if np.any(mean_kvco == 0):
+        raise ValueError("a band does not tune")
+    local_kvco = np.diff(freqs[:, 1:6], axis=1) / np.diff(vtune[1:6])
+    ratios = local_kvco / mean_kvco[:, None]
+    return float(ratios.min()), float(ratios.max())
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def _finite_array(values, what):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{what} are not numbers") from None
+    if array.size == 0:
+        raise ValueError(f"{what} are empty")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{what} contain NaN or inf")
+    return array
+
+
+def _waveform(t, v):
+    t = _finite_array(t, "times")
+    v = _finite_array(v, "values")
+    if t.ndim != 1 or t.shape != v.shape:
+        raise ValueError("time and value arrays differ in shape")
+    if len(t) < 3:
+        raise ValueError("waveform too short")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time is not monotonic")
+    return t, v
+
+
+def _window(t, v, start, stop):
+    if not np.isfinite(start) or not np.isfinite(stop) or not start < stop:
+        raise ValueError("window start must be before its stop")
+    slack = 1e-9 * (t[-1] - t[0])
+    if start < t[0] - slack or stop > t[-1] + slack:
+        raise ValueError(f"window {start:.6g} to {stop:.6g} s is outside the record")
+    inside = (t >= start) & (t <= stop)
+    if inside.sum() < 3:
+        raise ValueError("window holds fewer than three samples")
+    return t[inside], v[inside]
+
+
+def _time_mean(t, v):
+    return np.trapezoid(v, t) / (t[-1] - t[0])

@@ -1,0 +1,156 @@
+"""Simulated readings of the macro: frequency, output, detector, and the trim on them."""
+
+from pathlib import Path
+
+import numpy
+
+from elvnr import measure, spice, trim
+
+# production test conditions: the trim runs here, whatever the corner's process
+TEST_CONDITIONS = {"vdd": 1.5, "vdig": 1.2, "temp": 27.0}
+
+# frequency runs start near full swing, settle for 2 ns and measure over 2 ns
+SETTLE = 2e-9
+MEASURE = 2e-9
+
+# start-up runs: en edge, then long enough that the last two windows can agree
+STARTUP_STOP = 20e-9
+STARTUP_WINDOW = 2e-9
+ENABLE_TIME = 0.2e-9
+
+
+def at_test_conditions(run_corner):
+    return dict(run_corner, **TEST_CONDITIONS)
+
+
+def temperature_line(run_corner):
+    return f".temp {run_corner['temp']:g}"
+
+
+def frequency(run_corner, band, tail, vtune, folder, name):
+    """Oscillation frequency in Hz of a run that starts near full swing."""
+    deck = spice.macro_deck(
+        run_corner,
+        band,
+        tail,
+        vtune,
+        SETTLE + MEASURE,
+        start="ic",
+        save=("v(xdut.bp)", "v(xdut.bn)"),
+        record_from=SETTLE - 0.2e-9,
+        extra=temperature_line(run_corner),
+        wrdata=f"{name}.txt",
+        title=f"elvnr frequency at band {band}, tail {tail}, vtune {vtune}",
+    )
+    spice.run(deck, folder, name)
+    time, (base_p, base_n) = measure.read_wrdata(Path(folder) / f"{name}.txt")
+    return measure.frequency(time, base_p - base_n, SETTLE, SETTLE + MEASURE)
+
+
+def startup(run_corner, band, tail, vtune, folder, name, save=("v(xdut.bp)", "v(xdut.bn)", "v(out)", "v(det)", "v(det_ref)"), stop=STARTUP_STOP):
+    """A run from the en edge with the seeded tank noise; returns its waveforms."""
+    deck = spice.macro_deck(
+        run_corner,
+        band,
+        tail,
+        vtune,
+        stop,
+        start="noise",
+        enable_time=ENABLE_TIME,
+        save=save,
+        extra=temperature_line(run_corner),
+        wrdata=f"{name}.txt",
+        title=f"elvnr start-up at band {band}, tail {tail}, vtune {vtune}",
+    )
+    spice.run(deck, folder, name)
+    return measure.read_wrdata(Path(folder) / f"{name}.txt")
+
+
+def detector_reading(run_corner, band, tail, folder, name):
+    """det minus det_ref after start-up, averaged over the last window."""
+    time, (base_p, base_n, out, det, det_ref) = startup(run_corner, band, tail, 0.75, folder, name)
+    measure.t90(time, base_p - base_n, ENABLE_TIME, STARTUP_WINDOW)
+    window = time >= time[-1] - STARTUP_WINDOW
+    return float(numpy.mean(det[window] - det_ref[window]))
+
+
+def trimmed_codes(run_corner, folder):
+    """Band and tail codes from the production trim, run at test conditions."""
+    test = at_test_conditions(run_corner)
+    folder = Path(folder)
+
+    def read_frequency(band, tail, vtune):
+        return frequency(test, band, tail, vtune, folder, f"trim_band{band}")
+
+    def read_detector(band, tail):
+        return detector_reading(test, band, tail, folder, f"trim_detector_band{band}")
+
+    return trim.trim(read_frequency, read_detector, *trim.DETECTOR_TRANSFER)
+
+
+# small-signal decks around the core, at fixed codes, en high and vtune 0.75 V
+
+# the stage with its tail, bases fed through ideal chokes from the centre tap
+STAGE = """xstage vcc bp bn emp emn ct 0 elvnr_stage
+xtail emp emn vbias en tail0 tail1 tail2 vcc vdig 0 elvnr_tail
+lchokep bp ct 1
+lchoken bn ct 1"""
+
+# everything on the tank nodes but the coil: core, buffer and detector with their loads
+LOADED_CORE = """xcore vcc vdig 0 bp bn ct vtune band0 band1 band2 band3 tail0 tail1 tail2 en vbias elvnr_core
+xbuffer bp bn out outi vbias en vcc 0 elvnr_buffer
+xdetector outi det det_ref vbias en vcc 0 elvnr_detector
+rload out 0 50
+rdet det 0 1meg
+cdet det 0 10p
+rdetref det_ref 0 1meg
+cdetref det_ref 0 10p
+lchokep bp ct 1
+lchoken bn ct 1"""
+
+COIL = """xcoil bp bn ct 0 elvnr_coil
+rfloat ct 0 1g"""
+
+# the whole macro with the coil
+MACRO = """xdut vcc vdig 0 en band0 band1 band2 band3 tail0 tail1 tail2 vtune out det det_ref elvnr
+rload out 0 50
+rdet det 0 1meg
+cdet det 0 10p
+rdetref det_ref 0 1meg
+cdetref det_ref 0 10p"""
+
+DIFFERENTIAL_DRIVE = "idrive bn bp dc 0 ac 1"
+
+
+def small_signal_deck(run_corner, band, tail, body, drive, control, title):
+    vdig = run_corner["vdig"]
+    lines = [
+        title,
+        f".include {run_corner['header']}",
+        f".include {run_corner['netlist']}",
+        f".include {Path.cwd() / 'circuits' / 'elvnr_core.sp'}",
+        f".include {Path.cwd() / 'circuits' / 'elvnr.sp'}",
+        temperature_line(run_corner),
+        f"vsupply vcc 0 {run_corner['vdd']}",
+        f"vdigital vdig 0 {vdig}",
+        f"venable en 0 {vdig}",
+        "vtune vtsrc 0 0.75",
+        "rtune vtsrc vtune 1k",
+    ]
+    lines += [f"vband{index} band{index} 0 {level * vdig}" for index, level in enumerate(spice.bits(band, 4))]
+    lines += [f"vtail{index} tail{index} 0 {level * vdig}" for index, level in enumerate(spice.bits(tail, 3))]
+    lines += ["", body, "", drive, ".control", "set num_threads=1", *control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def side_admittance(run_corner, band, tail, body, frequency, folder, name):
+    """Admittance of one side to the differential virtual ground, at one frequency."""
+    control = [
+        f"ac lin 1 {frequency:.6g} {frequency:.6g}",
+        f"wrdata {name}.txt real(v(bp)) imag(v(bp)) real(v(bn)) imag(v(bn))",
+    ]
+    deck = small_signal_deck(run_corner, band, tail, body, DIFFERENTIAL_DRIVE, control, f"elvnr admittance, {name}")
+    spice.run(deck, folder, name)
+    _, (real_p, imag_p, real_n, imag_n) = measure.read_wrdata(Path(folder) / f"{name}.txt")
+    differential = (real_p[0] - real_n[0]) + 1j * (imag_p[0] - imag_n[0])
+    return 2.0 / differential

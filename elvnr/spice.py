@@ -1,0 +1,196 @@
+"""ngspice runs of the whole macro for the command benches."""
+
+import math
+import os
+import subprocess
+from pathlib import Path
+
+BOLTZMANN = 1.380649e-23
+
+# log lines that void a run
+FAILURES = (
+    "Timestep too small",
+    "simulation(s) aborted",
+    "Transient op",
+    "singular matrix",
+    "no simulations run",
+    "fatal error",
+    "Error on line",
+    "could not find a valid modelname",
+    "unknown subckt",
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """Corner of this run, from the variables that signoff sets."""
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vdig": float(os.environ["SIGNOFF_VDIG"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "header": Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "seed": os.environ.get("SIGNOFF_SEED", ""),
+        }
+    except KeyError as missing:
+        raise SimulationError(f"signoff variable {missing} is not set") from None
+
+
+def check_log(text):
+    """Raise when an ngspice log shows a failed or non-converged run."""
+    if not text.strip():
+        raise SimulationError("empty ngspice log")
+    for line in text.splitlines():
+        for failure in FAILURES:
+            if failure.lower() in line.lower():
+                raise SimulationError(f"ngspice: {line.strip()}")
+        if line.lstrip().lower().startswith("error"):
+            raise SimulationError(f"ngspice: {line.strip()}")
+
+
+def run(deck, folder, name, timeout=900):
+    """Run one deck in batch mode, one thread, and return its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    try:
+        done = subprocess.run(
+            ["ngspice", "-b", path.name],
+            cwd=folder,
+            env=environment,
+            capture_output=True,
+            text=True,
+            timeout=timeout,
+        )
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {done.returncode}")
+    check_log(log)
+    return log
+
+
+def bits(code, width):
+    return [(code >> index) & 1 for index in range(width)]
+
+
+def noise_sigma(temp_c, conductance=7e-3, step=1e-12):
+    """Standard deviation of a white tank noise current sampled every step.
+
+    The density is 4kTG of a 7 mS tank, the budget's loss at the hot corner, so the
+    kick is never larger than the tank's own thermal noise.
+    """
+    density = 4 * BOLTZMANN * (temp_c + 273.15) * conductance
+    return math.sqrt(density / (2 * step))
+
+
+def macro_deck(
+    run_corner,
+    band,
+    tail,
+    vtune,
+    stop,
+    start="noise",
+    enable_time=0.2e-9,
+    step=1e-12,
+    save=("v(xdut.bp)", "v(xdut.bn)", "v(out)"),
+    record_from=0.0,
+    title="elvnr macro run",
+    extra="",
+    control="",
+    wrdata="wave.txt",
+):
+    """Deck of the whole macro with its bench sources and loads.
+
+    start="noise": en rises at enable_time and a seeded noise current across the
+    tank starts the differential mode.
+    start="ic": en is high from the start and the tank begins near full swing,
+    for runs that measure frequency alone.
+    """
+    vdig = run_corner["vdig"]
+    lines = [
+        title,
+        f".include {run_corner['header']}",
+        f".include {run_corner['netlist']}",
+        f".include {Path.cwd() / 'circuits' / 'elvnr_core.sp'}",
+        f".include {Path.cwd() / 'circuits' / 'elvnr.sp'}",
+        ".option method=gear reltol=1e-4",
+        "",
+        "* supplies through their source resistance",
+        f"vsupply vsrc 0 {run_corner['vdd']}",
+        "rsupply vsrc vcc 0.5",
+        f"vdigital dsrc 0 {vdig}",
+        "rdigital dsrc vdig 1",
+        "",
+        "* enable edge, 50 ps, from a 200 ohm driver",
+    ]
+    if start == "noise":
+        lines.append(
+            f"venable esrc 0 pwl(0 0 {enable_time:g} 0 {enable_time + 50e-12:g} {vdig})"
+        )
+    elif start == "ic":
+        lines.append(f"venable esrc 0 {vdig}")
+    else:
+        raise ValueError(f"unknown start {start!r}")
+    lines.append("renable esrc en 200")
+    lines.append("")
+    lines.append("* codes and vtune")
+    for index, level in enumerate(bits(band, 4)):
+        lines.append(f"vband{index} b{index}src 0 {level * vdig}")
+        lines.append(f"rband{index} b{index}src band{index} 1k")
+    for index, level in enumerate(bits(tail, 3)):
+        lines.append(f"vtail{index} t{index}src 0 {level * vdig}")
+        lines.append(f"rtail{index} t{index}src tail{index} 1k")
+    lines += [
+        f"vtune vtsrc 0 {vtune}",
+        "rtune vtsrc vtune 1k",
+        "",
+        "xdut vcc vdig 0 en band0 band1 band2 band3 tail0 tail1 tail2 vtune out det det_ref elvnr",
+        "",
+        "* loads: 50 ohm on out, tester inputs on det and det_ref",
+        "rload out 0 50",
+        "rdet det 0 1meg",
+        "cdet det 0 10p",
+        "rdetref det_ref 0 1meg",
+        "cdetref det_ref 0 10p",
+    ]
+    if start == "noise":
+        sigma = noise_sigma(run_corner["temp"])
+        lines += [
+            "",
+            "* seeded tank noise, the thermal noise that a transient leaves out",
+            f"inoise xdut.bp xdut.bn dc 0 trrandom(2 1p 0 {sigma:.4g} 0)",
+        ]
+    else:
+        swing = 0.3
+        lines += [
+            "",
+            "* differential start near full swing",
+            f".ic v(xdut.bp)={run_corner['vdd'] + swing:.3f} v(xdut.bn)={run_corner['vdd'] - swing:.3f}",
+        ]
+    if extra:
+        lines += ["", extra]
+    vectors = " ".join(save)
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        f"save {vectors}" if save else "",
+        f"tran {step:g} {stop:g} {record_from:g}",
+        f"wrdata {wrdata} {vectors}" if save else "",
+        control,
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)

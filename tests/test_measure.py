@@ -1,0 +1,370 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from elvnr import measure
+
+CASES = Path(__file__).parent / "cases"
+F0 = 24.15e9
+
+
+def uneven_time(stop, step, seed=1):
+    """Time points with a spread of step sizes, as an adaptive transient gives."""
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.5, 1.5, int(1.2 * stop / step))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < stop - 0.5 * step], stop)
+
+
+# read_wrdata
+
+
+def test_read_pairs_without_names():
+    t, values = measure.read_wrdata(CASES / "wrdata_pairs.txt")
+    assert isinstance(values, list) and len(values) == 2
+    assert len(t) == 161
+    assert t[-1] == pytest.approx(8e-9)
+    assert values[0][0] == pytest.approx(0.5)
+    assert values[0][1] == pytest.approx(0.576880201)
+    assert values[1][-1] == pytest.approx(0.387104852)
+
+
+def test_read_named_pairs_and_single_scale():
+    t, named = measure.read_wrdata(CASES / "wrdata_named.txt")
+    t_single, single = measure.read_wrdata(CASES / "wrdata_singlescale.txt")
+    assert list(named) == ["v(a)", "v(b)"]
+    assert list(single) == ["v(a)", "v(b)"]
+    assert np.array_equal(t, t_single)
+    for name in named:
+        assert np.allclose(named[name], single[name])
+
+
+def test_read_file_feeds_measurements():
+    t, values = measure.read_wrdata(CASES / "wrdata_pairs.txt")
+    assert measure.frequency(t, values[0], 0.5e-9, 7.5e-9) == pytest.approx(1e9, rel=1e-3)
+    # the file holds points interpolated from coarse steps, 1% inside the 0.25 V sine at its peaks
+    assert measure.peak_amplitude(t, values[0], 0.5e-9, 7.5e-9) == pytest.approx(0.25, rel=0.015)
+
+
+@pytest.mark.parametrize(
+    "name",
+    [
+        "wrdata_missing.txt",
+        "wrdata_garbled.txt",
+        "wrdata_ragged.txt",
+        "wrdata_scale_mismatch.txt",
+        "wrdata_nan.txt",
+        "wrdata_header_only.txt",
+    ],
+)
+def test_read_rejects_bad_files(name):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / name)
+
+
+def test_read_rejects_empty_file_or_no_path(tmp_path):
+    empty = tmp_path / "empty.txt"
+    empty.write_text("\n\n")
+    with pytest.raises(ValueError):
+        measure.read_wrdata(empty)
+    with pytest.raises(ValueError):
+        measure.read_wrdata(None)
+
+
+# frequency
+
+
+def test_frequency_of_sine_on_uneven_grid():
+    t = uneven_time(2e-9, 0.5e-12)
+    v = 0.8 + 0.3 * np.sin(2 * np.pi * F0 * t + 0.4)
+    assert measure.frequency(t, v, 0.2e-9, 1.9e-9) == pytest.approx(F0, rel=1e-5)
+
+
+def test_frequency_uses_only_the_window():
+    t = uneven_time(4e-9, 0.5e-12)
+    slow, fast = 20e9, 25e9
+    phase = np.where(t < 2e-9, 2 * np.pi * slow * t, 2 * np.pi * (slow * 2e-9 + fast * (t - 2e-9)))
+    v = np.sin(phase)
+    assert measure.frequency(t, v, 0.1e-9, 1.9e-9) == pytest.approx(slow, rel=1e-4)
+    assert measure.frequency(t, v, 2.1e-9, 3.9e-9) == pytest.approx(fast, rel=1e-4)
+
+
+def test_rising_crossings_are_rising_edges():
+    t = np.linspace(0, 5 / F0, 5001)
+    crossings = measure.rising_crossings(t, np.sin(2 * np.pi * F0 * t))
+    assert np.allclose(crossings, np.arange(1, 5) / F0, atol=1e-16)
+    falling = measure.rising_crossings(t, -np.sin(2 * np.pi * F0 * t))
+    assert np.allclose(falling, (np.arange(5) + 0.5) / F0, atol=1e-16)
+
+
+def test_frequency_ignores_ripple_near_zero():
+    t = np.linspace(0, 2e-9, 200001)
+    rng = np.random.default_rng(3)
+    v = np.sin(2 * np.pi * F0 * t) + 0.01 * rng.standard_normal(t.size)
+    assert measure.frequency(t, v, 0.0, 2e-9) == pytest.approx(F0, rel=2e-4)
+
+
+def test_frequency_needs_five_periods():
+    t = np.linspace(0, 4.5 / F0, 4000)
+    with pytest.raises(ValueError):
+        measure.frequency(t, np.sin(2 * np.pi * F0 * t), 0, t[-1])
+    t = np.linspace(0, 5.5 / F0, 4000)
+    assert measure.frequency(t, np.sin(2 * np.pi * F0 * t - 0.1), 0, t[-1]) == pytest.approx(F0, rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "t, v, start, stop",
+    [
+        (np.linspace(0, 1e-9, 1000), np.full(1000, 0.7), 0, 1e-9),
+        (np.linspace(0, 1e-9, 1000), np.sin(np.linspace(0, 100, 999)), 0, 1e-9),
+        (np.linspace(0, 1e-9, 1000), np.r_[np.sin(np.linspace(0, 100, 999)), np.nan], 0, 1e-9),
+        (np.array([]), np.array([]), 0, 1e-9),
+        (np.linspace(0, 1e-9, 1000), np.sin(np.linspace(0, 200, 1000)), 0, 2e-9),
+        (np.linspace(0, 1e-9, 1000), np.sin(np.linspace(0, 200, 1000)), 0.6e-9, 0.4e-9),
+        (np.linspace(1e-9, 0, 1000), np.sin(np.linspace(0, 200, 1000)), 0, 1e-9),
+    ],
+)
+def test_frequency_rejects_bad_input(t, v, start, stop):
+    with pytest.raises(ValueError):
+        measure.frequency(t, v, start, stop)
+
+
+# amplitudes
+
+
+def test_cycle_amplitudes_follow_each_cycle():
+    t = np.linspace(0, 8 / F0, 16001)
+    envelope = 0.1 * (1 + np.floor(t * F0))
+    middles, amplitudes = measure.cycle_amplitudes(t, envelope * np.sin(2 * np.pi * F0 * t), reference=0.0)
+    assert np.allclose(middles, (np.arange(1, 7) + 0.5) / F0, rtol=1e-6)
+    assert np.allclose(amplitudes, 0.1 * np.arange(2, 8), rtol=1e-4)
+
+
+def test_peak_amplitude_is_half_peak_to_peak():
+    t = uneven_time(2e-9, 0.2e-12)
+    v = 0.9 + 0.315 * np.sin(2 * np.pi * F0 * t)
+    assert measure.peak_amplitude(t, v, 0.5e-9, 2e-9) == pytest.approx(0.315, rel=1e-3)
+
+
+def test_peak_amplitude_uses_only_the_window():
+    t = np.linspace(0, 4e-9, 40001)
+    amplitude = np.where(t < 2e-9, 0.2, 0.35)
+    v = amplitude * np.sin(2 * np.pi * F0 * t)
+    assert measure.peak_amplitude(t, v, 0.2e-9, 1.8e-9) == pytest.approx(0.2, rel=1e-3)
+    assert measure.peak_amplitude(t, v, 2.2e-9, 3.8e-9) == pytest.approx(0.35, rel=1e-3)
+
+
+def test_peak_amplitude_rejects_short_or_flat_input():
+    t = np.linspace(0, 2.5 / F0, 3000)
+    with pytest.raises(ValueError):
+        measure.peak_amplitude(t, np.sin(2 * np.pi * F0 * t), 0, t[-1])
+    with pytest.raises(ValueError):
+        measure.peak_amplitude(t, np.zeros_like(t), 0, t[-1])
+
+
+# start-up
+
+
+def startup_record(tau, stop, enable=0.2e-9, final=0.4, delay=1e-4):
+    """Logistic start-up: grows as exp(t/tau), then settles at final.
+
+    The 90% point lies tau ln(9/delay) after enable.
+    """
+    t = np.arange(0, stop, 0.5e-12)
+    after = np.clip(t - enable, 0, None)
+    envelope = final / (1 + np.exp(-after / tau) / delay)
+    envelope[t < enable] = 0
+    return t, 1.2 + envelope * np.sin(2 * np.pi * F0 * t)
+
+
+def test_t90_of_logistic_startup():
+    tau, enable = 0.3e-9, 0.2e-9
+    t, v = startup_record(tau, 14e-9, enable)
+    expected = tau * np.log(9 / 1e-4)
+    assert measure.t90(t, v, enable, 2e-9) == pytest.approx(expected, rel=0.01)
+
+
+def test_t90_scales_with_time_constant():
+    first = measure.t90(*startup_record(0.2e-9, 14e-9), 0.2e-9, 2e-9)
+    second = measure.t90(*startup_record(0.4e-9, 14e-9), 0.2e-9, 2e-9)
+    assert second / first == pytest.approx(2, rel=0.02)
+
+
+def test_t90_counts_from_enable():
+    t, v = startup_record(0.3e-9, 14e-9, enable=1e-9)
+    assert measure.t90(t, v, 1e-9, 2e-9) == pytest.approx(0.3e-9 * np.log(9e4), rel=0.01)
+
+
+def test_t90_of_a_node_whose_bias_still_settles():
+    t, v = startup_record(0.3e-9, 14e-9)
+    drift = 0.3 * np.exp(-t / 0.8e-9)
+    assert measure.t90(t, v - drift, 0.2e-9, 2e-9) == pytest.approx(0.3e-9 * np.log(9e4), rel=0.01)
+
+
+def test_t90_rejects_a_growing_record():
+    t = np.arange(0, 14e-9, 0.5e-12)
+    v = 1e-4 * np.exp(t / 2e-9) * np.sin(2 * np.pi * F0 * t)
+    with pytest.raises(ValueError):
+        measure.t90(t, v, 0.2e-9, 2e-9)
+
+
+def test_t90_rejects_slow_settling():
+    t = np.arange(0, 14e-9, 0.5e-12)
+    envelope = 0.4 * (1 - np.exp(-t / 3e-9))
+    with pytest.raises(ValueError):
+        measure.t90(t, envelope * np.sin(2 * np.pi * F0 * t), 0.0, 2e-9)
+
+
+def test_t90_rejects_record_without_startup():
+    t = np.arange(0, 14e-9, 0.5e-12)
+    with pytest.raises(ValueError):
+        measure.t90(t, 0.4 * np.sin(2 * np.pi * F0 * t), 0.0, 2e-9)
+    with pytest.raises(ValueError):
+        measure.t90(t[:4000], 0.4 * np.sin(2 * np.pi * F0 * t[:4000]), 0.0, 2e-9)
+
+
+# common mode
+
+
+def test_common_mode_ratio_of_known_mix():
+    t = uneven_time(2e-9, 0.3e-12)
+    phase = 2 * np.pi * F0 * t
+    differential, common = 0.4, 0.02
+    shared = 1.45 + common * np.sin(phase + 0.7) + 0.05 * np.sin(2 * phase)
+    vp = shared + differential * np.sin(phase)
+    vn = shared - differential * np.sin(phase)
+    assert measure.common_mode_ratio(t, vp, vn, 0.1e-9, 1.9e-9) == pytest.approx(0.05, rel=2e-3)
+    assert measure.common_mode_ratio(t, vn, vp, 0.1e-9, 1.9e-9) == pytest.approx(0.05, rel=2e-3)
+
+
+def test_common_mode_ratio_of_balanced_pair_is_small():
+    t = np.linspace(0, 2e-9, 20001)
+    phase = 2 * np.pi * F0 * t
+    vp = 1.45 + 0.4 * np.sin(phase) + 0.03 * np.sin(2 * phase)
+    vn = 1.45 - 0.4 * np.sin(phase) + 0.03 * np.sin(2 * phase)
+    assert measure.common_mode_ratio(t, vp, vn, 0.1e-9, 1.9e-9) < 1e-3
+
+
+def test_common_mode_ratio_rejects_garbled_input():
+    t = np.linspace(0, 2e-9, 20001)
+    vp = np.sin(2 * np.pi * F0 * t)
+    with pytest.raises(ValueError):
+        measure.common_mode_ratio(t, vp, vp, 0.1e-9, 1.9e-9)
+    with pytest.raises(ValueError):
+        measure.common_mode_ratio(t, vp, -vp[:-1], 0.1e-9, 1.9e-9)
+
+
+# band overlap
+
+
+def band_table(centres, widths):
+    centres, widths = np.asarray(centres), np.asarray(widths)
+    return centres + widths / 2, centres - widths / 2
+
+
+def test_overlap_of_known_table():
+    centres = 24.6e9 - 0.1e9 * np.arange(4)
+    low_vtune, high_vtune = band_table(centres, [0.15e9, 0.15e9, 0.15e9, 0.15e9])
+    overlap, pair = measure.overlap_pct(low_vtune, high_vtune)
+    assert overlap == pytest.approx(50.0)
+    assert pair == (0, 1)
+
+
+def test_overlap_finds_least_pair_first_and_last():
+    centres = 24.6e9 - 0.1e9 * np.arange(4)
+    low_vtune, high_vtune = band_table(centres, [0.13e9, 0.15e9, 0.15e9, 0.15e9])
+    assert measure.overlap_pct(low_vtune, high_vtune) == (pytest.approx(40.0), (0, 1))
+    low_vtune, high_vtune = band_table(centres, [0.15e9, 0.15e9, 0.15e9, 0.12e9])
+    assert measure.overlap_pct(low_vtune, high_vtune) == (pytest.approx(35.0), (2, 3))
+
+
+def test_overlap_is_negative_for_a_gap_and_ignores_tuning_direction():
+    centres = 24.6e9 - 0.1e9 * np.arange(3)
+    low_vtune, high_vtune = band_table(centres, [0.15e9, 0.04e9, 0.17e9])
+    assert measure.overlap_pct(low_vtune, high_vtune) == (pytest.approx(-5.0), (0, 1))
+    assert measure.overlap_pct(high_vtune, low_vtune) == (pytest.approx(-5.0), (0, 1))
+
+
+def test_overlap_divides_by_the_centre_step():
+    low_vtune, high_vtune = band_table([24.2e9, 24.0e9], [0.3e9, 0.3e9])
+    assert measure.overlap_pct(low_vtune, high_vtune)[0] == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize(
+    "low_vtune, high_vtune",
+    [
+        ([24.0e9], [24.1e9]),
+        ([24.0e9, 23.9e9], [24.1e9]),
+        ([24.0e9, np.nan], [24.1e9, 24.0e9]),
+        ([], []),
+        ([24.0e9, 24.1e9], [24.1e9, 24.0e9]),
+    ],
+)
+def test_overlap_rejects_bad_tables(low_vtune, high_vtune):
+    with pytest.raises(ValueError):
+        measure.overlap_pct(low_vtune, high_vtune)
+
+
+# kvco
+
+VTUNE = np.array([0.2, 0.31, 0.53, 0.75, 0.97, 1.19, 1.3])
+
+
+def quadratic_band(f0, slope, curvature):
+    return f0 + slope * VTUNE + curvature * VTUNE**2
+
+
+def quadratic_ratios(slope, curvature):
+    """Local over mean KVCO of f0 + k v + c v^2, by hand: k + c (va + vb) over k + c (0.2 + 1.3)."""
+    sums = VTUNE[1:5] + VTUNE[2:6]
+    return (slope + curvature * sums) / (slope + curvature * 1.5)
+
+
+def test_kvco_ratios_of_a_straight_band():
+    freqs = np.array([quadratic_band(24.5e9, -1.2e9, 0.0)])
+    assert measure.kvco_ratios(VTUNE, freqs) == (pytest.approx(1.0), pytest.approx(1.0))
+
+
+def test_kvco_ratios_of_curved_bands_in_both_orders():
+    mild = quadratic_band(24.5e9, -1.5e9, 0.3e9)
+    strong = quadratic_band(24.0e9, -2.0e9, 0.8e9)
+    expected_low = quadratic_ratios(-2.0e9, 0.8e9).min()
+    expected_high = quadratic_ratios(-2.0e9, 0.8e9).max()
+    assert expected_low < quadratic_ratios(-1.5e9, 0.3e9).min()
+    assert expected_high > quadratic_ratios(-1.5e9, 0.3e9).max()
+    for freqs in (np.array([mild, strong]), np.array([strong, mild])):
+        low, high = measure.kvco_ratios(VTUNE, freqs)
+        assert low == pytest.approx(expected_low)
+        assert high == pytest.approx(expected_high)
+        assert 0 < low < 1 < high
+
+
+def test_kvco_ratios_are_positive_for_rising_and_falling_bands():
+    for slope, curvature in ((-1.5e9, 0.3e9), (1.5e9, -0.3e9)):
+        expected = quadratic_ratios(slope, curvature)
+        low, high = measure.kvco_ratios(VTUNE, np.array([quadratic_band(24e9, slope, curvature)]))
+        assert (low, high) == (pytest.approx(expected.min()), pytest.approx(expected.max()))
+        assert low > 0
+
+
+def test_kvco_ratio_turns_negative_for_a_fold():
+    freqs = quadratic_band(24.5e9, -2.0e9, 1.3e9)
+    low, _ = measure.kvco_ratios(VTUNE, np.array([freqs]))
+    assert low < 0
+
+
+@pytest.mark.parametrize(
+    "vtune, freqs",
+    [
+        (VTUNE[:6], np.ones((2, 6))),
+        (VTUNE, np.ones((2, 6))),
+        (VTUNE, np.full((1, 7), 24e9)),
+        (VTUNE[::-1], np.array([quadratic_band(24.5e9, -1.5e9, 0.3e9)])),
+        (VTUNE, np.array([np.r_[quadratic_band(24.5e9, -1.5e9, 0.3e9)[:6], np.nan]])),
+        (VTUNE, np.empty((0, 7))),
+    ],
+)
+def test_kvco_rejects_bad_tables(vtune, freqs):
+    with pytest.raises(ValueError):
+        measure.kvco_ratios(vtune, freqs)

@@ -1,0 +1,55 @@
+"""Run folders for tools outside sign-off: the header and cells of one corner of the limits file."""
+
+import os
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+LEAF_CELLS = ("elvnr_stage", "elvnr_bank", "elvnr_tail", "elvnr_coil", "elvnr_buffer", "elvnr_detector")
+CORNER_LIBRARIES = {"typ": "typ", "wcs": "wcs", "bcs": "bcs"}
+
+
+def corners():
+    limits = tomllib.loads((ROOT / "signoff" / "elvnr.limits.toml").read_text())
+    return {corner["name"]: corner for corner in limits["corner"]}
+
+
+def prepare(name, folder):
+    """Write header, cells and .spiceinit for a corner and set the variables a bench reads."""
+    corner = corners()[name]
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    models = MODELS / "models"
+    process = corner["process"]
+    resistor = corner.get("res", "typ")
+    capacitor = corner.get("cap", "typ")
+    bipolar = corner.get("hbt", "typ")
+    header = [
+        f"* {name}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{resistor}",
+        f".lib {models}/cornerCAP.lib cap_{capacitor}",
+        f".lib {models}/cornerHBT.lib hbt_{bipolar}",
+        f".lib {models}/cornerDIO.lib dio_tt",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ] + [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    (folder / "header.spice").write_text("\n".join(header) + "\n")
+    (folder / "cells.spice").write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in LEAF_CELLS))
+    osdi = MODELS / "osdi"
+    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    os.environ.update(
+        SIGNOFF_CORNER=name,
+        SIGNOFF_VDD=str(corner["vdd"]),
+        SIGNOFF_VDIG=str(corner.get("params", {}).get("vdig", 1.2)),
+        SIGNOFF_TEMP=str(corner["temp"]),
+        SIGNOFF_HEADER=str(folder / "header.spice"),
+        SIGNOFF_NETLIST=str(folder / "cells.spice"),
+        SIGNOFF_DIR=str(folder),
+        SIGNOFF_SEED="",
+        SPICE_USERINIT_DIR=str(folder),
+    )
+    return corner
