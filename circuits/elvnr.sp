@@ -1,5 +1,3 @@
-* elvnr: the macro, core, coil, buffer, detector and decoupling
-
 .subckt elvnr vcc vdig gnd en band0 band1 band2 band3 tail0 tail1 tail2 vtune out det det_ref
 xcore vcc vdig gnd bp bn ct vtune band0 band1 band2 band3 tail0 tail1 tail2 en vbias elvnr_core
 xcoil bp bn ct gnd elvnr_coil

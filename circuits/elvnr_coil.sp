@@ -1,5 +1,3 @@
-* elvnr_coil: lumped centre-tapped differential coil, Q = 15 at 24 GHz per half
-
 .subckt elvnr_coil bp bn ct gnd
 
 * half windings, coupled

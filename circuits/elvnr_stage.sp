@@ -1,5 +1,3 @@
-* elvnr_stage: inductive-base negative-resistance pair
-
 .subckt elvnr_stage vcc bp bn emp emn ct gnd
 
 * core devices, base on the tank, collector at vcc

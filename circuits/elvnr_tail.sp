@@ -1,5 +1,3 @@
-* elvnr_tail: en-gated reference and 3-bit tail dac, one set of legs a side
-
 .subckt elvnr_tail emp emn vbias en tail0 tail1 tail2 vcc vdig gnd
 
 * reference, 150 uA at typical

@@ -35,3 +35,23 @@ The plan of the macro was reviewed before design work, by working concrete cases
      - CI time
      - Frequency runs start from a differential initial condition and last 4 ns. The tuning bench runs 35 runs, a separate kvco bench 112, and the 12-point sweep is a make target.
      - wall time of each bench in the CI log
+   * - A part is trimmed at 27 C and 1.5 V and used at 105 C or at 1.43 V and -40 C with the same codes, but a bench that trims at the corner itself picks new codes and hides the drift.
+     - hides misses of tuning and output rows
+     - Every bench that needs codes runs the production trim at 27 C, 1.5 V and vdig 1.2 V with the corner's process, then holds both codes while it measures at the corner.
+     - tuning, kvco, conductance, startup, output and noise benches at every corner
+   * - The core's own .ac includes the bank and varactor loss, so the ratio of core to tank conductance reads high.
+     - passes a conductance ratio that misses
+     - The schematic bench drives the stage with its tail alone and counts the bank, varactor, buffer and detector loss in the tank. The extracted core is one unit, so there the bench must repeat the .ac with the tail off and move that conductance to the tank.
+     - conductance bench (schematic); the extracted case is listed as open until the core is drawn
+   * - A start-up record as long as the limit cannot show a start-up slower than the limit, because the last value is taken as final.
+     - passes a slow start-up
+     - The start-up run lasts 20 ns, and t90 refuses a record whose last two 2 ns windows differ by more than 1%.
+     - startup bench, t90 unit tests with a growing record
+   * - An extracted core that drops wire resistance or half of the wiring capacitance reads a higher conductance ratio and a higher frequency than the silicon.
+     - hides misses of binding rows
+     - The extracted netlist must carry the whole wiring capacitance and the series resistance of the base, emitter, coil pin and bank wiring, vias included.
+     - listed as open until the core is drawn
+   * - The stress runs start from the en edge alone, so a run that never oscillates shows low device voltages and passes.
+     - passes the stress rows without swing
+     - Stress and supply runs carry the seeded tank noise, run to a settled amplitude, and fail unless the last two windows agree within 1%.
+     - stress and supply benches

@@ -141,6 +141,42 @@ def peak_amplitude(t, v, start, stop):
     return float(np.mean(amplitudes))
 
 
+def settled_amplitude(t, v, window):
+    """Mean cycle amplitude over the last window, which must agree with the window before within 1%."""
+    t, v = _waveform(t, v)
+    if not window > 0:
+        raise ValueError("window must be positive")
+    end = t[-1]
+    if end - 2 * window < t[0]:
+        raise ValueError("record shorter than two windows")
+    settled = t >= end - 2 * window
+    middles, amplitudes = cycle_amplitudes(t[settled], v[settled])
+    last = middles >= end - window
+    before = ~last
+    if last.sum() < MIN_AMPLITUDE_CYCLES or before.sum() < MIN_AMPLITUDE_CYCLES:
+        raise ValueError("too few cycles in the settling windows")
+    final = float(np.mean(amplitudes[last]))
+    earlier = float(np.mean(amplitudes[before]))
+    if not final > 0 or abs(final - earlier) > SETTLED_TOLERANCE * final:
+        raise ValueError(f"amplitude not settled: {earlier:.6g} then {final:.6g}")
+    return final
+
+
+def settled_level(t, v, window):
+    """Time mean over the last window, which must agree with the window before within 1%."""
+    t, v = _waveform(t, v)
+    if not window > 0:
+        raise ValueError("window must be positive")
+    end = t[-1]
+    if end - 2 * window < t[0]:
+        raise ValueError("record shorter than two windows")
+    final = _time_mean(*_window(t, v, end - window, end))
+    earlier = _time_mean(*_window(t, v, end - 2 * window, end - window))
+    if not abs(final - earlier) <= SETTLED_TOLERANCE * abs(final):
+        raise ValueError(f"level not settled: {earlier:.6g} then {final:.6g}")
+    return float(final)
+
+
 def t90(t, v, enable_time, window):
     """Time from enable_time until the cycle amplitude reaches 90% of final and stays.
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy
 
-from elvnr import measure, spice, trim
+from elvnr import detector_table, measure, spice, trim
 
 # production test conditions: the trim runs here, whatever the corner's process
 TEST_CONDITIONS = {"vdd": 1.5, "vdig": 1.2, "temp": 27.0}
@@ -17,6 +17,10 @@ MEASURE = 2e-9
 STARTUP_STOP = 20e-9
 STARTUP_WINDOW = 2e-9
 ENABLE_TIME = 0.2e-9
+
+# amplitude and detector runs start near full swing and must agree over their last two windows
+SETTLED_STOP = 10e-9
+SETTLED_WINDOW = 1e-9
 
 
 def at_test_conditions(run_corner):
@@ -66,12 +70,35 @@ def startup(run_corner, band, tail, vtune, folder, name, save=("v(xdut.bp)", "v(
     return measure.read_wrdata(Path(folder) / f"{name}.txt")
 
 
+def settled(run_corner, band, tail, vtune, folder, name, save):
+    """A run that starts near full swing with en high and lasts until the amplitude has settled."""
+    deck = spice.macro_deck(
+        run_corner,
+        band,
+        tail,
+        vtune,
+        SETTLED_STOP,
+        start="ic",
+        save=save,
+        extra=temperature_line(run_corner),
+        wrdata=f"{name}.txt",
+        title=f"elvnr settled run at band {band}, tail {tail}, vtune {vtune}",
+    )
+    spice.run(deck, folder, name)
+    return measure.read_wrdata(Path(folder) / f"{name}.txt")
+
+
+def output_peak(run_corner, band, tail, folder, name):
+    """Settled output peak into 50 ohm, in volts."""
+    time, (out,) = settled(run_corner, band, tail, 0.75, folder, name, ("v(out)",))
+    return measure.settled_amplitude(time, out, SETTLED_WINDOW)
+
+
 def detector_reading(run_corner, band, tail, folder, name):
-    """det minus det_ref after start-up, averaged over the last window."""
-    time, (base_p, base_n, out, det, det_ref) = startup(run_corner, band, tail, 0.75, folder, name)
-    measure.t90(time, base_p - base_n, ENABLE_TIME, STARTUP_WINDOW)
-    window = time >= time[-1] - STARTUP_WINDOW
-    return float(numpy.mean(det[window] - det_ref[window]))
+    """det minus det_ref once both the oscillation and the hold node have settled."""
+    time, (out, det, det_ref) = settled(run_corner, band, tail, 0.75, folder, name, ("v(out)", "v(det)", "v(det_ref)"))
+    measure.settled_amplitude(time, out, SETTLED_WINDOW)
+    return measure.settled_level(time, det - det_ref, SETTLED_WINDOW)
 
 
 def trimmed_codes(run_corner, folder):
@@ -85,7 +112,7 @@ def trimmed_codes(run_corner, folder):
     def read_detector(band, tail):
         return detector_reading(test, band, tail, folder, f"trim_detector_band{band}")
 
-    return trim.trim(read_frequency, read_detector, *trim.DETECTOR_TRANSFER)
+    return trim.trim(read_frequency, read_detector, detector_table.TRANSFER_PEAK, detector_table.TRANSFER_READING)
 
 
 # small-signal decks around the core, at fixed codes, en high and vtune 0.75 V

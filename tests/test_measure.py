@@ -368,3 +368,50 @@ def test_kvco_ratio_turns_negative_for_a_fold():
 def test_kvco_rejects_bad_tables(vtune, freqs):
     with pytest.raises(ValueError):
         measure.kvco_ratios(vtune, freqs)
+
+
+def test_settled_amplitude_of_a_steady_tone():
+    t = np.arange(0, 6e-9, 0.5e-12)
+    v = 1.2 + 0.3 * np.sin(2 * np.pi * 24e9 * t)
+    assert measure.settled_amplitude(t, v, 1e-9) == pytest.approx(0.3, rel=0.005)
+
+
+def test_settled_amplitude_rejects_a_growing_tone():
+    t = np.arange(0, 6e-9, 0.5e-12)
+    v = 0.3 * (1 - np.exp(-t / 2e-9)) * np.sin(2 * np.pi * 24e9 * t)
+    with pytest.raises(ValueError, match="not settled"):
+        measure.settled_amplitude(t, v, 1e-9)
+
+
+def test_settled_amplitude_rejects_a_decaying_tone():
+    t = np.arange(0, 6e-9, 0.5e-12)
+    v = 0.3 * np.exp(-t / 5e-9) * np.sin(2 * np.pi * 24e9 * t)
+    with pytest.raises(ValueError, match="not settled"):
+        measure.settled_amplitude(t, v, 1e-9)
+
+
+def test_settled_amplitude_rejects_a_short_record():
+    t = np.arange(0, 1.5e-9, 0.5e-12)
+    with pytest.raises(ValueError):
+        measure.settled_amplitude(t, np.sin(2 * np.pi * 24e9 * t), 1e-9)
+
+
+def test_settled_level_of_a_rippled_level():
+    t = np.arange(0, 6e-9, 0.5e-12)
+    v = 0.25 + 0.002 * np.sin(2 * np.pi * 24e9 * t)
+    assert measure.settled_level(t, v, 1e-9) == pytest.approx(0.25, rel=0.002)
+
+
+def test_settled_level_rejects_a_rising_level_and_a_falling_one():
+    t = np.arange(0, 6e-9, 0.5e-12)
+    for v in (0.25 * (1 - np.exp(-t / 3e-9)), 0.25 + 0.1 * np.exp(-t / 3e-9)):
+        with pytest.raises(ValueError, match="not settled"):
+            measure.settled_level(t, v, 1e-9)
+
+
+def test_settled_level_rejects_nan():
+    t = np.arange(0, 6e-9, 0.5e-12)
+    v = np.full_like(t, 0.25)
+    v[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.settled_level(t, v, 1e-9)

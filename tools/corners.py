@@ -37,7 +37,8 @@ def prepare(name, folder):
         f".param vdd={corner['vdd']}",
     ] + [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
     (folder / "header.spice").write_text("\n".join(header) + "\n")
-    (folder / "cells.spice").write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in LEAF_CELLS))
+    sources = [ROOT / "circuits" / f"{cell}.sp" for cell in LEAF_CELLS]
+    (folder / "cells.spice").write_text("\n".join(source.read_text() for source in sources if source.exists()))
     osdi = MODELS / "osdi"
     init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
@@ -53,3 +54,12 @@ def prepare(name, folder):
         SPICE_USERINIT_DIR=str(folder),
     )
     return corner
+
+
+if __name__ == "__main__":
+    import sys
+
+    if len(sys.argv) != 3:
+        sys.exit("usage: corners.py CORNER FOLDER")
+    prepare(sys.argv[1], sys.argv[2])
+    print(f"wrote header.spice, cells.spice and .spiceinit for {sys.argv[1]} in {sys.argv[2]}")
