@@ -23,13 +23,12 @@ def main():
     folder = corner["folder"]
     codes = runs.trimmed_codes(corner, folder)
 
-    time, (base_p, base_n) = runs.startup(
-        corner, codes["band"], codes["tail"], 0.75, folder, "amplitude", save=("v(xdut.bp)", "v(xdut.bn)")
+    time, (base_p, base_n) = runs.settled(
+        corner, codes["band"], codes["tail"], 0.75, folder, "amplitude", ("v(xdut.bp)", "v(xdut.bn)")
     )
     stop = time[-1]
-    measure.t90(time, base_p - base_n, runs.ENABLE_TIME, runs.STARTUP_WINDOW)
-    frequency = measure.frequency(time, base_p - base_n, stop - runs.STARTUP_WINDOW, stop)
-    amplitude = measure.peak_amplitude(time, base_p - base_n, stop - runs.STARTUP_WINDOW, stop)
+    amplitude = measure.settled_amplitude(time, base_p - base_n, runs.SETTLED_WINDOW)
+    frequency = measure.frequency(time, base_p - base_n, stop - 2 * runs.SETTLED_WINDOW, stop)
 
     # noise current of the loaded core, referred to a differential source across the bases
     control = [f"noise v(bp,bn) idrive lin 1 {frequency:.6g} {frequency:.6g}", "setplot noise1", "print inoise_spectrum"]
