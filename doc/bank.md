@@ -1,0 +1,57 @@
+# elvnr_bank
+
+elvnr_bank sits across the two bases and holds the 4-bit switched capacitor bank and the varactor pair. Every figure below is per side, which is twice the differential admittance between bp and bn, and comes from the schematic at 24.15 GHz.
+
+## Structure
+
+The bank is built from one LSB unit: a cap_cmim from bp to node a, an sg13_lv_nmos switch (w=6u, ng=2) from a to b, and a cap_cmim from b to bn. The switch sits at the differential virtual ground, so half of its on resistance appears on each side. Bit k is 2^k repeated instances of the unit, which keeps the steps binary including the switch and resistor parasitics. The bottom plate of every cap_cmim faces the base, where its substrate load only adds fixed capacitance.
+
+Each band bit drives two local inverters on vdig. The second inverter gives the switch gates of the bit. The first gives the complement, which an rppd divider brings to 0.54 vdig at the bias node of the bit. The source and drain of every unit are tied to that node through 20 kohm rppd resistors.
+
+| Bit state | Gate | Source and drain | Largest lv MOS pair at fast_cold, 0.45 V swing |
+|---|---|---|---|
+| on | vdig | 0 V | VGD 1.29 V |
+| off | 0 V | 0.68 V (0.54 vdig) | VGD 0.94 V, drain never below 0.37 V |
+
+The varactor is one sg13_hv_svaricap (w=9.74u, l=0.3u, Nx=7). Its gates are AC coupled to bp and bn through 940 fF cap_cmim and biased at 0.38 vdig (about 0.45 V) through 40 kohm rppd. The well is fed from vtune through 20 kohm rppd and sits at the differential virtual ground, so the well resistance carries no RF current. The gate-to-well voltage runs from about +0.25 V at vtune 0.2 V to -0.85 V at 1.3 V, which is the steepest part of the C-V curve. A higher vtune lowers the capacitance and raises the frequency. The gates cannot sit on the bases directly because at 1.5 V the varactor is in flat accumulation over the whole vtune range (one finger of l=0.8u moved by 5 fF on 37 fF).
+
+Wire loads of 3 fF (cparasitic) are placed on bp and bn. The bit dividers draw about 23 uA from vdig for every bit that is off, and the varactor gate divider draws 23 uA.
+
+| Pin | Direction | Function |
+|---|---|---|
+| bp, bn | RF | the bases |
+| vtune | input | varactor control, 0.2 to 1.3 V |
+| band0 to band3 | input | bank code, vdig CMOS, high adds capacitance |
+| vdig | supply | inverters and bias dividers |
+| gnd | ground | ground and substrate |
+
+## Results
+
+benches/bank_ac.sp biases bp and bn at vcc through 1 H chokes, drives them in antiphase and runs .ac at 24.15 GHz. The band inputs come from vdig through 1 kohm and vtune from a 1 kohm source.
+
+Typical corner:
+
+| Code | C at 0.2 V (fF) | C at 0.75 V (fF) | C at 1.3 V (fF) | G at 0.2 V (mS) | G at 0.75 V (mS) | G at 1.3 V (mS) |
+|---|---|---|---|---|---|---|
+| 0 | 162.9 | 143.6 | 127.9 | 1.13 | 0.94 | 0.83 |
+| 1 | 170.1 | 150.8 | 135.2 | 1.25 | 1.06 | 0.95 |
+| 2 | 177.2 | 158.1 | 142.2 | 1.38 | 1.19 | 1.07 |
+| 4 | 191.3 | 172.2 | 156.3 | 1.63 | 1.44 | 1.33 |
+| 8 | 220.2 | 200.9 | 184.8 | 2.13 | 1.94 | 1.82 |
+| 15 | 269.9 | 250.6 | 234.9 | 3.00 | 2.81 | 2.70 |
+
+The same deck at the other cold corners, at vtune 0.75 V unless stated:
+
+| Corner | LSB (fF) | Swing 0.2 to 1.3 V (fF) | C code 0 at 1.3 V (fF) | C code 8 (fF) | G code 15 (mS) |
+|---|---|---|---|---|---|
+| typical | 7.13 | 35.0 | 127.9 | 200.9 | 2.81 |
+| slow_cold | 7.80 | 35.0 | 131.3 | 208.6 | 3.36 |
+| fast_cold | 6.09 | 37.6 | 127.5 | 193.7 | 2.14 |
+
+At typical the step per LSB lies between 7.13 and 7.24 fF over codes 1, 2, 4, 8 and 15, and the varactor swing is the same at every code. Of the code 0 floor, the varactor path holds 69 fF and the fifteen off units hold 56 fF (3.7 fF each). At code 15 the switches account for about 2.1 mS and the varactor path for 0.46 to 0.76 mS.
+
+## Open points
+
+The floor, the total at code 8 and the conductance at code 15 are all above their budgets (40 fF, 120 to 140 fF, 1 mS and 0.5 mS). The causes are described in doc/failures/bank-floor-and-loss.md. The tank plan and the negative conductance margin must be checked against the figures above.
+
+The on switch reaches 1.29 V from gate to drain at fast_cold with 0.45 V of swing, which leaves 10 mV to the 1.3 V limit. The transient was run with ideal sine drives on bp and bn, so the stress bench on the full core is the deciding check.
