@@ -1,5 +1,3 @@
-* elvnr_bank: 4-bit switched mim bank and varactor pair across the bases
-
 .subckt elvnr_bank bp bn vtune band0 band1 band2 band3 vdig gnd
 
 * bit drivers

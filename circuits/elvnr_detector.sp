@@ -1,0 +1,39 @@
+.subckt elvnr_detector outi det det_ref vbias en vcc gnd
+
+* base bias, one vbe plus about 0.45 V
+* the bias leg returns through an en switch so that en low draws nothing
+xrbt vcc vdb gnd rppd w=1u l=12u
+xqb vdb vdb xb gnd npn13G2 Nx=1
+xrbb xb bb gnd rppd w=1u l=24u
+xmb bb en gnd gnd sg13_lv_nmos w=1u l=0.13u
+
+* detector follower, base ac-coupled from outi
+* 21 kohm and 100 fF put the bias corner near 75 MHz
+xcd outi bd cap_cmim w=8.2u l=8.2u
+xrd vdb bd gnd rhigh w=1u l=16u
+xqd vcc bd det gnd npn13G2 Nx=1
+
+* replica follower, same loading with its coupling cap to ground
+xcr br gnd cap_cmim w=8.2u l=8.2u
+xrr vdb br gnd rhigh w=1u l=16u
+xqr vcc br det_ref gnd npn13G2 Nx=1
+
+* hold caps, 1 pF
+xhd det gnd cap_cmim w=26u l=26u
+xhr det_ref gnd cap_cmim w=26u l=26u
+
+* bleed sinks, 155 uA each
+xsd det vbias sd gnd npn13G2 Nx=1
+xmsd sd en gnd gnd sg13_lv_nmos w=2u l=0.13u
+xtsd sd gnd gnd rhigh w=0.5u l=100u
+xsr det_ref vbias sr gnd npn13G2 Nx=1
+xmsr sr en gnd gnd sg13_lv_nmos w=2u l=0.13u
+xtsr sr gnd gnd rhigh w=0.5u l=100u
+
+* estimated wire loads
+xwbd bd gnd cparasitic c=2f
+xwbr br gnd cparasitic c=2f
+xwdet det gnd cparasitic c=6f
+xwref det_ref gnd cparasitic c=6f
+
+.ends elvnr_detector
