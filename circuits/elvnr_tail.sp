@@ -44,6 +44,10 @@ xqn2 emn vbias en2 gnd npn13G2 Nx=8
 xmn2 en2 g2 gnd gnd sg13_lv_nmos w=16u l=0.13u ng=4
 xtn2 en2 gnd gnd rhigh w=0.5u l=100u
 
+* bias line decoupling, about 0.9 pF
+* without it the tail bases couple the emitter swing onto vbias and the amplitude rings at about 190 MHz
+xcvb vbias gnd cap_cmim w=24u l=24u
+
 * wire load of the bias line
 xwvb vbias gnd cparasitic c=10f
 

@@ -9,9 +9,9 @@ from elvnr import detector_table, measure, spice, trim
 # production test conditions: the trim runs here, whatever the corner's process
 TEST_CONDITIONS = {"vdd": 1.5, "vdig": 1.2, "temp": 27.0}
 
-# frequency runs start near full swing, settle for 2 ns and measure over 2 ns
-SETTLE = 2e-9
-MEASURE = 2e-9
+# frequency runs start near full swing, settle for 1.5 ns and measure over 1 ns
+SETTLE = 1.5e-9
+MEASURE = 1e-9
 
 # start-up runs: en edge, then long enough that the last two windows can agree
 STARTUP_STOP = 20e-9
@@ -19,8 +19,11 @@ STARTUP_WINDOW = 2e-9
 ENABLE_TIME = 0.2e-9
 
 # amplitude and detector runs start near full swing and must agree over their last two windows
-SETTLED_STOP = 10e-9
+# the bias and the hbt thermal nodes ring for about 10 ns after the start, and the detector
+# hold node charges the 10 pF tester input with a time constant of about 3.5 ns
+SETTLED_STOP = 16e-9
 SETTLED_WINDOW = 1e-9
+DETECTOR_STOP = SETTLED_STOP
 
 
 def at_test_conditions(run_corner):
@@ -70,14 +73,14 @@ def startup(run_corner, band, tail, vtune, folder, name, save=("v(xdut.bp)", "v(
     return measure.read_wrdata(Path(folder) / f"{name}.txt")
 
 
-def settled(run_corner, band, tail, vtune, folder, name, save):
+def settled(run_corner, band, tail, vtune, folder, name, save, stop=SETTLED_STOP):
     """A run that starts near full swing with en high and lasts until the amplitude has settled."""
     deck = spice.macro_deck(
         run_corner,
         band,
         tail,
         vtune,
-        SETTLED_STOP,
+        stop,
         start="ic",
         save=save,
         extra=temperature_line(run_corner),
@@ -96,7 +99,7 @@ def output_peak(run_corner, band, tail, folder, name):
 
 def detector_reading(run_corner, band, tail, folder, name):
     """det minus det_ref once both the oscillation and the hold node have settled."""
-    time, (out, det, det_ref) = settled(run_corner, band, tail, 0.75, folder, name, ("v(out)", "v(det)", "v(det_ref)"))
+    time, (out, det, det_ref) = settled(run_corner, band, tail, 0.75, folder, name, ("v(out)", "v(det)", "v(det_ref)"), DETECTOR_STOP)
     measure.settled_amplitude(time, out, SETTLED_WINDOW)
     return measure.settled_level(time, det - det_ref, SETTLED_WINDOW)
 
