@@ -3,8 +3,6 @@
 import sys
 from pathlib import Path
 
-import numpy
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from elvnr import measure, runs, spice  # noqa: E402
@@ -28,13 +26,13 @@ def main():
     ratio = -stage.real / tank.real
 
     # common mode: the whole macro driven on both bases together
-    control = ["ac dec 200 1g 200g", "wrdata common_mode.txt real(v(xdut.bp)) imag(v(xdut.bp))"]
+    control = ["ac dec 200 0.1g 200g", "wrdata common_mode.txt real(v(xdut.bp)) imag(v(xdut.bp))"]
     deck = runs.small_signal_deck(corner, band, tail, runs.MACRO, COMMON_DRIVE, control, "elvnr common mode")
     spice.run(deck, folder, "common_mode")
     _, (real_p, imag_p) = measure.read_wrdata(folder / "common_mode.txt")
     common = 1.0 / (real_p + 1j * imag_p)
-    crossings = numpy.nonzero(numpy.diff(numpy.sign(common.imag)) > 0)[0]
-    resonant = common.real[crossings] if len(crossings) else common.real
+
+    resonances, unstable = measure.unstable_resonances(common)
 
     print(f"band_code = {band}")
     print(f"tail_code = {tail}")
@@ -42,9 +40,8 @@ def main():
     print(f"stage_g_ms = {stage.real * 1e3:.3f}")
     print(f"tank_g_ms = {tank.real * 1e3:.3f}")
     print(f"gneg_ratio = {ratio:.3f}")
-    print(f"cm_resonances = {len(crossings)}")
-    print(f"cm_resonance_g_ms = {numpy.min(resonant) * 1e3:.3f}")
-
+    print(f"cm_resonances = {resonances}")
+    print(f"cm_unstable_resonances = {unstable}")
 
 if __name__ == "__main__":
     main()

@@ -39,7 +39,7 @@ def main():
     density = None
     for line in log.splitlines():
         words = line.split()
-        if len(words) == 3 and words[0] == "0":
+        if len(words) == 3 and words[0] == "inoise_spectrum" and words[1] == "=":
             density = float(words[2]) ** 2
     if density is None or not numpy.isfinite(density):
         raise spice.SimulationError("no inoise_spectrum value in the noise log")

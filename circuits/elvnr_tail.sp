@@ -46,7 +46,9 @@ xtn2 en2 gnd gnd rhigh w=0.5u l=100u
 
 * bias line decoupling, about 0.9 pF
 * without it the tail bases couple the emitter swing onto vbias and the amplitude rings at about 190 MHz
-xcvb vbias gnd cap_cmim w=24u l=24u
+* the series rppd keeps the cap, charged to vcc while en is low, from driving the legs hard at the en edge
+xrvb vbias vbf gnd rppd w=2u l=1u
+xcvb vbf gnd cap_cmim w=24u l=24u
 
 * wire load of the bias line
 xwvb vbias gnd cparasitic c=10f

@@ -344,3 +344,18 @@ def _window(t, v, start, stop):
 
 def _time_mean(t, v):
     return np.trapezoid(v, t) / (t[-1] - t[0])
+
+
+def unstable_resonances(admittance):
+    """Resonances of a port admittance swept in rising frequency that have a negative real part.
+
+    A resonance is where Im(Y) rises through zero. Returns (resonances, unstable ones).
+    """
+    admittance = np.asarray(admittance, dtype=complex)
+    if admittance.ndim != 1 or len(admittance) < 2:
+        raise ValueError("admittance sweep needs at least two points")
+    if not np.all(np.isfinite(admittance)):
+        raise ValueError("admittance sweep holds NaN or inf")
+    crossings = np.nonzero((admittance.imag[:-1] < 0) & (admittance.imag[1:] >= 0))[0]
+    real = 0.5 * (admittance.real[crossings] + admittance.real[crossings + 1])
+    return len(crossings), int(np.sum(real < 0))

@@ -415,3 +415,35 @@ def test_settled_level_rejects_nan():
     v[100] = np.nan
     with pytest.raises(ValueError):
         measure.settled_level(t, v, 1e-9)
+
+
+def parallel_tank(frequency, conductance):
+    omega = 2 * np.pi * frequency
+    return conductance + 1j * (omega * 400e-15 - 1 / (omega * 110e-12))
+
+
+def test_unstable_resonance_of_a_tank_with_gain():
+    frequency = np.logspace(8, 11.3, 400)
+    assert measure.unstable_resonances(parallel_tank(frequency, -2e-3)) == (1, 1)
+
+
+def test_lossy_tank_resonates_stably():
+    frequency = np.logspace(8, 11.3, 400)
+    assert measure.unstable_resonances(parallel_tank(frequency, 5e-3)) == (1, 0)
+
+
+def test_capacitive_port_has_no_resonance():
+    frequency = np.logspace(8, 11.3, 400)
+    assert measure.unstable_resonances(-1e-3 + 1j * 2 * np.pi * frequency * 100e-15) == (0, 0)
+
+
+def test_falling_through_zero_is_not_a_resonance():
+    frequency = np.logspace(8, 11.3, 400)
+    assert measure.unstable_resonances(np.conj(parallel_tank(frequency, -2e-3))) == (0, 0)
+
+
+def test_resonance_sweep_rejects_nan_and_a_single_point():
+    with pytest.raises(ValueError):
+        measure.unstable_resonances([1 + 1j, np.nan])
+    with pytest.raises(ValueError):
+        measure.unstable_resonances([1 + 1j])
