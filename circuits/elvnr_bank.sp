@@ -51,13 +51,13 @@ xrgbot vgbias gnd gnd rppd w=0.5u l=38u
 * varactor pair
 * the gates are ac coupled because at the 1.5 V base level the svaricap sits in flat accumulation
 * coupling caps have their bottom plate on the base, where its substrate load only adds fixed c
-xcvp vgp bp cap_cmim w=25u l=25u
-xcvn vgn bn cap_cmim w=25u l=25u
+xcvp vgp bp cap_cmim w=30u l=30u
+xcvn vgn bn cap_cmim w=30u l=30u
 xrvp vgp vgbias gnd rppd w=0.5u l=80u
 xrvn vgn vgbias gnd rppd w=0.5u l=80u
 xrwell vtune well gnd rppd w=0.5u l=40u
-* l at its minimum for q, nx=7 for 35 fF of swing
-xvar vgp well vgn gnd sg13_hv_svaricap w=9.74u l=0.3u Nx=7
+* l at its minimum for q, nx=10 for about 50 fF of swing
+xvar vgp well vgn gnd sg13_hv_svaricap w=9.74u l=0.3u Nx=10
 
 * estimated wire loads
 xwbp bp gnd cparasitic c=3f
