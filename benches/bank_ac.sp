@@ -1,6 +1,6 @@
 elvnr_bank per-side admittance at 24.15 GHz
 .include header.spice
-.include /work/main/circuits/elvnr_bank.sp
+.include cells.spice
 
 .param code=0 vt=0.75
 
