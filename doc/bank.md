@@ -13,7 +13,7 @@ Each band bit drives two local inverters on vdig. The second inverter gives the 
 | on | vdig | 0 V | VGD 1.29 V |
 | off | 0 V | 0.68 V (0.54 vdig) | VGD 0.94 V, drain never below 0.37 V |
 
-The varactor is one sg13_hv_svaricap (w=9.74u, l=0.3u, Nx=7). Its gates are AC coupled to bp and bn through 940 fF cap_cmim and biased at 0.38 vdig (about 0.45 V) through 40 kohm rppd. The well is fed from vtune through 20 kohm rppd and sits at the differential virtual ground, so the well resistance carries no RF current. The gate-to-well voltage runs from about +0.25 V at vtune 0.2 V to -0.85 V at 1.3 V, which is the steepest part of the C-V curve. A higher vtune lowers the capacitance and raises the frequency. The gates cannot sit on the bases directly because at 1.5 V the varactor is in flat accumulation over the whole vtune range (one finger of l=0.8u moved by 5 fF on 37 fF).
+The varactor is one sg13_hv_svaricap (w=9.74u, l=0.3u, Nx=10). Its gates are AC coupled to bp and bn through 30u by 30u cap_cmim (about 1.35 pF) and biased at 0.38 vdig (about 0.45 V) through 40 kohm rppd. The well is fed from vtune through 20 kohm rppd and sits at the differential virtual ground, so the well resistance carries no RF current. The gate-to-well voltage runs from about +0.25 V at vtune 0.2 V to -0.85 V at 1.3 V, which is the steepest part of the C-V curve. A higher vtune lowers the capacitance and raises the frequency. The gates cannot sit on the bases directly because at 1.5 V the varactor is in flat accumulation over the whole vtune range (one finger of l=0.8u moved by 5 fF on 37 fF).
 
 Wire loads of 3 fF (cparasitic) are placed on bp and bn. The bit dividers draw about 23 uA from vdig for every bit that is off, and the varactor gate divider draws 23 uA.
 
@@ -29,26 +29,28 @@ Wire loads of 3 fF (cparasitic) are placed on bp and bn. The bit dividers draw a
 
 benches/bank_ac.sp biases bp and bn at vcc through 1 H chokes, drives them in antiphase and runs .ac at 24.15 GHz. The band inputs come from vdig through 1 kohm and vtune from a 1 kohm source.
 
-Typical corner:
+Typical corner (hand run of benches/bank_ac.sp with the typical header of tools/corners.py, schematic):
 
 | Code | C at 0.2 V (fF) | C at 0.75 V (fF) | C at 1.3 V (fF) | G at 0.2 V (mS) | G at 0.75 V (mS) | G at 1.3 V (mS) |
 |---|---|---|---|---|---|---|
-| 0 | 162.9 | 143.6 | 127.9 | 1.13 | 0.94 | 0.83 |
-| 1 | 170.1 | 150.8 | 135.2 | 1.25 | 1.06 | 0.95 |
-| 2 | 177.2 | 158.1 | 142.2 | 1.38 | 1.19 | 1.07 |
-| 4 | 191.3 | 172.2 | 156.3 | 1.63 | 1.44 | 1.33 |
-| 8 | 220.2 | 200.9 | 184.8 | 2.13 | 1.94 | 1.82 |
-| 15 | 269.9 | 250.6 | 234.9 | 3.00 | 2.81 | 2.70 |
+| 0 | 207.0 | 179.6 | 157.1 | 1.46 | 1.19 | 1.03 |
+| 1 | 214.0 | 186.8 | 164.1 | 1.59 | 1.32 | 1.15 |
+| 2 | 221.4 | 193.9 | 171.2 | 1.71 | 1.44 | 1.27 |
+| 4 | 235.3 | 208.0 | 185.4 | 1.96 | 1.69 | 1.53 |
+| 8 | 264.3 | 236.7 | 214.0 | 2.47 | 2.19 | 2.03 |
+| 15 | 313.9 | 286.6 | 263.9 | 3.34 | 3.07 | 2.90 |
 
 The same deck at the other cold corners, at vtune 0.75 V unless stated:
 
-| Corner | LSB (fF) | Swing 0.2 to 1.3 V (fF) | C code 0 at 1.3 V (fF) | C code 8 (fF) | G code 15 (mS) |
+| Corner | LSB (fF) | Swing 0.2 to 1.3 V at code 0 (fF) | C code 0 at 1.3 V (fF) | C code 8 (fF) | G code 15 (mS) |
 |---|---|---|---|---|---|
-| typical | 7.13 | 35.0 | 127.9 | 200.9 | 2.81 |
-| slow_cold | 7.80 | 35.0 | 131.3 | 208.6 | 3.36 |
-| fast_cold | 6.09 | 37.6 | 127.5 | 193.7 | 2.14 |
+| typical | 7.13 | 49.9 | 157.1 | 236.7 | 3.07 |
+| slow_cold | 7.82 | 50.3 | 160.3 | 244.2 | 3.61 |
+| fast_cold | 6.13 | 55.1 | 155.7 | 229.7 | 2.39 |
 
-At typical the step per LSB lies between 7.13 and 7.24 fF over codes 1, 2, 4, 8 and 15, and the varactor swing is the same at every code. Of the code 0 floor, the varactor path holds 69 fF and the fifteen off units hold 56 fF (3.7 fF each). At code 15 the switches account for about 2.1 mS and the varactor path for 0.46 to 0.76 mS.
+The slow_hot corner was not run with this deck.
+
+At typical the step per LSB lies between 7.09 and 7.24 fF over codes 1, 2, 4, 8 and 15, and the varactor swing is the same at every code (49.9 fF at code 0, 50.1 fF at code 15). The fifteen off units hold about 56 fF of the code 0 floor (3.7 fF each, from the earlier seven-finger run, where the varactor path held 69 fF). With ten fingers and the larger coupling caps the floor rose by 36 fF with the off units unchanged, so the varactor path now holds about 105 fF at vtune 0.75 V. At code 15 the switches account for about 2.1 mS and the varactor path for the rest.
 
 ## Open points
 
