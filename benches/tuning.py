@@ -29,7 +29,7 @@ def main():
     print(f"low_ghz = {min(trimmed) / 1e9:.4f}")
     print(f"high_ghz = {max(trimmed) / 1e9:.4f}")
     print(f"overlap_pct = {overlap:.2f}")
-    print(f"overlap_pair = {pair}")
+    print(f"least overlap between bands {pair[0]} and {pair[1]}")
 
 
 if __name__ == "__main__":

@@ -30,7 +30,9 @@ xr2pt vcc b2p gnd rppd w=2u l=3u
 xr2pb b2p bot gnd rppd w=1u l=60u
 xr2nt vcc b2n gnd rppd w=2u l=3u
 xr2nb b2n bot gnd rppd w=1u l=60u
-xmbot bot en gnd gnd sg13_lv_nmos w=1u l=0.13u
+* the cascode from vdig holds the switch drain near 0.8 V while en is low, else it sees vcc
+xmbotc bot vdig botm gnd sg13_lv_nmos w=1u l=0.13u
+xmbot botm en gnd gnd sg13_lv_nmos w=1u l=0.13u
 
 * stands in for the output follower input on the dummy side
 xc2d b2n gnd cap_cmim w=5u l=5u

@@ -1,11 +1,13 @@
 .subckt elvnr_tail emp emn vbias en tail0 tail1 tail2 vcc vdig gnd
 
 * reference, 150 uA at typical
+* it runs while en is low, so the bias line and its decoupling already sit at their
+* operating level at the en edge; gated by en, the cap came up from vcc and the
+* amplitude overshot to 1.9 times its final value
 xrref vcc vbias gnd rppd w=1u l=16u
 xqref vbias vbias eref gnd npn13G2 Nx=1
-xmref eref en gnd gnd sg13_lv_nmos w=2u l=0.13u
-* trickle keeps the hbt thermal node alive when en is low
-xtref eref gnd gnd rhigh w=0.5u l=100u
+* always on, a copy of the leg switches at the same current density
+xmref eref vdig gnd gnd sg13_lv_nmos w=2u l=0.13u
 
 * bit enables, en and tail bit
 xnand0 g0b en tail0 vdig gnd elvnr_tail_nand

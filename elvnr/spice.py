@@ -54,12 +54,53 @@ def check_log(text):
             raise SimulationError(f"ngspice: {line.strip()}")
 
 
+def varactor_fixes(deck):
+    """altermod lines for the well diode of every sg13_hv_svaricap in the deck.
+
+    The kit gives this diode vj = 0.1 V and the default temperature law, under
+    which its junction potential goes negative above about 50 C. ngspice then
+    returns NaN for its capacitance and stops at the first timepoint. The model
+    card carries cta, the coefficient of the linear law (tlevc = 1), so that law
+    is selected at every corner. The bank is xbank in elvnr_core, and the core
+    is xcore in elvnr.
+    """
+    paths = []
+    inside = False
+    for line in deck.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = True
+        elif head == ".ends":
+            inside = False
+        elif not inside and head.startswith("x"):
+            cell = [word for word in words[1:] if "=" not in word][-1].lower()
+            prefix = {"elvnr": ".xcore.xbank", "elvnr_core": ".xbank", "elvnr_bank": ""}.get(cell)
+            if prefix is not None:
+                paths.append(head + prefix)
+    return [f"altermod {path}.xvar:dsubw tlevc=1" for path in paths]
+
+
+def with_varactor_fixes(deck):
+    """The deck with the varactor fixes placed first in its .control block."""
+    fixes = varactor_fixes(deck)
+    if not fixes:
+        return deck
+    lines = deck.splitlines()
+    for index, line in enumerate(lines):
+        if line.strip().lower() == ".control":
+            return "\n".join(lines[: index + 1] + fixes + lines[index + 1 :]) + "\n"
+    raise SimulationError("a deck with the varactor needs a .control block for its fix")
+
+
 def run(deck, folder, name, timeout=900):
     """Run one deck in batch mode, one thread, and return its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
-    path.write_text(deck)
+    path.write_text(with_varactor_fixes(deck))
     environment = dict(os.environ, PDK="ihp-sg13g2")
     try:
         done = subprocess.run(

@@ -43,3 +43,53 @@ def test_noise_sigma_scales_with_temperature():
     assert hot / cold == pytest.approx(((105 + 273.15) / (-40 + 273.15)) ** 0.5)
     # 4kTG of 7 mS at 300 K over 500 GHz is 7.6 uA
     assert spice.noise_sigma(26.85) == pytest.approx(7.6e-6, rel=0.01)
+
+
+MACRO_DECK = """elvnr run
+.include cells.spice
+.subckt wrapper a b
+xinner a b elvnr_bank
+.ends wrapper
+xdut vcc vdig 0 en band0 band1 band2 band3 tail0 tail1 tail2 vtune out det det_ref elvnr
+xcore vcc vdig 0 bp bn ct vtune band0 band1 band2 band3 tail0 tail1 tail2 en vbias elvnr_core
+XB bp bn vtune band0 band1 band2 band3 vdig 0 elvnr_bank
+xstage vcc bp bn emp emn ct 0 elvnr_stage
+xq c b e 0 npn13G2 Nx=8
+.control
+set num_threads=1
+tran 1p 1n
+.endc
+.end
+"""
+
+
+def test_varactor_fix_for_each_bank_path():
+    assert spice.varactor_fixes(MACRO_DECK) == [
+        "altermod xdut.xcore.xbank.xvar:dsubw tlevc=1",
+        "altermod xcore.xbank.xvar:dsubw tlevc=1",
+        "altermod xb.xvar:dsubw tlevc=1",
+    ]
+
+
+def test_varactor_fix_goes_first_in_control():
+    lines = spice.with_varactor_fixes(MACRO_DECK).splitlines()
+    control = lines.index(".control")
+    assert lines[control + 1] == "altermod xdut.xcore.xbank.xvar:dsubw tlevc=1"
+    assert lines[control + 4] == "set num_threads=1"
+    assert lines.index("tran 1p 1n") > control + 3
+
+
+def test_deck_without_varactor_is_unchanged():
+    deck = "stage alone\nxstage vcc bp bn emp emn ct 0 elvnr_stage\n.control\nop\n.endc\n.end\n"
+    assert spice.with_varactor_fixes(deck) == deck
+
+
+def test_varactor_deck_without_control_fails():
+    deck = "bank alone\nxbank bp bn vtune b0 b1 b2 b3 vdig 0 elvnr_bank\n.op\n.end\n"
+    with pytest.raises(spice.SimulationError, match="control"):
+        spice.with_varactor_fixes(deck)
+
+
+def test_unknown_altermod_target_fails():
+    with pytest.raises(spice.SimulationError, match="no such device or model"):
+        spice.check_log("Error: no such device or model name xnone.xvar:dsubw\n")
