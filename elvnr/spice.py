@@ -12,7 +12,6 @@ FAILURES = (
     "Timestep too small",
     "simulation(s) aborted",
     "Transient op",
-    "singular matrix",
     "no simulations run",
     "fatal error",
     "Error on line",
@@ -46,7 +45,12 @@ def check_log(text):
     """Raise when an ngspice log shows a failed or non-converged run."""
     if not text.strip():
         raise SimulationError("empty ngspice log")
+
+    # a singular first attempt at the operating point is harmless once a stepping method converges
+    recovered = "stepping completed" in text.lower()
     for line in text.splitlines():
+        if "singular matrix" in line.lower() and not recovered:
+            raise SimulationError(f"ngspice: {line.strip()}")
         for failure in FAILURES:
             if failure.lower() in line.lower():
                 raise SimulationError(f"ngspice: {line.strip()}")
@@ -213,7 +217,9 @@ def macro_deck(
             f"inoise xdut.bp xdut.bn dc 0 trrandom(2 1p 0 {sigma:.4g} 0)",
         ]
     else:
-        swing = 0.3
+        # 0.3 V put about 1.07 V across the base-emitter of a core transistor at
+        # fast_cold with tail code 7, and the first step failed
+        swing = 0.2
         lines += [
             "",
             "* differential start near full swing",

@@ -93,3 +93,12 @@ def test_varactor_deck_without_control_fails():
 def test_unknown_altermod_target_fails():
     with pytest.raises(spice.SimulationError, match="no such device or model"):
         spice.check_log("Error: no such device or model name xnone.xvar:dsubw\n")
+
+
+def test_singular_first_attempt_recovered_by_gmin_stepping_passes():
+    spice.check_log((CASES / "singular_recovered.log").read_text())
+
+
+def test_singular_matrix_without_recovery_fails():
+    with pytest.raises(spice.SimulationError, match="singular matrix"):
+        spice.check_log((CASES / "singular_unrecovered.log").read_text())
