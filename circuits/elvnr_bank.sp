@@ -56,8 +56,8 @@ xcvn vgn bn cap_cmim w=30u l=30u
 xrvp vgp vgbias gnd rppd w=0.5u l=80u
 xrvn vgn vgbias gnd rppd w=0.5u l=80u
 xrwell vtune well gnd rppd w=0.5u l=40u
-* l at its minimum for q, nx=10 for about 50 fF of swing
-xvar vgp well vgn gnd sg13_hv_svaricap w=9.74u l=0.3u Nx=10
+* l at its minimum for q, nx=11 for about 55 fF of swing
+xvar vgp well vgn gnd sg13_hv_svaricap w=9.74u l=0.3u Nx=11
 
 * estimated wire loads
 xwbp bp gnd cparasitic c=3f

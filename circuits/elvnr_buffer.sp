@@ -25,14 +25,11 @@ xc2n e1n b2n cap_cmim w=16u l=16u
 
 * output base bias, about 40 mV below vcc
 * low top resistor keeps base-current rectification from pulling b2p down
-* the lower legs return through an en switch so that en low draws nothing
+* the divider runs while en is low, because a switch at its foot would see vcc
 xr2pt vcc b2p gnd rppd w=2u l=3u
-xr2pb b2p bot gnd rppd w=1u l=60u
+xr2pb b2p gnd gnd rppd w=1u l=60u
 xr2nt vcc b2n gnd rppd w=2u l=3u
-xr2nb b2n bot gnd rppd w=1u l=60u
-* the cascode from vdig holds the switch drain near 0.8 V while en is low, else it sees vcc
-xmbotc bot vdig botm gnd sg13_lv_nmos w=1u l=0.13u
-xmbot botm en gnd gnd sg13_lv_nmos w=1u l=0.13u
+xr2nb b2n gnd gnd rppd w=1u l=60u
 
 * stands in for the output follower input on the dummy side
 xc2d b2n gnd cap_cmim w=5u l=5u

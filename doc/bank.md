@@ -13,7 +13,7 @@ Each band bit drives two local inverters on vdig. The second inverter gives the 
 | on | vdig | 0 V | VGD 1.29 V |
 | off | 0 V | 0.68 V (0.54 vdig) | VGD 0.94 V, drain never below 0.37 V |
 
-The varactor is one sg13_hv_svaricap (w=9.74u, l=0.3u, Nx=10). Its gates are AC coupled to bp and bn through 30u by 30u cap_cmim (about 1.35 pF) and biased at 0.38 vdig (about 0.45 V) through 40 kohm rppd. The well is fed from vtune through 20 kohm rppd and sits at the differential virtual ground, so the well resistance carries no RF current. The gate-to-well voltage runs from about +0.25 V at vtune 0.2 V to -0.85 V at 1.3 V, which is the steepest part of the C-V curve. A higher vtune lowers the capacitance and raises the frequency. The gates cannot sit on the bases directly because at 1.5 V the varactor is in flat accumulation over the whole vtune range (one finger of l=0.8u moved by 5 fF on 37 fF).
+The varactor is one sg13_hv_svaricap (w=9.74u, l=0.3u, Nx=11). Its gates are AC coupled to bp and bn through 30u by 30u cap_cmim (about 1.35 pF) and biased at 0.38 vdig (about 0.45 V) through 40 kohm rppd. The well is fed from vtune through 20 kohm rppd and sits at the differential virtual ground, so the well resistance carries no RF current. The gate-to-well voltage runs from about +0.25 V at vtune 0.2 V to -0.85 V at 1.3 V, which is the steepest part of the C-V curve. A higher vtune lowers the capacitance and raises the frequency. The gates cannot sit on the bases directly because at 1.5 V the varactor is in flat accumulation over the whole vtune range (one finger of l=0.8u moved by 5 fF on 37 fF).
 
 Wire loads of 3 fF (cparasitic) are placed on bp and bn. The bit dividers draw about 23 uA from vdig for every bit that is off, and the varactor gate divider draws 23 uA.
 
@@ -33,24 +33,25 @@ Typical corner (hand run of benches/bank_ac.sp with the typical header of tools/
 
 | Code | C at 0.2 V (fF) | C at 0.75 V (fF) | C at 1.3 V (fF) | G at 0.2 V (mS) | G at 0.75 V (mS) | G at 1.3 V (mS) |
 |---|---|---|---|---|---|---|
-| 0 | 207.0 | 179.6 | 157.1 | 1.46 | 1.19 | 1.03 |
-| 1 | 214.0 | 186.8 | 164.1 | 1.59 | 1.32 | 1.15 |
-| 2 | 221.4 | 193.9 | 171.2 | 1.71 | 1.44 | 1.27 |
-| 4 | 235.3 | 208.0 | 185.4 | 1.96 | 1.69 | 1.53 |
-| 8 | 264.3 | 236.7 | 214.0 | 2.47 | 2.19 | 2.03 |
-| 15 | 313.9 | 286.6 | 263.9 | 3.34 | 3.07 | 2.90 |
+| 0 | 219.6 | 190.5 | 165.9 | 1.55 | 1.26 | 1.08 |
+| 1 | 226.9 | 197.5 | 173.0 | 1.67 | 1.38 | 1.21 |
+| 2 | 234.1 | 204.7 | 180.0 | 1.80 | 1.51 | 1.33 |
+| 4 | 248.2 | 218.8 | 194.1 | 2.05 | 1.76 | 1.58 |
+| 8 | 276.9 | 247.6 | 223.0 | 2.55 | 2.26 | 2.08 |
+| 15 | 326.8 | 297.5 | 272.7 | 3.42 | 3.13 | 2.96 |
 
-The same deck at the other cold corners, at vtune 0.75 V unless stated:
+The same deck at the other corners, at vtune 0.75 V unless stated:
 
 | Corner | LSB (fF) | Swing 0.2 to 1.3 V at code 0 (fF) | C code 0 at 1.3 V (fF) | C code 8 (fF) | G code 15 (mS) |
 |---|---|---|---|---|---|
-| typical | 7.13 | 49.9 | 157.1 | 236.7 | 3.07 |
-| slow_cold | 7.82 | 50.3 | 160.3 | 244.2 | 3.61 |
-| fast_cold | 6.13 | 55.1 | 155.7 | 229.7 | 2.39 |
+| typical | 7.13 | 53.7 | 165.9 | 247.6 | 3.13 |
+| slow_cold | 7.80 | 54.3 | 169.1 | 254.6 | 3.67 |
+| slow_hot | 7.78 | 49.3 | 169.9 | 254.8 | 4.34 |
+| fast_cold | 6.10 | 59.3 | 164.3 | 240.7 | 2.46 |
 
-The slow_hot corner was not run with this deck.
+These runs select the linear temperature law for the varactor's well diode (doc/failures/varactor-well-diode-hot.md), without which the deck stops at slow_hot.
 
-At typical the step per LSB lies between 7.09 and 7.24 fF over codes 1, 2, 4, 8 and 15, and the varactor swing is the same at every code (49.9 fF at code 0, 50.1 fF at code 15). The fifteen off units hold about 56 fF of the code 0 floor (3.7 fF each, from the earlier seven-finger run, where the varactor path held 69 fF). With ten fingers and the larger coupling caps the floor rose by 36 fF with the off units unchanged, so the varactor path now holds about 105 fF at vtune 0.75 V. At code 15 the switches account for about 2.1 mS and the varactor path for the rest.
+At typical the step per LSB lies between 7.04 and 7.14 fF over codes 1, 2, 4, 8 and 15, and the varactor swing is the same at every code (53.7 fF at code 0, 54.1 fF at code 15). The fifteen off units hold about 56 fF of the code 0 floor (3.7 fF each, from the earlier seven-finger run, where the varactor path held 69 fF). With eleven fingers and the larger coupling caps the varactor path holds about 116 fF at vtune 0.75 V, with the off units unchanged. At code 15 the switches account for about 2.1 mS and the varactor path for the rest.
 
 ## Open points
 
