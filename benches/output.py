@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from elvnr import runs, spice  # noqa: E402
+from elvnr import runs, spice, trim  # noqa: E402
 
 
 def main():
@@ -16,6 +16,7 @@ def main():
     print(f"band_code = {codes['band']}")
     print(f"tail_code = {codes['tail']}")
     print(f"out_peak_mv = {peak * 1e3:.2f}")
+    print(f"trim_landing_steps = {trim.landing_steps(peak, codes['tail']):.3f}")
 
 
 if __name__ == "__main__":

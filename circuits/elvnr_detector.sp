@@ -1,11 +1,13 @@
 .subckt elvnr_detector outi det det_ref vbias en vcc gnd
 
 * base bias, one vbe plus about 0.45 V
-* the bias leg returns through an en switch so that en low draws nothing
+* the bias leg returns through an en switch so that en low draws only a trickle
 xrbt vcc vdb gnd rppd w=1u l=12u
 xqb vdb vdb xb gnd npn13G2 Nx=1
 xrbb xb bb gnd rppd w=1u l=24u
 xmb bb en gnd gnd sg13_lv_nmos w=1u l=0.13u
+* the trickle holds the switch drain near 0.8 V while en is low, where it rose to 1.46 V at slow_cold
+xtb bb gnd gnd rhigh w=0.5u l=100u
 
 * detector follower, base ac-coupled from outi
 * 21 kohm and 100 fF put the bias corner near 75 MHz

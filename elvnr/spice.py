@@ -169,7 +169,9 @@ def macro_deck(
         f".include {run_corner['netlist']}",
         f".include {Path.cwd() / 'circuits' / 'elvnr_core.sp'}",
         f".include {Path.cwd() / 'circuits' / 'elvnr.sp'}",
-        ".option method=gear reltol=1e-4",
+        # at fast_cold and 1.57 V the core bases swing 0.55 V above the collectors, and with
+        # the default tolerances of 1 uV and 1 pA the step of one transistor collapsed in steady state
+        ".option method=gear reltol=1e-4 vntol=1e-5 abstol=1e-10",
         "",
         "* supplies through their source resistance",
         f"vsupply vsrc 0 {run_corner['vdd']}",

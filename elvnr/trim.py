@@ -71,6 +71,24 @@ def tail_from_peak(peak, measured_code=MEASURED_TAIL, target=TARGET_PEAK, curren
     return int(np.argmin(np.abs(np.log(predicted / target))))
 
 
+def landing_steps(peak, code, target=TARGET_PEAK, currents=TAIL_CURRENTS):
+    """Distance of a measured peak from the target, in tail steps at the picked code, on a log scale.
+
+    A trim that lands well gives at most 0.5. The step is the current ratio to
+    the next code up, or from the code below at the top code.
+    """
+    peak = _positive(peak, "peak")
+    target = _positive(target, "target peak")
+    currents = np.asarray(currents, dtype=float)
+    if not 0 <= code < len(currents) or len(currents) < 2:
+        raise ValueError(f"code {code} outside the current table")
+    upper = code + 1 if code + 1 < len(currents) else code
+    step = math.log(currents[upper] / currents[upper - 1])
+    if not step > 0:
+        raise ValueError("tail currents must rise with the code")
+    return abs(math.log(peak / target)) / step
+
+
 def trim(
     read_frequency,
     read_detector,

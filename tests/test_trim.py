@@ -234,3 +234,29 @@ def test_trim_raises_on_garbled_readings():
         trim.trim(bad_frequency, good_detector, *detector_transfer(27.0))
     with pytest.raises(ValueError):
         trim.trim(good_frequency, dead_detector, *detector_transfer(27.0))
+
+
+def test_landing_on_target_is_zero_steps():
+    assert trim.landing_steps(0.315, 4) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_landing_half_a_step_either_side():
+    step = trim.TAIL_CURRENTS[5] / trim.TAIL_CURRENTS[4]
+    assert trim.landing_steps(0.315 * math.sqrt(step), 4) == pytest.approx(0.5)
+    assert trim.landing_steps(0.315 / math.sqrt(step), 4) == pytest.approx(0.5)
+
+
+def test_landing_at_the_top_code_uses_the_step_below():
+    step = trim.TAIL_CURRENTS[7] / trim.TAIL_CURRENTS[6]
+    assert trim.landing_steps(0.315 * step**2, 7) == pytest.approx(2.0)
+
+
+def test_landing_of_a_short_output_is_many_steps():
+    # 193 mV at code 7 is more than five steps below 315 mV, a factor of 2 in the step would show
+    assert trim.landing_steps(0.193, 7) == pytest.approx(math.log(0.315 / 0.193) / math.log(3.6 / 3.3))
+
+
+@pytest.mark.parametrize("peak, code", [(0.0, 4), (-0.3, 4), (math.nan, 4), (0.3, 8), (0.3, -1)])
+def test_landing_rejects_garbled_input(peak, code):
+    with pytest.raises(ValueError):
+        trim.landing_steps(peak, code)

@@ -19,7 +19,7 @@ The gate of the output sink comes from an npn13G2 source (Nx=1, base on vbias, e
 
 ## Detector
 
-The detector (circuits/elvnr_detector.sp) is an emitter-follower peak detector. An npn13G2 (Nx=1) takes outi through 100 fF, its base is set by 21 kohm of rhigh from a bias node, and its emitter (det) holds on 1 pF with a 155 uA npn13G2 bleed sink. The replica is identical, with its coupling cap to ground, and gives det_ref from the same bias node. The bias node is one VBE above about 0.45 V and is made by an rppd, a diode-connected npn13G2 and a second rppd in a leg that returns through an en switch.
+The detector (circuits/elvnr_detector.sp) is an emitter-follower peak detector. An npn13G2 (Nx=1) takes outi through 100 fF, its base is set by 21 kohm of rhigh from a bias node, and its emitter (det) holds on 1 pF with a 155 uA npn13G2 bleed sink. The replica is identical, with its coupling cap to ground, and gives det_ref from the same bias node. The bias node is one VBE above about 0.45 V and is made by an rppd, a diode-connected npn13G2 and a second rppd in a leg that returns through an en switch. An rhigh across that switch carries a few uA while en is low, which holds the switch drain near 0.8 V and keeps the diode alive.
 
 det minus det_ref is the rectified peak at the detector base less about VT ln I0(A/VT), so the reading sits well below the out peak and is converted through the table below.
 
