@@ -40,9 +40,9 @@ cdet det 0 10p
 rdetref det_ref 0 1meg
 cdetref det_ref 0 10p
 
-* seeded tank noise, 4kTG of a 7 mS tank at 27 C sampled every 1 ps
+* seeded tank noise, 4kTG of a 7 mS tank at 27 C sampled every 5 ps
 * a balanced transient has nothing else that starts the differential mode
-inoise xdut.bp xdut.bn dc 0 trrandom(2 1p 0 7.6u 0)
+inoise xdut.bp xdut.bn dc 0 trrandom(2 5p 0 3.4u 0)
 
 .control
 set num_threads=1

@@ -12,6 +12,11 @@ from elvnr import measure, netlist, runs, spice  # noqa: E402
 
 TAIL = 7
 CASES = [(band, vtune) for band in (0, 15) for vtune in (0.2, 1.3)]
+
+# at fast_cold and 1.57 V the core bases rise 0.65 V above the collectors at each peak,
+# and with the default truncation tolerance and no step limit the step collapsed there
+OPTIONS = ".option trtol=1"
+MAX_STEP = 0.5e-12
 TOP_NODES = "vcc vdig 0 en band0 band1 band2 band3 tail0 tail1 tail2 vtune out det det_ref".split()
 
 
@@ -37,7 +42,7 @@ def main():
     mos_peak = (0.0, "")
     for band, vtune in CASES:
         name = f"stress_band{band}_vtune{vtune:g}".replace(".", "p")
-        time, waves = runs.startup(corner, band, TAIL, vtune, folder, name, save=probes)
+        time, waves = runs.startup(corner, band, TAIL, vtune, folder, name, save=probes, options=OPTIONS, max_step=MAX_STEP)
 
         # every run must reach a steady oscillation, or its peaks mean nothing
         measure.t90(time, waves[0] - waves[1], runs.ENABLE_TIME, runs.STARTUP_WINDOW)

@@ -54,7 +54,7 @@ def frequency(run_corner, band, tail, vtune, folder, name):
     return measure.frequency(time, base_p - base_n, SETTLE, SETTLE + MEASURE)
 
 
-def startup(run_corner, band, tail, vtune, folder, name, save=("v(xdut.bp)", "v(xdut.bn)", "v(out)", "v(det)", "v(det_ref)"), stop=STARTUP_STOP):
+def startup(run_corner, band, tail, vtune, folder, name, save=("v(xdut.bp)", "v(xdut.bn)", "v(out)", "v(det)", "v(det_ref)"), stop=STARTUP_STOP, options="", max_step=None):
     """A run from the en edge with the seeded tank noise; returns its waveforms."""
     deck = spice.macro_deck(
         run_corner,
@@ -65,9 +65,10 @@ def startup(run_corner, band, tail, vtune, folder, name, save=("v(xdut.bp)", "v(
         start="noise",
         enable_time=ENABLE_TIME,
         save=save,
-        extra=temperature_line(run_corner),
+        extra="\n".join(line for line in (temperature_line(run_corner), options) if line),
         wrdata=f"{name}.txt",
         title=f"elvnr start-up at band {band}, tail {tail}, vtune {vtune}",
+        max_step=max_step,
     )
     spice.run(deck, folder, name)
     return measure.read_wrdata(Path(folder) / f"{name}.txt")

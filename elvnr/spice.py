@@ -129,7 +129,12 @@ def bits(code, width):
     return [(code >> index) & 1 for index in range(width)]
 
 
-def noise_sigma(temp_c, conductance=7e-3, step=1e-12):
+# new noise sample every 5 ps, which holds 95% of the density at 24 GHz; with 1 ps
+# samples a core transistor at full swing at fast_cold stalled the run at 16.5 ns
+NOISE_STEP = 5e-12
+
+
+def noise_sigma(temp_c, conductance=7e-3, step=NOISE_STEP):
     """Standard deviation of a white tank noise current sampled every step.
 
     The density is 4kTG of a 7 mS tank, the budget's loss at the hot corner, so the
@@ -154,6 +159,7 @@ def macro_deck(
     extra="",
     control="",
     wrdata="wave.txt",
+    max_step=None,
 ):
     """Deck of the whole macro with its bench sources and loads.
 
@@ -216,7 +222,7 @@ def macro_deck(
         lines += [
             "",
             "* seeded tank noise, the thermal noise that a transient leaves out",
-            f"inoise xdut.bp xdut.bn dc 0 trrandom(2 1p 0 {sigma:.4g} 0)",
+            f"inoise xdut.bp xdut.bn dc 0 trrandom(2 {NOISE_STEP:g} 0 {sigma:.4g} 0)",
         ]
     else:
         # 0.3 V put about 1.07 V across the base-emitter of a core transistor at
@@ -235,7 +241,7 @@ def macro_deck(
         ".control",
         "set num_threads=1",
         f"save {vectors}" if save else "",
-        f"tran {step:g} {stop:g} {record_from:g}",
+        f"tran {step:g} {stop:g} {record_from:g}" + (f" {max_step:g}" if max_step else ""),
         f"wrdata {wrdata} {vectors}" if save else "",
         control,
         ".endc",

@@ -41,8 +41,9 @@ def test_noise_sigma_scales_with_temperature():
     cold = spice.noise_sigma(-40)
     hot = spice.noise_sigma(105)
     assert hot / cold == pytest.approx(((105 + 273.15) / (-40 + 273.15)) ** 0.5)
-    # 4kTG of 7 mS at 300 K over 500 GHz is 7.6 uA
-    assert spice.noise_sigma(26.85) == pytest.approx(7.6e-6, rel=0.01)
+    # 4kTG of 7 mS at 300 K over 500 GHz is 7.6 uA, and over 100 GHz 3.4 uA
+    assert spice.noise_sigma(26.85, step=1e-12) == pytest.approx(7.6e-6, rel=0.01)
+    assert spice.noise_sigma(26.85) == pytest.approx(3.4e-6, rel=0.01)
 
 
 MACRO_DECK = """elvnr run
