@@ -17,7 +17,7 @@ signoff:
 
 # every band at 12 vtune points, every corner; results go to doc/results/sweep.txt
 sweep:
-	$(PYTHON) tools/sweep.py --config $(CONFIG) --output doc/results/sweep.txt
+	$(PYTHON) tools/sweep.py --output doc/results/sweep.txt
 
 plots:
 	$(PYTHON) tools/plots.py

@@ -33,7 +33,7 @@ The plan of the macro was reviewed before design work, by working concrete cases
      - function and start-up at slow_cold and fast_cold; log tests with a failed operating point
    * - A tuning sweep of 195 start-up transients a corner overruns the run limit and CI.
      - CI time
-     - Frequency runs start from a differential initial condition and last 4 ns. The tuning bench runs 35 runs, a separate kvco bench 112, and the 12-point sweep is a make target.
+     - Frequency runs start from a differential initial condition and last 2.5 ns. The tuning bench runs 35 runs, a separate kvco bench 112, and the 12-point sweep is a make target. One run of the whole of CI on a clean clone took 37 minutes on 8 cores.
      - wall time of each bench in the CI log
    * - A part is trimmed at 27 C and 1.5 V and used at 105 C or at 1.43 V and -40 C with the same codes, but a bench that trims at the corner itself picks new codes and hides the drift.
      - hides misses of tuning and output rows

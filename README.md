@@ -19,32 +19,34 @@ elvnr is a trimmed voltage-controlled oscillator for the 24 GHz industrial radar
                   peak detector ── det, det_ref
 ```
 
-Every block is first-cut transistors from the schematic. Nothing is drawn yet.
-
 ## Results
 
-All figures below come from the schematic, at the typical corner (tt, 1.5 V, 27 C, vdig 1.2 V), each from one run of `signoff sim signoff/elvnr.toml BENCH --corner typical` with the circuits of this revision. Rows that need codes run the production trim at 27 C, 1.5 V and vdig 1.2 V first and hold its codes (band 8, tail 7 at typical). The figures at the other corners are printed by `signoff run signoff/elvnr.toml` in CI. Rows not met are listed in signoff/pending with their reasons.
+Every figure below comes from the schematic, from one run of `.ci/run` (`signoff run signoff/elvnr.toml`) on a clean clone of this revision, 2026-12-25. The corners are typical (tt, 1.5 V, 27 C, vdig 1.2 V), slow_cold (ss, 1.43 V, -40 C, vdig 1.14 V), slow_hot (ss, 1.43 V, 105 C) and fast_cold (ff, 1.57 V, -40 C, vdig 1.26 V), with resistors, capacitors and HBTs at their matching corners. The stress rows run every corner at 1.57 V. Rows that need codes run the production trim at 27 C, 1.5 V and vdig 1.2 V with the corner's process and hold those codes at the corner, which picked band 6 or 7 at typical, band 1 at both slow corners and band 13 at fast_cold, with tail code 7 everywhere.
 
-| Row | Limit | Figure at typical | Bench | Status |
-|---|---|---|---|---|
-| function_typical | 22.5 to 26 GHz | 24.292 GHz | function | met |
-| function_corners | at least 100 mV | 163.9 mV | function | met |
-| tuning_low | at most 23.8 GHz | 23.660 GHz | tuning | met |
-| tuning_high | at least 24.5 GHz | 24.637 GHz | tuning | met |
-| band_overlap | at least 25% | 568% | tuning | met |
-| conductance_ratio | at least 2 | 2.204 | conductance | met |
-| common_mode_stability | no unstable common-mode resonance | 0 | conductance | met |
-| startup_time | at most 10 ns | see below | startup | |
-| vce_peak | under 1.5 V at 1.57 V | see below | stress | |
-| mos_peak | under 1.3 V at 1.57 V | see below | stress | |
-| output_corners | 250 to 400 mV | 193.3 mV | output | missed |
-| output_mismatch | 250 to 400 mV, 30 samples | 177.3 to 203.4 mV | output | missed |
-| supply_current | at most 26 mA | 17.31 mA | supply | met |
-| model_agreement | at most 3% | 0.378% | model | met |
-| phase_noise (stretch) | at most -90 dBc/Hz | -101.3 dBc/Hz (Leeson estimate) | noise | met |
-| kvco_low, kvco_high (stretch) | 0.5 to 1.5 of band mean | see below | kvco | |
+| Row | Limit | typical | slow_cold | slow_hot | fast_cold | Status |
+|---|---|---|---|---|---|---|
+| function_typical (GHz) | 22.5 to 26 | 24.03 | | | | met |
+| function_corners (mV) | at least 100 | 163.1 | 124.8 | 55.3 | 254.3 | open at slow_hot |
+| tuning_low (GHz) | at most 23.8 | 23.609 | 23.619 | 23.582 | 23.519 | met |
+| tuning_high (GHz) | at least 24.5 | 24.713 | 24.755 | 24.603 | 24.689 | met |
+| band_overlap (%) | at least 25 | 646 | 559 | 546 | 760 | met |
+| conductance_ratio | at least 2 | 2.26 | 2.86 | 1.61 | 2.60 | open at slow_hot |
+| common_mode_stability | 0 unstable resonances | 0 | 0 | 0 | 0 | met |
+| startup_time (ns) | at most 10 | 1.39 | 1.99 | 2.26 | 1.00 | met |
+| vce_peak at 1.57 V (V) | at most 1.5 | 1.378 | 1.368 | 1.153 | 1.454 | met |
+| mos_peak at 1.57 V (V) | at most 1.3 | 1.281 | 1.211 | 1.237 | 1.325 | open at fast_cold |
+| output_corners (mV) | 250 to 400 | 196.6 | 158.2 | 106.4 | 273.1 | open |
+| output_mismatch (mV), 30 samples | 250 to 400 | 177.5 to 203.3 | | | | open |
+| trim_landing (tail steps) | at most 0.5 | 5.4 | 7.9 | 12.5 | 1.6 | open |
+| supply_current (mA) | at most 26 | 17.25 | | | | met |
+| model_agreement (%) | at most 3 | 0.53 | 0.51 | 0.65 | 0.49 | met |
+| phase_noise, stretch (dBc/Hz) | at most -90 | -101.5 | -102.3 | -94.8 | -105.6 | met |
+| kvco_low, stretch | at least 0.5 | 0.846 | 0.787 | 0.842 | 0.849 | met |
+| kvco_high, stretch | at most 1.5 | 1.242 | 1.253 | 1.223 | 1.250 | met |
 
-Frequency runs start near full swing and measure over 1 ns after 1.5 ns of settling. They read about 0.2% higher than runs of 16 ns.
+The verdict of that run is SIGNOFF OPEN: every row that fails stands in signoff/pending with its reason, and the planted fault coil_coupling_sign was caught by function_typical. The phase noise is a Leeson estimate from .noise at the bias point and the loaded tank Q, not a periodic noise analysis. trim_landing is the project's own row for the distance of the trimmed output from 315 mV. Frequency runs start near full swing and measure over 1 ns after 1.5 ns of settling. They read about 0.2% higher than runs of 16 ns.
+
+Nothing is drawn or extracted yet, so every figure is from the schematic with estimated wire loads.
 
 ## Pins
 
@@ -60,7 +62,7 @@ Frequency runs start near full swing and measure over 1 ns after 1.5 ns of settl
 | out | output | RF | single-ended, AC-coupled on chip, drives 50 ohm to ground |
 | det, det_ref | output | DC | detector output and its replica; the tester reads det minus det_ref |
 
-The bias reference runs while en is low and draws about 150 uA (doc/failures/bias-precharge-overshoot.md).
+While en is low the bias reference (about 150 uA) and the buffer's base dividers (about 80 uA a side) keep running (doc/failures/bias-precharge-overshoot.md, doc/failures/buffer-bias-switch-stress.md).
 
 ## Files
 
