@@ -26,7 +26,7 @@ The plan of the macro was reviewed before design work, by working concrete cases
    * - vdig of 1.32 V puts 1.32 V across the gate of an on bank switch.
      - blocks mos_peak
      - vdig is 1.14 to 1.26 V. An on switch has its source and drain pulled to ground, an off switch to about 0.6 V.
-     - stress bench at fast_cold, tail 7, bands 0 and 15, both vtune ends
+     - stress bench at every corner at 1.57 V, tail 7, bands 0 and 15, both vtune ends; in the CI run of 2026-12-25 the on switches reach 1.325 V at fast_cold, which is open
    * - npn13G2 devices that en or a tail bit turns off carry no current, and the cold runs stall in the self-heating node.
      - blocks cold corners
      - Every switched npn13G2 keeps a trickle of about 1 uA through an rhigh across its emitter switch. Every bench fails on a log that shows a failed operating point.

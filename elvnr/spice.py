@@ -129,8 +129,8 @@ def bits(code, width):
     return [(code >> index) & 1 for index in range(width)]
 
 
-# new noise sample every 5 ps, which holds 95% of the density at 24 GHz; with 1 ps
-# samples a core transistor at full swing at fast_cold stalled the run at 16.5 ns
+# new noise sample every 5 ps: 95% of the density at 24 GHz and a reach of 100 GHz,
+# with fewer current steps for the solver than samples every 1 ps
 NOISE_STEP = 5e-12
 
 

@@ -44,7 +44,7 @@ Every figure below comes from the schematic, from one run of `.ci/run` (`signoff
 | kvco_low, stretch | at least 0.5 | 0.846 | 0.787 | 0.842 | 0.849 | met |
 | kvco_high, stretch | at most 1.5 | 1.242 | 1.253 | 1.223 | 1.250 | met |
 
-The verdict of that run is SIGNOFF OPEN: every row that fails stands in signoff/pending with its reason, and the planted fault coil_coupling_sign was caught by function_typical. The phase noise is a Leeson estimate from .noise at the bias point and the loaded tank Q, not a periodic noise analysis. trim_landing is the project's own row for the distance of the trimmed output from 315 mV. Frequency runs start near full swing and measure over 1 ns after 1.5 ns of settling. They read about 0.2% higher than runs of 16 ns.
+The verdict of that run is SIGNOFF OPEN: every row that fails stands in signoff/pending with its reason, and the planted fault coil_coupling_sign was caught by function_typical. The phase noise is a Leeson estimate from .noise at the bias point and the loaded tank Q, not a periodic noise analysis. trim_landing is the project's own row for the distance of the trimmed output from 315 mV. Frequency runs start near full swing and measure over 1 ns after 1.5 ns of settling. A comparison made with an earlier revision of the schematic showed them reading about 0.2% higher than runs of 16 ns. It was not repeated for this revision.
 
 Nothing is drawn or extracted yet, so every figure is from the schematic with estimated wire loads.
 
@@ -62,7 +62,7 @@ Nothing is drawn or extracted yet, so every figure is from the schematic with es
 | out | output | RF | single-ended, AC-coupled on chip, drives 50 ohm to ground |
 | det, det_ref | output | DC | detector output and its replica; the tester reads det minus det_ref |
 
-While en is low the bias reference (about 150 uA) and the buffer's base dividers (about 80 uA a side) keep running (doc/failures/bias-precharge-overshoot.md, doc/failures/buffer-bias-switch-stress.md).
+While en is low the bias reference and the buffer's base dividers keep running (doc/failures/bias-precharge-overshoot.md, doc/failures/buffer-bias-switch-stress.md), and an operating point of the whole macro at typical with en low (schematic, 2026-12-25) draws 0.50 mA from vcc and 0.11 mA from vdig. The vdig current is the bank's bias dividers. The specification has no row for the current of a disabled macro.
 
 ## Files
 

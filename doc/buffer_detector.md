@@ -2,7 +2,7 @@
 
 ## Buffer
 
-The buffer (circuits/elvnr_buffer.sp) takes bp through two emitter followers into the 50 ohm load. The first follower (npn13G2, Nx=4) has its collector at vcc and drives a 380 fF cap_cmim into the base of the output follower (Nx=12). That base is biased about 40 mV below vcc by an rppd divider whose lower leg returns to ground. The divider draws about 80 uA a side while en is low, because a switch at its foot would see vcc (doc/failures/buffer-bias-switch-stress.md). The output follower has an sg13_lv_nmos sink on its emitter (outi) and drives out through 1.5 pF.
+The buffer (circuits/elvnr_buffer.sp) takes bp through two emitter followers into the 50 ohm load. The first follower (npn13G2, Nx=4) has its collector at vcc and drives a 380 fF cap_cmim into the base of the output follower (Nx=12). That base is biased about 40 mV below vcc by an rppd divider whose lower leg returns to ground. The divider keeps drawing current while en is low (about 90 uA a side by its resistor values, not simulated alone), because a switch at its foot would see vcc (doc/failures/buffer-bias-switch-stress.md). The output follower has an sg13_lv_nmos sink on its emitter (outi) and drives out through 1.5 pF.
 
 Each first follower has an npn13G2 sink (Nx=6) whose base is fed from vbias through 5 kohm and ac-coupled to the opposite base through 54 fF. The sink current therefore rises while its own follower falls, which lets the follower slew the interstage node at full swing. A dummy follower with the same sink and coupling sits on bn, so both bases see the same load.
 

@@ -13,7 +13,7 @@ Magic does not extract the svaricap, so the core needs its own extracted netlist
 - all of the wiring capacitance that Magic extracts, not a share of it
 - the series resistance of the base, emitter, coil-pin and bank wiring, vias included
 
-A netlist that drops the wire resistance reads a higher conductance ratio than the silicon (0.3 ohm between the coil pin and the tank capacitors adds about 1.1 mS of tank loss), and one that holds half of the wiring capacitance reads a frequency about 2.5% high, more than the bank has to spare.
+A netlist that drops the wire resistance reads a higher conductance ratio than the silicon (by a hand estimate, not a run, 0.3 ohm between the coil pin and the tank capacitors adds about 1.1 mS of tank loss), and one that holds half of the wiring capacitance reads a frequency too high by about 2.5% for 40 fF of wiring a side, more than the bank has to spare.
 
 ## Conductance of the extracted core
 

@@ -4,4 +4,4 @@ The stress bench failed at typical and 1.57 V, tail code 7, band 0 and vtune 0.2
 
 The reference was gated by en. While en was low, the bias line and its 0.9 pF decoupling rested at vcc, and after the en edge the reference diode took about 2 ns to pull the line down to its 0.85 V operating level. In the meantime every tail leg ran with excess base drive, and the amplitude overshot to 1.9 times its final value before it settled (1.5 V run of the same case, schematic, 20 ns). With the decoupling cap removed the overshoot was still 1.47 times, with the ringing described in bias-line-ringing.md.
 
-The reference now runs while en is low, so the line and its cap already sit at their operating level at the en edge. Its emitter switch is held on from vdig and remains only as a copy of the leg switches. The overshoot in the same 1.5 V case fell to 1.10 times, and oscillation begins about 0.5 ns later. The cost is the reference current of about 150 uA while en is low. The specification has no row for the current of a disabled macro.
+The reference now runs while en is low, so the line and its cap already sit at their operating level at the en edge. Its emitter switch is held on from vdig and remains only as a copy of the leg switches. The overshoot in the same 1.5 V case fell to 1.10 times, and oscillation begins about 0.5 ns later (4 ns runs of that case, schematic). The cost is the reference current while en is low, 150 uA by design. Together with the buffer dividers, an operating point of the whole macro at typical with en low (schematic, 2026-12-25) draws 0.50 mA from vcc and 0.11 mA from vdig. The specification has no row for the current of a disabled macro.

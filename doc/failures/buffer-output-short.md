@@ -8,6 +8,6 @@ The output follower still compresses. Between b2p and outi it has a gain of abou
 
 The compression also makes the out peak far from linear in the base amplitude (gain 0.73 at 0.15 V per base, 0.53 at 0.4 V, 0.46 at 0.5 V), which the tail-ratio scaling of the trim assumes.
 
-A third attempt raised the current of the first follower's sink. With benches/buffer_tran.sp at typical and 0.35 V per base (8 ns runs), the sink at Nx=6 gave 198 mV out peak, the sink at Nx=12 gave 213 mV for 1.3 mA more, and the sink at Nx=18 with the first follower at Nx=8 gave 214 mV for 2.2 mA more. The base loading grew from 32 to 45 and 61 fF, which would move the tuning range down, so the sink stays at Nx=6.
+A third attempt raised the current of the first follower's sink. With benches/buffer_tran.sp at typical and 0.35 V per base (8 ns runs, schematic), the sink at Nx=6 gave 198 mV out peak, the sink at Nx=12 gave 213 mV for 1.3 mA more, and the sink at Nx=18 with the first follower at Nx=8 gave 214 mV for 2.2 mA more. The base loading grew from 32 to 45 and 61 fF, which would move the tuning range down, so the sink stays at Nx=6.
 
 Open. Reaching 315 mV needs either more swing on the bases (about 0.55 V peak), a larger buffer budget than 10.5 mA, or a different output stage, and this must be decided at the architecture level.
