@@ -13,6 +13,11 @@ TEST_CONDITIONS = {"vdd": 1.5, "vdig": 1.2, "temp": 27.0}
 SETTLE = 1.5e-9
 MEASURE = 1e-9
 
+# gear at 1 ps read 0.75% low at 24 GHz; trapezoidal at 0.5 ps reads within 0.1%
+# of the converged frequency at the cost of gear at 0.5 ps (doc/frequency-step.md)
+FREQUENCY_METHOD = "trap"
+FREQUENCY_STEP = 0.5e-12
+
 # start-up runs: en edge, then long enough that the last two windows can agree
 STARTUP_STOP = 20e-9
 STARTUP_WINDOW = 2e-9
@@ -34,7 +39,7 @@ def temperature_line(run_corner):
     return f".temp {run_corner['temp']:g}"
 
 
-def frequency(run_corner, band, tail, vtune, folder, name):
+def frequency(run_corner, band, tail, vtune, folder, name, method=FREQUENCY_METHOD, step=FREQUENCY_STEP):
     """Oscillation frequency in Hz of a run that starts near full swing."""
     deck = spice.macro_deck(
         run_corner,
@@ -43,6 +48,8 @@ def frequency(run_corner, band, tail, vtune, folder, name):
         vtune,
         SETTLE + MEASURE,
         start="ic",
+        step=step,
+        method=method,
         save=("v(xdut.bp)", "v(xdut.bn)"),
         record_from=SETTLE - 0.2e-9,
         extra=temperature_line(run_corner),

@@ -160,6 +160,7 @@ def macro_deck(
     control="",
     wrdata="wave.txt",
     max_step=None,
+    method="gear",
 ):
     """Deck of the whole macro with its bench sources and loads.
 
@@ -177,7 +178,7 @@ def macro_deck(
         f".include {Path.cwd() / 'circuits' / 'elvnr.sp'}",
         # at fast_cold and 1.57 V the core bases swing 0.55 V above the collectors, and with
         # the default tolerances of 1 uV and 1 pA the step of one transistor collapsed in steady state
-        ".option method=gear reltol=1e-4 vntol=1e-5 abstol=1e-10",
+        f".option method={method} reltol=1e-4 vntol=1e-5 abstol=1e-10",
         "",
         "* supplies through their source resistance",
         f"vsupply vsrc 0 {run_corner['vdd']}",
