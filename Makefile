@@ -1,25 +1,36 @@
-PYTHON ?= python3
 CONFIG := signoff/elvnr.toml
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+READY := $(VENV)/installed
+
+# benches call python3, which must be the environment's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: test unit signoff function sweep plots clean
+
+# python environment, made when it is missing
+$(READY): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $(READY)
 
 # the test command of the README: unit tests, then one whole-macro run at typical
 test: unit function
 
-unit:
+unit: $(READY)
 	$(PYTHON) -m pytest -q tests
 
-function:
+function: $(READY)
 	signoff sim $(CONFIG) function --corner typical
 
-signoff:
+signoff: $(READY)
 	signoff run $(CONFIG)
 
 # every band at 12 vtune points, every corner; results go to doc/results/sweep.txt
-sweep:
+sweep: $(READY)
 	$(PYTHON) tools/sweep.py --output doc/results/sweep.txt
 
-plots:
+plots: $(READY)
 	$(PYTHON) tools/plots.py
 
 clean:

@@ -2,7 +2,8 @@
 
 The model takes its parameters from block simulations at this corner: .ac of one
 npn13G2 of the stage at two bias currents (rb, Cpi, Cmu, gm, ro, then Cje and tf),
-.ac of the coil, and .ac of the loaded core and of the stage at each band code.
+.ac of the coil, .ac of the stage with its tail, and .ac of the loaded core at each band code.
+The tank is the coil plus the loaded core less the simulated stage.
 """
 
 import math
@@ -120,12 +121,15 @@ def main():
     }
     coil = coil_fit(corner, codes["band"], code, folder)
 
-    worst = 0.0
+    # the simulated stage, so that an error of the model's own core is never calibrated away
     omega = 2 * math.pi * NOMINAL
+    simulated_stage = runs.side_admittance(corner, codes["band"], code, runs.STAGE, NOMINAL, folder, "stage")
+
+    worst = 0.0
     for band in BANDS:
-        # everything on the tank nodes that the model's core does not hold, at the nominal frequency
+        # bank, varactor, buffer and detector: the loaded core less the simulated stage
         loaded = runs.side_admittance(corner, band, code, runs.LOADED_CORE, NOMINAL, folder, f"loaded_{band}")
-        rest = loaded - model.core_admittance(omega, stage, stage["gm"])
+        rest = loaded - simulated_stage
         tank = dict(coil, C=coil["C"] + rest.imag / omega, G=coil["G"] + rest.real)
 
         predicted = model.steady_state(stage, tank)["frequency"]

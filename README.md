@@ -77,12 +77,7 @@ While en is low the bias reference and the buffer's base dividers keep running (
 
 ## Running
 
-A fresh machine needs ngspice, make, Python 3 with venv, the IHP SG13G2 PDK under PDK_ROOT, and the `signoff` command. `signoff` is the project's sign-off and a tool this project needs: only a last line of SIGNOFF PASS is signed off. Set up the Python environment once:
-
-    python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
-    export PATH=$PWD/build/venv/bin:$PATH
-
-Then
+A fresh machine needs ngspice, make, Python 3 with venv, the IHP SG13G2 PDK under PDK_ROOT, and the `signoff` command. `signoff` is the project's sign-off and a tool this project needs: only a last line of SIGNOFF PASS is signed off. Every make target creates the Python environment in build/venv from requirements.txt when it is missing.
 
     make function
 
