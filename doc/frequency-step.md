@@ -1,0 +1,19 @@
+# Frequency step
+
+Integration error of a transient shows up as frequency, and at 24 GHz it is larger than a band step. Every run that reads a frequency integrates by the trapezoidal rule with a 0.5 ps step (elvnr/runs.py). The kvco bench keeps gear at 1 ps, because it only forms ratios of frequencies to their band mean, where a uniform scale cancels.
+
+The table comes from one run of `python tools/frequency_step.py` (schematic, typical, band 8, tail code 4, vtune 0.75 V, 2026-12-25) with the frequency run of the benches (start near full swing, 1.5 ns of settling, 1 ns of measurement). The error is taken against the gear run at 0.125 ps. The machine was loaded by other runs, so the times only compare the methods.
+
+| Method | Step (ps) | Frequency (GHz) | Error (%) | Run time (s) |
+|---|---|---|---|---|
+| gear | 1 | 23.9192 | -0.736 | 5.8 |
+| gear | 0.5 | 24.0475 | -0.204 | 9.3 |
+| gear | 0.25 | 24.0838 | -0.053 | 18.5 |
+| gear | 0.125 | 24.0966 | 0 | 40.3 |
+| trapezoidal | 1 | 24.0457 | -0.211 | 4.7 |
+| trapezoidal | 0.5 | 24.0820 | -0.061 | 7.2 |
+| trapezoidal | 0.25 | 24.0939 | -0.011 | 12.0 |
+
+Both series fall with the square of the step. Extrapolated from their two finest runs they converge at 24.101 GHz (gear) and 24.098 GHz (trapezoidal), so the trapezoidal rule at 0.5 ps reads about 0.07% low, within the 0.1% that the frequency runs need, for 1.2 times the run time of gear at 1 ps.
+
+The function deck integrates in the same way at 0.5 ps. The start-up, output, stress and supply runs keep gear, because they read amplitudes and voltages, and gear damps the ringing that the trapezoidal rule leaves after the en edge.
