@@ -16,4 +16,4 @@ The table comes from one run of `python tools/frequency_step.py` (schematic, typ
 
 Both series fall with the square of the step. Extrapolated from their two finest runs they converge at 24.101 GHz (gear) and 24.098 GHz (trapezoidal), so the trapezoidal rule at 0.5 ps reads about 0.07% low, within the 0.1% that the frequency runs need, for 1.2 times the run time of gear at 1 ps.
 
-The function deck integrates in the same way at 0.5 ps. The start-up, output, stress and supply runs keep gear, because they read amplitudes and voltages, and gear damps the ringing that the trapezoidal rule leaves after the en edge.
+The function deck integrates in the same way at 0.5 ps. The start-up, output, stress and supply runs keep gear at their own steps. They read amplitudes and voltages rather than frequency, and gear is the method with which their runs through the en edge converged.
