@@ -1,13 +1,40 @@
 .subckt elvnr_tail emp emn vbias en tail0 tail1 tail2 vcc vdig gnd
 
-* reference, 150 uA at typical
-* it runs while en is low, so the bias line and its decoupling already sit at their
-* operating level at the en edge; gated by en, the cap came up from vcc and the
-* amplitude overshot to 1.9 times its final value
-xrref vcc vbias gnd rppd w=1u l=16u
-xqref vbias vbias eref gnd npn13G2 Nx=1
-* always on, a copy of the leg switches at the same current density
-xmref eref vdig gnd gnd sg13_lv_nmos w=2u l=0.13u
+* ptat core, 50 uA a branch at 27 c
+* the current is vt ln 8 over xrr2, whose rppd moves only 170 ppm/k
+xmr1 pg pg vcc vcc sg13_lv_pmos w=10u l=0.5u ng=2
+xmr2 vr pg vcc vcc sg13_lv_pmos w=10u l=0.5u ng=2
+* nx 1 against nx 8 for the vbe difference
+xqr1 vr vr gnd gnd npn13G2 Nx=1
+xqr2 pg vr er2 gnd npn13G2 Nx=8
+* about 1.05 kohm, 54 mV at 27 c
+xrr2 er2 gnd gnd rppd w=1u l=4u
+
+* bias line driver, six times the core branch into two units at the leg density
+* a separate diode keeps the leg base current out of the ptat loop
+xmr3 vbias pg vcc vcc sg13_lv_pmos w=60u l=0.5u ng=12
+xqr3 vbias vbias er3 gnd npn13G2 Nx=2
+* replica of the leg switches, two units wide
+xmr3s er3 rg gnd gnd sg13_lv_nmos w=4u l=0.13u
+
+* replica gate at 0.8 vcc, about 2.7 uA
+* this equals vdig at every corner (1.144, 1.2, 1.256 V) and never comes from vdig,
+* so the bias line holds its level while vdig is still down
+xrg0 vcc rg gnd rhigh w=0.5u l=40u
+xrg1 rg rg1 gnd rhigh w=0.5u l=40u
+xrg2 rg1 rg2 gnd rhigh w=0.5u l=40u
+xrg3 rg2 rg3 gnd rhigh w=0.5u l=40u
+xrg4 rg3 gnd gnd rhigh w=0.5u l=40u
+
+* start-up
+* with the core off, ss sits at ground and xmsu pulls vr up
+* once the core runs, xmss is in triode and holds ss within 0.1 V of vcc, so xmsu leaks only pA
+xmss ss pg vcc vcc sg13_lv_pmos w=2u l=0.5u
+* 540 kohm, 2.8 uA
+xrss0 ss ssm gnd rhigh w=0.5u l=100u
+xrss1 ssm gnd gnd rhigh w=0.5u l=100u
+* long and narrow to limit the kick to a few uA
+xmsu vr ss vcc vcc sg13_lv_pmos w=0.5u l=2u
 
 * bit enables, en and tail bit
 xnand0 g0b en tail0 vdig gnd elvnr_tail_nand
@@ -48,7 +75,7 @@ xtn2 en2 gnd gnd rhigh w=0.5u l=100u
 
 * bias line decoupling, about 0.9 pF
 * without it the tail bases couple the emitter swing onto vbias and the amplitude rings at about 190 MHz
-* the series rppd keeps the cap, charged to vcc while en is low, from driving the legs hard at the en edge
+* the cap sits behind about 130 ohm of rppd
 xrvb vbias vbf gnd rppd w=2u l=1u
 xcvb vbf gnd cap_cmim w=24u l=24u
 

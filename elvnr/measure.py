@@ -359,3 +359,32 @@ def unstable_resonances(admittance):
     crossings = np.nonzero((admittance.imag[:-1] < 0) & (admittance.imag[1:] >= 0))[0]
     real = 0.5 * (admittance.real[crossings] + admittance.real[crossings + 1])
     return len(crossings), int(np.sum(real < 0))
+
+
+def level_at(t, v, time):
+    """Value of v at time, linearly interpolated; time must lie inside the record."""
+    t, v = _waveform(t, v)
+    if not np.isfinite(time) or time < t[0] or time > t[-1]:
+        raise ValueError(f"{time:.6g} s is outside the record")
+    return float(np.interp(time, t, v))
+
+
+def amplitude_change(t, v, window):
+    """Mean cycle amplitude over the last window and its relative change from the window before."""
+    t, v = _waveform(t, v)
+    if not window > 0:
+        raise ValueError("window must be positive")
+    end = t[-1]
+    if end - 2 * window < t[0]:
+        raise ValueError("record shorter than two windows")
+    settled = t >= end - 2 * window
+    middles, amplitudes = cycle_amplitudes(t[settled], v[settled])
+    last = middles >= end - window
+    before = ~last
+    if last.sum() < MIN_AMPLITUDE_CYCLES or before.sum() < MIN_AMPLITUDE_CYCLES:
+        raise ValueError("too few cycles in the settling windows")
+    final = float(np.mean(amplitudes[last]))
+    earlier = float(np.mean(amplitudes[before]))
+    if not final > 0:
+        raise ValueError("no amplitude in the last window")
+    return final, abs(final - earlier) / final

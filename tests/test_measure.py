@@ -447,3 +447,48 @@ def test_resonance_sweep_rejects_nan_and_a_single_point():
         measure.unstable_resonances([1 + 1j, np.nan])
     with pytest.raises(ValueError):
         measure.unstable_resonances([1 + 1j])
+
+
+# level_at and amplitude_change
+
+
+def test_level_at_interpolates_a_ramp():
+    t = np.array([0.0, 1e-6, 2e-6])
+    v = np.array([0.0, 1.5, 1.5])
+    assert measure.level_at(t, v, 0.5e-6) == pytest.approx(0.75)
+    assert measure.level_at(t, v, 1.5e-6) == pytest.approx(1.5)
+
+
+def test_level_at_rejects_a_time_outside_the_record_and_nan():
+    t = np.array([0.0, 1e-6, 2e-6])
+    with pytest.raises(ValueError, match="outside"):
+        measure.level_at(t, np.ones(3), 3e-6)
+    with pytest.raises(ValueError):
+        measure.level_at(t, np.array([0.0, np.nan, 1.0]), 1e-6)
+
+
+def test_amplitude_change_of_a_steady_tone():
+    t = np.arange(0, 6e-9, 0.5e-12)
+    v = 0.4 * np.sin(2 * np.pi * 24e9 * t)
+    amplitude, change = measure.amplitude_change(t, v, 2e-9)
+    assert amplitude == pytest.approx(0.4, rel=0.005)
+    assert change < 1e-3
+
+
+def test_amplitude_change_of_a_growing_and_a_decaying_tone():
+    t = np.arange(0, 8e-9, 0.5e-12)
+    carrier = np.sin(2 * np.pi * 24e9 * t)
+    # 2 ns apart, an envelope of exp(t/20 ns) moves by about 10%, either way
+    growing = measure.amplitude_change(t, 0.1 * np.exp(t / 20e-9) * carrier, 2e-9)
+    decaying = measure.amplitude_change(t, 0.1 * np.exp(-t / 20e-9) * carrier, 2e-9)
+    assert growing[1] == pytest.approx(1 - np.exp(-0.1), rel=0.05)
+    assert decaying[1] == pytest.approx(np.exp(0.1) - 1, rel=0.05)
+
+
+def test_amplitude_change_rejects_a_short_or_flat_record():
+    t = np.arange(0, 3e-9, 0.5e-12)
+    with pytest.raises(ValueError):
+        measure.amplitude_change(t, np.sin(2 * np.pi * 24e9 * t), 2e-9)
+    t = np.arange(0, 6e-9, 0.5e-12)
+    with pytest.raises(ValueError):
+        measure.amplitude_change(t, np.ones_like(t), 2e-9)
