@@ -133,6 +133,9 @@ def sequence_case(run_corner, folder):
     voltage["0"] = numpy.zeros_like(time)
     supply_vce, supply_mos = peaks.terminal_peaks(found, voltage)
     supply_current = float(waves[-1][-1])
+    ramped = time >= RAMP
+    headroom = float(numpy.min((voltage["vcc"] - voltage["xdut.vbias"])[ramped]))
+    held_bias = float(voltage["xdut.vbias"][-1])
 
     # the picosecond part starts from the operating point that the ramp reached
     held = sources(run_corner, vdd, 0, "vdig", SEQUENCE_BAND, SEQUENCE_TAIL)
@@ -154,6 +157,7 @@ def sequence_case(run_corner, folder):
     voltage = dict(zip(nodes, waves[2:]))
     voltage["0"] = numpy.zeros_like(time)
     digital_vce, digital_mos = peaks.terminal_peaks(found, voltage)
+    headroom = min(headroom, float(numpy.min(voltage["vcc"] - voltage["xdut.vbias"])))
     amplitude, change = measure.amplitude_change(time, waves[0] - waves[1], runs.STARTUP_WINDOW)
 
     vce_peak = max(supply_vce, digital_vce)
@@ -161,6 +165,8 @@ def sequence_case(run_corner, folder):
     print(f"worst npn13G2 in sequence: {vce_peak[1]}")
     print(f"worst lv MOS pair in sequence: {mos_peak[1]}")
     print(f"sequence_reference_ua = {held_current * 1e6:.2f}")
+    print(f"sequence_bias_vdig_low_v = {held_bias:.4f}")
+    print(f"sequence_bias_headroom_min_v = {headroom:.4f}")
     print(f"sequence_amplitude_v = {amplitude:.4f}")
     print(f"sequence_vce_peak_v = {vce_peak[0]:.4f}")
     print(f"sequence_mos_peak_v = {mos_peak[0]:.4f}")
