@@ -6,4 +6,4 @@ The reference was gated by en. While en was low, the bias line and its 0.9 pF de
 
 The reference now runs while en is low, so the line and its cap already sit at their operating level at the en edge. Its emitter switch is held on from vdig and remains only as a copy of the leg switches. The overshoot in the same 1.5 V case fell to 1.10 times, and oscillation begins about 0.5 ns later (4 ns runs of that case, schematic). The cost is the reference current while en is low, 150 uA by design. Together with the buffer dividers, an operating point of the whole macro at typical with en low (schematic, 2026-12-25) draws 0.50 mA from vcc and 0.11 mA from vdig. The specification has no row for the current of a disabled macro.
 
-That fix still needed vdig. With vcc up and vdig still at ground, the emitter switch of the diode was off and the line with its cap rose to vcc, so a power-up in which en rises with vdig repeated the overshoot. The tail reference is now a PTAT reference that runs from vcc alone, and the gate of its replica switch comes from a divider at 0.8 vcc instead of vdig. In the reference bench at fast_cold (schematic, 2026-12-25), vcc ramps to 1.57 V in 1 us with vdig at ground. The bias line then rests at 0.891 V, its level with en high, and stays at least 0.658 V below vcc while vdig and en rise over 10 ns with band 15 and tail code 7. The oscillation settles to 0.04% between the last two 2 ns windows, with peaks of 1.201 V VCE and 1.285 V across an lv MOS pair.
+That fix still needed vdig. With vcc up and vdig still at ground, the emitter switch of the diode is off, so the line and its cap rise to vcc and a power-up in which en rises with vdig starts from the precharged line. The tail reference is now a PTAT reference that runs from vcc alone, and the gate of its replica switch comes from a divider at 0.8 vcc instead of vdig. In the reference bench at fast_cold (schematic, 2026-12-25), vcc ramps to 1.57 V in 1 us with vdig at ground. The bias line then rests at 0.891 V, its level with en high, and stays at least 0.658 V below vcc while vdig and en rise over 10 ns with band 15 and tail code 7. The oscillation settles to 0.04% between the last two 2 ns windows, with peaks of 1.201 V VCE and 1.285 V across an lv MOS pair. An operating point of the whole macro at typical with en low (schematic, 2026-12-25) now draws 0.76 mA from vcc and 0.11 mA from vdig, of which the reference takes about 0.42 mA.
