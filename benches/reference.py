@@ -1,6 +1,5 @@
 """Start of the PTAT tail reference on a vcc ramp, and the vcc-first power-up sequence."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -13,12 +12,13 @@ from elvnr import measure, netlist, peaks, runs, spice  # noqa: E402
 RAMP = 1e-6
 CHECK = RAMP + 0.5e-6
 RAMP_STOP = RAMP + 1e-6
+RAMP_TAIL = 7
 
 REFERENCE = "@q.xdut.xcore.xtail.xqr2.qnpn13g2[ic]"
 BIAS = "v(xdut.vbias)"
 TOP_NODES = "vcc vdig 0 en band0 band1 band2 band3 tail0 tail1 tail2 vtune out det det_ref".split()
 
-# vcc-first sequence: vdig and en rise together once vcc has settled
+# vcc first, then vdig with en and the codes
 SEQUENCE_CORNER = "fast_cold"
 SEQUENCE_TAIL = 7
 SEQUENCE_BAND = 15
@@ -54,7 +54,7 @@ def deck(run_corner, title, body, control, damped):
         f".include {run_corner['netlist']}",
         f".include {Path.cwd() / 'circuits' / 'elvnr_core.sp'}",
         f".include {Path.cwd() / 'circuits' / 'elvnr.sp'}",
-        f".option method=gear reltol=1e-4 vntol=1e-5 abstol=1e-10",
+        ".option method=gear reltol=1e-4 vntol=1e-5 abstol=1e-10",
         runs.temperature_line(run_corner),
         "",
         *body,
@@ -70,7 +70,7 @@ def deck(run_corner, title, body, control, damped):
     ]
     if damped:
         # 10 ohm across the tank holds the core below its oscillation threshold, so the
-        # microsecond ramp needs no picosecond steps; the bias network sees its own loads
+        # microsecond ramp needs no picosecond steps and the bias network keeps all its loads
         lines.append("rdamp xdut.bp xdut.bn 10")
     lines += ["", ".control", "set num_threads=1", *control, ".endc", ".end", ""]
     return "\n".join(lines)
@@ -79,23 +79,21 @@ def deck(run_corner, title, body, control, damped):
 def operating_point(run_corner, folder, name, body):
     control = ["op", f"print {REFERENCE} {BIAS}"]
     log = spice.run(deck(run_corner, f"elvnr reference, {name}", body, control, damped=True), folder, name)
-    values = {}
-    for line in log.splitlines():
-        found = re.match(r"^\s*(\S+)\s+=\s+(\S+)\s*$", line)
-        if found:
-            values[found.group(1).lower()] = float(found.group(2))
     try:
-        return values[REFERENCE.lower()], values[BIAS]
-    except KeyError as missing:
-        raise spice.SimulationError(f"{name}: {missing} not printed") from None
+        values = measure.printed_values(log, [REFERENCE, BIAS])
+    except ValueError as error:
+        raise spice.SimulationError(f"{name}: {error}") from None
+    return values[REFERENCE], values[BIAS]
 
 
 def ramp_case(run_corner, folder):
     vdd = run_corner["vdd"]
-    steady = sources(run_corner, vdd, run_corner["vdig"], "high", 0, 7)
+    steady = sources(run_corner, vdd, run_corner["vdig"], "high", 0, RAMP_TAIL)
     settled_current, settled_bias = operating_point(run_corner, folder, "ramp_settled", steady)
+    if not settled_current > 0:
+        raise spice.SimulationError(f"reference operating point carries {settled_current:.3g} A")
 
-    ramp = sources(run_corner, f"pwl(0 0 {RAMP:g} {vdd})", run_corner["vdig"], "high", 0, 7)
+    ramp = sources(run_corner, f"pwl(0 0 {RAMP:g} {vdd})", run_corner["vdig"], "high", 0, RAMP_TAIL)
     vectors = f"v(vcc) {BIAS} {REFERENCE}"
     control = [f"save {vectors}", f"tran 2n {RAMP_STOP:g}", f"wrdata ramp.txt {vectors}"]
     spice.run(deck(run_corner, "elvnr reference, vcc ramp", ramp, control, damped=True), folder, "ramp")

@@ -388,3 +388,23 @@ def amplitude_change(t, v, window):
     if not final > 0:
         raise ValueError("no amplitude in the last window")
     return final, abs(final - earlier) / final
+
+
+def printed_values(text, names):
+    """Values of the named vectors from the 'name = value' lines that ngspice print writes."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            found[words[0].lower()] = words[2]
+    values = {}
+    for name in names:
+        if name.lower() not in found:
+            raise ValueError(f"{name} was not printed")
+        try:
+            values[name] = float(found[name.lower()])
+        except ValueError:
+            raise ValueError(f"{name} = {found[name.lower()]} does not parse") from None
+        if not np.isfinite(values[name]):
+            raise ValueError(f"{name} is not finite")
+    return values

@@ -492,3 +492,24 @@ def test_amplitude_change_rejects_a_short_or_flat_record():
     t = np.arange(0, 6e-9, 0.5e-12)
     with pytest.raises(ValueError):
         measure.amplitude_change(t, np.ones_like(t), 2e-9)
+
+
+# printed_values
+
+
+def test_printed_values_of_an_operating_point_log():
+    text = (CASES / "op_printed.log").read_text()
+    names = ["@q.xdut.xcore.xtail.xqr2.qnpn13g2[ic]", "v(xdut.vbias)"]
+    values = measure.printed_values(text, names)
+    assert values[names[0]] == pytest.approx(4.3997539660e-05)
+    assert values[names[1]] == pytest.approx(0.89125509972)
+
+
+def test_printed_values_reject_a_missing_or_garbled_value():
+    text = (CASES / "op_printed.log").read_text()
+    with pytest.raises(ValueError, match="not printed"):
+        measure.printed_values(text, ["v(xdut.bp)"])
+    with pytest.raises(ValueError, match="does not parse"):
+        measure.printed_values(text.replace("8.9125509972e-01", "8.91x"), ["v(xdut.vbias)"])
+    with pytest.raises(ValueError, match="not finite"):
+        measure.printed_values(text.replace("8.9125509972e-01", "nan"), ["v(xdut.vbias)"])
