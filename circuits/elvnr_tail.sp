@@ -17,7 +17,7 @@ xqr3 vbias vbias er3 gnd npn13G2 Nx=2
 * replica of the leg switches, two units wide
 xmr3s er3 rg gnd gnd sg13_lv_nmos w=4u l=0.13u
 
-* replica gate at 0.8 vcc, about 2.7 uA
+* replica gate at 0.8 vcc, about 2.5 uA
 * this equals vdig at every corner (1.144, 1.2, 1.256 V) and never comes from vdig,
 * so the bias line holds its level while vdig is still down
 xrg0 vcc rg gnd rhigh w=0.5u l=40u
@@ -28,12 +28,12 @@ xrg4 rg3 gnd gnd rhigh w=0.5u l=40u
 
 * start-up
 * with the core off, ss sits at ground and xmsu pulls vr up
-* once the core runs, xmss is in triode and holds ss within 0.1 V of vcc, so xmsu leaks only pA
+* once the core runs, xmss is in triode and holds ss within 0.1 V of vcc, so xmsu leaks under 0.1 nA
 xmss ss pg vcc vcc sg13_lv_pmos w=2u l=0.5u
-* 540 kohm, 2.8 uA
+* about 590 kohm, 2.5 uA
 xrss0 ss ssm gnd rhigh w=0.5u l=100u
 xrss1 ssm gnd gnd rhigh w=0.5u l=100u
-* long and narrow to limit the kick to a few uA
+* long and narrow to keep the kick small
 xmsu vr ss vcc vcc sg13_lv_pmos w=0.5u l=2u
 
 * bit enables, en and tail bit
