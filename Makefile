@@ -6,7 +6,7 @@ READY := $(VENV)/installed
 # benches call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test unit signoff function sweep plots clean
+.PHONY: test unit signoff function sweep plots layout clean
 
 # python environment, made when it is missing
 $(READY): requirements.txt
@@ -32,6 +32,10 @@ sweep: $(READY)
 
 plots: $(READY)
 	$(PYTHON) tools/plots.py
+
+# drawn core, from the kit's PCells; PYTHON_EXE is the python that has the klayout module
+layout:
+	$(PYTHON_EXE) layout/elvnr_core.py
 
 clean:
 	rm -rf build
