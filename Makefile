@@ -6,7 +6,7 @@ READY := $(VENV)/installed
 # benches call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test unit signoff function sweep plots layout clean
+.PHONY: test unit signoff function sweep plots layout extract clean
 
 # python environment, made when it is missing
 $(READY): requirements.txt
@@ -34,8 +34,14 @@ plots: $(READY)
 	$(PYTHON) tools/plots.py
 
 # drawn core, from the kit's PCells; PYTHON_EXE is the python that has the klayout module
+PYTHON_EXE ?= python3
+
 layout:
 	$(PYTHON_EXE) layout/elvnr_core.py
+
+# extracted core for signoff/elvnr_core.toml: Magic's netlist with the varactor and the tank wiring resistance
+extract: layout
+	$(PYTHON_EXE) tools/extract_core.py
 
 clean:
 	rm -rf build

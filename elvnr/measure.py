@@ -408,3 +408,20 @@ def printed_values(text, names):
         if not np.isfinite(values[name]):
             raise ValueError(f"{name} is not finite")
     return values
+
+
+def tail_per_side(supply_enabled, supply_disabled):
+    """Tail current a side from the vcc source current with en high and with en low.
+
+    ngspice reports the current of a supply source as negative when it delivers, so
+    both readings are expected below zero and the enabled one further from it.
+    """
+    for name, value in (("enabled", supply_enabled), ("disabled", supply_disabled)):
+        if not np.isfinite(value):
+            raise ValueError(f"{name} supply current is not finite")
+        if value > 0:
+            raise ValueError(f"{name} supply current {value:g} A flows into the source")
+    tail = (supply_disabled - supply_enabled) / 2
+    if tail <= 0:
+        raise ValueError("the supply current does not rise when en is asserted")
+    return tail

@@ -1,4 +1,4 @@
-import math
+import json
 import os
 import sys
 
@@ -9,6 +9,7 @@ sys.path[:0] = [base, os.path.join(base, "pycell4klayout-api", "source", "python
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "layout", "elvnr_core.gds")
+WIRING = OUTPUT.replace(".gds", ".wiring.json")
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -180,16 +181,6 @@ def strip_via(strip, y, level_top=2):
     via_at(1, level_top, cx, y)
 
 
-def folded(length, bends):
-    """Bent 0.5 um resistor of the given total length.
-
-    The extraction counts 1.18 um of centreline at every bend, so the legs are
-    shortened by that much to keep the total at the schematic length.
-    """
-    leg = (length - 1.18 * bends) / (bends + 1)
-    return {"w": "0.5u", "l": f"{leg:.3f}u", "b": bends}
-
-
 def tap(kind, x, y, size=1.0):
     return place(kind, {"w": um(size), "l": um(size)}, x, y)
 
@@ -252,7 +243,7 @@ for half in (LEFT, RIGHT):
 
     # base band up to the top metals
     half.rect("M1", base_x1, STAGE_Y + 1.02, base_x2, STAGE_Y + 3.5)
-    half.vias(1, 2, base_x1, STAGE_Y + 1.3, base_x2, STAGE_Y + 2.2)
+    half.vias(1, 2, base_x1, STAGE_Y + 1.3, base_x2, STAGE_Y + 3.5)
     half.vias(2, 4, base_x1, STAGE_Y + 1.3, base_x2, STAGE_Y + 3.5)
     half.vias(4, 7, base_x1, STAGE_Y + 1.45, base_x2, STAGE_Y + 3.5)
 
@@ -319,7 +310,7 @@ for row, bit in enumerate(UNIT_BITS):
         # top plate down to metal1 at x 2
         half.rect("TM1", -3.6, yc - 0.82, -1.18, yc + 0.82)
         half.vias(5, 6, -2.31, yc - 0.31, -1.69, yc + 0.31)
-        half.via_at(1, 5, -2.0, yc)
+        half.vias(1, 5, -2.385, yc - 0.385, -1.615, yc + 0.385)
 
         # bias resistor from the switch node out to its bit line
         half.place("rppd", {"w": "0.5u", "l": "40u"}, -7.43, y0 + 0.3, rotation=90)
@@ -356,8 +347,8 @@ GROUND_X = 60.0
 VDIG_X = 63.0
 VDIG_LEFT_X = -61.5
 VCC_X = -63.0
-EDGE_X = 66.0
-BOTTOM_Y = -101.0
+EDGE_X = 74.0
+BOTTOM_Y = -107.0
 
 
 def inverter(x, y, mirror, wn=0.5, wp=1.0, gap=3.4):
@@ -460,6 +451,7 @@ VARACTOR_TOP = units_top + 30.0
 TOP_Y = units_top + 37.0
 varactor = place("SVaricap", {"w": "9.74u", "l": "0.3u", "Nx": NX_VARACTOR}, -5.385, VARACTOR_TOP, rotation=270)
 feed_y = units_top + 2.02
+gate_bias_y = feed_y - 80.56
 
 for half in (LEFT, RIGHT):
     half.place("cmim", {"w": "30u", "l": "30u"}, -37.2, units_top + 1.6)
@@ -472,37 +464,33 @@ for half in (LEFT, RIGHT):
     half.vias(5, 6, -5.555, VARACTOR_TOP - 8.0, -4.935, VARACTOR_TOP - 4.0)
     half.rect("TM1", -9.0, VARACTOR_TOP - 8.0, -4.425, VARACTOR_TOP - 4.0)
 
-    # gate feed resistor, 80 um in two legs
-    half.place("rppd", folded(80.0, 1), -42.55, feed_y + 0.28)
+    # gate feed resistor down the column outside the bias lines
+    half.place("rppd", {"w": "0.5u", "l": "80u"}, -56.3, gate_bias_y + 0.28)
     half.vwire("M3", -5.245, feed_y, VARACTOR_TOP - 9.0, 0.3)
-    half.hwire("M3", -41.62, -5.245, feed_y, 0.3)
-    half.via_at(1, 3, -41.62, feed_y)
-    half.vwire("M1", -42.3, units_top + 1.05, feed_y, 0.3)
+    half.hwire("M3", -56.05, -5.245, feed_y, 0.3)
+    half.via_at(1, 3, -56.05, feed_y)
+    half.via_at(1, 4, -56.05, gate_bias_y)
 
-# gate bias divider on the left, one vgbias net across
-place("rppd", folded(62.0, 1), -45.0, feed_y + 0.28)
-place("rppd", folded(38.0, 1), -47.5, feed_y + 0.28)
-vwire("M1", -44.07, units_top + 1.05, feed_y, 0.3)
-vwire("M1", -46.57, units_top + 1.05, feed_y, 0.3)
-hwire("M1", -46.72, -42.15, units_top + 1.2, 0.3)
-via_at(1, 4, -42.3, units_top + 1.2)
-via_at(1, 4, 42.3, units_top + 1.2)
-hwire("M4", -42.3, 42.3, units_top + 1.2, 0.3)
-hwire("M1", -GROUND_X, -47.02, feed_y, 0.3)
-via_at(1, 2, -GROUND_X, feed_y)
-via_at(1, 3, -44.75, feed_y)
-vwire("M3", -44.75, feed_y, TOP_Y - 1.0, 0.3)
-hwire("M3", -44.75, VDIG_X, TOP_Y - 1.0, 0.3)
+# gate bias divider beside it, one vgbias net across
+place("rppd", {"w": "0.5u", "l": "62u"}, -57.9, gate_bias_y + 0.28)
+place("rppd", {"w": "0.5u", "l": "38u"}, -59.5, gate_bias_y + 0.28)
+hwire("M1", -59.48, -55.82, gate_bias_y, 0.3)
+hwire("M4", -56.05, 56.05, gate_bias_y, 0.3)
+via_at(1, 3, -57.65, gate_bias_y + 62.56)
+hwire("M3", VDIG_LEFT_X, -57.65, gate_bias_y + 62.56, 0.3)
+via_at(2, 3, VDIG_LEFT_X, gate_bias_y + 62.56)
+hwire("M1", -GROUND_X, -58.92, gate_bias_y + 38.56, 0.3)
+via_at(1, 2, -GROUND_X, gate_bias_y + 38.56)
+hwire("M3", VDIG_LEFT_X, VDIG_X, TOP_Y - 1.0, 0.3)
+via_at(2, 3, VDIG_LEFT_X, TOP_Y - 1.0)
 via_at(2, 3, VDIG_X, TOP_Y - 1.0)
 
-# well feed from vtune, 40 um in two legs ending side by side
-place("rppd", folded(40.0, 1), 22.0, VARACTOR_TOP + 0.75, rotation=90)
-vwire("M1", 0.0, VARACTOR_TOP - 0.45, VARACTOR_TOP + 1.0, 0.3)
-via_at(1, 2, 0.0, VARACTOR_TOP + 1.0)
-hwire("M2", 0.0, 22.28, VARACTOR_TOP + 1.0, 0.3)
-via_at(1, 2, 22.28, VARACTOR_TOP + 1.0)
-vwire("M1", 22.28, VARACTOR_TOP + 1.5, TOP_Y, 0.3)
-label("M1", "vtune", 22.13, TOP_Y - 0.6, 22.43, TOP_Y)
+# well feed from vtune
+place("rppd", {"w": "0.5u", "l": "40u"}, 41.5, VARACTOR_TOP + 3.0, rotation=90)
+vwire("M1", 0.0, VARACTOR_TOP - 0.45, VARACTOR_TOP + 3.25, 0.3)
+hwire("M1", -0.15, 1.37, VARACTOR_TOP + 3.25, 0.3)
+vwire("M1", 41.78, VARACTOR_TOP + 3.1, TOP_Y, 0.3)
+label("M1", "vtune", 41.63, TOP_Y - 0.6, 41.93, TOP_Y)
 
 # tank and centre-tap pins
 label("TM2", "bp", SPINE_X1, TOP_Y - 4.0, SPINE_X2, TOP_Y)
@@ -551,15 +539,19 @@ for row, (name, nx, width, fingers, signal, emp_side) in enumerate(LEGS):
         half.via_at(1, 3, -27.5 - active_width / 2, pad_y)
         half.hwire("M3", SIGNAL_X[signal], -27.5 - active_width / 2, pad_y, 0.3)
         half.via_at(3, 4, SIGNAL_X[signal], pad_y)
-        half.place("rhigh", folded(100.0, 3), -35.5, y - 2.29, rotation=90)
-        half.via_at(1, 2, -35.2, y)
-        half.vwire("M1", -35.2, y - 3.4, y - 2.0, 0.3)
-        half.rect("M1", -35.35, y - 3.4, -27.5 - active_width, y - 3.1)
         half.place("ptap1", {}, -33.3, y - 3.64)
-
-        # ground rail of the row
+        half.rect("M1", -33.3, y - 3.4, -27.5 - active_width, y - 3.1)
         half.via_at(1, 3, -27.5 - active_width / 2, y - 3.25)
-        half.via_at(1, 3, -35.2, y - 3.25)
+
+        # trickle up its own column outside the supply lines, to ground at the top
+        column = -67.0 - 1.6 * row
+        half.place("rhigh", {"w": "0.5u", "l": "100u"}, column, y + 0.28)
+        half.via_at(2, 3, -35.2, y)
+        half.hwire("M3", column + 0.25, -35.2, y, 0.3)
+        half.via_at(1, 3, column + 0.25, y)
+        half.via_at(1, 3, column + 0.25, y + 100.56)
+        half.hwire("M3", -GROUND_X, column + 0.25, y + 100.56, 0.3)
+        half.via_at(2, 3, -GROUND_X, y + 100.56)
     hwire("M3", -GROUND_X, GROUND_X, y - 3.25, 0.4)
 
     # base strap across, onto the vbias line
@@ -645,7 +637,7 @@ via_at(1, 2, msu_pad.center().x, msu_pad.center().y)
 vwire("M2", msu_pad.center().x, msu_pad.center().y, -61.7, 0.3)
 hwire("M2", ss_x, -12.2, -64.0, 0.3)
 via_at(2, 4, -12.2, -64.0)
-vwire("M4", -12.2, -84.2, -64.0, 0.3)
+vwire("M4", -12.2, -101.5, -64.0, 0.3)
 
 # npn row: qr1 diode, qr2 against it, qr3 as the bias diode
 place("npn13G2", {"Nx": 1}, -16.0, NPN_Y)
@@ -723,15 +715,15 @@ vwire("M1", 24.22, -99.5, contact_y[0], 0.3)
 via_at(1, 5, 24.22, -99.5)
 hwire("M5", VCC_X, 24.22, -99.5, 0.5)
 
-# start-up resistors, 100 um each in four legs
-place("rhigh", folded(100.0, 3), -12.5, -86.5, rotation=90)
-place("rhigh", folded(100.0, 3), -12.5, -90.0, rotation=90)
-via_at(1, 4, -12.2, -84.2)
-vwire("M1", -12.2, -87.7, -86.25, 0.3)
-hwire("M1", -12.2, -11.45, -89.75, 0.3)
-via_at(1, 2, -11.6, -89.75)
-vwire("M2", -11.6, RAIL_Y, -89.75, 0.3)
-via_at(2, 3, -11.6, RAIL_Y)
+# start-up resistors along the bottom edge
+place("rhigh", {"w": "0.5u", "l": "100u"}, 46.0, -103.3, rotation=90)
+place("rhigh", {"w": "0.5u", "l": "100u"}, 46.0, -105.3, rotation=90)
+hwire("M4", -54.28, -12.2, -101.5, 0.3)
+via_at(1, 4, -54.28, -101.5)
+vwire("M1", -54.28, -103.05, -101.5, 0.3)
+vwire("M1", 46.28, -105.05, -103.05, 0.3)
+hwire("M1", -GROUND_X, -54.13, -105.05, 0.3)
+via_at(1, 2, -GROUND_X, -105.05)
 
 hwire("M3", -GROUND_X, 64.98, RAIL_Y, 0.6)
 
@@ -820,8 +812,6 @@ for x in (-GROUND_X, GROUND_X, VDIG_X, VDIG_LEFT_X):
 vwire("M2", VCC_X, BOTTOM_Y + 1.0, TOP_Y - 0.5, 0.4)
 vias(2, 5, VCC_X - 0.2, -99.75, VCC_X + 0.2, -99.25)
 vias(2, 5, VCC_X - 0.2, -69.5, VCC_X + 0.2, -69.0)
-hwire("M3", VDIG_LEFT_X, -44.75, TOP_Y - 1.0, 0.3)
-via_at(2, 3, VDIG_LEFT_X, TOP_Y - 1.0)
 label("M2", "gnd", -GROUND_X - 0.2, BOTTOM_Y + 1.0, -GROUND_X + 0.2, BOTTOM_Y + 2.0)
 label("M2", "vcc", VCC_X - 0.2, BOTTOM_Y + 1.0, VCC_X + 0.2, BOTTOM_Y + 2.0)
 label("M2", "vdig", VDIG_X - 0.2, BOTTOM_Y + 1.0, VDIG_X + 0.2, BOTTOM_Y + 2.0)
@@ -845,5 +835,22 @@ for half in (LEFT, RIGHT):
     half.via_at(2, 3, -GROUND_X, c1_y + 8.0)
 vias(2, 5, VCC_X - 0.2, STAGE_Y - 3.6, VCC_X + 0.2, STAGE_Y - 1.1)
 
+# tank wiring for the series resistance of the extracted netlist, left half
+wiring = {
+    "spine": {"x1": SPINE_X1, "x2": SPINE_X2, "pin": TOP_Y, "coupling": units_top + 16.6,
+              "bank": (UNITS_Y + units_top) / 2, "stage": STAGE_Y + 3.5},
+    "base": [base_x1, STAGE_Y + 1.02, base_x2, STAGE_Y + 3.5],
+    "emitter": [emitter_x1, STAGE_Y - 0.77, emitter_x2, STAGE_Y + 0.785],
+    "emitter_sheet": [emitter_x1, c1_y + 16.0, emitter_x2, STAGE_Y - 0.77],
+    "ce_feed": [c1_x - 3.5, c1_y + 1.0, c1_x - 1.6, c1_y + 15.0],
+    "ce_strip": [ce_x + 16.0, c1_y + 1.0, c1_x - 1.6, c1_y + 15.0],
+    "unit_stacks": [[-2.82, UNITS_Y + row * UNIT_PITCH + 1.38, -1.18, UNITS_Y + row * UNIT_PITCH + 3.02]
+                    for row in range(len(UNIT_BITS))],
+    "unit_link": 2.0,
+    "varactor": {"w": "9.74u", "l": "0.3u", "Nx": NX_VARACTOR},
+}
+
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
+with open(WIRING, "w") as handle:
+    json.dump(wiring, handle, indent=1)

@@ -513,3 +513,20 @@ def test_printed_values_reject_a_missing_or_garbled_value():
         measure.printed_values(text.replace("8.9125509972e-01", "8.91x"), ["v(xdut.vbias)"])
     with pytest.raises(ValueError, match="not finite"):
         measure.printed_values(text.replace("8.9125509972e-01", "nan"), ["v(xdut.vbias)"])
+
+
+# tail_per_side
+
+
+def test_tail_per_side_from_the_two_supply_readings():
+    # 1.2 mA of reference and bias, 7.2 mA of tail on both sides together
+    assert measure.tail_per_side(-8.4e-3, -1.2e-3) == pytest.approx(3.6e-3)
+
+
+def test_tail_per_side_refuses_swapped_or_positive_readings():
+    with pytest.raises(ValueError, match="does not rise"):
+        measure.tail_per_side(-1.2e-3, -8.4e-3)
+    with pytest.raises(ValueError, match="flows into the source"):
+        measure.tail_per_side(8.4e-3, -1.2e-3)
+    with pytest.raises(ValueError, match="not finite"):
+        measure.tail_per_side(float("nan"), -1.2e-3)

@@ -1,0 +1,75 @@
+"""Tail current of the core at code 7, from two operating points of its vcc source."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from elvnr import measure, spice  # noqa: E402
+
+BAND = 8
+TAIL = 7
+VTUNE = 0.75
+SUPPLY = "i(vsupply)"
+
+
+def deck(run_corner, enabled):
+    vdig = run_corner["vdig"]
+    lines = [
+        "elvnr core tail current",
+        f".include {run_corner['header']}",
+        f".include {run_corner['netlist']}",
+        f".include {Path.cwd() / 'circuits' / 'elvnr_coil.sp'}",
+        ".option reltol=1e-4 vntol=1e-5 abstol=1e-10",
+        "",
+        "* supplies through their source resistance",
+        f"vsupply vsrc 0 {run_corner['vdd']}",
+        "rsupply vsrc vcc 0.5",
+        f"vdigital dsrc 0 {vdig}",
+        "rdigital dsrc vdig 1",
+        "",
+        "* control pins from 200 ohm drivers",
+        f"venable esrc 0 {vdig if enabled else 0}",
+        "renable esrc en 200",
+    ]
+    for name, value in [(f"band{bit}", (BAND >> bit) & 1) for bit in range(4)] + [
+        (f"tail{bit}", (TAIL >> bit) & 1) for bit in range(3)
+    ]:
+        lines.append(f"v{name} {name}_src 0 {vdig * value}")
+        lines.append(f"r{name} {name}_src {name} 200")
+    lines += [
+        f"vvtune vtune_src 0 {VTUNE}",
+        "rvtune vtune_src vtune 1k",
+        "",
+        "* the core on its coil, which closes the base bias through the centre tap",
+        "xdut vcc vdig 0 bp bn ct vtune band0 band1 band2 band3 tail0 tail1 tail2 en vbias elvnr_core",
+        "xcoil bp bn ct 0 elvnr_coil",
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        f"print {SUPPLY}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    corner = spice.corner()
+    readings = {}
+    for enabled in (True, False):
+        name = "enabled" if enabled else "disabled"
+        log = spice.run(deck(corner, enabled), corner["folder"], name)
+        readings[name] = measure.printed_values(log, [SUPPLY])[SUPPLY]
+    tail = measure.tail_per_side(readings["enabled"], readings["disabled"])
+    print(f"idd_enabled_ma = {-readings['enabled'] * 1e3:.4f}")
+    print(f"idd_disabled_ma = {-readings['disabled'] * 1e3:.4f}")
+    print(f"tail_ma = {tail * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        sys.exit(f"core_tail: {error}")
