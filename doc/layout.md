@@ -1,19 +1,96 @@
 # Core layout
 
-elvnr_core (stage, bank and tail) is the unit that will be drawn. It is not drawn yet. The rest of the macro (coil, buffer, detector and decoupling) stays schematic in the sign-off configuration of kind models.
+elvnr_core (stage, bank and tail) is drawn as one cell by layout/elvnr_core.py, a klayout.db script that places the kit's PCells one at a time at fixed coordinates and draws every wire as a rectangle. `make layout` writes build/layout/elvnr_core.gds. The cell is 146.0 um wide and 252.5 um tall (36,865 um2) and holds 243 PCell instances. The coil, buffer, detector and supply decoupling stay schematic.
 
-## Drawing
+![Drawn core](layout.png)
 
-The core will be drawn by a klayout.db script from the kit's PCells. The two halves mirror about the centre line. The tail legs are interleaved in common centroid, the bank units mirror across the line, and the base and emitter wiring is kept short and equal, because it sets rb and Ce. Substrate ties keep every N+ region outside a well within 20 um (LU.b). An own KLayout script measures LU.b and the wide-metal spacing rules.
+The plot is made by tools/plot_layout.py from the layout of 2026-12-25.
+
+## Floorplan
+
+The cell is mirrored about its vertical centre line, the emp side (bp, emp) on the left and the emn side on the right. From the top edge down it contains the following regions.
+
+| Region | Contents |
+|---|---|
+| Varactor pair | cvp and cvn (30 um) either side of the svaricap, which is turned so that its two gate bars face the coupling caps and its well pin faces the top edge, with rwell along the top |
+| Bank units | 15 unit rows at a 5 um pitch, each a switch on the centre line with its cap, via stack and 40 um bias resistor on either side |
+| Bank drivers | four rows of band and gate inverters at the centre, each with its bias divider (46 um to the left, 54 um to the right) |
+| Stage | Q1 and Q2 with their bases on top, C1 under each emitter and Ce beside it, the centre-tap rppd between the collectors |
+| Tail legs | four rows of leg transistors with their emitter switches at the outer ends |
+| Tail reference | the pmos row over qr1, qr2 and qr3, the bit enables on the left, the bias line decoupling on the right |
+| Bottom edge | the replica gate chain and the two start-up resistors |
+
+Base wiring runs on a 4 um TopMetal2 spine at x = -10.6 to -6.6 um (mirrored on the right), which joins the coil pin at the top edge, the bottom plates of the bank and coupling caps and, through a stacked via band over the whole base bar, the base of Q1. The emitter bar of Q1 is stacked up to Metal5, which runs straight down into the bottom plate of C1, and reaches the top plate of Ce through a TopVia1 row. The bank units are ordered 3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3 from the bottom, so every bit is centred on the middle row. Each unit cap reaches its switch through one TopVia1 and 2 by 2 arrays of Via4 to Via1.
+
+The tail legs are centred at x = +-14 um. The emp legs sit left in rows b and 0 and right in rows 2 and 1, so the Nx-weighted centroid of each side falls on the centre line (10 + 2 = 8 + 4 fingers a side of it). The leg collectors reach the emp and emn lines (Metal4, x = -0.8 and +0.8 um) on Metal3, and the bases share the vbias line (Metal4, x = 0) through a Metal2 strap a row. Every trickle rhigh runs straight up its own column outside the supply lines and is tied to ground at its top end.
+
+Every resistor is drawn straight. A bent PCell resistor is reported by the kit's LVS deck with the length of one leg and its bend count, which never matches the schematic's total length (doc/failures/layout-bent-resistors.md).
+
+Ground runs on Metal2 lines at x = +-60 um with a Metal3 rail in every row, and every nmos has a substrate tie within 20 um (LU.b), either a ptap1 beside it or the substrate ring of an npn13G2. vcc runs on a Metal2 line at x = -63 um with Metal5 feeds to the reference and the replica chain, and vdig on Metal2 lines at x = -61.5 and +63 um joined along the top edge.
+
+## Ports
+
+| Port | Layer | Place |
+|---|---|---|
+| bp, bn | TopMetal2 | top edge, x = -8.6 and +8.6 um, 4 um wide |
+| ct | TopMetal2 | top edge, centre, 2 um wide |
+| vtune | Metal1 | top edge, x = 41.8 um |
+| band0 to band3 | Metal3 | left edge, one in each driver row |
+| tail0 to tail2, en | Metal3 | left edge, beside the bit enables |
+| vcc, vdig, gnd | Metal2 | bottom end of their lines |
+| vbias | Metal4 | the vbias line below the legs |
+
+## Verification
+
+The layout is checked with signoff/elvnr_core.toml (kind analog). DRC runs the kit's KLayout deck. LVS also uses the kit's KLayout deck, because Magic does not extract the svaricap. The results below are from the layout and schematics of 2026-12-25.
+
+| Check | Result | Run |
+|---|---|---|
+| DRC | 0 errors, LU.b included | `signoff run signoff/elvnr_core.toml`, and the kit's run_drc.py on one thread without density |
+| LVS | fails, because the schematic holds the estimated wire loads (cparasitic), which cannot be drawn, and a varactor of 11 fingers | `signoff run signoff/elvnr_core.toml` |
+| LVS | match | `signoff run` of the same configuration on copies of the four core schematics without the cparasitic lines and with the varactor at Nx=10 |
+| pex | the own netlist matches those copies, and fails on the circuits themselves because their varactor has 11 fingers and the PCell draws at most 10 | as above |
+
+The schematic changes that close LVS and pex are listed in signoff/pending.
 
 ## Extracted netlist
 
-Magic does not extract the svaricap, so the core needs its own extracted netlist. It must match the schematic and carry:
+Magic cannot extract the svaricap, so the configuration names the project's own netlist, build/extracted_own/elvnr_core.spice, which `make extract` builds with tools/extract_core.py. The tool extracts a copy of the layout without the varactor against the schematics without it, keeps every wiring capacitance that Magic finds, puts the varactor back at the size the layout drew, and splits the tank nets to add the series resistance of the drawn wiring. Sheet and via resistances are the typical values of the extraction section of the kit's Magic technology file. Only the TopMetal2 spine is counted along the base wiring. The Metal5 and TopMetal1 under it in the bank column would lower the two spine figures, so they are upper bounds.
 
-- all of the wiring capacitance that Magic extracts, not a share of it
-- the series resistance of the base, emitter, coil-pin and bank wiring, vias included
+| Resistance | Between | Value (ohm) |
+|---|---|---|
+| coil pin | bp pin and the coupling caps | 0.056 |
+| spine | coupling caps and the bank units | 0.149 |
+| spine | bank units and the stage base band | 0.188 |
+| base stack | base band and the base bar of Q1 | 0.577 |
+| emitter | emitter bar of Q1 and the bottom plate of C1 | 0.316 |
+| Ce feed | bottom plate of C1 and the top plate of Ce | 0.143 |
+| bank unit | unit cap top plate and its switch | 11.79 |
 
-A netlist that drops the wire resistance reads a higher conductance ratio than the silicon (by a hand estimate, not a run, 0.3 ohm between the coil pin and the tank capacitors adds about 1.1 mS of tank loss), and one that holds half of the wiring capacitance reads a frequency too high by about 2.5% for 40 fF of wiring a side, more than the bank has to spare.
+The values are the same on both sides. The unit stack adds about 11% to the 105 ohm of an on switch.
+
+The extracted wiring capacitance is larger than the estimated wire loads of the schematic, mostly because the bottom plates of the bank and coupling caps sit on the base net. The sums below include every capacitance to the net.
+
+| Net | Extracted (fF) | Of which to ground (fF) | Estimated load in the schematic (fF) |
+|---|---|---|---|
+| bp (bn alike) | 71.3 | 31.9 | 9 |
+| emp (emn alike) | 57.3 | 19.6 | 4 |
+| vbias | 49.3 | 18.5 | 10 |
+
+Of the emp figure, 12.3 fF lies between bp and emp and adds to C1, and 7.5 fF goes to vcc and adds to Ce.
+
+## Tail current of the drawn core
+
+The core_tail bench holds the extracted core on the coil schematic and reads the vcc current in two operating points, with en asserted and with en low, at band 8, tail code 7 and vtune 0.75 V. Half the difference is the tail current a side.
+
+| Corner | Tail current a side at code 7 (mA) |
+|---|---|
+| typical | 3.620 |
+| slow_cold | 2.493 |
+| slow_hot | 3.911 |
+| fast_cold | 3.198 |
+
+These figures come from the extracted netlist (core_tail bench at each corner, 2026-12-25, in the run on schematic copies above). The schematic gives 3.620 mA at typical. The row core_tail_current holds 2.6 to 4.9 mA and is missed at slow_cold (doc/failures/core-tail-slow-cold.md).
 
 ## Conductance of the extracted core
 
