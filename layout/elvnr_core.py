@@ -157,12 +157,12 @@ def gate_strap(device, above=True):
         left, right = middle - 0.15, middle + 0.15
     if above:
         edge = active.top
-        poly = rect("GatPoly", left, edge + 0.1, right, edge + 0.62)
+        rect("GatPoly", left, edge + 0.1, right, edge + 0.62)
         contact_y = edge + 0.3
         pad = rect("M1", left, edge + 0.25, right, edge + 0.51)
     else:
         edge = active.bottom
-        poly = rect("GatPoly", left, edge - 0.62, right, edge - 0.1)
+        rect("GatPoly", left, edge - 0.62, right, edge - 0.1)
         contact_y = edge - 0.46
         pad = rect("M1", left, edge - 0.51, right, edge - 0.25)
     count = max(1, int((right - left - 0.14 + 0.18) / 0.36))
@@ -170,7 +170,6 @@ def gate_strap(device, above=True):
     for index in range(count):
         cx = first + index * 0.36
         rect("Cont", cx, contact_y, cx + 0.16, contact_y + 0.16)
-    del poly
     return pad
 
 
@@ -183,6 +182,7 @@ def strip_via(strip, y, level_top=2):
 
 def tap(kind, x, y, size=1.0):
     return place(kind, {"w": um(size), "l": um(size)}, x, y)
+
 
 class Half:
     """Drawing calls for one side; coordinates are written for the left half."""
@@ -213,12 +213,6 @@ class Half:
 
     def mos(self, kind, w, l, ng, x, y, rotation=0, mirror=False):
         return mos(kind, w, l, ng, x, y, rotation, mirror, self.side)
-
-    def left(self, box):
-        """Box edges as seen from the left half: outer edge first."""
-        if self.side < 0:
-            return box.left, box.right
-        return -box.right, -box.left
 
 
 LEFT, RIGHT = Half(-1), Half(1)
@@ -265,10 +259,9 @@ for half in (LEFT, RIGHT):
     half.rect("M3", emitter_x2, STAGE_Y - 3.6, 0.0, STAGE_Y - 1.1)
 
 # centre-tap feed
-feed = place("rppd", {"w": "2u", "l": "2.2u"}, -1.0, STAGE_Y - 0.9)
+place("rppd", {"w": "2u", "l": "2.2u"}, -1.0, STAGE_Y - 0.9)
 via_at(1, 3, 0.0, STAGE_Y - 1.18)
 vias(1, 7, -1.0, STAGE_Y + 1.43, 1.0, STAGE_Y + 3.5)
-
 
 
 # bank units
@@ -341,7 +334,6 @@ for half in (LEFT, RIGHT):
     half.rect("TM2", SPINE_X1, STAGE_Y + 1.45, SPINE_X2, units_top)
 
 
-
 # bank bit drivers and bias dividers
 GROUND_X = 60.0
 VDIG_X = 63.0
@@ -397,7 +389,7 @@ for bit in range(4):
     bias_right = -BIAS_TRACKS[bit]
 
     # band inverter, drain facing the divider
-    lower, upper, finger, drain, ptap_b, ntap_b = inverter(-3.2, y, mirror=True)
+    lower, upper, finger, drain, _, ntap_b = inverter(-3.2, y, mirror=True)
     pad = gate_pad(finger, y + 2.15, 1)
     via_at(1, 3, pad.center().x, y + 2.15)
     hwire("M3", -EDGE_X, pad.center().x, y + 2.15, 0.3)
@@ -407,7 +399,7 @@ for bit in range(4):
     band_drain_x = drain.center().x
 
     # gate inverter, output onto its track
-    lower, upper, finger, drain, ptap_g, ntap_g = inverter(2.4, y, mirror=False)
+    lower, upper, finger, drain, _, ntap_g = inverter(2.4, y, mirror=False)
     pad = gate_pad(finger, y + 2.95, -1)
     via_at(1, 2, pad.center().x, y + 2.95)
     hwire("M2", band_drain_x, pad.center().x, y + 2.95, 0.3)
@@ -444,12 +436,11 @@ for bit in range(4):
     via_at(2, 4, bias_right, y + 6.5)
 
 
-
 # varactor pair and its bias
 NX_VARACTOR = 10
 VARACTOR_TOP = units_top + 30.0
 TOP_Y = units_top + 37.0
-varactor = place("SVaricap", {"w": "9.74u", "l": "0.3u", "Nx": NX_VARACTOR}, -5.385, VARACTOR_TOP, rotation=270)
+place("SVaricap", {"w": "9.74u", "l": "0.3u", "Nx": NX_VARACTOR}, -5.385, VARACTOR_TOP, rotation=270)
 feed_y = units_top + 2.02
 gate_bias_y = feed_y - 80.56
 
@@ -760,7 +751,7 @@ for bit, y in LOGIC_ROWS.items():
     hwire("M2", na_left.center().x, x1 - 0.28, y + 4.1, 0.3)
 
     # inverter driving the leg switches
-    lower, upper, finger, drain, ptap_i, ntap_i = inverter(x1, y, False, wn=1.5, wp=3.0, gap=3.6)
+    lower, upper, finger, drain, _, _ = inverter(x1, y, False, wn=1.5, wp=3.0, gap=3.6)
     pad = gate_pad(finger, y + 3.15, -1)
     vwire("M2", x1 - 0.28, y + 3.15, y + 4.1, 0.3)
     via_at(1, 2, pad.center().x, y + 3.15)

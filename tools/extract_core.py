@@ -179,7 +179,7 @@ def rewrite(text, varactor, values):
     body, tail = lines[:end], lines[end:]
     added = []
     units = 0
-    for side, base, emitter, core in (("p", "bp", "emp", "xstage_xq1"), ("n", "bn", "emn", "xstage_xq2")):
+    for base, emitter, core in (("bp", "emp", "xstage_xq1"), ("bn", "emn", "xstage_xq2")):
         split(body, lambda words: words[0].lower() == core and words[2] == base, 2, f"{base}_base", 1)
         split(body, lambda words: device(words, "cap_cmim", C1_CAP) and words[1] == base, 1, f"{base}_stage", 1)
         split(body, lambda words: device(words, "cap_cmim", COUPLING_CAP) and words[2] == base, 2, f"{base}_coupling", 1)
