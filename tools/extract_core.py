@@ -1,13 +1,10 @@
 """Extracted netlist of the drawn core, with the varactor and the tank wiring resistance."""
 
 import json
-import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
-
-import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "layout" / "elvnr_core.gds"
@@ -43,6 +40,9 @@ def varactor_nodes(bank_text):
 
 def prepare(work):
     """Copies without the varactor, which Magic cannot extract, and their configuration."""
+    # klayout is imported where it is used, so that the netlist rewrite is testable without it
+    import klayout.db as db
+
     work.mkdir(parents=True, exist_ok=True)
     layout = db.Layout()
     layout.read(str(GDS))
@@ -88,6 +88,8 @@ def magic_netlist(work):
 
 
 def cut_counts(layout, box):
+    import klayout.db as db
+
     region = db.Region(db.Box(*(round(value / layout.dbu) for value in box)))
     counts = {}
     for name, (number, datatype) in CUT_LAYERS.items():
@@ -119,6 +121,8 @@ def mirror(box):
 
 def wire_resistances(wiring):
     """Series resistances of one side, in ohm; both sides are checked to agree."""
+    import klayout.db as db
+
     layout = db.Layout()
     layout.read(str(GDS))
     sides = []

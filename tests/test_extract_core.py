@@ -1,0 +1,69 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+import extract_core  # noqa: E402
+
+VALUES = {"pin": 0.05, "coupling": 0.15, "bank": 0.19, "base": 0.58, "emitter": 0.32, "ce": 0.14, "unit": 11.8}
+VARACTOR = (["vgp", "well", "vgn", "gnd"], {"w": "9.74u", "l": "0.3u", "Nx": 10})
+
+
+def core_netlist(drop=None):
+    lines = [".subckt elvnr_core vcc vdig gnd bp bn ct"]
+    lines += [
+        "Xstage_xq1 vcc bp emp gnd npn13g2 nx=8",
+        "Xstage_xq2 vcc bn emn gnd npn13g2 nx=8",
+        "X1 bp emp cap_cmim l=16u w=16u",
+        "X2 bn emn cap_cmim l=16u w=16u",
+        "X3 emp gnd cap_cmim l=17u w=17u",
+        "X4 emn gnd cap_cmim l=17u w=17u",
+        "X5 xbank_vgp bp cap_cmim l=30u w=30u",
+        "X6 xbank_vgn bn cap_cmim l=30u w=30u",
+        "Cw0 bp gnd 3e-14",
+        "Cw1 bp emp 1.2e-14",
+    ]
+    for index in range(15):
+        lines.append(f"Xa{index} unit_a{index} bp cap_cmim l=2.65u w=2.65u")
+        lines.append(f"Xb{index} unit_b{index} bn cap_cmim l=2.65u w=2.65u")
+    lines.append(".ends elvnr_core")
+    return "\n".join(line for line in lines if line.split()[0] != drop) + "\n"
+
+
+def test_stack_resistance_divides_each_level_by_its_cuts():
+    counts = {"V1": 4, "V2": 2, "TV1": 1}
+    assert extract_core.stack_resistance(counts, ["V1", "V2", "TV1"]) == pytest.approx(9.0 / 4 + 9.0 / 2 + 2.2)
+
+
+def test_stack_resistance_refuses_a_level_without_cuts():
+    with pytest.raises(extract_core.ExtractionError, match="no V3 cut"):
+        extract_core.stack_resistance({"V3": 0}, ["V3"])
+
+
+def test_strip_counts_squares():
+    assert extract_core.strip("TM2", 40.0, 4.0) == pytest.approx(0.11)
+
+
+def test_rewrite_splits_the_tank_nets():
+    text = extract_core.rewrite(core_netlist(), VARACTOR, VALUES)
+    assert "Xstage_xq1 vcc bp_base emp_emitter gnd npn13g2 nx=8" in text
+    assert "X1 bp_stage emp cap_cmim l=16u w=16u" in text
+    assert "X3 emp_ce gnd cap_cmim l=17u w=17u" in text
+    assert "X5 xbank_vgp bp_coupling cap_cmim l=30u w=30u" in text
+    assert "Xa0 unit_a0_plate bp_bank cap_cmim l=2.65u w=2.65u" in text
+    assert "Cw1 bp_bank emp 1.2e-14" in text
+    assert "Rwire_bp_pin bp bp_coupling 0.05" in text
+    assert "Rwire_bp_base bp_stage bp_base 0.58" in text
+    assert "Rwire_xa0 unit_a0_plate unit_a0 11.8" in text
+    assert "Xbank xbank_vgp xbank_well xbank_vgn gnd elvnr_core_varactor" in text
+    assert "sg13_hv_svaricap w=9.74u l=0.3u Nx=10" in text
+    assert text.count("Rwire_") == 2 * 6 + 30
+
+
+def test_rewrite_refuses_a_missing_tank_device():
+    with pytest.raises(extract_core.ExtractionError, match="bp_stage"):
+        extract_core.rewrite(core_netlist(drop="X1"), VARACTOR, VALUES)
+    with pytest.raises(extract_core.ExtractionError, match="30 bank unit caps"):
+        extract_core.rewrite(core_netlist(drop="Xa3"), VARACTOR, VALUES)
