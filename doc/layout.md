@@ -77,7 +77,7 @@ The extracted wiring capacitance is larger than the estimated wire loads of the 
 | emp (emn alike) | 57.3 | 19.6 | 4 |
 | vbias | 49.3 | 18.5 | 10 |
 
-Of the emp figure, 12.3 fF lies between bp and emp and adds to C1, and 7.5 fF goes to vcc and adds to Ce.
+Of the emp figure, 12.3 fF lies between bp and emp and adds to C1, and 7.5 fF goes to vcc and adds to Ce. With this capacitance the macro oscillates 5 to 6% below the schematic, which takes the top of the tuning range below 24.5 GHz (doc/failures/layout-tank-capacitance.md).
 
 ## Tail current of the drawn core
 
