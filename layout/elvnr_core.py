@@ -497,7 +497,7 @@ LEG_PITCH = 9.0
 LEG_TOP = c1_y - 0.6 - 6.0
 LEGS = [("b", 10, 20.0, 4, "en", -1), ("2", 8, 16.0, 4, "g2", 1), ("1", 4, 8.0, 2, "g1", 1), ("0", 2, 4.0, 1, "g0", -1)]
 SIGNAL_X = {"en": -30.3, "g2": -30.9, "g1": -31.5, "g0": -32.1}
-EMP_X, EMN_X, VBIAS_X = -0.8, 0.8, 0.0
+EMP_X, EMN_X, VBIAS_X = -1.6, 1.6, 0.0
 legs_bottom = LEG_TOP - (len(LEGS) - 1) * LEG_PITCH - 4.0
 
 for row, (name, nx, width, fingers, signal, emp_side) in enumerate(LEGS):

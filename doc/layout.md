@@ -22,7 +22,7 @@ The cell is mirrored about its vertical centre line, the emp side (bp, emp) on t
 
 Base wiring runs on a 4 um TopMetal2 spine at x = -10.6 to -6.6 um (mirrored on the right), which joins the coil pin at the top edge, the bottom plates of the bank and coupling caps and, through a stacked via band over the whole base bar, the base of Q1. The emitter bar of Q1 is stacked up to Metal5, which runs straight down into the bottom plate of C1, and reaches the top plate of Ce through a TopVia1 row. The bank units are ordered 3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3 from the bottom, so every bit is centred on the middle row. Each unit cap reaches its switch through one TopVia1 and 2 by 2 arrays of Via4 to Via1.
 
-The tail legs are centred at x = +-14 um. The emp legs sit left in rows b and 0 and right in rows 2 and 1, so the Nx-weighted centroid of each side falls on the centre line (10 + 2 = 8 + 4 fingers a side of it). The leg collectors reach the emp and emn lines (Metal4, x = -0.8 and +0.8 um) on Metal3, and the bases share the vbias line (Metal4, x = 0) through a Metal2 strap a row. Every trickle rhigh runs straight up its own column outside the supply lines and is tied to ground at its top end.
+The tail legs are centred at x = +-14 um. The emp legs sit left in rows b and 0 and right in rows 2 and 1, so the Nx-weighted centroid of each side falls on the centre line (10 + 2 = 8 + 4 fingers a side of it). The leg collectors reach the emp and emn lines (Metal4, x = -1.6 and +1.6 um) on Metal3, and the bases share the vbias line (Metal4, x = 0) through a Metal2 strap a row. Every trickle rhigh runs straight up its own column outside the supply lines and is tied to ground at its top end.
 
 Every resistor is drawn straight. A bent PCell resistor is reported by the kit's LVS deck with the length of one leg and its bend count, which never matches the schematic's total length (doc/failures/layout-bent-resistors.md).
 
@@ -74,8 +74,8 @@ The extracted wiring capacitance is larger than the estimated wire loads of the 
 | Net | Extracted (fF) | Of which to ground (fF) | Estimated load in the schematic (fF) |
 |---|---|---|---|
 | bp (bn alike) | 71.3 | 31.9 | 9 |
-| emp (emn alike) | 57.3 | 19.6 | 4 |
-| vbias | 49.3 | 18.5 | 10 |
+| emp (emn alike) | 55.5 | 19.6 | 4 |
+| vbias | 45.7 | 18.7 | 10 |
 
 Of the emp figure, 12.3 fF lies between bp and emp and adds to C1, and 7.5 fF goes to vcc and adds to Ce. With this capacitance the macro oscillates 5 to 6% below the schematic, which takes the top of the tuning range below 24.5 GHz (doc/failures/layout-tank-capacitance.md).
 
