@@ -4,17 +4,14 @@ elvnr_bank per-side admittance at 24.15 GHz
 
 .param code=0 vt=0.75
 
-* supplies
-vvcc vcc 0 {vdd}
+* supply
 vvdig vdig 0 {vdig}
 
 * base bias and differential drive
-lbp vcc bp 1
-lbn vcc bn 1
-cdp dp bp 1
-cdn dn bn 1
-vdp dp 0 dc 0 ac 0.5
-vdn dn 0 dc 0 ac -0.5
+* the sources sit on the bases directly, because through 1 F coupling caps a single unit
+* resolved only to steps of 0.2 fF
+vdp bp 0 dc {vdd} ac 0.5
+vdn bn 0 dc {vdd} ac -0.5
 
 * controls through 1 kohm
 vb0 bs0 0 {vdig*(floor(code/1)-2*floor(code/2))}

@@ -1,23 +1,29 @@
 .subckt elvnr_bank bp bn vtune band0 band1 band2 band3 vdig gnd
 
 * bit drivers
-* the bias node is the complement of the bit divided to about 0.65 V, so an off switch keeps its drain above the substrate and under 1.3 V from its gate
+* the bias node sits at 0.54 vdig for an off bit, so an off switch keeps its drain above the substrate and under 1.3 V from its gate
+* xrlift holds it at 0.1 vdig for an on bit, because the base common mode pulls the switch terminals
+* about 80 mV below their bias, and with them at ground a gate at 1.26 V saw 1.325 V
 xinvb0 bandb0 band0 vdig gnd elvnr_bank_inv
 xinvg0 gate0 bandb0 vdig gnd elvnr_bank_inv
-xrtop0 bandb0 bias0 gnd rppd w=0.5u l=46u
-xrbot0 bias0 gnd gnd rppd w=0.5u l=54u
+xrtop0 bandb0 bias0 gnd rppd w=0.5u l=40u
+xrbot0 bias0 gnd gnd rppd w=0.5u l=40u
+xrlift0 vdig bias0 gnd rppd w=0.5u l=180u
 xinvb1 bandb1 band1 vdig gnd elvnr_bank_inv
 xinvg1 gate1 bandb1 vdig gnd elvnr_bank_inv
-xrtop1 bandb1 bias1 gnd rppd w=0.5u l=46u
-xrbot1 bias1 gnd gnd rppd w=0.5u l=54u
+xrtop1 bandb1 bias1 gnd rppd w=0.5u l=40u
+xrbot1 bias1 gnd gnd rppd w=0.5u l=40u
+xrlift1 vdig bias1 gnd rppd w=0.5u l=180u
 xinvb2 bandb2 band2 vdig gnd elvnr_bank_inv
 xinvg2 gate2 bandb2 vdig gnd elvnr_bank_inv
-xrtop2 bandb2 bias2 gnd rppd w=0.5u l=46u
-xrbot2 bias2 gnd gnd rppd w=0.5u l=54u
+xrtop2 bandb2 bias2 gnd rppd w=0.5u l=40u
+xrbot2 bias2 gnd gnd rppd w=0.5u l=40u
+xrlift2 vdig bias2 gnd rppd w=0.5u l=180u
 xinvb3 bandb3 band3 vdig gnd elvnr_bank_inv
 xinvg3 gate3 bandb3 vdig gnd elvnr_bank_inv
-xrtop3 bandb3 bias3 gnd rppd w=0.5u l=46u
-xrbot3 bias3 gnd gnd rppd w=0.5u l=54u
+xrtop3 bandb3 bias3 gnd rppd w=0.5u l=40u
+xrbot3 bias3 gnd gnd rppd w=0.5u l=40u
+xrlift3 vdig bias3 gnd rppd w=0.5u l=180u
 
 * bit 0
 * every bit is a set of repeated lsb units, so the steps stay binary including the switch and resistor parasitics
@@ -43,21 +49,22 @@ xu3f bp bn gate3 bias3 gnd elvnr_bank_unit
 xu3g bp bn gate3 bias3 gnd elvnr_bank_unit
 xu3h bp bn gate3 bias3 gnd elvnr_bank_unit
 
-* varactor gate bias, about 0.45 V
-* centres the 1.1 V vtune range on the steepest part of the c-v curve
-xrgtop vdig vgbias gnd rppd w=0.5u l=62u
-xrgbot vgbias gnd gnd rppd w=0.5u l=38u
+* varactor gate bias, 0.45 vdig
+* splits the tuning range about equally above and below vtune 0.75 V, where the trim reads
+xrgtop vdig vgbias gnd rppd w=0.5u l=55u
+xrgbot vgbias gnd gnd rppd w=0.5u l=45u
 
 * varactor pair
 * the gates are ac coupled because at the 1.5 V base level the svaricap sits in flat accumulation
 * coupling caps have their bottom plate on the base, where its substrate load only adds fixed c
 xcvp vgp bp cap_cmim w=30u l=30u
 xcvn vgn bn cap_cmim w=30u l=30u
-xrvp vgp vgbias gnd rppd w=0.5u l=80u
-xrvn vgn vgbias gnd rppd w=0.5u l=80u
+* about 80 kohm on nodes that carry the full swing
+xrvp vgp vgbias gnd rhigh w=0.5u l=30u
+xrvn vgn vgbias gnd rhigh w=0.5u l=30u
 xrwell vtune well gnd rppd w=0.5u l=40u
-* l at its minimum for q, nx=11 for about 55 fF of swing
-xvar vgp well vgn gnd sg13_hv_svaricap w=9.74u l=0.3u Nx=11
+* l at its minimum for q, nx=10 is the largest the pcell draws
+xvar vgp well vgn gnd sg13_hv_svaricap w=9.74u l=0.3u Nx=10
 
 * estimated wire loads
 xwbp bp gnd cparasitic c=3f
@@ -66,14 +73,17 @@ xwbn bn gnd cparasitic c=3f
 .ends elvnr_bank
 
 .subckt elvnr_bank_unit bp bn gate bias gnd
-* 10.9 fF each, 7.1 fF per side once the off state is taken away
+* 10.8 fF a side on, 7.2 fF once the off state is taken away
 xca a bp cap_cmim w=2.65u l=2.65u
 xcb b bn cap_cmim w=2.65u l=2.65u
-* 105 ohm on, 3.9 fF off, the balance between bank loss and floor
-xsw a gate b gnd sg13_lv_nmos w=6u l=0.13u ng=2
-* 20 kohm keeps the off-state loss small
-xra a bias gnd rppd w=0.5u l=40u
-xrb b bias gnd rppd w=0.5u l=40u
+* about 115 ohm on with its terminals at 0.1 vdig, 3.6 fF a side off
+xsw a gate b gnd sg13_lv_nmos w=7u l=0.13u ng=2
+* about 45 kohm of rhigh, whose small area adds less off-state c than rppd and whose value keeps the off-state loss near 10 uS
+xra a bias gnd rhigh w=0.5u l=16u
+xrb b bias gnd rhigh w=0.5u l=16u
+* 100 fF of gate decoupling, because the small bit drivers cannot hold the gate line while the
+* source and drain move at start-up, and the gate then rose 43 mV above vdig at fast_cold
+xcg gate gnd cap_cmim w=8.2u l=8.2u
 .ends elvnr_bank_unit
 
 .subckt elvnr_bank_inv y a vdig gnd

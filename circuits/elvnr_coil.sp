@@ -1,18 +1,20 @@
 .subckt elvnr_coil bp bn ct gnd
 
 * half windings, coupled
-* l = 58p with k = 0.4 gives 81 pH a side in the differential mode, sized for the 490 fF a side at band 8
+* 58.5 pH halves with k = 0.4 give 81.9 pH a side in the differential mode, which puts band 0 of the
+* ss part 1.6% above 24.15 GHz at test conditions and leaves room for the extracted wiring
 * both halves are written in the direction of the differential current, so the coupling aids it
-lp bp wp 58p
-ln wn bn 58p
+lp bp wp 58.5p
+ln wn bn 58.5p
 kpn lp ln 0.4
 
-* series loss
-* 0.82 ohm is wL/Q at 24.15 GHz; tc1 is aluminium's, so Q falls to about 12 at 105 C
-rp wp ct 0.82 tc1=3e-3
-rn ct wn 0.82 tc1=3e-3
+* series loss, q = 15 at 24 GHz
+* 0.83 ohm a side is wL/Q at 24.15 GHz; tc1 is aluminium's, so Q falls to about 12 at 105 C
+rp wp ct 0.83 tc1=3e-3
+rn ct wn 0.83 tc1=3e-3
 
 * interwinding capacitance
+* this and the substrate capacitance scale with the winding's diameter, about as L for one turn
 cw bp bn 4f
 
 * substrate capacitance and its loss, each end

@@ -1,9 +1,9 @@
 .subckt elvnr_stage vcc bp bn emp emn ct gnd
 
 * core devices, base on the tank, collector at vcc
-* nx=8 for low rb, which limits the negative conductance more than c1 and ce do
-xq1 vcc bp emp gnd npn13G2 Nx=8
-xq2 vcc bn emn gnd npn13G2 Nx=8
+* nx=10, the largest single device, for low rb, which limits the negative conductance more than c1 and ce do
+xq1 vcc bp emp gnd npn13G2 Nx=10
+xq2 vcc bn emn gnd npn13G2 Nx=10
 
 * base-emitter divider cap, 380 fF
 xc1p bp emp cap_cmim w=16u l=16u

@@ -1,10 +1,29 @@
 # Negative conductance short at the hot corner
 
-The conductance bench gives a ratio of 1.613 at slow_hot against the required 2 (band 1, tail code 7, 24.135 GHz, schematic, trim at test conditions). The stage gives -12.87 mS, and the tank loses 7.98 mS, of which the coil takes 6.68 mS and the bank, varactor, buffer and detector 1.31 mS. The same bench gives 2.26 at typical (-16.16 against 7.15 mS), 2.86 at slow_cold and 2.60 at fast_cold.
+The conductance bench gave a ratio of 1.613 at slow_hot against the required 2 (band 1, tail code 7, 24.135 GHz, schematic, sign-off run of 2026-12-25). The stage gave -12.87 mS, and the tank lost 7.98 mS, of which the coil took 6.68 mS. The tail current at code 7 falls to 2.94 mA a side at 105 C against 3.61 mA at typical, so gm is well below w(C1 + Ce), and the coil's series resistance has risen by 23% there. The coil was held at 81 pH a side by the fixed capacitance of the bank and varactor.
 
-Two causes add up at the hot corner.
+## Changes in the tank and stage
 
-- The tail current at code 7 falls to 2.94 mA at slow_hot, against 3.61 mA at typical (an operating point of the tail alone with its legs held at 0.6 V, schematic). With VT at 32.6 mV the stage's gm is then about 90 mS, below the 122 mS of w(C1 + Ce) at which the negative conductance peaks. A tail current that rose with temperature would recover part of this. The core model puts the gain from 2.9 to 4 mA at about 10%.
-- The coil is 81 pH a side, where the budget assumed 110 pH, because the bank and varactor hold more fixed capacitance than planned (doc/bank.md, doc/failures/bank-floor-and-loss.md). With Q held at 15, the coil's conductance scales as 1/L, so it is 5.4 mS at typical and 6.7 mS at 105 C, where its series resistance has risen by 23%.
+- The core transistors are Nx=10 instead of Nx=8, the largest single device of the kit's PCell. The lower rb raises the stage's negative conductance by about 5% at typical and 7% at slow_hot, and the steady-state core capacitance rises by a few fF.
+- The bank unit resistors are rhigh instead of rppd, which takes about 0.2 mS of loss and 8 fF of fixed capacitance out of the bank at code 0 (doc/bank.md).
+- The varactor has ten fingers instead of eleven, the PCell's limit, and its gates are biased at 0.45 vdig.
+- The coil is 81.9 pH a side with Q held at 15 at 24.15 GHz, sized so that band 0 of the ss part keeps 1.6% of room at the top for the extracted wiring.
 
-The ratio at slow_hot needs the stage at about 16 mS and the tank at about 8 mS, or the tank near 6.4 mS. Both need the floor of the bank and varactor to come down towards the budget, so that the coil can grow, together with a tail current that tracks temperature. This is open. The same weakness leaves 55.3 mV of output at slow_hot in the function bench (band 8, tail code 4), against a limit of 100 mV.
+C1 and Ce were also scaled from 13u to 17u squares at slow_hot, with the 4.5 mA stand-in tail described below. With the coil left as it was, the ratio stayed between 2.05 and 2.14. Because the coil's conductance falls as 1/L, a coil resized for the new frequency would give about the same ratio. At a fixed frequency the stage lost about as much negative conductance as the tank lost capacitance when both caps shrank, so C1 and Ce are unchanged (16u and 17u).
+
+## Results
+
+Conductance bench, trimmed codes, schematic, 2026-12-25:
+
+| Corner | Tail reference | Band | fosc (GHz) | Stage (mS) | Tank (mS) | Coil (mS) | Ratio |
+|---|---|---|---|---|---|---|---|
+| typical | as built | 8 | 24.080 | -16.822 | 7.315 | 5.431 | 2.300 |
+| slow_cold | as built | 2 | 24.265 | -16.698 | 5.418 | 4.291 | 3.082 |
+| slow_hot | as built | 2 | 24.158 | -13.597 | 7.981 | 6.632 | 1.704 |
+| fast_cold | as built | 14 | 24.155 | -16.911 | 6.464 | 4.330 | 2.616 |
+| slow_hot | 4.54 mA at code 7 | 2 | 24.163 | -17.103 | 7.885 | 6.630 | 2.169 |
+| slow_hot | 4.95 mA at code 7 | 2 | 24.162 | -17.746 | 7.868 | 6.630 | 2.255 |
+
+The last two rows come from runs in which the reference resistor of the tail (xrref) was shortened from 16u to 9.5u and to 8.5u, as a stand-in for a tail current that rises with temperature. That change is not part of the circuit.
+
+With the tail as built the ratio at slow_hot stays below 2, and the row remains open. A tail that gives about 5 mA a side at code 7 and 105 C brings it above 2.2 with the present tank, and 4.5 mA leaves it at 2.17. The coil takes 84% of the tank loss at slow_hot, and it can only grow further if the fixed capacitance of the varactor (about 100 fF a side) or of the buffer and detector (about 34 fF) comes down.
