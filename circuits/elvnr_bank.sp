@@ -59,9 +59,9 @@ xrgbot vgbias gnd gnd rppd w=0.5u l=45u
 * coupling caps have their bottom plate on the base, where its substrate load only adds fixed c
 xcvp vgp bp cap_cmim w=30u l=30u
 xcvn vgn bn cap_cmim w=30u l=30u
-* about 80 kohm on nodes that carry the full swing
-xrvp vgp vgbias gnd rhigh w=0.5u l=30u
-xrvn vgn vgbias gnd rhigh w=0.5u l=30u
+* 40 kohm rppd, because rhigh here made the common-mode oscillation of rhigh unit resistors worse
+xrvp vgp vgbias gnd rppd w=0.5u l=80u
+xrvn vgn vgbias gnd rppd w=0.5u l=80u
 xrwell vtune well gnd rppd w=0.5u l=40u
 * l at its minimum for q, nx=10 is the largest the pcell draws
 xvar vgp well vgn gnd sg13_hv_svaricap w=9.74u l=0.3u Nx=10
@@ -73,14 +73,15 @@ xwbn bn gnd cparasitic c=3f
 .ends elvnr_bank
 
 .subckt elvnr_bank_unit bp bn gate bias gnd
-* 10.8 fF a side on, 7.2 fF once the off state is taken away
+* 10.8 fF a side on and 4.1 fF off, a step of 6.7 fF
 xca a bp cap_cmim w=2.65u l=2.65u
 xcb b bn cap_cmim w=2.65u l=2.65u
-* about 115 ohm on with its terminals at 0.1 vdig, 3.6 fF a side off
+* about 115 ohm on with its terminals at 0.1 vdig
 xsw a gate b gnd sg13_lv_nmos w=7u l=0.13u ng=2
-* about 45 kohm of rhigh, whose small area adds less off-state c than rppd and whose value keeps the off-state loss near 10 uS
-xra a bias gnd rhigh w=0.5u l=16u
-xrb b bias gnd rhigh w=0.5u l=16u
+* 20 kohm keeps the off-state loss near 22 uS
+* rhigh would add less c and loss, but it set off a common-mode oscillation near 1.4 GHz at slow_cold
+xra a bias gnd rppd w=0.5u l=40u
+xrb b bias gnd rppd w=0.5u l=40u
 * 100 fF of gate decoupling, because the small bit drivers cannot hold the gate line while the
 * source and drain move at start-up, and the gate then rose 43 mV above vdig at fast_cold
 xcg gate gnd cap_cmim w=8.2u l=8.2u

@@ -2,7 +2,7 @@
 
 * half windings, coupled
 * 58.5 pH halves with k = 0.4 give 81.9 pH a side in the differential mode, which puts band 0 of the
-* ss part 1.6% above 24.15 GHz at test conditions and leaves room for the extracted wiring
+* ss part 0.75% above 24.15 GHz at test conditions, a little room for the extracted wiring
 * both halves are written in the direction of the differential current, so the coupling aids it
 lp bp wp 58.5p
 ln wn bn 58.5p

@@ -1,7 +1,7 @@
 .subckt elvnr_stage vcc bp bn emp emn ct gnd
 
 * core devices, base on the tank, collector at vcc
-* nx=10, the largest single device, for low rb, which limits the negative conductance more than c1 and ce do
+* nx=10, the pcell's largest, for low rb, which limits the negative conductance more than c1 and ce do
 xq1 vcc bp emp gnd npn13G2 Nx=10
 xq2 vcc bn emn gnd npn13G2 Nx=10
 

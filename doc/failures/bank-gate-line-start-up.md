@@ -4,4 +4,4 @@ Once the on switches had their terminals lifted to 0.1 vdig, the stress bench at
 
 During start-up the switch terminals move from 0.05 to 0.22 V, and they pull the gate line with them through the channel capacitance of the on switches. Every bit has the same small driver (sg13_lv_pmos w=1u), so bit 3, with eight switches on its line, moved furthest.
 
-Each unit now carries its own 100 fF cap_cmim from the gate to ground (8.2u by 8.2u), so the decoupling scales with the number of switches on a line and the steps stay binary. In the next stress run at the same corner the bit 3 gate line peaked at 1.2668 V, and the largest lv MOS pair in the bank was below the tail's logic at 1.2995 V.
+Each unit now carries its own 100 fF cap_cmim from the gate to ground (8.2u by 8.2u), so the decoupling scales with the number of switches on a line and the steps stay binary. In the stress run of the present bank at the same corner the bit 3 gate line peaks at 1.2680 V, which is the largest lv MOS pair in the bank.

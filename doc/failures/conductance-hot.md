@@ -5,9 +5,8 @@ The conductance bench gave a ratio of 1.613 at slow_hot against the required 2 (
 ## Changes in the tank and stage
 
 - The core transistors are Nx=10 instead of Nx=8, the largest single device of the kit's PCell. The lower rb raises the stage's negative conductance by about 5% at typical and 7% at slow_hot, and the steady-state core capacitance rises by a few fF.
-- The bank unit resistors are rhigh instead of rppd, which takes about 0.2 mS of loss and 8 fF of fixed capacitance out of the bank at code 0 (doc/bank.md).
 - The varactor has ten fingers instead of eleven, the PCell's limit, and its gates are biased at 0.45 vdig.
-- The coil is 81.9 pH a side with Q held at 15 at 24.15 GHz, sized so that band 0 of the ss part keeps 1.6% of room at the top for the extracted wiring.
+- The coil is 81.9 pH a side with Q held at 15 at 24.15 GHz, sized so that band 0 of the ss part keeps 0.75% of room at the top for the extracted wiring.
 
 C1 and Ce were also scaled from 13u to 17u squares at slow_hot, with the 4.5 mA stand-in tail described below. With the coil left as it was, the ratio stayed between 2.05 and 2.14. Because the coil's conductance falls as 1/L, a coil resized for the new frequency would give about the same ratio. At a fixed frequency the stage lost about as much negative conductance as the tank lost capacitance when both caps shrank, so C1 and Ce are unchanged (16u and 17u).
 
@@ -15,15 +14,15 @@ C1 and Ce were also scaled from 13u to 17u squares at slow_hot, with the 4.5 mA 
 
 Conductance bench, trimmed codes, schematic, 2026-12-25:
 
-| Corner | Tail reference | Band | fosc (GHz) | Stage (mS) | Tank (mS) | Coil (mS) | Ratio |
-|---|---|---|---|---|---|---|---|
-| typical | as built | 8 | 24.080 | -16.822 | 7.315 | 5.431 | 2.300 |
-| slow_cold | as built | 2 | 24.265 | -16.698 | 5.418 | 4.291 | 3.082 |
-| slow_hot | as built | 2 | 24.158 | -13.597 | 7.981 | 6.632 | 1.704 |
-| fast_cold | as built | 14 | 24.155 | -16.911 | 6.464 | 4.330 | 2.616 |
-| slow_hot | 4.54 mA at code 7 | 2 | 24.163 | -17.103 | 7.885 | 6.630 | 2.169 |
-| slow_hot | 4.95 mA at code 7 | 2 | 24.162 | -17.746 | 7.868 | 6.630 | 2.255 |
+| Corner | Tail reference | Band | fosc (GHz) | Stage (mS) | Tank (mS) | Ratio |
+|---|---|---|---|---|---|---|
+| typical | as built | 7 | 24.111 | -16.834 | 7.274 | 2.314 |
+| slow_cold | as built | 1 | 24.241 | -16.691 | 5.437 | 3.070 |
+| slow_hot | as built | 1 | 24.133 | -13.595 | 7.930 | 1.714 |
+| fast_cold | as built | 14 | 24.107 | -16.877 | 6.502 | 2.596 |
+| slow_hot | 4.54 mA at code 7 | 1 | 24.139 | -17.096 | 7.834 | 2.182 |
+| slow_hot | 4.95 mA at code 7 | 1 | 24.137 | -17.738 | 7.817 | 2.269 |
 
 The last two rows come from runs in which the reference resistor of the tail (xrref) was shortened from 16u to 9.5u and to 8.5u, as a stand-in for a tail current that rises with temperature. That change is not part of the circuit.
 
-With the tail as built the ratio at slow_hot stays below 2, and the row remains open. A tail that gives about 5 mA a side at code 7 and 105 C brings it above 2.2 with the present tank, and 4.5 mA leaves it at 2.17. The coil takes 84% of the tank loss at slow_hot, and it can only grow further if the fixed capacitance of the varactor (about 100 fF a side) or of the buffer and detector (about 34 fF) comes down.
+With the tail as built the ratio at slow_hot stays below 2, and the row remains open. A tail that gives about 5 mA a side at code 7 and 105 C brings it above 2.2 with the present tank, and 4.5 mA leaves it at 2.18. The coil takes about 84% of the tank loss at slow_hot, and it can only grow further if the fixed capacitance of the varactor (about 100 fF a side) or of the buffer and detector (about 34 fF) comes down.
