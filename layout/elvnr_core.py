@@ -219,7 +219,7 @@ LEFT, RIGHT = Half(-1), Half(1)
 
 
 # stage
-NX_CORE = 8
+NX_CORE = 10
 STAGE_Y = 0.0
 stretch = (NX_CORE - 8) * 1.85
 core_x = -2.0 - (16.3 + stretch)
@@ -277,7 +277,7 @@ SPINE_X1, SPINE_X2 = -10.6, -6.6
 for row, bit in enumerate(UNIT_BITS):
     y0 = UNITS_Y + row * UNIT_PITCH
     yc = y0 + 2.2
-    switch = mos("nmos", 6.0, 0.13, 2, -0.66, y0 + 0.7)
+    switch = mos("nmos", 7.0, 0.13, 2, -0.66, y0 + 0.7)
     source_left, drain, source_right = sd_strips(switch)
 
     # b: both sources, joined under the device
@@ -421,13 +421,13 @@ for bit in range(4):
     hwire("M3", 8.61, GROUND_X, y + 0.4, 0.4)
 
     # divider, top half to the left bias line and bottom half from the right one
-    place("rppd", {"w": "0.5u", "l": "46u"}, -5.0, y + 2.0, rotation=90)
-    hwire("M1", bias_left - 0.2, -51.13, y + 2.25, 0.3)
+    place("rppd", {"w": "0.5u", "l": "40u"}, -5.0, y + 2.0, rotation=90)
+    hwire("M1", bias_left - 0.2, -45.13, y + 2.25, 0.3)
     via_at(1, 2, bias_left, y + 2.25)
-    place("rppd", {"w": "0.5u", "l": "54u"}, 59.0, y + 2.0, rotation=90)
+    place("rppd", {"w": "0.5u", "l": "40u"}, 45.0, y + 2.0, rotation=90)
     vwire("M1", 4.72, y + 0.4, y + 2.3, 0.3)
-    vwire("M1", 59.28, y + 2.3, y + 3.15, 0.3)
-    hwire("M1", bias_right - 0.2, 59.43, y + 3.0, 0.3)
+    vwire("M1", 45.28, y + 2.3, y + 3.15, 0.3)
+    hwire("M1", 45.13, bias_right + 0.2, y + 3.0, 0.3)
     via_at(1, 2, bias_right, y + 3.0)
 
     # one bias net across the column
@@ -463,15 +463,15 @@ for half in (LEFT, RIGHT):
     half.via_at(1, 4, -56.05, gate_bias_y)
 
 # gate bias divider beside it, one vgbias net across
-place("rppd", {"w": "0.5u", "l": "62u"}, -57.9, gate_bias_y + 0.28)
-place("rppd", {"w": "0.5u", "l": "38u"}, -59.5, gate_bias_y + 0.28)
+place("rppd", {"w": "0.5u", "l": "55u"}, -57.9, gate_bias_y + 0.28)
+place("rppd", {"w": "0.5u", "l": "45u"}, -59.5, gate_bias_y + 0.28)
 hwire("M1", -59.48, -55.82, gate_bias_y, 0.3)
 hwire("M4", -56.05, 56.05, gate_bias_y, 0.3)
-via_at(1, 3, -57.65, gate_bias_y + 62.56)
-hwire("M3", VDIG_LEFT_X, -57.65, gate_bias_y + 62.56, 0.3)
-via_at(2, 3, VDIG_LEFT_X, gate_bias_y + 62.56)
-hwire("M1", -GROUND_X, -58.92, gate_bias_y + 38.56, 0.3)
-via_at(1, 2, -GROUND_X, gate_bias_y + 38.56)
+via_at(1, 3, -57.65, gate_bias_y + 55.56)
+hwire("M3", VDIG_LEFT_X, -57.65, gate_bias_y + 55.56, 0.3)
+via_at(2, 3, VDIG_LEFT_X, gate_bias_y + 55.56)
+hwire("M1", -GROUND_X, -58.92, gate_bias_y + 45.56, 0.3)
+via_at(1, 2, -GROUND_X, gate_bias_y + 45.56)
 hwire("M3", VDIG_LEFT_X, VDIG_X, TOP_Y - 1.0, 0.3)
 via_at(2, 3, VDIG_LEFT_X, TOP_Y - 1.0)
 via_at(2, 3, VDIG_X, TOP_Y - 1.0)
@@ -482,6 +482,55 @@ vwire("M1", 0.0, VARACTOR_TOP - 0.45, VARACTOR_TOP + 3.25, 0.3)
 hwire("M1", -0.15, 1.37, VARACTOR_TOP + 3.25, 0.3)
 vwire("M1", 41.78, VARACTOR_TOP + 3.1, TOP_Y, 0.3)
 label("M1", "vtune", 41.63, TOP_Y - 0.6, 41.93, TOP_Y)
+
+# unit gate decoupling, grouped by bit and split between the sides; the single cap of
+# bit 0 is matched on the right by a dummy with both plates on ground
+DECOUPLING_X = [-34.0, -24.0]
+DECOUPLING_Y = [UNITS_Y + 10.0 + 10.0 * row for row in range(5)]
+ISLAND_X = -13.3
+GROUPS = [(3, [(0, 0), (1, 0), (0, 1), (1, 1)], 3), (2, [(0, 2), (1, 2)], 7), (1, [(1, 3)], 9), (0, [(1, 4)], 11)]
+for half in (LEFT, RIGHT):
+    for bit, spots, link_row in GROUPS:
+        for column, row in spots:
+            half.place("cmim", {"w": "8.2u", "l": "8.2u"}, DECOUPLING_X[column], DECOUPLING_Y[row])
+        columns = [column for column, row in spots]
+        rows = [row for column, row in spots]
+        x1, x2 = DECOUPLING_X[min(columns)] + 0.5, DECOUPLING_X[max(columns)] + 7.7
+        y1, y2 = DECOUPLING_Y[min(rows)] + 0.5, DECOUPLING_Y[max(rows)] + 7.7
+        half.rect("TM1", x1, y1, x2, y2)
+        if bit == 0 and half is RIGHT:
+            half.rect("TM1", DECOUPLING_X[0] + 1.0, y1, x1, y1 + 3.0)
+            half.vias(5, 6, DECOUPLING_X[0] + 1.0, y1, DECOUPLING_X[0] + 5.0, y1 + 3.0)
+            continue
+
+        # top plates to the bit's gate track through an island beside the spine
+        link_y = UNITS_Y + link_row * UNIT_PITCH + 1.1
+        half.rect("TM1", x2, link_y - 0.82, ISLAND_X + 0.82, link_y + 0.82)
+        half.vias(5, 6, ISLAND_X - 0.31, link_y - 0.31, ISLAND_X + 0.31, link_y + 0.31)
+        half.via_at(4, 5, ISLAND_X, link_y)
+        hwire("M4", half.x(ISLAND_X), GATE_TRACKS[bit], link_y, 0.3)
+        via_at(3, 4, GATE_TRACKS[bit], link_y)
+
+    # bottom plates on ground
+    half.rect("M5", DECOUPLING_X[0] - 0.6, DECOUPLING_Y[0] - 0.6, DECOUPLING_X[1] + 8.8, DECOUPLING_Y[-1] + 8.8)
+    half.vias(3, 5, DECOUPLING_X[0] - 0.6, DECOUPLING_Y[1], DECOUPLING_X[0] + 0.2, DECOUPLING_Y[2] + 8.0)
+    half.hwire("M3", -GROUND_X, DECOUPLING_X[0] - 0.2, DECOUPLING_Y[2], 0.4)
+    half.via_at(2, 3, -GROUND_X, DECOUPLING_Y[2])
+
+# lift resistors, 180 um, in columns outside the right-hand trickles
+for bit in range(4):
+    column = 73.5 + 1.6 * bit
+    top_y = units_top + 3.0 + 0.8 * bit
+    place("rppd", {"w": "0.5u", "l": "180u"}, column, top_y - 180.28)
+    bias_x = -BIAS_TRACKS[bit]
+    vwire("M2", bias_x, units_top, top_y, 0.3)
+    via_at(2, 3, bias_x, top_y)
+    hwire("M3", bias_x, column + 0.25, top_y, 0.3)
+    via_at(1, 3, column + 0.25, top_y)
+    bottom_y = top_y - 180.56
+    via_at(1, 3, column + 0.25, bottom_y)
+    hwire("M3", VDIG_X, column + 0.25, bottom_y, 0.3)
+    via_at(2, 3, VDIG_X, bottom_y)
 
 # tank and centre-tap pins
 label("TM2", "bp", SPINE_X1, TOP_Y - 4.0, SPINE_X2, TOP_Y)
