@@ -89,6 +89,9 @@ xpa y a vdig vdig sg13_lv_pmos w=1u l=0.13u
 xpb y b vdig vdig sg13_lv_pmos w=1u l=0.13u
 xna y a mid gnd sg13_lv_nmos w=1u l=0.13u
 xnb mid b gnd gnd sg13_lv_nmos w=1u l=0.13u
+* about 10 fF, so the en edge coupled through the gate-drain overlap kicks the output
+* a few mV above vdig instead of up to 63 mV
+xcy y gnd cap_cmim w=2.6u l=2.6u
 .ends elvnr_tail_nand
 
 .subckt elvnr_tail_inv y a vdig gnd
