@@ -811,6 +811,15 @@ for bit, y in LOGIC_ROWS.items():
     hwire("M2", output.center().x, SIGNAL_X[signal], y + 5.1, 0.3)
     via_at(2, 4, SIGNAL_X[signal], y + 5.1)
 
+    # nand output cap over the row, bottom plate on the ground rail
+    place("cmim", {"w": "2.6u", "l": "2.6u"}, x0 + 0.5, y + 1.0)
+    rect("TM1", x0 + 0.565, y + 1.065, x1 + 1.54, y + 4.92)
+    vias(5, 6, x1 + 0.41, y + 3.79, x1 + 1.03, y + 4.41)
+    via_at(2, 5, x1 + 0.72, y + 4.1)
+    hwire("M2", x1 - 0.28, x1 + 0.72, y + 4.1, 0.3)
+    hwire("M3", x0 - 0.1, x0 + 0.8, y + 0.4, 0.3)
+    vias(3, 5, x0, y + 0.25, x0 + 0.8, y + 0.55)
+
     # supplies of the row
     rect("NWell", x0 - 0.4, y + 3.29, x1 + 2.7, y + 6.91)
     ntap = tap("ntap1", x1 + 1.4, y + 4.6)

@@ -1,6 +1,6 @@
 # Core layout
 
-elvnr_core (stage, bank and tail) is drawn as one cell by layout/elvnr_core.py, a klayout.db script that places the kit's PCells one at a time at fixed coordinates and draws every wire as a rectangle. `make layout` writes build/layout/elvnr_core.gds. The cell is 153.0 um wide and 252.5 um tall (38,632 um2) and holds 263 PCell instances. The coil, buffer, detector and supply decoupling stay schematic.
+elvnr_core (stage, bank and tail) is drawn as one cell by layout/elvnr_core.py, a klayout.db script that places the kit's PCells one at a time at fixed coordinates and draws every wire as a rectangle. `make layout` writes build/layout/elvnr_core.gds. The cell is 153.0 um wide and 252.5 um tall (38,632 um2) and holds 266 PCell instances. The coil, buffer, detector and supply decoupling stay schematic.
 
 ![Drawn core](layout.png)
 
@@ -17,7 +17,7 @@ The cell is mirrored about its vertical centre line, the emp side (bp, emp) on t
 | Bank drivers | four rows of band and gate inverters at the centre, each with its bias divider (40 um to the left, 40 um to the right) |
 | Stage | Q1 and Q2 (Nx=10) with their bases on top, C1 under each emitter and Ce beside it, the centre-tap rppd between the collectors |
 | Tail legs | four rows of leg transistors with their emitter switches at the outer ends |
-| Tail reference | the pmos row over qr1, qr2 and qr3, the bit enables on the left, the bias line decoupling on the right |
+| Tail reference | the pmos row over qr1, qr2 and qr3, the bit enables on the left with each nand output cap over its row, the bias line decoupling on the right |
 | Bottom edge | the replica gate chain and the two start-up resistors |
 
 Base wiring runs on a 4 um TopMetal2 spine at x = -10.6 to -6.6 um (mirrored on the right), which joins the coil pin at the top edge, the bottom plates of the bank and coupling caps and, through a stacked via band over the whole base bar, the base of Q1. The emitter bar of Q1 is stacked up to Metal5, which runs straight down into the bottom plate of C1, and reaches the top plate of Ce through a TopVia1 row. The bank units are ordered 3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3 from the bottom, so every bit is centred on the middle row. Each unit cap reaches its switch through one TopVia1 and 2 by 2 arrays of Via4 to Via1.
