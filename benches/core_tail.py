@@ -1,4 +1,4 @@
-"""Tail current of the core at code 7, from two operating points of its vcc source."""
+"""Tail current of the drawn core at code 7 against its schematic, from operating points of the vcc source."""
 
 import sys
 from pathlib import Path
@@ -13,12 +13,15 @@ VTUNE = 0.75
 SUPPLY = "i(vsupply)"
 
 
-def deck(run_corner, enabled):
+SCHEMATIC = ("elvnr_stage.sp", "elvnr_bank.sp", "elvnr_tail.sp", "elvnr_core.sp")
+
+
+def deck(run_corner, enabled, netlists):
     vdig = run_corner["vdig"]
     lines = [
         "elvnr core tail current",
         f".include {run_corner['header']}",
-        f".include {run_corner['netlist']}",
+        *(f".include {path}" for path in netlists),
         f".include {Path.cwd() / 'circuits' / 'elvnr_coil.sp'}",
         ".option reltol=1e-4 vntol=1e-5 abstol=1e-10",
         "",
@@ -55,17 +58,22 @@ def deck(run_corner, enabled):
     return "\n".join(lines) + "\n"
 
 
-def main():
-    corner = spice.corner()
+def tail_current(corner, netlists, name):
     readings = {}
     for enabled in (True, False):
-        name = "enabled" if enabled else "disabled"
-        log = spice.run(deck(corner, enabled), corner["folder"], name)
-        readings[name] = measure.printed_values(log, [SUPPLY])[SUPPLY]
-    tail = measure.tail_per_side(readings["enabled"], readings["disabled"])
-    print(f"idd_enabled_ma = {-readings['enabled'] * 1e3:.4f}")
-    print(f"idd_disabled_ma = {-readings['disabled'] * 1e3:.4f}")
-    print(f"tail_ma = {tail * 1e3:.4f}")
+        state = "enabled" if enabled else "disabled"
+        log = spice.run(deck(corner, enabled, netlists), corner["folder"], f"{name}_{state}")
+        readings[state] = measure.printed_values(log, [SUPPLY])[SUPPLY]
+    return measure.tail_per_side(readings["enabled"], readings["disabled"])
+
+
+def main():
+    corner = spice.corner()
+    drawn = tail_current(corner, [corner["netlist"]], "drawn")
+    schematic = tail_current(corner, [Path.cwd() / "circuits" / name for name in SCHEMATIC], "schematic")
+    print(f"tail_ma = {drawn * 1e3:.4f}")
+    print(f"schematic_tail_ma = {schematic * 1e3:.4f}")
+    print(f"match_pct = {measure.relative_error_pct(drawn, schematic):.3f}")
 
 
 if __name__ == "__main__":

@@ -425,3 +425,12 @@ def tail_per_side(supply_enabled, supply_disabled):
     if tail <= 0:
         raise ValueError("the supply current does not rise when en is asserted")
     return tail
+
+
+def relative_error_pct(value, reference):
+    """Distance of value from a nonzero reference, in per cent of the reference."""
+    if not (np.isfinite(value) and np.isfinite(reference)):
+        raise ValueError("a reading is not finite")
+    if reference == 0:
+        raise ValueError("the reference is zero")
+    return 100 * abs(value - reference) / abs(reference)

@@ -530,3 +530,21 @@ def test_tail_per_side_refuses_swapped_or_positive_readings():
         measure.tail_per_side(8.4e-3, -1.2e-3)
     with pytest.raises(ValueError, match="not finite"):
         measure.tail_per_side(float("nan"), -1.2e-3)
+
+
+# relative_error_pct
+
+def test_relative_error_of_a_known_pair():
+    assert measure.relative_error_pct(3.0e-3, 3.6e-3) == pytest.approx(16.667, abs=1e-3)
+
+
+def test_relative_error_is_taken_against_the_reference():
+    assert measure.relative_error_pct(3.6e-3, 3.0e-3) == pytest.approx(20.0)
+    assert measure.relative_error_pct(-3.0, -3.6) == pytest.approx(16.667, abs=1e-3)
+
+
+def test_relative_error_refuses_a_zero_or_missing_reading():
+    with pytest.raises(ValueError):
+        measure.relative_error_pct(1.0, 0.0)
+    with pytest.raises(ValueError):
+        measure.relative_error_pct(float("nan"), 1.0)
