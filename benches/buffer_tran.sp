@@ -36,12 +36,15 @@ cdetref det_ref 0 10p
 .control
 set num_threads=1
 
-* base loading at the operating point, per side
+* base loading at the operating point, each side
 ac lin 1 24.15g 24.15g
-let admittance = -i(vbp)/v(bp)
-let conductance_ms = 1e3*real(admittance)
-let capacitance_ff = 1e15*imag(admittance)/(2*pi*24.15e9)
-print conductance_ms capacitance_ff
+let admittance_p = -i(vbp)/v(bp)
+let admittance_n = -i(vbn)/v(bn)
+let conductance_p_ms = 1e3*real(admittance_p)
+let capacitance_p_ff = 1e15*imag(admittance_p)/(2*pi*24.15e9)
+let conductance_n_ms = 1e3*real(admittance_n)
+let capacitance_n_ff = 1e15*imag(admittance_n)/(2*pi*24.15e9)
+print conductance_p_ms capacitance_p_ff conductance_n_ms capacitance_n_ff
 
 tran 0.5p 14n
 meas tran out_max max v(out) from=12n to=14n

@@ -31,7 +31,7 @@ cdetref det_ref 0 10p
 
 .control
 set num_threads=1
-foreach amplitude 0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6
+foreach amplitude 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5
   alterparam amplitude=$amplitude
   reset
   tran 0.5p 16n

@@ -10,14 +10,15 @@ xmb bb en gnd gnd sg13_lv_nmos w=1u l=0.13u
 xtb bb gnd gnd rhigh w=0.5u l=100u
 
 * detector follower, base ac-coupled from outi
-* 21 kohm and 100 fF put the bias corner near 75 MHz
+* 6 kohm against the base node recovers the bias within about 1.5 ns of a step at outi
+* with 24 kohm the reading still moved 1% a ns at 16 ns
 xcd outi bd cap_cmim w=8.2u l=8.2u
-xrd vdb bd gnd rhigh w=1u l=16u
+xrd vdb bd gnd rhigh w=1u l=4u
 xqd vcc bd det gnd npn13G2 Nx=1
 
 * replica follower, same loading with its coupling cap to ground
 xcr br gnd cap_cmim w=8.2u l=8.2u
-xrr vdb br gnd rhigh w=1u l=16u
+xrr vdb br gnd rhigh w=1u l=4u
 xqr vcc br det_ref gnd npn13G2 Nx=1
 
 * hold caps, 1 pF

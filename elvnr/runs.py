@@ -114,6 +114,9 @@ def detector_reading(run_corner, band, tail, folder, name):
 
 def trimmed_codes(run_corner, folder):
     """Band and tail codes from the production trim, run at test conditions."""
+    # imported here, because tools/output_table.py runs the macro before the table exists
+    from elvnr import output_table
+
     test = at_test_conditions(run_corner)
     folder = Path(folder)
 
@@ -123,7 +126,13 @@ def trimmed_codes(run_corner, folder):
     def read_detector(band, tail):
         return detector_reading(test, band, tail, folder, f"trim_detector_band{band}")
 
-    return trim.trim(read_frequency, read_detector, detector_table.TRANSFER_PEAK, detector_table.TRANSFER_READING)
+    return trim.trim(
+        read_frequency,
+        read_detector,
+        detector_table.TRANSFER_PEAK,
+        detector_table.TRANSFER_READING,
+        output_table.PEAKS,
+    )
 
 
 # small-signal decks around the core, at fixed codes, en high and vtune 0.75 V

@@ -53,22 +53,84 @@ def peak_from_detector(reading, transfer_peak, transfer_reading):
     return float(np.interp(reading, readings, peaks))
 
 
-def tail_from_peak(peak, measured_code=MEASURED_TAIL, target=TARGET_PEAK, currents=TAIL_CURRENTS):
-    """Tail code whose predicted peak is closest to target on a log scale.
+def checked_curves(curves, codes):
+    """Output table as an array of log peaks, one row a curve, sorted by the measured code.
 
-    The peak follows the tail current, so each code's peak is the measured one
-    scaled by I(code)/I(measured_code).
+    curves maps a name (a process) to the output peak at every tail code.
+    """
+    try:
+        rows = [np.asarray(curve, dtype=float) for curve in dict(curves).values()]
+    except (TypeError, ValueError):
+        raise ValueError("output table must map names to sequences of peaks") from None
+    if len(rows) < 2:
+        raise ValueError("output table needs at least two curves")
+    for row in rows:
+        if row.shape != (codes,):
+            raise ValueError(f"every curve of the output table needs {codes} peaks, one a tail code")
+        if not np.all(np.isfinite(row)) or np.any(row <= 0):
+            raise ValueError("output table holds a peak that is not a positive number")
+        if np.any(np.diff(row) <= 0):
+            raise ValueError("every curve of the output table must rise strictly with the tail code")
+    return np.log(np.array(rows))
+
+
+def predicted_peaks(peak, curves, measured_code=MEASURED_TAIL, currents=TAIL_CURRENTS):
+    """Output peak of every tail code for a part whose measured code gives peak.
+
+    Between the two curves whose peaks at the measured code bracket peak, each
+    code's peak is interpolated between them on log scales. Beyond the outermost
+    curve the part is taken to run that curve at a scaled tail current, found on
+    the curve itself, and a code whose scaled current lies outside the curve's
+    codes is returned as NaN.
     """
     peak = _positive(peak, "peak")
-    target = _positive(target, "target peak")
     currents = np.asarray(currents, dtype=float)
-    if currents.ndim != 1 or not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+    if currents.ndim != 1 or len(currents) < 2 or not np.all(np.isfinite(currents)) or np.any(currents <= 0):
         raise ValueError("tail currents must be positive numbers")
+    if np.any(np.diff(currents) <= 0):
+        raise ValueError("tail currents must rise with the code")
     if not 0 <= measured_code < len(currents):
         raise ValueError(f"measured code {measured_code} outside the current table")
 
-    predicted = peak * currents / currents[measured_code]
-    return int(np.argmin(np.abs(np.log(predicted / target))))
+    table = checked_curves(curves, len(currents))
+    table = table[np.argsort(table[:, measured_code])]
+    at_measured = table[:, measured_code]
+    if np.any(np.diff(at_measured) <= 0):
+        raise ValueError("two curves of the output table give the same peak at the measured code")
+    level = math.log(peak)
+
+    if at_measured[0] <= level <= at_measured[-1]:
+        upper = min(max(int(np.searchsorted(at_measured, level)), 1), len(table) - 1)
+        lower = upper - 1
+        weight = (level - at_measured[lower]) / (at_measured[upper] - at_measured[lower])
+        return np.exp((1 - weight) * table[lower] + weight * table[upper])
+
+    curve = table[0] if level < at_measured[0] else table[-1]
+    if not curve[0] <= level <= curve[-1]:
+        raise ValueError(
+            f"peak {peak:.6g} V outside the output table ({math.exp(curve[0]):.6g} to {math.exp(curve[-1]):.6g} V)"
+        )
+    log_currents = np.log(currents)
+    scaled = log_currents + np.interp(level, curve, log_currents) - log_currents[measured_code]
+    inside = (scaled >= log_currents[0]) & (scaled <= log_currents[-1])
+    predicted = np.full(len(currents), math.nan)
+    predicted[inside] = np.exp(np.interp(scaled[inside], log_currents, curve))
+    return predicted
+
+
+def tail_from_peak(peak, curves, measured_code=MEASURED_TAIL, target=TARGET_PEAK, currents=TAIL_CURRENTS):
+    """Tail code whose predicted peak is closest to target on a log scale."""
+    target = _positive(target, "target peak")
+    predicted = predicted_peaks(peak, curves, measured_code, currents)
+    known = np.flatnonzero(np.isfinite(predicted))
+    distance = np.abs(np.log(predicted[known] / target))
+    code = int(known[np.argmin(distance)])
+
+    # a code the table cannot predict may lie closer to the target than the best known one
+    toward = code + 1 if predicted[code] < target else code - 1
+    if 0 <= toward < len(predicted) and not np.isfinite(predicted[toward]):
+        raise ValueError(f"peak {peak:.6g} V needs tail code {toward}, which lies beyond the output table")
+    return code
 
 
 def landing_steps(peak, code, target=TARGET_PEAK, currents=TAIL_CURRENTS):
@@ -94,6 +156,7 @@ def trim(
     read_detector,
     transfer_peak,
     transfer_reading,
+    output_peaks,
     target_frequency=TARGET_FREQUENCY,
     target_peak=TARGET_PEAK,
     currents=TAIL_CURRENTS,
@@ -102,7 +165,8 @@ def trim(
 
     read_frequency(band, tail, vtune) returns the output frequency in Hz and
     read_detector(band, tail) returns det minus det_ref in volts. Both are
-    supplied by the caller, a tester or a simulation.
+    supplied by the caller, a tester or a simulation. transfer_peak and
+    transfer_reading are the detector table, output_peaks the output table.
     """
     f_band0 = read_frequency(0, MEASURED_TAIL, TRIM_VTUNE)
     f_band15 = read_frequency(BANDS - 1, MEASURED_TAIL, TRIM_VTUNE)
@@ -110,7 +174,7 @@ def trim(
 
     reading = read_detector(band, MEASURED_TAIL)
     peak = peak_from_detector(reading, transfer_peak, transfer_reading)
-    tail = tail_from_peak(peak, MEASURED_TAIL, target_peak, currents)
+    tail = tail_from_peak(peak, output_peaks, MEASURED_TAIL, target_peak, currents)
 
     return {
         "band": band,

@@ -1,4 +1,6 @@
 import math
+import runpy
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,6 +11,9 @@ from elvnr import trim
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 INDUCTANCE = 110e-12
 UNIT = 4e-15
+CASES = Path(__file__).parent / "cases"
+COMPRESSIVE = runpy.run_path(str(CASES / "output_table_compressive.py"))["PEAKS"]
+GARBLED = runpy.run_path(str(CASES / "output_table_garbled.py"))["GARBLED"]
 
 
 def thermal_voltage(celsius):
@@ -110,15 +115,14 @@ def test_detector_table_in_either_order():
 
 
 @pytest.mark.parametrize("celsius", [27.0, 105.0])
-def test_inverted_reading_picks_a_different_code_than_the_naive_one(celsius):
+def test_inverted_reading_picks_a_different_code_than_the_raw_one(celsius):
     peaks, readings = detector_transfer(celsius)
-    true_peak = 0.310
-    reading = detector_reading(true_peak, celsius)
+    reading = detector_reading(0.30801, celsius)
 
-    naive = trim.tail_from_peak(reading)
-    inverted = trim.tail_from_peak(trim.peak_from_detector(reading, peaks, readings))
+    raw = trim.tail_from_peak(reading, COMPRESSIVE)
+    inverted = trim.tail_from_peak(trim.peak_from_detector(reading, peaks, readings), COMPRESSIVE)
     assert inverted == 4
-    assert naive >= 6
+    assert raw == 7
 
 
 def test_transfer_of_the_wrong_temperature_misreads():
@@ -148,57 +152,121 @@ def test_detector_rejects_garbled_input(reading, peaks, readings):
 # tail
 
 
+def current_ratio_law(peak):
+    """Code picked by scaling the code-4 peak with the tail current, which a compressive chain defeats."""
+    currents = np.array(trim.TAIL_CURRENTS)
+    predicted = peak * currents / currents[trim.MEASURED_TAIL]
+    return int(np.argmin(np.abs(np.log(predicted / trim.TARGET_PEAK))))
+
+
 def test_tail_currents():
     assert trim.TAIL_CURRENTS[0] == pytest.approx(1.5e-3)
     assert trim.TAIL_CURRENTS[4] == pytest.approx(2.7e-3)
     assert trim.TAIL_CURRENTS[7] == pytest.approx(3.6e-3)
 
 
+def test_part_on_a_curve_gets_that_curve():
+    for curve in COMPRESSIVE.values():
+        assert trim.predicted_peaks(curve[4], COMPRESSIVE) == pytest.approx(curve, rel=1e-9)
+
+
+def test_part_between_curves_gets_their_geometric_blend():
+    ss, tt = np.array(COMPRESSIVE["ss"]), np.array(COMPRESSIVE["tt"])
+    middle = math.sqrt(ss[4] * tt[4])
+    assert trim.predicted_peaks(middle, COMPRESSIVE) == pytest.approx(np.sqrt(ss * tt), rel=1e-9)
+    quarter = ss[4] ** 0.75 * tt[4] ** 0.25
+    assert trim.predicted_peaks(quarter, COMPRESSIVE) == pytest.approx(ss**0.75 * tt**0.25, rel=1e-9)
+
+
+def test_low_reading_picks_a_higher_code_than_the_current_ratio_law():
+    # 280 mV at code 4 lies between ss and tt, whose blend gives 314.9 mV at code 6
+    assert trim.tail_from_peak(0.280, COMPRESSIVE) == 6
+    assert current_ratio_law(0.280) == 5
+
+
+def test_high_reading_picks_a_lower_code_than_the_current_ratio_law():
+    # 329 mV at code 4 lies between tt and ff, whose blend gives 305.7 mV at code 3
+    assert trim.tail_from_peak(0.329, COMPRESSIVE) == 3
+    assert current_ratio_law(0.329) == 4
+
+
 def test_tail_target_between_two_codes():
-    # codes 4 and 5 differ by 3.0/2.7, whose geometric middle is 1.0541
-    assert trim.tail_from_peak(0.315 / 1.050) == 4
-    assert trim.tail_from_peak(0.315 / 1.060) == 5
+    # on the ss curve codes 6 and 7 give 309.76 and 323.72 mV, whose geometric middle is 316.66 mV
+    curves = {"low": COMPRESSIVE["ss"], "high": COMPRESSIVE["tt"]}
+    assert trim.tail_from_peak(COMPRESSIVE["ss"][4], curves, target=0.3160) == 6
+    assert trim.tail_from_peak(COMPRESSIVE["ss"][4], curves, target=0.3172) == 7
 
 
-def test_tail_distance_is_on_a_log_scale():
-    # 1.0548 lies above the geometric middle and below the arithmetic one, 1.0556
-    assert trim.tail_from_peak(0.315 / 1.0548) == 5
+def test_curves_in_any_order():
+    reordered = {name: COMPRESSIVE[name] for name in ("ff", "ss", "tt")}
+    assert trim.tail_from_peak(0.280, reordered) == 6
+    assert trim.tail_from_peak(0.329, reordered) == 3
 
 
-def test_tail_scales_from_the_measured_code():
-    assert trim.tail_from_peak(0.315, measured_code=4) == 4
-    assert trim.tail_from_peak(0.315 * 2.7 / 2.1, measured_code=4) == 2
-    assert trim.tail_from_peak(0.315 * 2.1 / 2.7, measured_code=2) == 4
-    assert trim.tail_from_peak(0.1) == 7
-    assert trim.tail_from_peak(0.9) == 0
+def power_law_curves():
+    # peak proportional to the square root of the tail current, so log-log interpolation is exact
+    currents = np.array(trim.TAIL_CURRENTS)
+    return {"low": 5.0 * np.sqrt(currents), "high": 6.0 * np.sqrt(currents)}
 
 
-@pytest.mark.parametrize(
-    "peak, code, currents",
-    [
-        (0.0, 4, trim.TAIL_CURRENTS),
-        (-0.3, 4, trim.TAIL_CURRENTS),
-        (float("nan"), 4, trim.TAIL_CURRENTS),
-        (0.3, 8, trim.TAIL_CURRENTS),
-        (0.3, 4, (1.5e-3, 1.8e-3, 0.0, 2.4e-3, 2.7e-3)),
-    ],
-)
-def test_tail_rejects_garbled_input(peak, code, currents):
+def test_part_below_the_curves_runs_the_lowest_at_a_scaled_current():
+    curves = power_law_curves()
+    currents = np.array(trim.TAIL_CURRENTS)
+    predicted = trim.predicted_peaks(5.0 * math.sqrt(0.9 * currents[4]), curves)
+    assert math.isnan(predicted[0])
+    assert predicted[1:] == pytest.approx(5.0 * np.sqrt(0.9 * currents[1:]), rel=1e-9)
+
+
+def test_part_above_the_curves_runs_the_highest_at_a_scaled_current():
+    curves = power_law_curves()
+    currents = np.array(trim.TAIL_CURRENTS)
+    predicted = trim.predicted_peaks(6.0 * math.sqrt(1.2 * currents[4]), curves)
+    assert predicted[:6] == pytest.approx(6.0 * np.sqrt(1.2 * currents[:6]), rel=1e-9)
+    assert np.all(np.isnan(predicted[6:]))
+
+
+@pytest.mark.parametrize("peak", [0.170, 0.410, 0.0, -0.3, float("nan"), None])
+def test_peak_outside_the_output_table_raises(peak):
     with pytest.raises(ValueError):
-        trim.tail_from_peak(peak, code, currents=currents)
+        trim.tail_from_peak(peak, COMPRESSIVE)
+
+
+def test_target_beyond_the_reach_of_the_table_raises():
+    # the curves never reach 315 mV, and the codes that might are past the top of the scaled curve
+    weak = {name: tuple(0.7 * peak for peak in COMPRESSIVE[name]) for name in ("ss", "tt")}
+    with pytest.raises(ValueError, match="beyond the output table"):
+        trim.tail_from_peak(0.25, weak)
+
+
+@pytest.mark.parametrize("name", sorted(GARBLED))
+def test_garbled_output_table_raises(name):
+    with pytest.raises(ValueError):
+        trim.tail_from_peak(0.3, GARBLED[name])
+
+
+@pytest.mark.parametrize("table", [None, [0.2, 0.3], "tt 0.2 0.3"])
+def test_output_table_of_the_wrong_kind_raises(table):
+    with pytest.raises(ValueError):
+        trim.tail_from_peak(0.3, table)
+
+
+@pytest.mark.parametrize("code, currents", [(8, trim.TAIL_CURRENTS), (4, (1.5e-3, 1.8e-3, 0.0, 2.4e-3, 2.7e-3, 3e-3, 3.3e-3, 3.6e-3))])
+def test_tail_rejects_a_garbled_code_or_current_table(code, currents):
+    with pytest.raises(ValueError):
+        trim.tail_from_peak(0.3, COMPRESSIVE, code, currents=currents)
 
 
 # whole trim
 
 
-def simulated_tester(floor, peak_per_ampere, celsius, calls):
+def simulated_tester(floor, curve, celsius, calls):
     def read_frequency(band, tail, vtune):
         calls.append(("frequency", band, tail, vtune))
         return band_frequency(band, floor)
 
     def read_detector(band, tail):
         calls.append(("detector", band, tail))
-        return float(detector_reading(peak_per_ampere * trim.TAIL_CURRENTS[tail], celsius))
+        return float(detector_reading(curve[tail], celsius))
 
     return read_frequency, read_detector
 
@@ -207,14 +275,13 @@ def simulated_tester(floor, peak_per_ampere, celsius, calls):
 def test_trim_on_a_simulated_tester(celsius):
     calls = []
     floor = floor_for(9.3)
-    peak_per_ampere = 0.31 / trim.TAIL_CURRENTS[4]
-    read_frequency, read_detector = simulated_tester(floor, peak_per_ampere, celsius, calls)
+    read_frequency, read_detector = simulated_tester(floor, COMPRESSIVE["ss"], celsius, calls)
 
-    result = trim.trim(read_frequency, read_detector, *detector_transfer(celsius))
+    result = trim.trim(read_frequency, read_detector, *detector_transfer(celsius), COMPRESSIVE)
 
     assert result["band"] == 9
-    assert result["tail"] == 4
-    assert result["peak"] == pytest.approx(0.31, abs=2e-4)
+    assert result["tail"] == 6
+    assert result["peak"] == pytest.approx(COMPRESSIVE["ss"][4], abs=2e-4)
     assert result["f_band0"] == pytest.approx(band_frequency(0, floor))
     assert result["f_band15"] == pytest.approx(band_frequency(15, floor))
     assert calls == [("frequency", 0, 4, 0.75), ("frequency", 15, 4, 0.75), ("detector", 9, 4)]
@@ -222,7 +289,7 @@ def test_trim_on_a_simulated_tester(celsius):
 
 def test_trim_raises_on_garbled_readings():
     floor = floor_for(7.3)
-    good_frequency, good_detector = simulated_tester(floor, 0.31 / 2.7e-3, 27.0, [])
+    good_frequency, good_detector = simulated_tester(floor, COMPRESSIVE["tt"], 27.0, [])
 
     def bad_frequency(band, tail, vtune):
         return float("nan") if band == 15 else good_frequency(band, tail, vtune)
@@ -231,9 +298,11 @@ def test_trim_raises_on_garbled_readings():
         return 0.0
 
     with pytest.raises(ValueError):
-        trim.trim(bad_frequency, good_detector, *detector_transfer(27.0))
+        trim.trim(bad_frequency, good_detector, *detector_transfer(27.0), COMPRESSIVE)
     with pytest.raises(ValueError):
-        trim.trim(good_frequency, dead_detector, *detector_transfer(27.0))
+        trim.trim(good_frequency, dead_detector, *detector_transfer(27.0), COMPRESSIVE)
+    with pytest.raises(ValueError):
+        trim.trim(good_frequency, good_detector, *detector_transfer(27.0), GARBLED["falls_with_code"])
 
 
 def test_landing_on_target_is_zero_steps():
