@@ -6,13 +6,13 @@ xrsp bp bqp gnd rppd w=8u l=0.5u
 xrsn bn bqn gnd rppd w=8u l=0.5u
 
 * output follower on bp
-* nx=12 keeps 6.5 mA and its peaks well below ikf
+* nx=12 keeps 5.7 mA and its peaks well below ikf
 xqp vcc bqp outi gnd npn13G2 Nx=12
 
 * dummy follower on bn, mirror image of the output side
 xqn vcc bqn outn gnd npn13G2 Nx=12
 
-* class-ab sinks, 6.5 mA each, gate driven from the opposite follower
+* class-ab sinks, 5.7 mA each at rest, gate driven from the opposite follower
 * each sink pulls hardest at the negative peak of its own side, where the 50 ohm load needs it
 xmp outi gp gnd gnd sg13_lv_nmos w=40u l=0.13u ng=8
 xmn outn gn gnd gnd sg13_lv_nmos w=40u l=0.13u ng=8
@@ -22,7 +22,7 @@ xcgn outi gn cap_cmim w=14u l=14u
 xrgp vg gp gnd rppd w=1u l=7.5u
 xrgn vg gn gnd rppd w=1u l=7.5u
 
-* trickle, about 2 uA while en is low
+* trickle of a few uA
 xtp outi gnd gnd rhigh w=0.5u l=100u
 xtn outn gnd gnd rhigh w=0.5u l=100u
 

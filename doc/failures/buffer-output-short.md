@@ -1,13 +1,13 @@
-# Buffer output short of 315 mV at 0.4 V per base
+# Buffer output short of 315 mV
 
-At typical the buffer delivers about 210 mV peak into 50 ohm at 0.4 V peak per base, against the 315 mV target, and about 170 mV at slow_cold. Two losses were found in the schematic.
+The first buffer took bp through two emitter followers, ac-coupled between them, into 50 ohm. In the CI run of 2026-12-25 (schematic) the trimmed output at tail code 7 was 196.6 mV at typical, 158.2 mV at slow_cold, 106.4 mV at slow_hot and 273.1 mV at fast_cold, and every corner ran out of codes. The chain had a gain near 0.53 from base amplitude to out peak at 0.4 V a side. Three losses were found:
 
-The first follower could not slew the interstage node on the falling edge of bp. With its npn sink at a fixed 0.9 to 1.9 mA the emitter of the first follower followed the rise but only half of the fall, because the interstage cap, the output follower input and the collector capacitance of the sink itself add up to roughly 100 fF. The sink base is now fed from vbias through 5 kohm and ac-coupled to the opposite base (bn for the bp follower, bp for the dummy), so the sink current rises when its follower falls. This raised the small-signal gain from bp to out from 0.62 to 0.78.
+- the coupling cap between the followers against the input of the second one,
+- the fixed sink, which left the output follower close to cut-off at the negative peak of a 300 mV swing into 50 ohm,
+- the base swing itself. Settled runs of the whole macro at 27 C and 1.5 V (typical, band 8, schematic) gave 151, 245, 302 and 329 mV a side at tail codes 1, 4, 6 and 7, so the bases reach about 0.25 V at the middle of the DAC and not the 0.4 V that a gain near 0.75 would need.
 
-The output follower still compresses. Between b2p and outi it has a gain of about 0.8 small-signal and 0.74 at full swing into 50 ohm, set mostly by the model's emitter and base resistance and by the cap from outi to ground, so more device area or current gives little. The chain therefore stays near 0.53 from base amplitude to out peak at 0.4 V, and 0.6 V per base reaches only about 0.25 V out peak, so the detector table stops there instead of at 0.5 V.
+The output now comes from one follower whose base sits on bp through a 25 ohm stopper, with a matching dummy on bn. Each follower has a class-AB lv NMOS sink whose gate is ac-coupled to the other follower, so the sink pulls hardest at the negative peak of its own side. A 10 ns transient of the buffer alone with the drive of benches/buffer_tran.sp (0.3 V per base through 50 ohm, typical) gives a gain of 0.96 from bp to out, against 0.62 for the first buffer and 0.77 for one follower with a fixed sink.
 
-The compression also makes the out peak far from linear in the base amplitude (gain 0.73 at 0.15 V per base, 0.53 at 0.4 V, 0.46 at 0.5 V), which the tail-ratio scaling of the trim assumes.
+A gain near 1 does not reach 315 mV from 0.25 V a side. The cross-coupled sinks make the input conductance of the buffer negative, about -1.1 mS a side at 24.15 GHz, and this raises the tank amplitude. The output table of tools/output_table.py (27 C, 1.5 V) puts the output at code 4 at 282.6 mV for tt (band 7), 251.9 mV for ss (band 2) and 301.3 mV for ff (band 14), and the trim at typical picks code 5. The negative conductance is held there by the base stoppers. Without them it was -1.6 mS a side, and with npn sinks it reached -2.8 mS (doc/failures/buffer-sink-npn-stops.md). Each step in that direction raises the swing at fast_cold and tail code 7, where the sink drain is already above its limit (doc/failures/buffer-sink-drain-stress.md).
 
-A third attempt raised the current of the first follower's sink. With benches/buffer_tran.sp at typical and 0.35 V per base (8 ns runs, schematic), the sink at Nx=6 gave 198 mV out peak, the sink at Nx=12 gave 213 mV for 1.3 mA more, and the sink at Nx=18 with the first follower at Nx=8 gave 214 mV for 2.2 mA more. The base loading grew from 32 to 45 and 61 fF, which would move the tuning range down, so the sink stays at Nx=6.
-
-Open. Reaching 315 mV needs either more swing on the bases (about 0.55 V peak), a larger buffer budget than 10.5 mA, or a different output stage, and this must be decided at the architecture level.
+Open for the ss process, whose curve reaches only 302.3 mV at code 7. A tank amplitude about 10% higher at the middle codes, from the tail or the core, would bring ss to code 6.
