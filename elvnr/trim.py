@@ -54,7 +54,7 @@ def peak_from_detector(reading, transfer_peak, transfer_reading):
 
 
 def checked_curves(curves, codes):
-    """Output table as an array of log peaks, one row a curve, sorted by the measured code.
+    """Output table as an array of log peaks, one row a curve.
 
     curves maps a name (a process) to the output peak at every tail code.
     """
