@@ -77,6 +77,7 @@ Whole macro, from `signoff sim signoff/elvnr.toml BENCH --corner CORNER`. Benche
 | Bench | Corner | Codes (band, tail) | Figures | Run time |
 |---|---|---|---|---|
 | output | typical | 7, 5 | out peak 308.37 mV, trim landing 0.223 steps | 57 s |
+| output, 30 mismatch samples | typical | 6 to 8, 4 to 7 | out peak 286.75 to 349.85 mV (sigma 14 mV), trim landing 0.012 to 1.206 steps, 8 samples above 0.5 | 1765 s with the nominal run |
 | output | slow_cold | 2, 7 | out peak 288.52 mV, trim landing 1.009 steps | 60 s |
 | output | slow_hot | 2, 7 | out peak 211.5 mV, trim landing 4.578 steps | 53 s |
 | output | fast_cold | 14, 4 | out peak 397.17 mV, trim landing 2.2 steps | 58 s |
@@ -90,6 +91,9 @@ The tank conductance of the conductance bench contains the buffer, whose own inp
 The corner figures of the output bench still come from the resistor-and-diode tail reference, which gives 2.95 mA a side at code 7 at slow_hot and 4.3 mA at fast_cold against 3.6 mA at typical. The low output at slow_hot and the high one at fast_cold follow that current.
 
 ## Limits
+
+The trim lands within half a tail step at typical, but 8 of the 30 mismatch samples land between 0.65 and 1.21 steps from 315 mV. The reading of each sample is converted through the nominal detector table, so an offset between det and det_ref or between outi and out moves the predicted peak.
+
 
 The drain of the output sink reaches 1.411 V at fast_cold, 1.57 V and tail code 7, above the 1.3 V limit (doc/failures/buffer-sink-drain-stress.md). With the tail at code 3, which gives about 2.9 mA a side at -40 C and so stands in for the PTAT reference at code 7, the same stress case (band 0, vtune 1.3 V, hand run of benches/stress.py, schematic) keeps outi below 1.224 V once settled but reaches 1.365 V at 1.14 ns, during the start-up overshoot, while the sink gates are still charging.
 
