@@ -17,6 +17,10 @@ CASES = [(band, vtune) for band in (0, 15) for vtune in (0.2, 1.3)]
 # and with the default truncation tolerance and no step limit the step collapsed there
 OPTIONS = ".option trtol=1"
 MAX_STEP = 0.5e-12
+
+# at slow_cold and tail code 7 the swing still fell about 0.3% a nanosecond at 20 ns in a run of
+# 20 ns, so these runs last 30 ns
+STOP = 30e-9
 TOP_NODES = "vcc vdig 0 en band0 band1 band2 band3 tail0 tail1 tail2 vtune out det det_ref".split()
 
 
@@ -42,7 +46,7 @@ def main():
     mos_peak = (0.0, "")
     for band, vtune in CASES:
         name = f"stress_band{band}_vtune{vtune:g}".replace(".", "p")
-        time, waves = runs.startup(corner, band, TAIL, vtune, folder, name, save=probes, options=OPTIONS, max_step=MAX_STEP)
+        time, waves = runs.startup(corner, band, TAIL, vtune, folder, name, save=probes, stop=STOP, options=OPTIONS, max_step=MAX_STEP)
 
         # every run must reach a steady oscillation, or its peaks mean nothing
         measure.t90(time, waves[0] - waves[1], runs.ENABLE_TIME, runs.STARTUP_WINDOW)

@@ -42,7 +42,7 @@ The plan of the macro was reviewed before design work, by working concrete cases
    * - The core's own .ac includes the bank and varactor loss, so the ratio of core to tank conductance reads high.
      - passes a conductance ratio that misses
      - The schematic bench drives the stage with its tail alone and counts the bank, varactor, buffer and detector loss in the tank. The extracted core is one unit, so there the bench must repeat the .ac with the tail off and move that conductance to the tank.
-     - conductance bench (schematic); the extracted case is listed as open until the core is drawn
+     - conductance bench (schematic); the run with the tail off on the extracted core is not built yet and is listed as open
    * - A start-up record as long as the limit cannot show a start-up slower than the limit, because the last value is taken as final.
      - passes a slow start-up
      - The start-up run lasts 20 ns, and t90 refuses a record whose last two 2 ns windows differ by more than 1%.
@@ -50,8 +50,50 @@ The plan of the macro was reviewed before design work, by working concrete cases
    * - An extracted core that drops wire resistance or half of the wiring capacitance reads a higher conductance ratio and a higher frequency than the silicon.
      - hides misses of binding rows
      - The extracted netlist must carry the whole wiring capacitance and the series resistance of the base, emitter, coil pin and bank wiring, vias included.
-     - listed as open until the core is drawn
+     - tools/extract_core.py keeps every capacitance that Magic extracts and adds the series resistance of the drawn base, emitter, coil-pin and bank wiring (doc/layout.md); the macro's rows do not yet run on that netlist, which is open
    * - The stress runs start from the en edge alone, so a run that never oscillates shows low device voltages and passes.
      - passes the stress rows without swing
      - Stress and supply runs carry the seeded tank noise, run to a settled amplitude, and fail unless the last two windows agree within 1%.
      - stress and supply benches
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed from its netlists, benches and the waveforms of its sign-off run. The findings below were repaired on the schematic, and each names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The resistor-and-diode reference gives 2.94 mA a side at slow_hot with tail code 7, so gm falls below w(C1 + Ce) just as the coil loses Q, and the conductance ratio is 1.61.
+     - blocks conductance_ratio and function_corners
+     - The tail takes its bias from a PTAT reference (VT ln 8 across an rppd, mirrored onto the bias line through its own diode), so code 7 gives 2.82, 3.61 and 4.50 mA a side at -40, 27 and 105 C at typical. The reference has a start-up circuit.
+     - conductance and function at every corner with codes held from 27 C; reference bench (row reference_start) with a vcc ramp at every corner
+   * - The output chain compresses to a gain near 0.53 at 0.4 V a side, so no tail code reaches 315 mV and the trim runs out of codes.
+     - blocks output_corners, output_mismatch and the trim
+     - One follower (npn13G2 Nx=12) takes the output from bp through a 25 ohm stopper, with a matching dummy on bn into an on-chip 50 ohm. Class-AB NMOS sinks are driven from the opposite follower. The buffer takes about 13 mA at typical and shows about -1.05 mS a side at the bases, which the conductance bench counts in the tank. Trimmed at test conditions, 315 mV is reached at tail code 6 (ss), 5 (tt) and 4 (ff).
+     - output bench and trim_landing at every corner, output_mismatch with 30 samples
+   * - The trim scales the output peak by the tail current ratio, while the output chain compresses, so a code-4 reading over-predicts code 7 by 15%.
+     - trim lands off by more than a step
+     - The trim converts the detector reading to the output peak, then reads each code's peak from a generated table of output peak against tail code for the ss, tt and ff processes at test conditions (tools/output_table.py), blending the two curves that bracket the measured code-4 peak. It raises for a reading outside its tables.
+     - trim unit tests on a compressive table in both directions; trim_landing at every corner
+   * - The stress bench holds vdig at the corner's own level, so the on bank switch is seen at 1.281 V at typical, where vdig at 1.26 V gives 1.34 V.
+     - hides a miss of mos_peak
+     - The source and drain of an on bank switch sit at 0.1 vdig from a third divider resistor, each unit has 100 fF of gate decoupling, and the tail bit NAND outputs carry 10 fF against the kick of the en edge.
+     - stress bench at every corner at vcc 1.57 V and vdig 1.26 V
+   * - Gear integration at 1 ps reads 0.74% low at 24 GHz, more than a band step.
+     - moves every frequency figure
+     - Frequency runs integrate by the trapezoidal rule at 0.5 ps, which reads about 0.07% low in a step-halving run at typical (doc/frequency-step.md). The kvco bench keeps gear at 1 ps, because a uniform scale cancels in its ratios.
+     - step-halving run of tools/frequency_step.py; tuning, model and the band sweep rerun with the new step
+   * - The model bench sets the model's tank to the loaded core less the model's own core, so a constant error of the model's core cancels at every band.
+     - model_agreement cannot fail on a core error
+     - The tank is the loaded core less the simulated stage with its tail, so the model's core stands alone against the transistors.
+     - model bench; planted fault model_bias_point_frequency (frequency at the bias-point gm), which reads 4.4% high at typical
+   * - The reference needs vdig for its emitter switch, so with vcc up first the bias line and its 0.9 pF rise to vcc, and an en that rises with vdig starts the core with a 1.9 times overshoot.
+     - stress and start-up in an untested sequence
+     - The PTAT reference runs from vcc alone, with its replica switch gate at 0.8 vcc from a divider, so the bias line rests at 0.89 V with vdig at 0.
+     - reference bench, vcc-first sequence at fast_cold (rows sequence_vce_peak, sequence_mos_peak, sequence_settled)

@@ -1,6 +1,6 @@
 # elvnr
 
-elvnr is a trimmed voltage-controlled oscillator for the 24 GHz industrial radar band (23.8 to 24.5 GHz), a hard macro on IHP SG13G2. Its negative resistance comes from a pair of npn13G2 transistors whose bases sit on the resonant node and whose emitters see a capacitance to ground, so that the base terminal shows -gm/(w^2 C1 Ce). A centre-tapped coil closes the loop, a 4-bit binary bank of MIM capacitors and a pair of accumulation varactors tune it, and a 3-bit tail DAC sets the current. One base drives a two-stage emitter-follower buffer into 50 ohm, and a peak detector reads the buffer output for the production trim.
+elvnr is a trimmed voltage-controlled oscillator for the 24 GHz industrial radar band (23.8 to 24.5 GHz), a hard macro on IHP SG13G2. Its negative resistance comes from a pair of npn13G2 transistors whose bases sit on the resonant node and whose emitters see a capacitance to ground, so that the base terminal shows -gm/(w^2 C1 Ce). A centre-tapped coil closes the loop, a 4-bit binary bank of MIM capacitors and a pair of accumulation varactors tune it, and a 3-bit tail DAC biased from a PTAT reference sets the current. One base drives an emitter follower with a class-AB sink into 50 ohm, a matching follower loads the other base, and a peak detector reads the buffer output for the production trim. The core (stage, bank and tail) is drawn as one cell of 153.0 by 252.5 um (doc/layout.md, doc/layout.png).
 
 ```
             vcc ── rct (rppd, no decoupling) ── coil centre tap
@@ -12,9 +12,9 @@ elvnr is a trimmed voltage-controlled oscillator for the 24 GHz industrial radar
              │   │ C1 (B-E)                   C1 (B-E) │      │
              │  emp ── Ce ── gnd          gnd ── Ce ── emn    │
              │   │                                      │     │
-             │   └──────── tail DAC (3 bit) ◄── tail[2:0], en │
+             │   └─── PTAT tail DAC (3 bit) ◄── tail[2:0], en │
              │                                                │
-          buffer (2 EF stages, AC-coupled) ── out (50 ohm)  dummy EF
+          EF buffer, class-AB sink ── out (50 ohm)       dummy EF
                         │
                   peak detector ── det, det_ref
 ```
@@ -62,7 +62,7 @@ Nothing is drawn or extracted yet, so every figure is from the schematic with es
 | out | output | RF | single-ended, AC-coupled on chip, drives 50 ohm to ground |
 | det, det_ref | output | DC | detector output and its replica; the tester reads det minus det_ref |
 
-While en is low the bias reference and the buffer's base dividers keep running (doc/failures/bias-precharge-overshoot.md, doc/failures/buffer-bias-switch-stress.md), and an operating point of the whole macro at typical with en low (schematic, 2026-12-25) draws 0.50 mA from vcc and 0.11 mA from vdig. The vdig current is the bank's bias dividers. The specification has no row for the current of a disabled macro.
+While en is low the PTAT reference keeps running from vcc, so the bias line never rests at vcc, and the bank's bias dividers draw from vdig. The specification has no row for the current of a disabled macro, and this revision has no bench for it.
 
 ## Files
 
@@ -71,8 +71,9 @@ While en is low the bias reference and the buffer's base dividers keep running (
 | circuits/ | one block a file: elvnr_stage, elvnr_bank, elvnr_tail, elvnr_core, elvnr_coil, elvnr_buffer, elvnr_detector and the macro elvnr |
 | benches/ | ngspice decks (function, supply, block benches) and the command benches of the sign-off |
 | elvnr/ | measurements, the production trim, the detector table and the core model |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| tools/ | corner files for hand runs, the detector table generator, the band sweep and its plot |
+| layout/ | the klayout.db script that draws elvnr_core |
+| signoff/ | the sign-off configurations of the macro and of the drawn core, the locked limits and the list of open items |
+| tools/ | corner files for hand runs, the generators of the detector and output tables, the extraction of the drawn core, the band sweep, the step-halving run and the plots |
 | doc/ | block notes, the design review and one note for each design failure |
 
 ## Running
@@ -85,6 +86,6 @@ simulates the whole macro at typical (band 8, tail 4, vtune 0.75 V, from the en 
 
     make test
 
-runs the unit tests and the same macro run. CI (.ci/run) sets up the environment, runs `make test` and then `signoff run signoff/elvnr.toml` at every corner, and prints signoff/pending.
+runs the unit tests and the same macro run. `make layout` draws the core into build/layout/elvnr_core.gds and `make extract` builds its extracted netlist in build/extracted_own/. Both need PYTHON_EXE to name a Python that has the klayout module. CI (.ci/run) sets up the environment, runs `make test` and `make extract`, then `signoff run signoff/elvnr_core.toml` for the drawn core and `signoff run signoff/elvnr.toml` at every corner, and prints signoff/pending.
 
-`make sweep` runs every band at 12 vtune points at every corner, tail code 4 (810 runs, 13.5 minutes on 8 cores), into doc/results/sweep.txt, and `make plots` draws the typical curves of that file into doc/tuning.png. The committed files come from one such run of this revision on 2026-12-25, from the schematic, with no failed run. The least overlap of adjacent bands in that sweep is 535% of a band step (slow_hot, bands 14 and 15).
+`make sweep` runs every band at 12 vtune points at every corner, tail code 4, into doc/results/sweep.txt, and `make plots` draws the typical curves of that file into doc/tuning.png. Its frequency runs use the trapezoidal rule at 0.5 ps like the benches (doc/frequency-step.md). The committed files come from one such run on 2026-12-25, from the schematic, with no failed run, which took 18 minutes on 8 cores while one stress bench ran beside it. The least overlap of adjacent bands in that sweep is 539% of a band step (slow_hot, bands 7 and 8).

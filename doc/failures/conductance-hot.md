@@ -30,3 +30,7 @@ With the tail as built the ratio at slow_hot stays below 2, and the row remains 
 ## With the PTAT reference
 
 With the PTAT tail reference the code-7 tail current at slow_hot is 3.90 mA a side (operating point of the tail alone, schematic, 2026-12-25). The conductance bench at slow_hot (schematic, 2026-12-25, trim at test conditions picking band 2 and tail code 7, 24.145 GHz) now gives -15.02 mS for the stage against 8.03 mS for the tank, a ratio of 1.871. At 120 mS the stage's gm sits close to w(C1 + Ce), where the negative conductance peaks, so a larger tail current gains little, and the rest of the margin has to come from the tank. The function bench at slow_hot now gives 108.65 mV of output (band 8, tail code 4, schematic, 2026-12-25).
+
+## With the class-AB buffer
+
+The output chain now ends in a single follower with cross-driven class-AB sinks, which shows about -1.05 mS a side at the bases, and the conductance bench counts that in the tank. With the trim picking tail code 6 for the ss part, 5 for tt and 4 for ff, the signoff run of 2026-12-25 (schematic, before the stress runs were lengthened) gives 2.482 at typical, 3.394 at slow_cold, 2.252 at slow_hot and 2.639 at fast_cold, so the row and the margin of 2.2 are met on the schematic. At slow_hot the stage gives -15.27 mS against a tank of 6.78 mS (band 0, tail code 6, 24.107 GHz). Taking the buffer's -1.05 mS out by subtraction (not simulated) would leave a tank near 7.8 mS and a ratio near 1.95, so the margin rests on the buffer.
