@@ -21,32 +21,36 @@ elvnr is a trimmed voltage-controlled oscillator for the 24 GHz industrial radar
 
 ## Results
 
-Every figure below comes from the schematic, from one run of `.ci/run` (`signoff run signoff/elvnr.toml`) on a clean clone of this revision, 2026-12-25. The corners are typical (tt, 1.5 V, 27 C, vdig 1.2 V), slow_cold (ss, 1.43 V, -40 C, vdig 1.14 V), slow_hot (ss, 1.43 V, 105 C) and fast_cold (ff, 1.57 V, -40 C, vdig 1.26 V), with resistors, capacitors and HBTs at their matching corners. The stress rows run every corner at 1.57 V. Rows that need codes run the production trim at 27 C, 1.5 V and vdig 1.2 V with the corner's process and hold those codes at the corner, which picked band 6 or 7 at typical, band 1 at both slow corners and band 13 at fast_cold, with tail code 7 everywhere.
+Every figure below comes from one run of `.ci/run` on a clean clone of this revision (2026-12-25, 34 minutes on 8 cores). The rows of signoff/elvnr.toml are simulated on the schematic of every block, with the core's estimated wire loads. The corners are typical (tt, 1.5 V, 27 C, vdig 1.2 V), slow_cold (ss, 1.43 V, -40 C, vdig 1.14 V), slow_hot (ss, 1.43 V, 105 C) and fast_cold (ff, 1.57 V, -40 C, vdig 1.26 V), with resistors, capacitors and HBTs at their matching corners. The stress rows run every corner at vcc 1.57 V and vdig 1.26 V. Rows that need codes run the production trim at 27 C, 1.5 V and vdig 1.2 V with the corner's process and hold those codes at the corner. The trim picked band 6 and tail code 5 at typical, band 0 and tail code 6 at both slow corners, and band 13 and tail code 4 at fast_cold.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| function_typical (GHz) | 22.5 to 26 | 24.03 | | | | met |
-| function_corners (mV) | at least 100 | 163.1 | 124.8 | 55.3 | 254.3 | open at slow_hot |
-| tuning_low (GHz) | at most 23.8 | 23.609 | 23.619 | 23.582 | 23.519 | met |
-| tuning_high (GHz) | at least 24.5 | 24.713 | 24.755 | 24.603 | 24.689 | met |
-| band_overlap (%) | at least 25 | 646 | 559 | 546 | 760 | met |
-| conductance_ratio | at least 2 | 2.26 | 2.86 | 1.61 | 2.60 | open at slow_hot |
+| function_typical (GHz) | 22.5 to 26 | 23.88 |  |  |  | met |
+| function_corners (mV) | at least 100 | 288.0 | 198.3 | 195.7 | 349.0 | met |
+| tuning_low (GHz) | at most 23.8 | 23.638 | 23.668 | 23.639 | 23.605 | met |
+| tuning_high (GHz) | at least 24.5 | 24.638 | 24.716 | 24.551 | 24.702 | met |
+| band_overlap (%) | at least 25 | 653 | 565 | 541 | 804 | met |
+| conductance_ratio | at least 2 | 2.48 | 3.39 | 2.25 | 2.64 | met |
 | common_mode_stability | 0 unstable resonances | 0 | 0 | 0 | 0 | met |
-| startup_time (ns) | at most 10 | 1.39 | 1.99 | 2.26 | 1.00 | met |
-| vce_peak at 1.57 V (V) | at most 1.5 | 1.378 | 1.368 | 1.153 | 1.454 | met |
-| mos_peak at 1.57 V (V) | at most 1.3 | 1.281 | 1.211 | 1.237 | 1.325 | open at fast_cold |
-| output_corners (mV) | 250 to 400 | 196.6 | 158.2 | 106.4 | 273.1 | open |
-| output_mismatch (mV), 30 samples | 250 to 400 | 177.5 to 203.3 | | | | open |
-| trim_landing (tail steps) | at most 0.5 | 5.4 | 7.9 | 12.5 | 1.6 | open |
-| supply_current (mA) | at most 26 | 17.25 | | | | met |
-| model_agreement (%) | at most 3 | 0.53 | 0.51 | 0.65 | 0.49 | met |
-| phase_noise, stretch (dBc/Hz) | at most -90 | -101.5 | -102.3 | -94.8 | -105.6 | met |
-| kvco_low, stretch | at least 0.5 | 0.846 | 0.787 | 0.842 | 0.849 | met |
-| kvco_high, stretch | at most 1.5 | 1.242 | 1.253 | 1.223 | 1.250 | met |
+| startup_time (ns) | at most 10 | 2.75 | 4.40 | 3.64 | 1.98 | met |
+| vce_peak at 1.57 V, vdig 1.26 V (V) | at most 1.5 | 1.260 | 1.264 | 1.169 | 1.340 | met |
+| mos_peak at 1.57 V, vdig 1.26 V (V) | at most 1.3 | 1.357 | 1.296 | 1.291 | 1.402 | open at typical and fast_cold |
+| output_corners (mV) | 250 to 400 | 324.0 | 268.3 | 300.3 | 312.1 | met |
+| output_mismatch (mV), 30 samples | 250 to 400 | 280.4 to 336.9 | | | | met |
+| trim_landing (tail steps) | at most 0.5 | 0.30 | 1.84 | 0.55 | 0.09 | open at slow_cold and slow_hot |
+| supply_current (mA) | at most 26 | 21.13 |  |  |  | met |
+| model_agreement (%) | at most 3 | 1.01 | 1.31 | 1.17 | 0.69 | met |
+| reference_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | met |
+| sequence_vce_peak (V) | at most 1.5 |  |  |  | 1.265 | met |
+| sequence_mos_peak (V) | at most 1.3 |  |  |  | 1.263 | met |
+| sequence_settled (%) | at most 1 |  |  |  | 0.044 | met |
+| phase_noise, stretch (dBc/Hz) | at most -90 | -102.1 | -102.9 | -99.6 | -103.2 | met |
+| kvco_low, stretch | at least 0.5 | 0.941 | 0.887 | 0.927 | 0.922 | met |
+| kvco_high, stretch | at most 1.5 | 1.216 | 1.259 | 1.200 | 1.229 | met |
 
-The verdict of that run is SIGNOFF OPEN: every row that fails stands in signoff/pending with its reason, and the planted fault coil_coupling_sign was caught by function_typical. The phase noise is a Leeson estimate from .noise at the bias point and the loaded tank Q, not a periodic noise analysis. trim_landing is the project's own row for the distance of the trimmed output from 315 mV. Frequency runs start near full swing and measure over 1 ns after 1.5 ns of settling. A comparison made with an earlier revision of the schematic showed them reading about 0.2% higher than runs of 16 ns. It was not repeated for this revision.
+The verdict of that run is SIGNOFF OPEN, and every row that fails stands in signoff/pending with its reason. The planted faults coil_coupling_sign, tail_startup_off and model_bias_point_frequency were caught. The phase noise is a Leeson estimate from .noise at the bias point and the loaded tank Q, not a periodic noise analysis. trim_landing, common_mode_stability and the reference and sequence rows are the project's own. The conductance bench counts the buffer's negative input conductance of about 1.05 mS a side in the tank (doc/failures/conductance-hot.md). Frequency runs integrate by the trapezoidal rule at 0.5 ps (doc/frequency-step.md).
 
-Nothing is drawn or extracted yet, so every figure is from the schematic with estimated wire loads.
+The drawn core is judged by signoff/elvnr_core.toml in the same run. DRC shows no error in the kit's KLayout deck, the project's extracted netlist passes pex, the own row core_tail_match finds the tail current of the extracted core within 0.002% of the schematic at every corner, and the planted layout fault layout_leg_via_open is refused by the extraction. LVS stays open, because the schematics still hold the estimated wire loads, and the macro's rows are not yet run on the extracted core. With it, the macro oscillates about 6% low (doc/failures/layout-tank-capacitance.md).
 
 ## Pins
 
