@@ -25,19 +25,15 @@ def deck(run_corner, enabled, netlists):
         f".include {Path.cwd() / 'circuits' / 'elvnr_coil.sp'}",
         ".option reltol=1e-4 vntol=1e-5 abstol=1e-10",
         "",
-        "* supplies through their source resistance",
-        f"vsupply vsrc 0 {run_corner['vdd']}",
-        "rsupply vsrc vcc 0.5",
-        f"vdigital dsrc 0 {vdig}",
-        "rdigital dsrc vdig 1",
+        *spice.supply_lines(run_corner),
         "",
         "* control pins from 200 ohm drivers",
         f"venable esrc 0 {vdig if enabled else 0}",
         "renable esrc en 200",
     ]
-    for name, value in [(f"band{bit}", (BAND >> bit) & 1) for bit in range(4)] + [
-        (f"tail{bit}", (TAIL >> bit) & 1) for bit in range(3)
-    ]:
+    codes = [(f"band{bit}", value) for bit, value in enumerate(spice.bits(BAND, 4))]
+    codes += [(f"tail{bit}", value) for bit, value in enumerate(spice.bits(TAIL, 3))]
+    for name, value in codes:
         lines.append(f"v{name} {name}_src 0 {vdig * value}")
         lines.append(f"r{name} {name}_src {name} 200")
     lines += [

@@ -129,6 +129,17 @@ def bits(code, width):
     return [(code >> index) & 1 for index in range(width)]
 
 
+def supply_lines(run_corner):
+    """vcc and vdig of a bench, each through its source resistance."""
+    return [
+        "* supplies through their source resistance",
+        f"vsupply vsrc 0 {run_corner['vdd']}",
+        "rsupply vsrc vcc 0.5",
+        f"vdigital dsrc 0 {run_corner['vdig']}",
+        "rdigital dsrc vdig 1",
+    ]
+
+
 # new noise sample every 5 ps: 95% of the density at 24 GHz and a reach of 100 GHz,
 # with fewer current steps for the solver than samples every 1 ps
 NOISE_STEP = 5e-12
@@ -180,11 +191,7 @@ def macro_deck(
         # the default tolerances of 1 uV and 1 pA the step of one transistor collapsed in steady state
         f".option method={method} reltol=1e-4 vntol=1e-5 abstol=1e-10",
         "",
-        "* supplies through their source resistance",
-        f"vsupply vsrc 0 {run_corner['vdd']}",
-        "rsupply vsrc vcc 0.5",
-        f"vdigital dsrc 0 {vdig}",
-        "rdigital dsrc vdig 1",
+        *supply_lines(run_corner),
         "",
         "* enable edge, 50 ps, from a 200 ohm driver",
     ]
