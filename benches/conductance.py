@@ -17,12 +17,15 @@ def main():
     band, tail = codes["band"], codes["tail"]
     frequency = runs.frequency(corner, band, tail, 0.75, folder, "oscillation")
 
-    stage = runs.side_admittance(corner, band, tail, runs.STAGE, frequency, folder, "stage")
+    core_on = runs.side_admittance(corner, band, tail, runs.CORE_ON, frequency, folder, "core_on")
+    core_off = runs.side_admittance(corner, band, tail, runs.CORE_OFF, frequency, folder, "core_off")
     loaded = runs.side_admittance(corner, band, tail, runs.LOADED_CORE, frequency, folder, "loaded_core")
     coil = runs.side_admittance(corner, band, tail, runs.COIL, frequency, folder, "coil")
 
-    # the bank, varactor, buffer and detector loss is what the loaded core adds to the stage
-    tank = loaded - stage + coil
+    # the core with its tail off holds the bank, varactor, wiring and idle stage, which go to the tank
+    # with the buffer and detector, and what the tail adds is the stage's own conductance
+    stage = core_on - core_off
+    tank = loaded - core_on + core_off + coil
     ratio = -stage.real / tank.real
 
     # common mode: the whole macro driven on both bases together
@@ -38,6 +41,7 @@ def main():
     print(f"tail_code = {tail}")
     print(f"fosc_ghz = {frequency / 1e9:.4f}")
     print(f"stage_g_ms = {stage.real * 1e3:.3f}")
+    print(f"idle_core_g_ms = {core_off.real * 1e3:.3f}")
     print(f"tank_g_ms = {tank.real * 1e3:.3f}")
     print(f"gneg_ratio = {ratio:.3f}")
     print(f"cm_resonances = {resonances}")

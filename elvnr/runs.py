@@ -137,7 +137,17 @@ def trimmed_codes(run_corner, folder):
 
 # small-signal decks around the core, at fixed codes, en high and vtune 0.75 V
 
-# the stage with its tail, bases fed through ideal chokes from the centre tap
+# the core alone, bases fed through ideal chokes from the centre tap, with en high or its own en low
+CORE_ON = """xcore vcc vdig 0 bp bn ct vtune band0 band1 band2 band3 tail0 tail1 tail2 en vbias elvnr_core
+lchokep bp ct 1
+lchoken bn ct 1"""
+
+CORE_OFF = """xcore vcc vdig 0 bp bn ct vtune band0 band1 band2 band3 tail0 tail1 tail2 enoff vbias elvnr_core
+venoff enoff 0 0
+lchokep bp ct 1
+lchoken bn ct 1"""
+
+# the schematic stage with its tail, for the model's own blocks
 STAGE = """xstage vcc bp bn emp emn ct 0 elvnr_stage
 xtail emp emn vbias en tail0 tail1 tail2 vcc vdig 0 elvnr_tail
 lchokep bp ct 1
@@ -169,14 +179,24 @@ cdetref det_ref 0 10p"""
 DIFFERENTIAL_DRIVE = "idrive bn bp dc 0 ac 1"
 
 
+def schematic_includes(run_corner, body):
+    """Schematics of the core's blocks that a deck names and an extracted core no longer holds."""
+    netlist = Path(run_corner["netlist"]).read_text().lower()
+    lines = []
+    for cell in ("elvnr_stage", "elvnr_tail"):
+        if f" {cell}" in body.lower() and f".subckt {cell} " not in netlist:
+            lines.append(f".include {Path.cwd() / 'circuits' / (cell + '.sp')}")
+    return lines
+
+
 def small_signal_deck(run_corner, band, tail, body, drive, control, title):
     vdig = run_corner["vdig"]
     lines = [
         title,
         f".include {run_corner['header']}",
         f".include {run_corner['netlist']}",
-        f".include {Path.cwd() / 'circuits' / 'elvnr_core.sp'}",
         f".include {Path.cwd() / 'circuits' / 'elvnr.sp'}",
+        *schematic_includes(run_corner, body),
         temperature_line(run_corner),
         f"vsupply vcc 0 {run_corner['vdd']}",
         f"vdigital vdig 0 {vdig}",

@@ -185,7 +185,6 @@ def macro_deck(
         title,
         f".include {run_corner['header']}",
         f".include {run_corner['netlist']}",
-        f".include {Path.cwd() / 'circuits' / 'elvnr_core.sp'}",
         f".include {Path.cwd() / 'circuits' / 'elvnr.sp'}",
         # at fast_cold and 1.57 V the core bases swing 0.55 V above the collectors, and with
         # the default tolerances of 1 uV and 1 pA the step of one transistor collapsed in steady state

@@ -6,7 +6,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-LEAF_CELLS = ("elvnr_stage", "elvnr_bank", "elvnr_tail", "elvnr_coil", "elvnr_buffer", "elvnr_detector")
+CORE_CELLS = ("elvnr_core", "elvnr_stage", "elvnr_bank", "elvnr_tail")
+OTHER_CELLS = ("elvnr_coil", "elvnr_buffer", "elvnr_detector")
+EXTRACTED_CORE = ROOT / "build" / "extracted_own" / "elvnr_core.spice"
 CORNER_LIBRARIES = {"typ": "typ", "wcs": "wcs", "bcs": "bcs"}
 
 
@@ -15,8 +17,11 @@ def corners():
     return {corner["name"]: corner for corner in limits["corner"]}
 
 
-def prepare(name, folder):
-    """Write header, cells and .spiceinit for a corner and set the variables a bench reads."""
+def prepare(name, folder, extracted=False):
+    """Write header, cells and .spiceinit for a corner and set the variables a bench reads.
+
+    extracted=True takes the core from make extract in place of its schematics.
+    """
     corner = corners()[name]
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -38,8 +43,9 @@ def prepare(name, folder):
         f".param vdd={corner['vdd']}",
     ] + [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
     (folder / "header.spice").write_text("\n".join(header) + "\n")
-    sources = [ROOT / "circuits" / f"{cell}.sp" for cell in LEAF_CELLS]
-    (folder / "cells.spice").write_text("\n".join(source.read_text() for source in sources if source.exists()))
+    core = [EXTRACTED_CORE] if extracted else [ROOT / "circuits" / f"{cell}.sp" for cell in CORE_CELLS]
+    sources = core + [ROOT / "circuits" / f"{cell}.sp" for cell in OTHER_CELLS]
+    (folder / "cells.spice").write_text("\n".join(source.read_text() for source in sources))
     osdi = MODELS / "osdi"
     init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
@@ -60,7 +66,8 @@ def prepare(name, folder):
 if __name__ == "__main__":
     import sys
 
-    if len(sys.argv) != 3:
-        sys.exit("usage: corners.py CORNER FOLDER")
-    prepare(sys.argv[1], sys.argv[2])
+    arguments = [argument for argument in sys.argv[1:] if argument != "--extracted"]
+    if len(arguments) != 2:
+        sys.exit("usage: corners.py CORNER FOLDER [--extracted]")
+    prepare(arguments[0], arguments[1], "--extracted" in sys.argv[1:])
     print(f"wrote header.spice, cells.spice and .spiceinit for {sys.argv[1]} in {sys.argv[2]}")
