@@ -24,8 +24,17 @@ def main():
 
     # the core with its tail off holds the bank, varactor, wiring and idle stage, which go to the tank
     # with the buffer and detector, and what the tail adds is the stage's own conductance
-    stage = core_on - core_off
-    tank = loaded - core_on + core_off + coil
+    tail_off_stage = core_on - core_off
+    tail_off_ratio = -tail_off_stage.real / (loaded - tail_off_stage + coil).real
+
+    # a schematic core also gives the stage with its tail alone, whose own passive loss then stays with it
+    if runs.has_subcircuit(corner, "elvnr_stage"):
+        split = "stage and tail alone"
+        stage = runs.side_admittance(corner, band, tail, runs.STAGE, frequency, folder, "stage")
+    else:
+        split = "tail off"
+        stage = tail_off_stage
+    tank = loaded - stage + coil
     ratio = -stage.real / tank.real
 
     # common mode: the whole macro driven on both bases together
@@ -41,9 +50,11 @@ def main():
     print(f"tail_code = {tail}")
     print(f"fosc_ghz = {frequency / 1e9:.4f}")
     print(f"stage_g_ms = {stage.real * 1e3:.3f}")
+    print(f"split: {split}")
     print(f"idle_core_g_ms = {core_off.real * 1e3:.3f}")
     print(f"tank_g_ms = {tank.real * 1e3:.3f}")
     print(f"gneg_ratio = {ratio:.3f}")
+    print(f"tail_off_ratio = {tail_off_ratio:.3f}")
     print(f"cm_resonances = {resonances}")
     print(f"cm_unstable_resonances = {unstable}")
 
