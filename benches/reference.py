@@ -52,6 +52,7 @@ def deck(run_corner, title, body, control, damped):
         title,
         f".include {run_corner['header']}",
         f".include {run_corner['netlist']}",
+        *spice.core_include(run_corner),
         f".include {Path.cwd() / 'circuits' / 'elvnr.sp'}",
         ".option method=gear reltol=1e-4 vntol=1e-5 abstol=1e-10",
         runs.temperature_line(run_corner),
@@ -110,7 +111,7 @@ def ramp_case(run_corner, folder):
 def macro_devices(run_corner):
     text = "\n".join(
         path.read_text()
-        for path in (run_corner["netlist"], Path("circuits/elvnr.sp"))
+        for path in (run_corner["netlist"], *spice.core_files(run_corner), Path("circuits/elvnr.sp"))
     )
     return netlist.kit_devices(netlist.parse_subcircuits(text), "elvnr", TOP_NODES, "xdut")
 

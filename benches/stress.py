@@ -27,7 +27,7 @@ TOP_NODES = "vcc vdig 0 en band0 band1 band2 band3 tail0 tail1 tail2 vtune out d
 def devices(corner):
     text = "\n".join(
         path.read_text()
-        for path in (corner["netlist"], Path("circuits/elvnr.sp"))
+        for path in (corner["netlist"], *spice.core_files(corner), Path("circuits/elvnr.sp"))
     )
     found = netlist.kit_devices(netlist.parse_subcircuits(text), "elvnr", TOP_NODES, "xdut")
     if not any(kind == "npn13g2" for _, kind, _ in found) or not any(kind.startswith("sg13_lv") for _, kind, _ in found):

@@ -1,4 +1,5 @@
 elvnr supply current at band 0, tail 7, vtune 0.75 V
+.include $ROOT/circuits/elvnr_core.sp
 .include $ROOT/circuits/elvnr.sp
 .option method=gear reltol=1e-4
 

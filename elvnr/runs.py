@@ -198,6 +198,7 @@ def small_signal_deck(run_corner, band, tail, body, drive, control, title):
         title,
         f".include {run_corner['header']}",
         f".include {run_corner['netlist']}",
+        *spice.core_include(run_corner),
         f".include {Path.cwd() / 'circuits' / 'elvnr.sp'}",
         *schematic_includes(run_corner, body),
         temperature_line(run_corner),

@@ -155,6 +155,17 @@ def noise_sigma(temp_c, conductance=7e-3, step=NOISE_STEP):
     return math.sqrt(density / (2 * step))
 
 
+def core_files(run_corner):
+    """The core's own level, unless the cells netlist holds the core itself, as an extracted one does."""
+    if ".subckt elvnr_core " in Path(run_corner["netlist"]).read_text().lower():
+        return []
+    return [Path.cwd() / "circuits" / "elvnr_core.sp"]
+
+
+def core_include(run_corner):
+    return [f".include {path}" for path in core_files(run_corner)]
+
+
 def macro_deck(
     run_corner,
     band,
@@ -185,6 +196,7 @@ def macro_deck(
         title,
         f".include {run_corner['header']}",
         f".include {run_corner['netlist']}",
+        *core_include(run_corner),
         f".include {Path.cwd() / 'circuits' / 'elvnr.sp'}",
         # at fast_cold and 1.57 V the core bases swing 0.55 V above the collectors, and with
         # the default tolerances of 1 uV and 1 pA the step of one transistor collapsed in steady state
