@@ -20,14 +20,14 @@ test: unit function
 unit: $(READY)
 	$(PYTHON) -m pytest -q tests
 
-function: $(READY)
+function: $(READY) extract
 	signoff sim $(CONFIG) function --corner typical
 
-signoff: $(READY)
+signoff: $(READY) extract
 	signoff run $(CONFIG)
 
 # every band at 12 vtune points, every corner; results go to doc/results/sweep.txt
-sweep: $(READY)
+sweep: $(READY) extract
 	$(PYTHON) tools/sweep.py --output doc/results/sweep.txt
 
 plots: $(READY)
@@ -39,7 +39,7 @@ PYTHON_EXE ?= python3
 layout:
 	$(PYTHON_EXE) layout/elvnr_core.py
 
-# extracted core for signoff/elvnr_core.toml: Magic's netlist with the varactor and the tank wiring resistance
+# extracted core, which both configurations simulate: Magic's netlist with the varactor and the tank wiring resistance
 extract: layout
 	$(PYTHON_EXE) tools/extract_core.py
 

@@ -1,5 +1,4 @@
 elvnr function at band 8, tail 4, vtune 0.75 V
-.include $ROOT/circuits/elvnr_core.sp
 .include $ROOT/circuits/elvnr.sp
 * trapezoidal at 0.5 ps reads the frequency within 0.1%, where gear at this step read 0.3% low
 .option method=trap reltol=1e-4

@@ -1,5 +1,4 @@
 elvnr supply current at band 0, tail 7, vtune 0.75 V
-.include $ROOT/circuits/elvnr_core.sp
 .include $ROOT/circuits/elvnr.sp
 .option method=gear reltol=1e-4
 

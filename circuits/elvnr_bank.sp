@@ -66,18 +66,15 @@ xrwell vtune well gnd rppd w=0.5u l=40u
 * l at its minimum for q, nx=10 is the largest the pcell draws
 xvar vgp well vgn gnd sg13_hv_svaricap w=9.74u l=0.3u Nx=10
 
-* estimated wire loads
-xwbp bp gnd cparasitic c=3f
-xwbn bn gnd cparasitic c=3f
-
 .ends elvnr_bank
 
 .subckt elvnr_bank_unit bp bn gate bias gnd
 * 10.8 fF a side on and 4.1 fF off, a step of 6.7 fF
-xca a bp cap_cmim w=2.65u l=2.65u
-xcb b bn cap_cmim w=2.65u l=2.65u
-* about 115 ohm on with its terminals at 0.1 vdig
-xsw a gate b gnd sg13_lv_nmos w=7u l=0.13u ng=2
+* 3 um plates, because the drawn core's wiring capacitance narrowed the band range below the process spread
+xca a bp cap_cmim w=3u l=3u
+xcb b bn cap_cmim w=3u l=3u
+* wider with the larger plates, so the on loss stays near that of the first unit
+xsw a gate b gnd sg13_lv_nmos w=10u l=0.13u ng=2
 * 20 kohm keeps the off-state loss near 22 uS
 * rhigh would add less c and loss, but it set off a common-mode oscillation near 1.4 GHz at slow_cold
 xra a bias gnd rppd w=0.5u l=40u

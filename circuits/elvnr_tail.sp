@@ -1,14 +1,15 @@
 .subckt elvnr_tail emp emn vbias en tail0 tail1 tail2 vcc vdig gnd
 
-* ptat core, 50 uA a branch at 27 c
+* ptat core, 65 uA a branch at 27 c
 * the current is vt ln 8 over xrr2, whose rppd moves only 170 ppm/k
 xmr1 pg pg vcc vcc sg13_lv_pmos w=10u l=0.5u ng=2
 xmr2 vr pg vcc vcc sg13_lv_pmos w=10u l=0.5u ng=2
 * nx 1 against nx 8 for the vbe difference
 xqr1 vr vr gnd gnd npn13G2 Nx=1
 xqr2 pg vr er2 gnd npn13G2 Nx=8
-* about 1.05 kohm, 54 mV at 27 c
-xrr2 er2 gnd gnd rppd w=1u l=4u
+* about 0.82 kohm, 54 mV at 27 c, for 65 uA
+* the drawn tank takes about 30% more current for the same swing
+xrr2 er2 gnd gnd rppd w=1u l=3.1u
 
 * bias line driver, six times the core branch into two units at the leg density
 * a separate diode keeps the leg base current out of the ptat loop
@@ -45,7 +46,7 @@ xnand2 g2b en tail2 vdig gnd elvnr_tail_nand
 xinv2 g2 g2b vdig gnd elvnr_tail_inv
 
 * legs, emp side
-* base leg 1.5 mA, then 0.3, 0.6, 1.2 mA; emitter switch width tracks nx
+* base leg 1.9 mA, then 0.39, 0.78, 1.55 mA; emitter switch width tracks nx
 xqpb emp vbias epb gnd npn13G2 Nx=10
 xmpb epb en gnd gnd sg13_lv_nmos w=20u l=0.13u ng=4
 xtpb epb gnd gnd rhigh w=0.5u l=100u
@@ -78,9 +79,6 @@ xtn2 en2 gnd gnd rhigh w=0.5u l=100u
 * the cap sits behind about 130 ohm of rppd
 xrvb vbias vbf gnd rppd w=2u l=1u
 xcvb vbf gnd cap_cmim w=24u l=24u
-
-* wire load of the bias line
-xwvb vbias gnd cparasitic c=10f
 
 .ends elvnr_tail
 

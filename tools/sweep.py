@@ -22,7 +22,7 @@ TAIL = 4
 def band_row(job):
     name, band, folder = job
     os.chdir(ROOT)
-    corners.prepare(name, folder)
+    corners.prepare(name, folder, extracted=True)
     corner = spice.corner()
     row = []
     for vtune in VTUNE:
@@ -48,7 +48,7 @@ def main():
             table[(name, band)] = row
 
     lines = [
-        "# Every band at 12 vtune points, tail code 4, schematic, from tools/sweep.py (make sweep).",
+        "# Every band at 12 vtune points, tail code 4, extracted core, from tools/sweep.py (make sweep).",
         "# Frequencies in GHz; nan marks a run that failed, with its reason printed by the tool.",
         "corner band " + " ".join(f"{vtune:.2f}" for vtune in VTUNE),
     ]
