@@ -229,6 +229,8 @@ c1_x = (emitter_x1 + emitter_x2) / 2 - 8.0
 c1_y = STAGE_Y - 5.1 - 16.0
 ce_x = c1_x - 21.7
 ce_y = c1_y
+EMITTER_BOTTOM = STAGE_Y - 4.4
+COLLECTOR_BOTTOM = STAGE_Y - 2.1
 
 for half in (LEFT, RIGHT):
     half.place("npn13G2", {"Nx": NX_CORE}, core_x, STAGE_Y, mirror=True)
@@ -241,22 +243,25 @@ for half in (LEFT, RIGHT):
     half.vias(2, 4, base_x1, STAGE_Y + 1.3, base_x2, STAGE_Y + 3.5)
     half.vias(4, 7, base_x1, STAGE_Y + 1.45, base_x2, STAGE_Y + 3.5)
 
-    # emitter bar to metal5, down to c1
-    half.vias(2, 5, emitter_x1, STAGE_Y - 0.77, emitter_x2, STAGE_Y + 0.785)
+    # emitter bar to metal5 over the collector band, down to c1
+    half.vias(2, 5, emitter_x1, EMITTER_BOTTOM, emitter_x2, STAGE_Y + 0.785)
     half.rect("M5", emitter_x1, c1_y + 16.0, emitter_x2, STAGE_Y + 0.785)
 
     # c1 top plate joins the base band on topmetal1
     half.rect("TM1", max(base_x1, c1_x + 0.065), c1_y + 8.0, min(base_x2, c1_x + 15.935), STAGE_Y + 3.5)
 
     # emitter onto the ce top plate
-    half.rect("M5", c1_x - 3.5, c1_y - 0.6, c1_x - 0.6, c1_y + 16.6)
-    half.vias(5, 6, c1_x - 3.5, c1_y + 1.0, c1_x - 1.6, c1_y + 15.0)
-    half.rect("TM1", ce_x + 16.0, c1_y + 1.0, c1_x - 1.6, c1_y + 15.0)
+    half.rect("M5", c1_x - 3.875, c1_y - 0.6, c1_x - 0.6, c1_y + 16.6)
+    half.vias(5, 6, c1_x - 3.875, c1_y - 0.2, c1_x - 1.6, c1_y + 16.2)
+    half.rect("TM1", ce_x + 16.0, c1_y - 0.2, c1_x - 3.875, c1_y + 16.2)
 
-    # collector band
-    half.rect("M1", emitter_x1, STAGE_Y - 3.6, emitter_x2, STAGE_Y - 1.02)
-    half.vias(1, 3, emitter_x1, STAGE_Y - 3.6, emitter_x2, STAGE_Y - 1.1)
-    half.rect("M3", emitter_x2, STAGE_Y - 3.6, 0.0, STAGE_Y - 1.1)
+    # collector band on metal1 under the emitter stack, up to metal3 at both ends
+    ends = ((emitter_x1 - 3.0, emitter_x1 - 0.3), (emitter_x2 + 0.3, -2.0))
+    half.rect("M1", ends[0][0], COLLECTOR_BOTTOM, ends[1][1], STAGE_Y - 1.02)
+    for left, right in ends:
+        half.rect("M1", left, STAGE_Y - 5.0, right, STAGE_Y - 1.02)
+        half.vias(1, 3, left, STAGE_Y - 5.0, right, STAGE_Y - 1.1)
+    half.rect("M3", emitter_x2 + 0.3, STAGE_Y - 3.6, 0.0, STAGE_Y - 1.1)
 
 # centre-tap feed
 place("rppd", {"w": "2u", "l": "2.2u"}, -1.0, STAGE_Y - 0.9)
@@ -273,6 +278,11 @@ UNIT_BITS = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
 GATE_TRACKS = [-1.2, -0.6, 0.6, 1.2]
 BIAS_TRACKS = [-52.5 - 0.8 * bit for bit in range(4)]
 SPINE_X1, SPINE_X2 = -10.6, -6.6
+
+# topmetal2 spine widths by region: bank column, drivers, coupling caps
+BANK_OUTER = -14.5
+DRIVER_OUTER = base_x1
+COUPLING_OUTER, COUPLING_INNER = -20.0, -5.0
 
 for row, bit in enumerate(UNIT_BITS):
     y0 = UNITS_Y + row * UNIT_PITCH
@@ -331,7 +341,8 @@ for half in (LEFT, RIGHT):
     half.rect("M5", SPINE_X1, UNITS_Y - 0.5, SPINE_X2, units_top)
     half.vias(5, 6, SPINE_X1, UNITS_Y, -7.8, units_top)
     half.vias(6, 7, SPINE_X1, UNITS_Y, -7.8, units_top)
-    half.rect("TM2", SPINE_X1, STAGE_Y + 1.45, SPINE_X2, units_top)
+    half.rect("TM2", BANK_OUTER, UNITS_Y, SPINE_X2, units_top)
+    half.rect("TM2", DRIVER_OUTER, STAGE_Y + 1.45, SPINE_X2, UNITS_Y)
 
 
 # bank bit drivers and bias dividers
@@ -447,7 +458,10 @@ gate_bias_y = feed_y - 80.56
 for half in (LEFT, RIGHT):
     half.place("cmim", {"w": "30u", "l": "30u"}, -37.2, units_top + 1.6)
     half.rect("M5", SPINE_X1, units_top - 1.0, SPINE_X2, units_top + 2.0)
-    half.rect("TM2", SPINE_X1, units_top, SPINE_X2, TOP_Y)
+
+    # over the coupling cap the spine lies on its top plate, so that the added capacitance
+    # goes across the coupling cap rather than to ground
+    half.rect("TM2", COUPLING_OUTER, units_top, COUPLING_INNER, TOP_Y)
 
     # coupling cap top plate onto the varactor gate bar
     half.vias(1, 4, -5.375, VARACTOR_TOP - 10.5, -5.115, VARACTOR_TOP - 1.7)
@@ -487,7 +501,7 @@ label("M1", "vtune", 41.63, TOP_Y - 0.6, 41.93, TOP_Y)
 # bit 0 is matched on the right by a dummy with both plates on ground
 DECOUPLING_X = [-34.0, -24.0]
 DECOUPLING_Y = [UNITS_Y + 10.0 + 10.0 * row for row in range(5)]
-ISLAND_X = -13.3
+ISLAND_X = -36.0
 GROUPS = [(3, [(0, 0), (1, 0), (0, 1), (1, 1)], 3), (2, [(0, 2), (1, 2)], 7), (1, [(1, 3)], 9), (0, [(1, 4)], 11)]
 for half in (LEFT, RIGHT):
     for bit, spots, link_row in GROUPS:
@@ -503,9 +517,10 @@ for half in (LEFT, RIGHT):
             half.vias(5, 6, DECOUPLING_X[0] + 1.0, y1, DECOUPLING_X[0] + 5.0, y1 + 3.0)
             continue
 
-        # top plates to the bit's gate track through an island beside the spine
+        # top plates to the bit's gate track through an island at the outer edge of the
+        # block, so that the spine has no other topmetal1 beside it
         link_y = UNITS_Y + link_row * UNIT_PITCH + 1.1
-        half.rect("TM1", x2, link_y - 0.82, ISLAND_X + 0.82, link_y + 0.82)
+        half.rect("TM1", ISLAND_X - 0.82, link_y - 0.82, x1, link_y + 0.82)
         half.vias(5, 6, ISLAND_X - 0.31, link_y - 0.31, ISLAND_X + 0.31, link_y + 0.31)
         half.via_at(4, 5, ISLAND_X, link_y)
         hwire("M4", half.x(ISLAND_X), GATE_TRACKS[bit], link_y, 0.3)
@@ -513,9 +528,10 @@ for half in (LEFT, RIGHT):
 
     # bottom plates on ground
     half.rect("M5", DECOUPLING_X[0] - 0.6, DECOUPLING_Y[0] - 0.6, DECOUPLING_X[1] + 8.8, DECOUPLING_Y[-1] + 8.8)
-    half.vias(3, 5, DECOUPLING_X[0] - 0.6, DECOUPLING_Y[1], DECOUPLING_X[0] + 0.2, DECOUPLING_Y[2] + 8.0)
-    half.hwire("M3", -GROUND_X, DECOUPLING_X[0] - 0.2, DECOUPLING_Y[2], 0.4)
-    half.via_at(2, 3, -GROUND_X, DECOUPLING_Y[2])
+    # the ground stack stays clear of the island links that pass under it on metal4
+    half.vias(3, 5, DECOUPLING_X[0] - 0.6, DECOUPLING_Y[1], DECOUPLING_X[0] + 0.2, DECOUPLING_Y[1] + 7.5)
+    half.hwire("M3", -GROUND_X, DECOUPLING_X[0] - 0.2, DECOUPLING_Y[1] + 4.0, 0.4)
+    half.via_at(2, 3, -GROUND_X, DECOUPLING_Y[1] + 4.0)
 
 # lift resistors, 180 um, in columns outside the right-hand trickles
 for bit in range(4):
@@ -878,21 +894,30 @@ for y in LOGIC_ROWS.values():
 
 # stage collectors on vcc, ce bottom plates on ground
 for half in (LEFT, RIGHT):
-    half.rect("M3", VCC_X, STAGE_Y - 3.6, emitter_x1, STAGE_Y - 1.1)
+    half.rect("M3", VCC_X, STAGE_Y - 3.6, emitter_x1 - 0.3, STAGE_Y - 1.1)
     half.vias(3, 5, ce_x - 0.5, c1_y + 1.0, ce_x + 0.5, c1_y + 15.0)
     half.hwire("M3", -GROUND_X, ce_x + 0.5, c1_y + 8.0, 0.6)
     half.via_at(2, 3, -GROUND_X, c1_y + 8.0)
 vias(2, 5, VCC_X - 0.2, STAGE_Y - 3.6, VCC_X + 0.2, STAGE_Y - 1.1)
 
-# tank wiring for the series resistance of the extracted netlist, left half
+# tank wiring for the series resistance of the extracted netlist, left half; every
+# section is a list of boxes along its run, and the seeds name the nets
+coupling_y = units_top + 16.6
+bank_y = (UNITS_Y + units_top) / 2
+emitter_mid = (emitter_x1 + emitter_x2) / 2
 wiring = {
-    "spine": {"x1": SPINE_X1, "x2": SPINE_X2, "pin": TOP_Y, "coupling": units_top + 16.6,
-              "bank": (UNITS_Y + units_top) / 2, "stage": STAGE_Y + 3.5},
+    "spine": {
+        "pin": [[COUPLING_OUTER, coupling_y, COUPLING_INNER, TOP_Y]],
+        "coupling": [[COUPLING_OUTER, units_top, COUPLING_INNER, coupling_y], [BANK_OUTER, bank_y, SPINE_X2, units_top]],
+        "bank": [[BANK_OUTER, UNITS_Y, SPINE_X2, bank_y], [DRIVER_OUTER, STAGE_Y + 3.5, SPINE_X2, UNITS_Y]],
+    },
+    "base_seed": ["TM2", (SPINE_X1 + SPINE_X2) / 2, TOP_Y - 2.0],
+    "emitter_seed": ["M5", emitter_mid, EMITTER_BOTTOM - 0.3],
     "base": [base_x1, STAGE_Y + 1.02, base_x2, STAGE_Y + 3.5],
-    "emitter": [emitter_x1, STAGE_Y - 0.77, emitter_x2, STAGE_Y + 0.785],
-    "emitter_sheet": [emitter_x1, c1_y + 16.0, emitter_x2, STAGE_Y - 0.77],
-    "ce_feed": [c1_x - 3.5, c1_y + 1.0, c1_x - 1.6, c1_y + 15.0],
-    "ce_strip": [ce_x + 16.0, c1_y + 1.0, c1_x - 1.6, c1_y + 15.0],
+    "emitter": [emitter_x1, EMITTER_BOTTOM, emitter_x2, STAGE_Y + 0.785],
+    "emitter_sheet": [emitter_x1, c1_y + 16.0, emitter_x2, EMITTER_BOTTOM],
+    "ce_feed": [c1_x - 3.875, c1_y - 0.2, c1_x - 1.6, c1_y + 16.2],
+    "ce_strip": [ce_x + 16.0, c1_y - 0.2, c1_x - 3.875, c1_y + 16.2],
     "unit_stacks": [[-2.82, UNITS_Y + row * UNIT_PITCH + 1.38, -1.18, UNITS_Y + row * UNIT_PITCH + 3.02]
                     for row in range(len(UNIT_BITS))],
     "unit_link": 2.0,

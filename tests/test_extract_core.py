@@ -67,3 +67,52 @@ def test_rewrite_refuses_a_missing_tank_device():
         extract_core.rewrite(core_netlist(drop="X1"), VARACTOR, VALUES)
     with pytest.raises(extract_core.ExtractionError, match="30 bank unit caps"):
         extract_core.rewrite(core_netlist(drop="Xa3"), VARACTOR, VALUES)
+
+
+def test_slice_resistance_counts_squares():
+    layers = {"TM2": [(0.0, 0.0, 4.0, 40.0)]}
+    assert extract_core.slice_resistance(layers, (0.0, 0.0, 4.0, 40.0), "y") == pytest.approx(0.11)
+
+
+def test_slice_resistance_puts_layers_in_parallel():
+    layers = {"TM2": [(0.0, 0.0, 4.0, 40.0)], "TM1": [(0.0, 0.0, 4.0, 40.0)]}
+    expected = 40.0 / (4.0 / 0.011 + 4.0 / 0.018)
+    assert extract_core.slice_resistance(layers, (0.0, 0.0, 4.0, 40.0), "y") == pytest.approx(expected)
+
+
+def test_slice_resistance_adds_slices_in_series():
+    # 4 um wide for the first 20 um and 8 um wide for the rest
+    layers = {"TM2": [(0.0, 0.0, 4.0, 20.0), (0.0, 20.0, 8.0, 40.0)]}
+    expected = 0.011 * 20.0 / 4.0 + 0.011 * 20.0 / 8.0
+    assert extract_core.slice_resistance(layers, (0.0, 0.0, 8.0, 40.0), "y") == pytest.approx(expected)
+
+
+def test_slice_resistance_runs_along_x_and_clips_to_the_box():
+    layers = {"M5": [(-5.0, 0.0, 15.0, 2.0)]}
+    assert extract_core.slice_resistance(layers, (0.0, 0.0, 10.0, 2.0), "x") == pytest.approx(0.088 * 10.0 / 2.0)
+    assert extract_core.slice_resistance(layers, (0.0, 0.0, 10.0, 1.0), "x") == pytest.approx(0.088 * 10.0 / 1.0)
+
+
+def test_slice_resistance_refuses_an_open_or_empty_section():
+    layers = {"TM2": [(0.0, 0.0, 4.0, 10.0), (0.0, 12.0, 4.0, 40.0)]}
+    with pytest.raises(extract_core.ExtractionError, match="no metal across"):
+        extract_core.slice_resistance(layers, (0.0, 0.0, 4.0, 40.0), "y")
+    with pytest.raises(extract_core.ExtractionError, match="empty section"):
+        extract_core.slice_resistance(layers, (0.0, 5.0, 4.0, 5.0), "y")
+
+
+def test_net_capacitance_sums_both_ends():
+    total, ground = extract_core.net_capacitance(core_netlist(), ["bp", "emp"])
+    assert total["bp"] == pytest.approx(4.2e-14)
+    assert ground["bp"] == pytest.approx(3e-14)
+    assert total["emp"] == pytest.approx(1.2e-14)
+    assert ground["emp"] == 0.0
+
+
+def test_net_capacitance_refuses_a_missing_net_or_a_garbled_value():
+    with pytest.raises(extract_core.ExtractionError, match="on bn"):
+        extract_core.net_capacitance(core_netlist(), ["bp", "bn"])
+    with pytest.raises(extract_core.ExtractionError, match="garbled"):
+        extract_core.net_capacitance(core_netlist().replace("3e-14", "3e-14f"), ["bp"])
+    with pytest.raises(extract_core.ExtractionError, match="without a value"):
+        extract_core.net_capacitance("Cw0 bp gnd\n", ["bp"])

@@ -12,12 +12,20 @@ WIRING = ROOT / "build" / "layout" / "elvnr_core.wiring.json"
 WORK = ROOT / "build" / "extract_core"
 OUTPUT = ROOT / "build" / "extracted_own" / "elvnr_core.spice"
 BLOCKS = ["elvnr_core", "elvnr_stage", "elvnr_bank", "elvnr_tail"]
+TANK_NETS = ["bp", "bn", "emp", "emn", "vbias"]
 
 # typical sheet resistance in ohm a square and resistance a cut, from the extraction
 # section of the kit's Magic technology file
 SHEET = {"M1": 0.110, "M2": 0.088, "M3": 0.088, "M4": 0.088, "M5": 0.088, "TM1": 0.018, "TM2": 0.011}
 CUT = {"V1": 9.0, "V2": 9.0, "V3": 9.0, "V4": 9.0, "TV1": 2.2, "TV2": 1.1}
 CUT_LAYERS = {"V1": (19, 0), "V2": (29, 0), "V3": (49, 0), "V4": (66, 0), "TV1": (125, 0), "TV2": (133, 0)}
+METAL_LAYERS = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM1": (126, 0), "TM2": (134, 0)}
+MIM_LAYER = (36, 0)
+VMIM_LAYER = (129, 0)
+# each cut joins the metal below to the metal above
+JOINS = [("V1", "M1", "M2"), ("V2", "M2", "M3"), ("V3", "M3", "M4"), ("V4", "M4", "M5"), ("TV1", "M5", "TM1"), ("TV2", "TM1", "TM2")]
+# share by which metal beside a section box may lower its figure before it is called an upper bound
+LEFT_OUT = 0.05
 
 UNIT_CAP = "l=2.65u w=2.65u"
 C1_CAP = "l=16u w=16u"
@@ -87,18 +95,150 @@ def magic_netlist(work):
     return path.read_text()
 
 
-def cut_counts(layout, box):
+def region(layout, number, datatype):
     import klayout.db as db
 
-    region = db.Region(db.Box(*(round(value / layout.dbu) for value in box)))
-    counts = {}
-    for name, (number, datatype) in CUT_LAYERS.items():
-        index = layout.find_layer(number, datatype)
-        if index is None:
-            counts[name] = 0
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+
+
+def to_region(box, dbu):
+    import klayout.db as db
+
+    return db.Region(db.Box(*(round(value / dbu) for value in box)))
+
+
+def boxes(shapes, dbu):
+    """Rectangles of a manhattan region in um."""
+    out = []
+    for polygon in shapes.decompose_trapezoids_to_region().each():
+        box = polygon.bbox()
+        out.append((box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu))
+    return out
+
+
+class Geometry:
+    """Merged metal and cut layers of the drawn core."""
+
+    def __init__(self, layout):
+        self.dbu = layout.dbu
+        self.metals = {name: region(layout, *number) for name, number in METAL_LAYERS.items()}
+        mim = region(layout, *MIM_LAYER)
+        self.cuts = {name: region(layout, *number) for name, number in CUT_LAYERS.items()}
+        # a mim plate is reached from metal5 below and through vmim from topmetal1 above
+        self.plates = {"M5": mim, "TM1": region(layout, *VMIM_LAYER)}
+
+    def net(self, seed):
+        """Metal of the net through the seed point, traced through every cut."""
+        import klayout.db as db
+
+        name, x, y = seed
+        point = to_region([x - 0.01, y - 0.01, x + 0.01, y + 0.01], self.dbu)
+        net = {metal: db.Region() for metal in self.metals}
+        net[name] = self.metals[name].interacting(point)
+        if net[name].is_empty():
+            raise ExtractionError(f"no {name} at the net seed {x}, {y}")
+        while True:
+            grown = False
+            for cut, below, above in JOINS:
+                joined = self.cuts[cut].interacting(net[below]) + self.cuts[cut].interacting(net[above])
+                for metal in (below, above):
+                    reached = self.metals[metal].interacting(joined)
+                    if reached.count() > net[metal].count():
+                        net[metal] = reached
+                        grown = True
+            if not grown:
+                return net
+
+    def joined_span(self, net, metal, axis):
+        """The net's metal on one layer, limited to the run between its outermost cuts to other layers."""
+        import klayout.db as db
+
+        if metal == "TM2":
+            return net[metal]
+        kept = db.Region()
+        for polygon in net[metal].each():
+            piece = db.Region(polygon)
+            cuts = db.Region()
+            for cut, below, above in JOINS:
+                if metal == below:
+                    cuts += self.cuts[cut].interacting(piece).interacting(net[above])
+                elif metal == above:
+                    cuts += self.cuts[cut].interacting(piece).interacting(net[below])
+            # a capacitor plate takes current too, so it ends the run as a cut does
+            if metal in self.plates:
+                cuts += self.plates[metal] & piece
+            if cuts.is_empty():
+                continue
+            extent = cuts.bbox()
+            box = polygon.bbox()
+            if axis == "y":
+                span = db.Box(box.left, extent.bottom, box.right, extent.top)
+            else:
+                span = db.Box(extent.left, box.bottom, extent.right, box.top)
+            kept += piece & db.Region(span)
+        return kept
+
+    def section(self, net, pieces, axis):
+        """Series resistance along a run of boxes, every joined layer of the net in parallel.
+
+        The figure is an upper bound when the net's metal beside the boxes would lower it
+        by more than LEFT_OUT.
+        """
+        total = wide = 0.0
+        for piece in pieces:
+            if axis == "y":
+                band = [-1e4, piece[1], 1e4, piece[3]]
+            else:
+                band = [piece[0], -1e4, piece[2], 1e4]
+            inside, beside = {}, {}
+            for metal in self.metals:
+                shapes = self.joined_span(net, metal, axis)
+                inside[metal] = boxes(shapes & to_region(piece, self.dbu), self.dbu)
+                beside[metal] = boxes(shapes & to_region(band, self.dbu), self.dbu)
+            total += slice_resistance(inside, piece, axis)
+            wide += slice_resistance(beside, band, axis)
+        return total, wide < (1.0 - LEFT_OUT) * total
+
+
+def slice_resistance(layers, box, axis):
+    """Resistance of rectangles per layer along one box, slice by slice, layers in parallel."""
+    along = (1, 3) if axis == "y" else (0, 2)
+    across = (0, 2) if axis == "y" else (1, 3)
+    start, stop = box[along[0]], box[along[1]]
+    if stop <= start:
+        raise ExtractionError(f"empty section box {box}")
+    marks = {start, stop}
+    for rectangles in layers.values():
+        for rectangle in rectangles:
+            for edge in (rectangle[along[0]], rectangle[along[1]]):
+                if start < edge < stop:
+                    marks.add(edge)
+    marks = sorted(marks)
+
+    total = 0.0
+    for low, high in zip(marks, marks[1:]):
+        if high - low < 1e-6:
             continue
-        cuts = db.Region(layout.top_cell().begin_shapes_rec(index))
-        counts[name] = (cuts & region).count()
+        middle = (low + high) / 2
+        conductance = 0.0
+        for metal, rectangles in layers.items():
+            for rectangle in rectangles:
+                if rectangle[along[0]] <= middle <= rectangle[along[1]]:
+                    width = min(rectangle[across[1]], box[across[1]]) - max(rectangle[across[0]], box[across[0]])
+                    conductance += max(0.0, width) / SHEET[metal]
+        if conductance <= 0.0:
+            raise ExtractionError(f"no metal across {box} at {middle:.3f} um")
+        total += (high - low) / conductance
+    return total
+
+
+def cut_counts(geometry, box):
+    counts = {}
+    for name, cuts in geometry.cuts.items():
+        counts[name] = (cuts & to_region(box, geometry.dbu)).count()
     return counts
 
 
@@ -120,42 +260,53 @@ def mirror(box):
 
 
 def wire_resistances(wiring):
-    """Series resistances of one side, in ohm; both sides are checked to agree."""
+    """Series resistances of one side in ohm, and the names of those that are upper bounds."""
     import klayout.db as db
 
     layout = db.Layout()
     layout.read(str(GDS))
+    geometry = Geometry(layout)
     sides = []
     for flip in (False, True):
         place = mirror if flip else (lambda box: box)
-        spine = wiring["spine"]
-        width = spine["x2"] - spine["x1"]
-        values = {
-            "pin": strip("TM2", spine["pin"] - spine["coupling"], width),
-            "coupling": strip("TM2", spine["coupling"] - spine["bank"], width),
-            "bank": strip("TM2", spine["bank"] - spine["stage"], width),
-        }
-        counts = cut_counts(layout, place(wiring["base"]))
+
+        def seed(name, x, y):
+            return [name, -x if flip else x, y]
+
+        values, bounds = {}, set()
+        base = geometry.net(seed(*wiring["base_seed"]))
+        for key in ("pin", "coupling", "bank"):
+            values[key], bound = geometry.section(base, [place(box) for box in wiring["spine"][key]], "y")
+            if bound:
+                bounds.add(key)
+        counts = cut_counts(geometry, place(wiring["base"]))
         values["base"] = stack_resistance(counts, ["TV2", "TV1", "V4", "V3", "V2", "V1"])
-        counts = cut_counts(layout, place(wiring["emitter"]))
-        sheet = wiring["emitter_sheet"]
-        values["emitter"] = stack_resistance(counts, ["V4", "V3", "V2"]) + strip(
-            "M5", sheet[3] - sheet[1], sheet[2] - sheet[0])
-        counts = cut_counts(layout, place(wiring["ce_feed"]))
-        feed = wiring["ce_strip"]
-        values["ce"] = stack_resistance(counts, ["TV1"]) + strip("TM1", feed[2] - feed[0], feed[3] - feed[1])
+
+        emitter = geometry.net(seed(*wiring["emitter_seed"]))
+        counts = cut_counts(geometry, place(wiring["emitter"]))
+        sheet, bound = geometry.section(emitter, [place(wiring["emitter_sheet"])], "y")
+        values["emitter"] = stack_resistance(counts, ["V4", "V3", "V2"]) + sheet
+        if bound:
+            bounds.add("emitter")
+        counts = cut_counts(geometry, place(wiring["ce_feed"]))
+        feed, bound = geometry.section(emitter, [place(wiring["ce_strip"])], "x")
+        values["ce"] = stack_resistance(counts, ["TV1"]) + feed
+        if bound:
+            bounds.add("ce")
+
         units = []
         for box in wiring["unit_stacks"]:
-            counts = cut_counts(layout, place(box))
+            counts = cut_counts(geometry, place(box))
             units.append(stack_resistance(counts, ["TV1", "V4", "V3", "V2", "V1"]) + strip("M2", wiring["unit_link"], 0.3))
         if max(units) - min(units) > 1e-9:
             raise ExtractionError(f"bank unit stacks differ: {units}")
         values["unit"] = units[0]
-        sides.append(values)
-    for key in sides[0]:
-        if abs(sides[0][key] - sides[1][key]) > 1e-9:
-            raise ExtractionError(f"the two sides differ in {key}: {sides[0][key]} and {sides[1][key]}")
-    return sides[0]
+        sides.append((values, bounds))
+    (left, left_bounds), (right, right_bounds) = sides
+    for key in left:
+        if abs(left[key] - right[key]) > 1e-9:
+            raise ExtractionError(f"the two sides differ in {key}: {left[key]} and {right[key]}")
+    return left, left_bounds | right_bounds
 
 
 def split(lines, wanted, node, new_node, count=None):
@@ -234,16 +385,45 @@ def rewrite(text, varactor, values):
     return "\n".join(body + ["", "* series resistance of the tank wiring"] + added + tail + wrapper) + "\n"
 
 
+def net_capacitance(text, nets):
+    """Wiring capacitance on each net in F, in total and to gnd, from the capacitors of a netlist."""
+    total = {net: 0.0 for net in nets}
+    ground = {net: 0.0 for net in nets}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0].upper() != "C":
+            continue
+        if len(words) < 4:
+            raise ExtractionError(f"capacitor line without a value: {line}")
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise ExtractionError(f"capacitor line with a garbled value: {line}") from None
+        for node, other in ((words[1], words[2]), (words[2], words[1])):
+            if node in total:
+                total[node] += value
+                if other == "gnd":
+                    ground[node] += value
+    missing = [net for net in nets if total[net] == 0.0]
+    if missing:
+        raise ExtractionError(f"no wiring capacitance on {', '.join(missing)}")
+    return total, ground
+
+
 def main():
     wiring = json.loads(WIRING.read_text())
     # the terminals are the schematic's, the size is what the layout drew
     varactor = (prepare(WORK), wiring["varactor"])
     text = magic_netlist(WORK)
-    values = wire_resistances(wiring)
+    values, bounds = wire_resistances(wiring)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     OUTPUT.write_text(rewrite(text, varactor, values))
     for key, value in values.items():
-        print(f"{key}_ohm = {value:.4g}")
+        note = "  upper bound, the net's metal beside the section would lower it" if key in bounds else ""
+        print(f"{key}_ohm = {value:.4g}{note}")
+    total, ground = net_capacitance(text, TANK_NETS)
+    for net in TANK_NETS:
+        print(f"{net}_fF = {total[net] * 1e15:.1f}, to gnd {ground[net] * 1e15:.1f}")
     print(f"wrote {OUTPUT.relative_to(ROOT)}")
 
 
