@@ -74,7 +74,8 @@ xvar vgp well vgn gnd sg13_hv_svaricap w=9.74u l=0.3u Nx=10
 xca a bp cap_cmim w=3u l=3u
 xcb b bn cap_cmim w=3u l=3u
 * wider with the larger plates, so the on loss stays near that of the first unit
-xsw a gate b gnd sg13_lv_nmos w=10u l=0.13u ng=2
+* four 2.5 um fingers fit the drawn unit pitch of 5 um
+xsw a gate b gnd sg13_lv_nmos w=10u l=0.13u ng=4
 * 20 kohm keeps the off-state loss near 22 uS
 * rhigh would add less c and loss, but it set off a common-mode oscillation near 1.4 GHz at slow_cold
 xra a bias gnd rppd w=0.5u l=40u

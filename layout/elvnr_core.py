@@ -225,35 +225,41 @@ stretch = (NX_CORE - 8) * 1.85
 core_x = -2.0 - (16.3 + stretch)
 base_x1, base_x2 = core_x - 0.975, core_x + 13.925 + stretch
 emitter_x1, emitter_x2 = core_x - 0.925, core_x + 13.875 + stretch
-c1_x = (emitter_x1 + emitter_x2) / 2 - 8.0
-c1_y = STAGE_Y - 5.1 - 16.0
-ce_x = c1_x - 21.7
+C1_SIZE, CE_SIZE = 14.3, 15.2
+c1_x = (emitter_x1 + emitter_x2) / 2 - C1_SIZE / 2
+c1_y = STAGE_Y - 5.1 - C1_SIZE
+ce_x = c1_x - 4.7 - CE_SIZE
 ce_y = c1_y
 EMITTER_BOTTOM = STAGE_Y - 4.4
 COLLECTOR_BOTTOM = STAGE_Y - 2.1
+BASE_TOP = STAGE_Y + 3.5
+STACK_TOP = STAGE_Y + 5.6
 
 for half in (LEFT, RIGHT):
     half.place("npn13G2", {"Nx": NX_CORE}, core_x, STAGE_Y, mirror=True)
-    half.place("cmim", {"w": "16u", "l": "16u"}, c1_x, c1_y)
-    half.place("cmim", {"w": "17u", "l": "17u"}, ce_x, ce_y)
+    c1 = half.place("cmim", {"w": um(C1_SIZE), "l": um(C1_SIZE)}, c1_x, c1_y)
+    half.place("cmim", {"w": um(CE_SIZE), "l": um(CE_SIZE)}, ce_x, ce_y)
 
     # base band up to the top metals
-    half.rect("M1", base_x1, STAGE_Y + 1.02, base_x2, STAGE_Y + 3.5)
-    half.vias(1, 2, base_x1, STAGE_Y + 1.3, base_x2, STAGE_Y + 3.5)
-    half.vias(2, 4, base_x1, STAGE_Y + 1.3, base_x2, STAGE_Y + 3.5)
-    half.vias(4, 7, base_x1, STAGE_Y + 1.45, base_x2, STAGE_Y + 3.5)
+    # only the levels from metal4 up stand 2.1 um higher, because raising metal1 to metal3 as well
+    # tripled the added capacitance, most of it to ground, for 0.1 ohm
+    half.rect("M1", base_x1, STAGE_Y + 1.02, base_x2, BASE_TOP)
+    half.vias(1, 2, base_x1, STAGE_Y + 1.3, base_x2, BASE_TOP)
+    half.vias(2, 4, base_x1, STAGE_Y + 1.3, base_x2, BASE_TOP)
+    half.vias(4, 7, base_x1, STAGE_Y + 1.45, base_x2, STACK_TOP)
 
     # emitter bar to metal5 over the collector band, down to c1
     half.vias(2, 5, emitter_x1, EMITTER_BOTTOM, emitter_x2, STAGE_Y + 0.785)
-    half.rect("M5", emitter_x1, c1_y + 16.0, emitter_x2, STAGE_Y + 0.785)
+    half.rect("M5", emitter_x1, c1_y + C1_SIZE, emitter_x2, STAGE_Y + 0.785)
 
     # c1 top plate joins the base band on topmetal1
-    half.rect("TM1", max(base_x1, c1_x + 0.065), c1_y + 8.0, min(base_x2, c1_x + 15.935), STAGE_Y + 3.5)
+    inset = (C1_SIZE - c1.boxes("TM1")[0].width()) / 2
+    half.rect("TM1", max(base_x1, c1_x + inset), c1_y + C1_SIZE / 2, min(base_x2, c1_x + C1_SIZE - inset), BASE_TOP)
 
     # emitter onto the ce top plate
-    half.rect("M5", c1_x - 3.875, c1_y - 0.6, c1_x - 0.6, c1_y + 16.6)
-    half.vias(5, 6, c1_x - 3.875, c1_y - 0.2, c1_x - 1.6, c1_y + 16.2)
-    half.rect("TM1", ce_x + 16.0, c1_y - 0.2, c1_x - 3.875, c1_y + 16.2)
+    half.rect("M5", c1_x - 3.875, c1_y - 0.6, c1_x - 0.6, c1_y + C1_SIZE + 0.6)
+    half.vias(5, 6, c1_x - 3.875, c1_y - 0.2, c1_x - 1.6, c1_y + C1_SIZE + 0.2)
+    half.rect("TM1", ce_x + CE_SIZE - 1.0, c1_y - 0.2, c1_x - 3.875, c1_y + C1_SIZE + 0.2)
 
     # collector band on metal1 under the emitter stack, up to metal3 at both ends
     ends = ((emitter_x1 - 3.0, emitter_x1 - 0.3), (emitter_x2 + 0.3, -2.0))
@@ -278,6 +284,10 @@ UNIT_BITS = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
 GATE_TRACKS = [-1.2, -0.6, 0.6, 1.2]
 BIAS_TRACKS = [-52.5 - 0.8 * bit for bit in range(4)]
 SPINE_X1, SPINE_X2 = -10.6, -6.6
+# the topmetal1 strap ends a TM1 space short of the unit top plates
+STRAP_X2 = -7.95
+UNIT_SIZE = 3.0
+UNIT_X2 = -3.51
 
 # topmetal2 spine widths by region: bank column, drivers, coupling caps
 BANK_OUTER = -14.5
@@ -287,18 +297,21 @@ COUPLING_OUTER, COUPLING_INNER = -20.0, -5.0
 for row, bit in enumerate(UNIT_BITS):
     y0 = UNITS_Y + row * UNIT_PITCH
     yc = y0 + 2.2
-    switch = mos("nmos", 7.0, 0.13, 2, -0.66, y0 + 0.7)
-    source_left, drain, source_right = sd_strips(switch)
+    # four 2.5 um fingers, because two of 5 um would not fit the unit pitch
+    switch = mos("nmos", 10.0, 0.13, 4, -1.17, y0 + 0.7)
+    strips = sd_strips(switch)
+    sources, drains = strips[0::2], strips[1::2]
 
-    # b: both sources, joined under the device
-    for strip in (source_left, source_right):
+    # b: the sources, joined under the device
+    for strip in sources:
         rect("M1", strip.left, y0 + 0.2, strip.right, strip.bottom + 0.01)
-    rect("M1", source_left.left, y0 + 0.2, source_right.right, y0 + 0.45)
-    rect("M1", source_right.right - 0.01, yc - 0.15, 2.0, yc + 0.15)
+    rect("M1", sources[0].left, y0 + 0.2, sources[-1].right, y0 + 0.45)
+    rect("M1", sources[-1].right - 0.01, yc - 0.15, 2.0, yc + 0.15)
 
-    # a: the drain, on metal2
-    strip_via(drain, yc)
-    hwire("M2", -2.0, 0.0, yc, 0.3)
+    # a: the drains, on metal2
+    for strip in drains:
+        strip_via(strip, yc)
+    hwire("M2", -2.0, drains[-1].center().x, yc, 0.3)
 
     # gate to its bit track
     pad = gate_strap(switch)
@@ -308,12 +321,13 @@ for row, bit in enumerate(UNIT_BITS):
     via_at(1, 3, track, gate_y)
 
     for half in (LEFT, RIGHT):
-        half.place("cmim", {"w": "2.65u", "l": "2.65u"}, -6.16, y0 + 0.6)
+        # the plate grows toward the spine, away from the via stack
+        half.place("cmim", {"w": um(UNIT_SIZE), "l": um(UNIT_SIZE)}, UNIT_X2 - UNIT_SIZE, y0 + 0.6)
 
-        # top plate down to metal1 at x 2
-        half.rect("TM1", -3.6, yc - 0.82, -1.18, yc + 0.82)
+        # top plate down to metal1 at x 2, three cuts high and two wide below topvia1
+        half.rect("TM1", UNIT_X2 - 0.4, yc - 0.82, -1.18, yc + 0.82)
         half.vias(5, 6, -2.31, yc - 0.31, -1.69, yc + 0.31)
-        half.vias(1, 5, -2.385, yc - 0.385, -1.615, yc + 0.385)
+        half.vias(1, 5, -2.385, yc - 0.625, -1.615, yc + 0.625)
 
         # bias resistor from the switch node out to its bit line
         half.place("rppd", {"w": "0.5u", "l": "40u"}, -7.43, y0 + 0.3, rotation=90)
@@ -339,8 +353,8 @@ for half in (LEFT, RIGHT):
 
     # base spine
     half.rect("M5", SPINE_X1, UNITS_Y - 0.5, SPINE_X2, units_top)
-    half.vias(5, 6, SPINE_X1, UNITS_Y, -7.8, units_top)
-    half.vias(6, 7, SPINE_X1, UNITS_Y, -7.8, units_top)
+    half.vias(5, 6, SPINE_X1, UNITS_Y, STRAP_X2, units_top)
+    half.vias(6, 7, SPINE_X1, UNITS_Y, STRAP_X2, units_top)
     half.rect("TM2", BANK_OUTER, UNITS_Y, SPINE_X2, units_top)
     half.rect("TM2", DRIVER_OUTER, STAGE_Y + 1.45, SPINE_X2, UNITS_Y)
 
@@ -720,10 +734,10 @@ rect("M2", -19.0, NPN_Y - 0.4, -16.9, NPN_Y + 0.4)
 via_at(2, 3, -18.6, NPN_Y)
 vwire("M3", -18.6, RAIL_Y, NPN_Y, 0.3)
 rect("M2", 7.3, NPN_Y - 0.4, 11.3, NPN_Y + 0.4)
-place("rppd", {"w": "1u", "l": "4u"}, 10.5, NPN_Y - 4.28)
+place("rppd", {"w": "1u", "l": "3.1u"}, 10.5, NPN_Y - 3.38)
 via_at(1, 2, 11.0, NPN_Y)
-via_at(1, 3, 11.0, NPN_Y - 4.56)
-vwire("M3", 11.0, RAIL_Y, NPN_Y - 4.56, 0.3)
+via_at(1, 3, 11.0, NPN_Y - 3.66)
+vwire("M3", 11.0, RAIL_Y, NPN_Y - 3.66, 0.3)
 
 # qr3 diode onto vbias, emitter through the replica switch
 rect("M1", 18.7, NPN_Y + 1.02, 19.6, NPN_Y + 1.46)
@@ -895,9 +909,9 @@ for y in LOGIC_ROWS.values():
 # stage collectors on vcc, ce bottom plates on ground
 for half in (LEFT, RIGHT):
     half.rect("M3", VCC_X, STAGE_Y - 3.6, emitter_x1 - 0.3, STAGE_Y - 1.1)
-    half.vias(3, 5, ce_x - 0.5, c1_y + 1.0, ce_x + 0.5, c1_y + 15.0)
-    half.hwire("M3", -GROUND_X, ce_x + 0.5, c1_y + 8.0, 0.6)
-    half.via_at(2, 3, -GROUND_X, c1_y + 8.0)
+    half.vias(3, 5, ce_x - 0.5, c1_y + 1.0, ce_x + 0.5, c1_y + CE_SIZE - 2.0)
+    half.hwire("M3", -GROUND_X, ce_x + 0.5, c1_y + CE_SIZE / 2, 0.6)
+    half.via_at(2, 3, -GROUND_X, c1_y + CE_SIZE / 2)
 vias(2, 5, VCC_X - 0.2, STAGE_Y - 3.6, VCC_X + 0.2, STAGE_Y - 1.1)
 
 # tank wiring for the series resistance of the extracted netlist, left half; every
@@ -909,15 +923,15 @@ wiring = {
     "spine": {
         "pin": [[COUPLING_OUTER, coupling_y, COUPLING_INNER, TOP_Y]],
         "coupling": [[COUPLING_OUTER, units_top, COUPLING_INNER, coupling_y], [BANK_OUTER, bank_y, SPINE_X2, units_top]],
-        "bank": [[BANK_OUTER, UNITS_Y, SPINE_X2, bank_y], [DRIVER_OUTER, STAGE_Y + 3.5, SPINE_X2, UNITS_Y]],
+        "bank": [[BANK_OUTER, UNITS_Y, SPINE_X2, bank_y], [DRIVER_OUTER, STACK_TOP, SPINE_X2, UNITS_Y]],
     },
     "base_seed": ["TM2", (SPINE_X1 + SPINE_X2) / 2, TOP_Y - 2.0],
     "emitter_seed": ["M5", emitter_mid, EMITTER_BOTTOM - 0.3],
-    "base": [base_x1, STAGE_Y + 1.02, base_x2, STAGE_Y + 3.5],
+    "base": [base_x1, STAGE_Y + 1.02, base_x2, STACK_TOP],
     "emitter": [emitter_x1, EMITTER_BOTTOM, emitter_x2, STAGE_Y + 0.785],
-    "emitter_sheet": [emitter_x1, c1_y + 16.0, emitter_x2, EMITTER_BOTTOM],
-    "ce_feed": [c1_x - 3.875, c1_y - 0.2, c1_x - 1.6, c1_y + 16.2],
-    "ce_strip": [ce_x + 16.0, c1_y - 0.2, c1_x - 3.875, c1_y + 16.2],
+    "emitter_sheet": [emitter_x1, c1_y + C1_SIZE, emitter_x2, EMITTER_BOTTOM],
+    "ce_feed": [c1_x - 3.875, c1_y - 0.2, c1_x - 1.6, c1_y + C1_SIZE + 0.2],
+    "ce_strip": [ce_x + CE_SIZE - 1.0, c1_y - 0.2, c1_x - 3.875, c1_y + C1_SIZE + 0.2],
     "unit_stacks": [[-2.82, UNITS_Y + row * UNIT_PITCH + 1.38, -1.18, UNITS_Y + row * UNIT_PITCH + 3.02]
                     for row in range(len(UNIT_BITS))],
     "unit_link": 2.0,

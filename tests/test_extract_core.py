@@ -16,18 +16,18 @@ def core_netlist(drop=None):
     lines += [
         "Xstage_xq1 vcc bp emp gnd npn13g2 nx=8",
         "Xstage_xq2 vcc bn emn gnd npn13g2 nx=8",
-        "X1 bp emp cap_cmim l=16u w=16u",
-        "X2 bn emn cap_cmim l=16u w=16u",
-        "X3 emp gnd cap_cmim l=17u w=17u",
-        "X4 emn gnd cap_cmim l=17u w=17u",
+        "X1 bp emp cap_cmim l=14.3u w=14.3u",
+        "X2 bn emn cap_cmim l=14.3u w=14.3u",
+        "X3 emp gnd cap_cmim l=15.2u w=15.2u",
+        "X4 emn gnd cap_cmim l=15.2u w=15.2u",
         "X5 xbank_vgp bp cap_cmim l=30u w=30u",
         "X6 xbank_vgn bn cap_cmim l=30u w=30u",
         "Cw0 bp gnd 3e-14",
         "Cw1 bp emp 1.2e-14",
     ]
     for index in range(15):
-        lines.append(f"Xa{index} unit_a{index} bp cap_cmim l=2.65u w=2.65u")
-        lines.append(f"Xb{index} unit_b{index} bn cap_cmim l=2.65u w=2.65u")
+        lines.append(f"Xa{index} unit_a{index} bp cap_cmim l=3u w=3u")
+        lines.append(f"Xb{index} unit_b{index} bn cap_cmim l=3u w=3u")
     lines.append(".ends elvnr_core")
     return "\n".join(line for line in lines if line.split()[0] != drop) + "\n"
 
@@ -49,10 +49,10 @@ def test_strip_counts_squares():
 def test_rewrite_splits_the_tank_nets():
     text = extract_core.rewrite(core_netlist(), VARACTOR, VALUES)
     assert "Xstage_xq1 vcc bp_base emp_emitter gnd npn13g2 nx=8" in text
-    assert "X1 bp_stage emp cap_cmim l=16u w=16u" in text
-    assert "X3 emp_ce gnd cap_cmim l=17u w=17u" in text
+    assert "X1 bp_stage emp cap_cmim l=14.3u w=14.3u" in text
+    assert "X3 emp_ce gnd cap_cmim l=15.2u w=15.2u" in text
     assert "X5 xbank_vgp bp_coupling cap_cmim l=30u w=30u" in text
-    assert "Xa0 unit_a0_plate bp_bank cap_cmim l=2.65u w=2.65u" in text
+    assert "Xa0 unit_a0_plate bp_bank cap_cmim l=3u w=3u" in text
     assert "Cw1 bp_bank emp 1.2e-14" in text
     assert "Rwire_bp_pin bp bp_coupling 0.05" in text
     assert "Rwire_bp_base bp_stage bp_base 0.58" in text

@@ -27,9 +27,9 @@ JOINS = [("V1", "M1", "M2"), ("V2", "M2", "M3"), ("V3", "M3", "M4"), ("V4", "M4"
 # share by which metal beside a section box may lower its figure before it is called an upper bound
 LEFT_OUT = 0.05
 
-UNIT_CAP = "l=2.65u w=2.65u"
-C1_CAP = "l=16u w=16u"
-CE_CAP = "l=17u w=17u"
+UNIT_CAP = "l=3u w=3u"
+C1_CAP = "l=14.3u w=14.3u"
+CE_CAP = "l=15.2u w=15.2u"
 COUPLING_CAP = "l=30u w=30u"
 
 

@@ -13,9 +13,9 @@ The cell is mirrored about its vertical centre line, the emp side (bp, emp) on t
 | Region | Contents |
 |---|---|
 | Varactor pair | cvp and cvn (30 um) either side of the svaricap, which is turned so that its two gate bars face the coupling caps and its well pin faces the top edge, with rwell along the top |
-| Bank units | 15 unit rows at a 5 um pitch, each a switch on the centre line with its cap, via stack and 40 um bias resistor on either side, and the 15 gate decoupling caps in two blocks over the bias resistors |
+| Bank units | 15 unit rows at a 5 um pitch, each a switch of four 2.5 um fingers on the centre line with its 3 um cap, via stack and 40 um bias resistor on either side, and the 15 gate decoupling caps in two blocks over the bias resistors |
 | Bank drivers | four rows of band and gate inverters at the centre, each with its bias divider (40 um to the left, 40 um to the right) |
-| Stage | Q1 and Q2 (Nx=10) with their bases on top, C1 under each emitter and Ce beside it, the centre-tap rppd between the collectors |
+| Stage | Q1 and Q2 (Nx=10) with their bases on top, C1 (14.3 um) under each emitter and Ce (15.2 um) beside it, the centre-tap rppd between the collectors |
 | Tail legs | four rows of leg transistors with their emitter switches at the outer ends |
 | Tail reference | the pmos row over qr1, qr2 and qr3, the bit enables on the left with each nand output cap over its row, the bias line decoupling on the right |
 | Bottom edge | the replica gate chain and the two start-up resistors |
@@ -25,12 +25,14 @@ Base wiring runs on a TopMetal2 spine (mirrored on the right), which joins the c
 | Region | Spine (x, um) | Metal of the net under it |
 |---|---|---|
 | Coupling caps | -20.0 to -5.0 | the Metal5 bottom plate of cvp |
-| Bank units | -14.5 to -6.6 | TopMetal1 at -10.6 to -7.8 and Metal5 at -10.6 to -6.6, joined by TopVia1 and TopVia2 arrays |
+| Bank units | -14.5 to -6.6 | TopMetal1 at -10.6 to -7.95 and Metal5 at -10.6 to -6.6, joined by TopVia1 and TopVia2 arrays |
 | Bank drivers | -22.975 to -6.6 | none |
 
-Over the coupling cap the spine lies on the cap's top plate, so that the capacitance it adds goes across the coupling cap and not to ground. Elsewhere it is kept off the TopMetal1 and Metal5 of other nets, and its inner edge stays 5.6 um from the centre-tap line over the bank and the drivers (TM2.bR).
+Over the coupling cap the spine lies on the cap's top plate, so that the capacitance it adds goes across the coupling cap and not to ground. Elsewhere it is kept off the TopMetal1 and Metal5 of other nets, and its inner edge stays 5.6 um from the centre-tap line over the bank and the drivers (TM2.bR). The 3 um unit caps grew toward the spine from their edge at x = -3.51 um, which keeps their bottom plates 0.525 um from the Metal5 of the via stacks. Their top plates then start at x = -6.27 um, so the spine's TopMetal1 strap ends at x = -7.95 um to keep the 1.64 um TopMetal1 space. The TopMetal2 edge at x = -6.6 um needed no change, because it stays off the unit top plates.
 
-The emitter bar of Q1 is stacked up to Metal5 over the collector band as well (11 rows of Via2 to Via4 across the bar), and Metal5 runs straight down into the bottom plate of C1 and reaches the top plate of Ce through a 2 by 19 TopVia1 array. The collector band therefore stays on Metal1 under the emitter stack and goes up to Metal3 only at its two ends, through 48 and 32 cuts a level. The bank units are ordered 3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3 from the bottom, so every bit is centred on the middle row. Each unit cap reaches its switch through one TopVia1 and 2 by 2 arrays of Via4 to Via1.
+The base via band ends 3.5 um above the stage origin on Metal1 to Metal3 and 2.1 um higher from Metal4 up, so Via4, TopVia1 and TopVia2 carry 351, 84 and 18 cuts against 156 on each level below. Raising the lower levels as well would take the stack to 0.190 ohm but add 3.1 fF to each base against 1.0 fF, most of it to ground.
+
+The emitter bar of Q1 is stacked up to Metal5 over the collector band as well (11 rows of Via2 to Via4 across the bar), and Metal5 runs straight down into the bottom plate of C1 and reaches the top plate of Ce through a 2 by 17 TopVia1 array along the side of C1. The collector band therefore stays on Metal1 under the emitter stack and goes up to Metal3 only at its two ends, through 48 and 32 cuts a level. The bank units are ordered 3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3 from the bottom, so every bit is centred on the middle row. Each unit cap reaches its switch through one TopVia1 and arrays of Via4 to Via1 three cuts high and two wide. A wider array would crowd the gate tracks at x = +-1.2 um. The switch has four 2.5 um fingers (schematic ng=4), because two fingers of 5 um would not fit the 5 um unit pitch with the gate strap and the source bar.
 
 The gate decoupling caps of a bit share one TopMetal1 plate, which reaches the bit's gate track through a TopVia1 island at x = -36 um, outside the decoupling block, and a Metal4 link under the block. The ground stack of the block sits between the links of bits 3 and 2. Each side holds four caps of bit 3, two of bit 2 and one of bit 1. The single cap of bit 0 sits on the left, and a dummy cap with both plates on ground takes its place on the right, so that the two base nets see the same surroundings.
 
@@ -54,47 +56,48 @@ Ground runs on Metal2 lines at x = +-60 um with a Metal3 rail in every row, and 
 
 ## Verification
 
-The layout is checked with signoff/elvnr_core.toml (kind analog). DRC runs the kit's KLayout deck. LVS also uses the kit's KLayout deck, because Magic does not extract the svaricap. The results below are from the layout and schematics of 2026-12-25.
+The layout is checked with signoff/elvnr_core.toml (kind analog). DRC runs the kit's KLayout deck. LVS also uses the kit's KLayout deck, because Magic does not extract the svaricap. The core schematics carry no estimated wire loads, so LVS compares the layout with them directly. The results below are from `signoff run signoff/elvnr_core.toml` on the layout and schematics of 2026-12-25 (22 s in all).
 
-| Check | Result | Run |
-|---|---|---|
-| DRC | 0 errors, LU.b included | `signoff run signoff/elvnr_core.toml`, and the kit's run_drc.py on one thread without density |
-| LVS | fails, because the schematics hold seven estimated wire loads (cparasitic), which cannot be drawn | `signoff run signoff/elvnr_core.toml` |
-| LVS | match | `signoff run` of the same configuration on copies of the four core schematics without the cparasitic lines |
-| pex | the project's own extracted netlist matches the schematics | `signoff run signoff/elvnr_core.toml` |
+| Check | Result |
+|---|---|
+| DRC | 0 errors, LU.b included |
+| LVS | 197 devices and 16 ports match, in the port order of the configuration |
+| pex | the project's own extracted netlist matches the schematics and holds 1,536 fF of wiring capacitance |
+| core_tail_match | at most 0.001% at every corner |
+| layout_leg_via_open | caught, `make extract` refuses the layout |
 
-The configuration ends OPEN, with LVS on signoff/pending.
+The run still ends FAIL, because signoff/pending holds the row elvnr_core:lvs:elvnr_core for the earlier wire loads and signoff reports a pending row under which nothing fails. That row must be removed.
 
 ## Extracted netlist
 
-Magic cannot extract the svaricap, so the configuration names the project's own netlist, build/extracted_own/elvnr_core.spice, which `make extract` builds with tools/extract_core.py. The tool extracts a copy of the layout without the varactor against the schematics without it, keeps every wiring capacitance that Magic finds, puts the varactor back at the size the layout drew, and splits the tank nets to add the series resistance of the drawn wiring. Sheet and via resistances are the typical values of the extraction section of the kit's Magic technology file.
+Magic cannot extract the svaricap, so the configuration names the project's own netlist, build/extracted_own/elvnr_core.spice, which `make extract` builds with tools/extract_core.py. The tool extracts a copy of the layout without the varactor against the schematics without it, keeps every wiring capacitance that Magic finds, puts the varactor back at the size the layout drew, and splits the tank nets to add the series resistance of the drawn wiring. Sheet and via resistances are the typical values of the extraction section of the kit's Magic technology file. The tool finds C1, Ce, the coupling caps and the bank unit caps in Magic's netlist by their sizes, so its size constants must follow the schematics.
 
 The spine sections, the Metal5 sheet from the emitter stack into C1 and the TopMetal1 strip to Ce are computed from the geometry. The tool traces the net from a seed point through every cut, takes each section as a list of boxes along its run, and cuts each box into slices at every edge of the metal inside it. In a slice every metal layer of the net that lies in the box counts in parallel, and the slices add in series. A lower layer counts only between its outermost cuts to the layers above and below (or a capacitor plate), so a dead end is left out, and the resistance of the cuts between layers is neglected. The via stacks are counted cut by cut. A figure is an upper bound where the net's metal beside its boxes would lower it by more than 5%, and the tool prints that note beside it.
 
-| Resistance | Between | Before (ohm) | Now (ohm) |
+The figures below come from the extracted layout (`make extract`, 2026-12-25). The earlier column is the drawing with 16 um C1, 17 um Ce and 2.65 um bank units.
+
+| Resistance | Between | Earlier (ohm) | Now (ohm) |
 |---|---|---|---|
-| coil pin | bp pin and the coupling caps | 0.056 | 0.0139 (upper bound) |
-| spine | coupling caps and the bank units | 0.149 | 0.0520 |
-| spine | bank units and the stage base band | 0.188 | 0.0618 |
-| base stack | base band and the base bar of Q1 | 0.458 | 0.458 |
-| emitter | emitter bar of Q1 and the bottom plate of C1 | 0.257 | 0.0679 (upper bound) |
-| Ce feed | bottom plate of C1 and the top plate of Ce | 0.143 | 0.0599 |
-| bank unit | unit cap top plate and its switch | 11.79 | 11.79 |
+| coil pin | bp pin and the coupling caps | 0.0139 (upper bound) | 0.0139 (upper bound) |
+| spine | coupling caps and the bank units | 0.0520 | 0.0523 (upper bound) |
+| spine | bank units and the stage base band | 0.0618 | 0.0608 |
+| base stack | base band and the base bar of Q1 | 0.458 | 0.286 |
+| emitter | emitter bar of Q1 and the bottom plate of C1 | 0.0679 (upper bound) | 0.0678 (upper bound) |
+| Ce feed | bottom plate of C1 and the top plate of Ce | 0.0599 | 0.0669 |
+| bank unit | unit cap top plate and its switch | 11.79 | 8.79 |
 
-The first column is the earlier drawing with TopMetal2 alone counted along the spine. The pin figure leaves out the part of the cvp bottom plate beyond x = -20 um, and the emitter figure the Metal5 of the net beside the emitter sheet. From the coil pin to the base band the spine now adds 0.128 ohm (0.393 before), and from the emitter bar to Ce 0.128 ohm (0.400 before). The collector band on Metal1 is not given a resistance in the netlist.
+The pin figure leaves out the part of the cvp bottom plate beyond x = -20 um, and the emitter figure the Metal5 of the net beside the emitter sheet. The coupling section is now marked as an upper bound because the larger unit bottom plates widen the base net's Metal5 beside it. From the coil pin to the base band the spine adds 0.127 ohm, and from the emitter bar to Ce 0.135 ohm. The Ce feed rose because its TopVia1 array follows the side of the smaller C1 (34 cuts against 38). The collector band on Metal1 is not given a resistance in the netlist. The values are the same on both sides.
 
-The values are the same on both sides. The unit stack adds about 10% to the 115 ohm of an on switch.
+The sums below include every capacitance to the net, and the tool prints them.
 
-The extracted wiring capacitance is larger than the estimated wire loads of the schematic, mostly because the bottom plates of the bank and coupling caps sit on the base net. The sums below include every capacitance to the net, and the tool prints them.
+| Net | Earlier (fF) | Now (fF) | Now to ground (fF) |
+|---|---|---|---|
+| bp | 86.8 | 87.9 | 34.0 |
+| bn | 86.2 | 87.3 | 34.3 |
+| emp (emn alike) | 61.5 | 59.8 | 23.2 |
+| vbias | 45.7 | 45.8 | 18.9 |
 
-| Net | Before (fF) | Now (fF) | Now to ground (fF) | Estimated load in the schematic (fF) |
-|---|---|---|---|---|
-| bp | 78.0 | 86.8 | 33.5 | 9 |
-| bn | 77.3 | 86.2 | 33.9 | 9 |
-| emp (emn alike) | 59.9 | 61.5 | 24.4 | 4 |
-| vbias | 45.7 | 45.7 | 18.7 | 10 |
-
-Of the 8.8 fF added to bp, 4.3 fF lies between the spine and the cvp top plate, across the coupling cap, and 2.2 fF goes to ground. On emp the emitter stack over the collector band took 2.9 fF off vcc and added 4.3 fF to ground, 1.6 fF in all. Between bp and emp lie 15.0 fF (14.9 fF before), which add to C1. With this capacitance the macro oscillates 6 to 7% below the schematic, which takes the top of the tuning range below 24.5 GHz (doc/failures/layout-tank-capacitance.md).
+Most of the base figure is the substrate capacitance of the cap bottom plates that sit on the base net (the two 30 um coupling caps and the 15 unit caps a side), which the cap_cmim model does not carry. The raised base stack adds 1.0 fF to bp and the 3 by 2 unit stacks 0.7 fF, measured by drawing each back alone. emp lost 1.7 fF with the smaller C1 and Ce and with the emitter buses 1.7 um shorter, because the tail legs follow the bottom of C1 up. Between bp and emp lie 14.5 fF (15.0 fF before), which add to C1, and 10.7 fF lie between bp and the gate of the varactor, across the coupling cap.
 
 ## Tail current of the drawn core
 
@@ -102,24 +105,24 @@ The core_tail bench holds the core on the coil schematic and reads the vcc curre
 
 | Corner | Tail current a side at code 7 (mA) |
 |---|---|
-| typical | 3.621 |
-| slow_cold | 2.494 |
-| slow_hot | 3.912 |
-| fast_cold | 3.199 |
+| typical | 4.582 |
+| slow_cold | 3.164 |
+| slow_hot | 4.961 |
+| fast_cold | 4.029 |
 
-These figures come from the extracted netlist (core_tail bench in `signoff run signoff/elvnr_core.toml`, 2026-12-25). The schematic gives the same currents within 0.002% at every corner.
+These figures come from the extracted netlist (core_tail bench in `signoff run signoff/elvnr_core.toml`, 2026-12-25, with xrr2 at 3.1 um). The schematic gives the same currents within 0.001% at every corner.
 
 ## Conductance of the extracted core
 
 The extracted core is one unit, so its .ac into the base pair contains the bank and varactor loss together with the stage. The conductance bench must then run the same .ac a second time with the tail off, at the same band, vtune and frequency. That reading is the loss of the bank, the varactors and the idle stage. It is added to the tank conductance and subtracted from the first reading to give the negative conductance of the stage. On the schematic the bench drives the stage with its tail alone and counts the bank, varactor, buffer and detector loss in the tank.
 
-The table below gives that split for the core alone, its bases fed from ct through 1 H chokes and driven by 1 A ac between bn and bp, at band 0, tail code 7 and 24 GHz. The idle reading holds en low and the stage reading is en asserted less en low. The tank adds the buffer, the detector and the coil, and the ratio is the stage's negative conductance over it. The figures come from the extracted netlist (.ac runs of 2026-12-25, under 3 s each), the earlier drawing on the left of each pair.
+The table below gives that split for the core alone, its bases fed from ct through 1 H chokes and driven by 1 A ac between bn and bp, at band 0, tail code 7 and 24 GHz. The idle reading holds en low and the stage reading is en asserted less en low. The figures come from the extracted netlist (.ac runs of 2026-12-25, about 2 s each).
 
-| Corner | Idle core G (mS) | Idle core C (fF) | Stage G (mS) | Ratio |
-|---|---|---|---|---|
-| slow_hot | 3.047 / 2.086 | 547.8 / 553.0 | -16.58 / -16.64 | 1.89 / 2.13 |
-| slow_cold | 3.044 / 2.087 | 547.6 / 552.8 | -16.70 / -16.72 | 2.57 / 3.02 |
-| typical | 2.745 / 1.914 | 521.8 / 526.9 | -17.70 / -17.66 | 2.46 / 2.77 |
-| fast_cold | 2.482 / 1.770 | 496.3 / 501.4 | -17.58 / -17.42 | 2.89 / 3.25 |
+| Corner | Idle core G (mS) | Idle core C (fF) | Stage G (mS) |
+|---|---|---|---|
+| slow_hot | 1.980 | 531.9 | -17.12 |
+| slow_cold | 1.982 | 531.7 | -16.87 |
+| typical | 1.828 | 508.7 | -16.77 |
+| fast_cold | 1.700 | 486.1 | -15.08 |
 
-The schematic core gives 1.558 mS, 469.5 fF, -16.35 mS and 2.24 at slow_hot in the same runs. With every added wiring resistor at zero the extracted idle core reads 1.478 mS at slow_hot, so the remaining wiring costs 0.61 mS there. Of that, the spine takes 0.41 mS, the bank unit stacks 0.12 mS, the emitter path 0.06 mS and the base stack 0.01 mS. These ratios are at a fixed band and frequency, so they differ from the conductance bench, which trims the codes and runs at the oscillation frequency.
+The schematic core gives 1.526 mS, 428.3 fF and -16.49 mS at slow_hot in the same runs. With every added wiring resistor at zero the extracted idle core reads 1.427 mS at slow_hot, so the wiring costs 0.55 mS there. Of that, the spine takes 0.35 mS, the bank unit stacks 0.15 mS, the emitter path 0.04 mS and the base stack 0.01 mS, each found by setting that group alone to zero. These figures are at a fixed band and frequency, so they differ from the conductance bench, which trims the codes and runs at the oscillation frequency.
