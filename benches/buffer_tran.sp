@@ -51,6 +51,8 @@ meas tran out_max max v(out) from=12n to=14n
 meas tran out_min min v(out) from=12n to=14n
 meas tran bp_max max v(bp) from=12n to=14n
 meas tran bp_min min v(bp) from=12n to=14n
+meas tran outi_max max v(outi) from=12n to=14n
+meas tran outi_min min v(outi) from=12n to=14n
 meas tran buffer_current avg i(vbuffer) from=12n to=14n
 meas tran detector_current avg i(vdetector) from=12n to=14n
 meas tran det_avg avg v(det) from=12n to=14n
@@ -63,5 +65,6 @@ let detector_ma = -1e3*detector_current
 let reading_mv = 1e3*(det_avg - det_ref_avg)
 let reading_early_mv = 1e3*(det_early - det_ref_avg)
 print out_peak_mv bp_peak_mv buffer_ma detector_ma reading_mv reading_early_mv
+print outi_max outi_min
 .endc
 .end
