@@ -2,13 +2,25 @@
 
 ## Buffer
 
-The buffer (circuits/elvnr_buffer.sp) drives out from one emitter follower whose base sits on bp through a 25 ohm rppd stopper. The follower is an npn13G2 (Nx=12) with its collector at vcc, and its emitter (outi) drives out through a 1.5 pF cap_cmim. A dummy follower of the same size sits on bn behind the same stopper and drives an on-chip 50 ohm rppd through the same coupling cap, so both bases see the same load.
+The buffer (circuits/elvnr_buffer.sp) drives out from one emitter follower whose base is ac-coupled from bp through a 1 pF cap_cmim and a 15 ohm rppd stopper. The follower is an npn13G2 (Nx=10) with its collector at vcc, and its emitter (outi) drives out through a 1.5 pF cap_cmim. A dummy follower of the same size sits on bn behind the same coupling cap and stopper and drives an on-chip 50 ohm rppd through the same output cap, so both bases see the same load.
 
-Each follower has an sg13_lv_nmos sink (w=40u, ng=8) whose gate is biased through 2 kohm and ac-coupled to the emitter of the other follower through 290 fF. The sink current therefore rises while its own emitter falls, which is when the 50 ohm load returns current into outi, and the follower current stays close to constant over the cycle. The gain from bp to out is close to 1, against 0.62 for the earlier two-follower chain (doc/failures/buffer-output-short.md).
+The follower bases take their DC level from vrep through 2.75 kohm of rhigh each. vrep is fed from vcc through 294 ohm of rppd and held down by a shunt clamp, an npn13G2 (Nx=1) whose base sits on a divider from vrep. The divider makes about 1.1 VBE, and a PTAT current of about 13 uA from an npn13G2 on vbias adds about 0.6 V across its upper rhigh. At 1.57 V the clamp therefore holds vrep between 1.45 and 1.48 V at -40 C and near 1.51 V at 27 C. Below that level vrep stays 10 to 20 mV under vcc, so at 1.43 V the bases sit within about 30 mV of where bp would hold them, the rest being the base current in the bias resistor. A diode-connected npn13G2 in the clamp collector keeps the clamp's own VCE near 0.7 V. The clamp runs while en is low, because vbias is up before en, and the bases are at their level when the oscillation starts.
 
-The cross-coupled sinks make the input conductance of the buffer negative. The stoppers hold it near -1.05 mS a side at 24.15 GHz, which adds to the negative conductance of the stage and raises the tank amplitude at a given tail code. A larger conductance would push the swing at fast_cold and tail code 7 further beyond the limit of the sink drain (doc/failures/buffer-sink-drain-stress.md).
+| Corner | vcc (V) | vrep (V) | outi (V) |
+|---|---|---|---|
+| slow_cold | 1.43 | 1.414 | 0.502 |
+| slow_cold | 1.57 | 1.475 | 0.562 |
+| typical | 1.5 | 1.472 | 0.603 |
+| typical | 1.57 | 1.506 | 0.636 |
+| fast_cold | 1.57 | 1.446 | 0.552 |
 
-The sink gates are biased from an npn13G2 source (Nx=1, base on vbias, en-gated emitter), an sg13_lv_pmos mirror of ratio 4 and a diode nmos (w=4u), with a sink-to-diode width ratio of 10. The mirror current of about 0.6 mA charges the 0.75 pF of the two gate networks within about 1 ns of the en edge. The sinks carry 5.7 mA each at rest at typical (operating point), and the buffer draws 12.4 mA, rising to 13.0 mA with 0.4 V per base. The sink current follows vbias, so it will follow the PTAT tail reference. With en low the trickle of the npn source is mirrored into the sinks, and the buffer draws 0.20 mA at typical and 0.08 mA at slow_cold (operating point). An rhigh on each emitter adds a trickle of a few uA.
+These levels come from the operating point of benches/buffer_tran.sp (schematic, 2026-12-25). With the bases on bp, outi sat at 0.535 V at slow_cold, 0.653 V at typical and 0.679 V at fast_cold and 1.57 V.
+
+Each follower has an sg13_lv_nmos sink (w=40u, ng=8) whose gate is biased through 2 kohm and ac-coupled to the emitter of the other follower through 600 fF. The sink current therefore rises while its own emitter falls, which is when the 50 ohm load returns current into outi, and the follower current stays close to constant over the cycle. The lower end of outi is set by the sink current, near 0.25 V at slow_cold, and the 600 fF gate coupling lets the sink pull about 10 mV further than 290 fF did.
+
+The cross-coupled sinks make the input conductance of the buffer negative. Seen through the coupling cap and with the loss of the bias resistor, it is about -1.0 mS a side at 24.15 GHz at typical, and it adds to the negative conductance of the stage. The 15 ohm stoppers set it there. Without stoppers the sinks gave -1.6 mS a side, and a larger value would raise the swing at fast_cold and tail code 7.
+
+The sink gates are biased from an npn13G2 source (Nx=1, base on vbias, en-gated emitter), an sg13_lv_pmos mirror of ratio 4 and a diode nmos (w=4u), with a sink-to-diode width ratio of 10. The mirror current of about 0.6 mA charges the gate networks after the en edge. The sinks carry about 5.7 mA each at rest at typical, and the buffer draws 12.9 mA with 0.4 V per base. The sink current follows vbias and so the PTAT tail reference. With en low the trickle of the npn source is mirrored into the sinks. An rhigh on each emitter adds a trickle of a few uA.
 
 | Port | Function |
 |---|---|
@@ -39,14 +51,14 @@ The detector table (elvnr/detector_table.py) is generated by tools/detector_tabl
 
 | Drive per base (V peak) | out peak (mV) | det - det_ref (mV) |
 |---|---|---|
-| 0.15 | 151.6 | 80.4 |
-| 0.2 | 200.9 | 117.6 |
-| 0.25 | 248.7 | 153.7 |
-| 0.3 | 293.3 | 187.1 |
-| 0.35 | 332.9 | 216.1 |
-| 0.4 | 366.5 | 240.9 |
-| 0.45 | 395.4 | 263.4 |
-| 0.5 | 420.9 | 284.9 |
+| 0.15 | 146.2 | 76.2 |
+| 0.2 | 193.2 | 111.2 |
+| 0.25 | 238.3 | 144.6 |
+| 0.3 | 279.7 | 174.4 |
+| 0.35 | 315.7 | 199.7 |
+| 0.4 | 346.5 | 221.3 |
+| 0.45 | 373.5 | 241.3 |
+| 0.5 | 397.9 | 260.7 |
 
 The output table (elvnr/output_table.py) is generated by tools/output_table.py from the whole macro at 27 C, 1.5 V and vdig 1.2 V. It holds one curve for each of the tt, ss and ff libraries (those of the corners typical, slow_cold and fast_cold), each at the band that the trim's own band search picks for that process, at vtune 0.75 V. Every point is the settled out peak of a run that starts near full swing.
 

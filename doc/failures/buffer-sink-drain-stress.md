@@ -8,4 +8,4 @@ npn13G2 sinks, which are held to 1.5 V, were tried next (doc/failures/buffer-sin
 
 A hand run of the same stress case with the tail at code 3 (about 2.9 mA a side at -40 C, close to what the PTAT reference will give at code 7) keeps outi below 1.224 V once settled, but outi reaches 1.365 V at 1.14 ns, during the start-up overshoot, while the sink gates are still charging (benches/stress.py at fast_cold with its tail code changed, present buffer, schematic).
 
-Open. With the PTAT reference the settled swing fits, and the start-up overshoot of outi must still come down by about 70 mV, for example with a sink bias that is up before the oscillation grows.
+The follower bases are now ac-coupled from bp through 1 pF and sit on vrep, a level that follows vcc up to about 1.45 V at -40 C and about 1.5 V at 27 C and rises slowly above it. At 1.57 V outi sits near 0.55 V at fast_cold and 0.64 V at typical in place of 0.68 and 0.72 V, and the start-up peak of outi falls with it. The same stress bench at fast_cold gives 1.230 V on the drain of xmp (band 0, vtune 1.3 V, at 1.14 ns, schematic, 2026-12-25), and the worst lv MOS pair of the macro is then a tail inverter at 1.288 V. The common-level bump of ct still reaches outi, because the coupling cap passes it, so the margin under 1.3 V is about 70 mV.
