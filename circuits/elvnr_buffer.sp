@@ -26,7 +26,7 @@ xqc qc tc gnd gnd npn13G2 Nx=1
 xtqc qc gnd gnd rhigh w=0.5u l=100u
 xrs vrep tc gnd rhigh w=0.5u l=11u
 xrg tc gnd gnd rhigh w=0.5u l=88u
-* about 13 uA
+* about 17 uA at typical
 xqs tc vbias es gnd npn13G2 Nx=1
 xres es gnd gnd rhigh w=0.5u l=2u
 xcrep vrep gnd cap_cmim w=10u l=10u
@@ -65,7 +65,7 @@ xsg pd vbias sg gnd npn13G2 Nx=1
 xmsg sg en gnd gnd sg13_lv_nmos w=2u l=0.13u
 xtsg sg gnd gnd rhigh w=0.5u l=100u
 xmpd pd pd vcc vcc sg13_lv_pmos w=4u l=0.13u
-* mirror 1:4 and a diode of w=4u, so the 0.6 mA charges both sink gates within about 1 ns of the en edge
+* mirror 1:4 and a diode of w=4u, so the 0.6 mA brings both sink gates near their level about 2 ns after the en edge
 * with 155 uA the supply current was still rising 10 ns after en
 xmpm vg pd vcc vcc sg13_lv_pmos w=16u l=0.13u ng=4
 * sink to diode width ratio 10

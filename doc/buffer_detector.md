@@ -4,7 +4,7 @@
 
 The buffer (circuits/elvnr_buffer.sp) drives out from one emitter follower whose base is ac-coupled from bp through a 1 pF cap_cmim and a 15 ohm rppd stopper. The follower is an npn13G2 (Nx=10) with its collector at vcc, and its emitter (outi) drives out through a 1.5 pF cap_cmim. A dummy follower of the same size sits on bn behind the same coupling cap and stopper and drives an on-chip 50 ohm rppd through the same output cap, so both bases see the same load.
 
-The follower bases take their DC level from vrep through 2.75 kohm of rhigh each. vrep is fed from vcc through 294 ohm of rppd and held down by a shunt clamp, an npn13G2 (Nx=1) whose base sits on a divider from vrep. The divider makes about 1.1 VBE, and a PTAT current of about 13 uA from an npn13G2 on vbias adds about 0.6 V across its upper rhigh. At 1.57 V the clamp therefore holds vrep between 1.45 and 1.48 V at -40 C and near 1.51 V at 27 C. Below that level vrep stays 10 to 20 mV under vcc, so at 1.43 V the bases sit within about 30 mV of where bp would hold them, the rest being the base current in the bias resistor. A diode-connected npn13G2 in the clamp collector keeps the clamp's own VCE near 0.7 V. The clamp runs while en is low, because vbias is up before en, and the bases are at their level when the oscillation starts.
+The follower bases take their DC level from vrep through 2.75 kohm of rhigh each. vrep is fed from vcc through 294 ohm of rppd and held down by a shunt clamp, an npn13G2 (Nx=1) whose base sits on a divider from vrep. The divider makes about 1.1 VBE, and a PTAT current of about 17 uA at typical from an npn13G2 on vbias adds about 0.6 V across its upper rhigh. At 1.57 V the clamp therefore holds vrep between 1.45 and 1.48 V at -40 C and near 1.51 V at 27 C. Below that level vrep stays 10 to 20 mV under vcc, so at 1.43 V the bases sit within about 30 mV of where bp would hold them, the rest being the base current in the bias resistor. A diode-connected npn13G2 in the clamp collector keeps the clamp's own VCE near 0.7 V. The clamp runs while en is low, because vbias is up before en, and the bases are at their level when the oscillation starts.
 
 | Corner | vcc (V) | vrep (V) | outi (V) |
 |---|---|---|---|
