@@ -2,13 +2,25 @@
 
 ## Buffer
 
-The buffer (circuits/elvnr_buffer.sp) drives out from one emitter follower whose base sits on bp through a 25 ohm rppd stopper. The follower is an npn13G2 (Nx=12) with its collector at vcc, and its emitter (outi) drives out through a 1.5 pF cap_cmim. A dummy follower of the same size sits on bn behind the same stopper and drives an on-chip 50 ohm rppd through the same coupling cap, so both bases see the same load.
+The buffer (circuits/elvnr_buffer.sp) drives out from one emitter follower whose base is ac-coupled from bp through a 1 pF cap_cmim and a 15 ohm rppd stopper. The follower is an npn13G2 (Nx=10) with its collector at vcc, and its emitter (outi) drives out through a 1.5 pF cap_cmim. A dummy follower of the same size sits on bn behind the same coupling cap and stopper and drives an on-chip 50 ohm rppd through the same output cap, so both bases see the same load.
 
-Each follower has an sg13_lv_nmos sink (w=40u, ng=8) whose gate is biased through 2 kohm and ac-coupled to the emitter of the other follower through 290 fF. The sink current therefore rises while its own emitter falls, which is when the 50 ohm load returns current into outi, and the follower current stays close to constant over the cycle. The gain from bp to out is close to 1, against 0.62 for the earlier two-follower chain (doc/failures/buffer-output-short.md).
+The follower bases take their DC level from vrep through 2.75 kohm of rhigh each. vrep is fed from vcc through 294 ohm of rppd and held down by a shunt clamp, an npn13G2 (Nx=1) whose base sits on a divider from vrep. The divider makes about 1.1 VBE, and a PTAT current of about 17 uA at typical from an npn13G2 on vbias adds about 0.6 V across its upper rhigh. At 1.57 V the clamp therefore holds vrep between 1.45 and 1.48 V at -40 C and near 1.51 V at 27 C. Below that level vrep stays 10 to 20 mV under vcc, so at 1.43 V the bases sit within about 30 mV of where bp would hold them, the rest being the base current in the bias resistor. A diode-connected npn13G2 in the clamp collector keeps the clamp's own VCE near 0.7 V. The clamp runs while en is low, because vbias is up before en, and the bases are at their level when the oscillation starts.
 
-The cross-coupled sinks make the input conductance of the buffer negative. The stoppers hold it near -1.05 mS a side at 24.15 GHz, which adds to the negative conductance of the stage and raises the tank amplitude at a given tail code. A larger conductance would push the swing at fast_cold and tail code 7 further beyond the limit of the sink drain (doc/failures/buffer-sink-drain-stress.md).
+| Corner | vcc (V) | vrep (V) | outi (V) |
+|---|---|---|---|
+| slow_cold | 1.43 | 1.414 | 0.502 |
+| slow_cold | 1.57 | 1.475 | 0.562 |
+| typical | 1.5 | 1.472 | 0.603 |
+| typical | 1.57 | 1.506 | 0.636 |
+| fast_cold | 1.57 | 1.446 | 0.552 |
 
-The sink gates are biased from an npn13G2 source (Nx=1, base on vbias, en-gated emitter), an sg13_lv_pmos mirror of ratio 4 and a diode nmos (w=4u), with a sink-to-diode width ratio of 10. The mirror current of about 0.6 mA charges the 0.75 pF of the two gate networks within about 1 ns of the en edge. The sinks carry 5.7 mA each at rest at typical (operating point), and the buffer draws 12.4 mA, rising to 13.0 mA with 0.4 V per base. The sink current follows vbias, so it will follow the PTAT tail reference. With en low the trickle of the npn source is mirrored into the sinks, and the buffer draws 0.20 mA at typical and 0.08 mA at slow_cold (operating point). An rhigh on each emitter adds a trickle of a few uA.
+These levels come from the operating point of benches/buffer_tran.sp (schematic, 2026-12-25). With the bases on bp, outi sat at 0.535 V at slow_cold, 0.653 V at typical and 0.679 V at fast_cold and 1.57 V.
+
+Each follower has an sg13_lv_nmos sink (w=40u, ng=8) whose gate is biased through 2 kohm and ac-coupled to the emitter of the other follower through 600 fF. The sink current therefore rises while its own emitter falls, which is when the 50 ohm load returns current into outi, and the follower current stays close to constant over the cycle. The lower end of outi is set by the sink current, near 0.25 V at slow_cold, and the 600 fF gate coupling lets the sink pull about 10 mV further than 290 fF did.
+
+The cross-coupled sinks make the input conductance of the buffer negative. Seen through the coupling cap and with the loss of the bias resistor, it is about -1.0 mS a side at 24.15 GHz at typical, and it adds to the negative conductance of the stage. The 15 ohm stoppers set it there. Without stoppers the sinks gave -1.6 mS a side, and a larger value would raise the swing at fast_cold and tail code 7.
+
+The sink gates are biased from an npn13G2 source (Nx=1, base on vbias, en-gated emitter), an sg13_lv_pmos mirror of ratio 4 and a diode nmos (w=4u), with a sink-to-diode width ratio of 10. The mirror current of about 0.6 mA charges the gate networks after the en edge. The sinks carry about 5.7 mA each at rest at typical, and the buffer draws 12.9 mA with 0.4 V per base. The sink current follows vbias and so the PTAT tail reference. With en low the trickle of the npn source is mirrored into the sinks. An rhigh on each emitter adds a trickle of a few uA.
 
 | Port | Function |
 |---|---|
@@ -39,22 +51,22 @@ The detector table (elvnr/detector_table.py) is generated by tools/detector_tabl
 
 | Drive per base (V peak) | out peak (mV) | det - det_ref (mV) |
 |---|---|---|
-| 0.15 | 151.6 | 80.4 |
-| 0.2 | 200.9 | 117.6 |
-| 0.25 | 248.7 | 153.7 |
-| 0.3 | 293.3 | 187.1 |
-| 0.35 | 332.9 | 216.1 |
-| 0.4 | 366.5 | 240.9 |
-| 0.45 | 395.4 | 263.4 |
-| 0.5 | 420.9 | 284.9 |
+| 0.15 | 146.2 | 76.2 |
+| 0.2 | 193.2 | 111.2 |
+| 0.25 | 238.3 | 144.6 |
+| 0.3 | 279.7 | 174.4 |
+| 0.35 | 315.7 | 199.7 |
+| 0.4 | 346.5 | 221.3 |
+| 0.45 | 373.5 | 241.3 |
+| 0.5 | 397.9 | 260.7 |
 
 The output table (elvnr/output_table.py) is generated by tools/output_table.py from the whole macro at 27 C, 1.5 V and vdig 1.2 V. It holds one curve for each of the tt, ss and ff libraries (those of the corners typical, slow_cold and fast_cold), each at the band that the trim's own band search picks for that process, at vtune 0.75 V. Every point is the settled out peak of a run that starts near full swing.
 
 | Process | Band | Code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss | 2 | 133.0 | 168.2 | 199.8 | 227.4 | 251.9 | 271.6 | 288.0 | 302.3 |
-| tt | 7 | 146.2 | 184.2 | 219.5 | 252.3 | 282.6 | 308.7 | 331.6 | 350.4 |
-| ff | 14 | 154.2 | 193.8 | 231.3 | 267.0 | 301.3 | 332.0 | 360.1 | 383.4 |
+| ss | 0 | 152.2 | 187.9 | 219.7 | 246.5 | 268.6 | 287.1 | 303.2 | 317.7 |
+| tt | 6 | 148.6 | 186.0 | 220.9 | 253.1 | 282.3 | 307.2 | 329.0 | 347.7 |
+| ff | 14 | 147.0 | 185.0 | 220.7 | 254.9 | 287.6 | 317.1 | 343.4 | 366.6 |
 
 A part whose code-4 peak lies between two curves gets, at every code, the log-linear blend of those two curves with the weight that reproduces its code-4 peak. A part beyond the outermost curve is taken to run that curve at a scaled tail current. The scale is found on the curve itself from the code-4 peak, and a code whose scaled current falls outside codes 0 to 7 of the curve is not predicted. The trim raises an error for a reading outside the detector table, for a code-4 peak outside the outermost curve, and when the code it would pick has an unpredicted neighbour on the side of the target. Both tables must be regenerated after any change of the buffer, the detector or the core.
 
@@ -62,41 +74,42 @@ A part whose code-4 peak lies between two curves gets, at every code, the log-li
 
 All figures come from the schematic, 2026-12-25.
 
-Buffer alone, benches/buffer_tran.sp: both bases driven in antiphase at 24.15 GHz around vcc - 5 mV with 0.4 V from 50 ohm a side, vbias from the tail reference, out into 50 ohm, det and det_ref each into 1 Mohm and 10 pF. Peaks and currents are taken over the last 2 ns of a 14 ns transient, and the base loading from an .ac at 24.15 GHz at the operating point.
+Buffer alone, benches/buffer_tran.sp: both bases driven in antiphase at 24.15 GHz around vcc - 5 mV with 0.4 V from 50 ohm a side, vbias from the tail reference, out into 50 ohm, det and det_ref each into 1 Mohm and 10 pF. Peaks, the range of outi and currents are taken over the last 2 ns of a 14 ns transient, and the base loading from an .ac at 24.15 GHz at the operating point. Each run takes about 30 s.
 
-| Corner | bp peak (mV) | out peak (mV) | Buffer current (mA) | Detector current (mA) | det - det_ref (mV) | Loading of bp | Loading of bn |
-|---|---|---|---|---|---|---|---|
-| typical | 401 | 366.5 | 13.03 | 0.38 | 239.7 | -1.05 mS, 31.7 fF | -1.02 mS, 31.5 fF |
-| slow_cold | 389 | 313.6 | 9.54 | 0.28 | 205.2 | -0.96 mS, 35.4 fF | -0.97 mS, 34.7 fF |
-| fast_cold | 407 | 395.2 | 15.66 | 0.43 | 280.0 | -0.82 mS, 25.4 fF | -0.78 mS, 25.6 fF |
+| Corner | bp peak (mV) | out peak (mV) | outi (V) | Buffer current (mA) | Detector current (mA) | det - det_ref (mV) | Loading of bp | Loading of bn |
+|---|---|---|---|---|---|---|---|---|
+| typical | 401 | 346.5 | 0.263 to 0.963 | 12.87 | 0.37 | 220.3 | -0.99 mS, 31.6 fF | -0.96 mS, 31.4 fF |
+| slow_cold | 393 | 290.7 | 0.254 to 0.843 | 9.00 | 0.26 | 184.3 | -1.05 mS, 36.0 fF | -1.05 mS, 35.3 fF |
+| slow_hot | 391 | 309.7 | 0.265 to 0.892 | 11.82 | 0.40 | 182.5 | -1.13 mS, 39.5 fF | -1.14 mS, 38.7 fF |
+| fast_cold | 402 | 347.3 | 0.217 to 0.919 | 12.95 | 0.34 | 234.1 | -0.64 mS, 26.5 fF | -0.60 mS, 26.8 fF |
 
-At slow_cold the out peak is limited by headroom, because outi sits at 0.53 V at 1.43 V and -40 C.
+With the bases on bp the same bench gave 365.6, 302.1, 330.9 and 382.0 mV of out peak at typical, slow_cold, slow_hot and fast_cold. The coupling cap costs about 3%, and the rest is the lower level of outi against the floor that the sink sets.
 
 Whole macro, from `signoff sim signoff/elvnr.toml BENCH --corner CORNER`. Benches that need codes run the trim at 27 C, 1.5 V and vdig 1.2 V with the corner's process and hold the codes at the corner.
 
 | Bench | Corner | Codes (band, tail) | Figures | Run time |
 |---|---|---|---|---|
-| output | typical | 7, 5 | out peak 308.37 mV, trim landing 0.223 steps | 57 s |
-| output, 30 mismatch samples | typical | 6 to 8, 4 to 7 | out peak 286.75 to 349.85 mV (sigma 14 mV), trim landing 0.012 to 1.206 steps, 8 samples above 0.5 | 1765 s with the nominal run |
-| output | slow_cold | 2, 7 | out peak 288.52 mV, trim landing 1.009 steps | 60 s |
-| output | slow_hot | 2, 7 | out peak 211.5 mV, trim landing 4.578 steps | 53 s |
-| output | fast_cold | 14, 4 | out peak 397.17 mV, trim landing 2.2 steps | 58 s |
-| conductance | typical | 7, 5 | 24.131 GHz, stage -15.061 mS, tank 6.504 mS, ratio 2.316, no unstable common-mode resonance | 43 s |
-| function | typical | 8, 4 | 23.996 GHz, out peak 280.5 mV, common mode 0.365% | 36 s |
-| supply | typical | 0, 7 | 20.47 mA | 40 s |
-| stress | fast_cold, 1.57 V, vdig 1.26 V | bands 0 and 15, 7 | vce_peak 1.333 V (output follower), mos_peak 1.411 V (drain to source of the output sink) | 419 s |
+| output | typical | 6, 5 | out peak 307.17 mV, trim landing 0.264 steps | 69 s |
+| output | slow_cold | 0, 7 | out peak 276.64 mV, trim landing 1.492 steps | 72 s |
+| output | slow_hot | 0, 7 | out peak 299.82 mV, trim landing 0.568 steps | 66 s |
+| output | fast_cold | 14, 4 | out peak 279.08 mV, trim landing 1.149 steps | 80 s |
+| conductance | slow_hot | 0, 7 | 24.101 GHz, stage -15.917 mS, tank 6.691 mS, ratio 2.379, no unstable common-mode resonance | 53 s |
+| supply | typical | 0, 7 | 20.888 mA | 52 s |
+| stress | fast_cold, 1.57 V, vdig 1.26 V | bands 0 and 15, 7 | vce_peak 1.3458 V (output follower), mos_peak 1.288 V (tail inverter), output sink drain 1.2297 V | 614 s |
+| stress | typical, 1.57 V, vdig 1.26 V | bands 0 and 15, 7 | vce_peak 1.2963 V (dummy follower), mos_peak 1.2899 V (tail inverter), output sink drain 1.2315 V | 551 s |
+| stress | slow_cold, 1.57 V, vdig 1.26 V | bands 0 and 15, 7 | vce_peak 1.2938 V (dummy follower), mos_peak 1.2963 V (tail inverter) | 495 s |
+| stress | slow_hot, 1.57 V, vdig 1.26 V | bands 0 and 15, 7 | vce_peak 1.2353 V (dummy follower), mos_peak 1.2907 V (tail inverter) | 503 s |
 
-The tank conductance of the conductance bench contains the buffer, whose own input conductance is about -1.05 mS a side in benches/buffer_tran.sp. Without that share the tank would be near 7.55 mS and the ratio near 2.0.
+The drain figures of the output sink are read from the waveforms of the same stress runs. Both peaks fall in the case of band 0 and vtune 1.3 V, at 1.14 ns at fast_cold and 1.37 ns at typical, while the oscillation grows.
 
-The corner figures of the output bench still come from the resistor-and-diode tail reference, which gives 2.95 mA a side at code 7 at slow_hot and 4.3 mA at fast_cold against 3.6 mA at typical. The low output at slow_hot and the high one at fast_cold follow that current.
+The tank conductance of the conductance bench contains the buffer, whose own input conductance is -1.13 mS a side at slow_hot in benches/buffer_tran.sp.
 
 ## Limits
 
-The trim lands within half a tail step at typical, but 8 of the 30 mismatch samples land between 0.65 and 1.21 steps from 315 mV. The reading of each sample is converted through the nominal detector table, so an offset between det and det_ref or between outi and out moves the predicted peak.
+The trim lands 1.149 steps from 315 mV at fast_cold. The ff part reads 190.4 mV at code 4 and 27 C, which the typical detector table turns into 302.5 mV against the 287.6 mV that the part gives (output bench at fast_cold, its trim run). The detector follows the positive peak of outi, and the lower level of outi flattens the negative peak, which most likely makes the reading per mV of out peak depend more on the process than it did with the bases on bp (doc/failures/buffer-detector-ff-reading.md). The ff and tt curves of the output table also lie closer together, so such an error is taken as a part beyond the ff curve and extrapolated. The trim picks code 4, which gives 279.08 mV at -40 C and 1.57 V.
 
+At slow_cold the trim lands 1.492 steps from 315 mV, because the ss curve reaches only 317.7 mV at code 7 at 27 C and the part gives 276.64 mV at that code at -40 C and 1.43 V. The out peak there is limited by the floor of the sink near 0.25 V.
 
-The drain of the output sink reaches 1.411 V at fast_cold, 1.57 V and tail code 7, above the 1.3 V limit (doc/failures/buffer-sink-drain-stress.md). With the tail at code 3, which gives about 2.9 mA a side at -40 C and so stands in for the PTAT reference at code 7, the same stress case (band 0, vtune 1.3 V, hand run of benches/stress.py, schematic) keeps outi below 1.224 V once settled but reaches 1.365 V at 1.14 ns, during the start-up overshoot, while the sink gates are still charging.
+The input capacitance of the buffer is 31.6 fF a side at typical and 36.0 fF at slow_cold, close to where it was with the bases on bp (31.8 and 36.0 fF). The input conductance at fast_cold is -0.64 mS against -0.82 mS before.
 
-The ss curve reaches only 302.3 mV at tail code 7, so a part at the ss corner trims to code 7 and has no code above it. At slow_cold the output at that code is limited to about 290 mV by headroom.
-
-The buffer current rises with the sink bias. It is 9.5 mA at slow_cold, 13.0 mA at typical and 15.7 mA at fast_cold in benches/buffer_tran.sp with the present tail reference, and will follow the PTAT reference once that is in place.
+The common-level bump of ct at start-up still reaches outi through the coupling caps. In hand runs of the stress case (band 0, vtune 1.3 V, 1.57 V, 8 ns) the start-up peak of outi stands 110 mV above its settled peak at typical and 94 mV above it at fast_cold.
