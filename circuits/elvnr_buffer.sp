@@ -65,9 +65,10 @@ xsg pd vbias sg gnd npn13G2 Nx=1
 xmsg sg en gnd gnd sg13_lv_nmos w=2u l=0.13u
 xtsg sg gnd gnd rhigh w=0.5u l=100u
 xmpd pd pd vcc vcc sg13_lv_pmos w=4u l=0.13u
-* mirror 1:4 and a diode of w=4u, so the 0.6 mA brings both sink gates near their level about 2 ns after the en edge
+* mirror 1:3.5 and a diode of w=4u, so the 0.6 mA brings both sink gates near their level about 2 ns after the en edge
 * with 155 uA the supply current was still rising 10 ns after en
-xmpm vg pd vcc vcc sg13_lv_pmos w=16u l=0.13u ng=4
+* 3.5 rather than 4 since the bias line carries 30% more current for the drawn tank
+xmpm vg pd vcc vcc sg13_lv_pmos w=14u l=0.13u ng=4
 * sink to diode width ratio 10
 xmd vg vg gnd gnd sg13_lv_nmos w=4u l=0.13u
 
