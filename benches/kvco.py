@@ -1,6 +1,7 @@
 """KVCO of every band over the central 80% of vtune, against its band mean."""
 
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -17,15 +18,28 @@ TAIL = 4
 METHOD = "gear"
 STEP = 1e-12
 
+# two runs at once, each half of the bands in its own folder, because a run of the extracted core
+# takes about 23 s and 112 of them in series would set the wall time of the whole sign-off
+WORKERS = 2
+
+
+def band_rows(corner, bands, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = []
+    for band in bands:
+        names = [f"band{band}_vtune{vtune:g}".replace(".", "p") for vtune in VTUNE]
+        rows.append([runs.frequency(corner, band, TAIL, vtune, folder, name, METHOD, STEP) for vtune, name in zip(VTUNE, names)])
+    return rows
+
 
 def main():
     corner = spice.corner()
     folder = corner["folder"]
-    frequencies = numpy.zeros((16, len(VTUNE)))
-    for band in range(16):
-        for index, vtune in enumerate(VTUNE):
-            name = f"band{band}_vtune{vtune:g}".replace(".", "p")
-            frequencies[band, index] = runs.frequency(corner, band, TAIL, vtune, folder, name, METHOD, STEP)
+    halves = [range(0, 8), range(8, 16)]
+    folders = [folder / f"part{index}" for index in range(len(halves))]
+    with ProcessPoolExecutor(WORKERS) as pool:
+        parts = list(pool.map(band_rows, [corner] * len(halves), halves, folders))
+    frequencies = numpy.array([row for part in parts for row in part])
     numpy.savetxt(folder / "kvco_table.txt", frequencies / 1e9, fmt="%.4f", header="GHz, bands by row, vtune " + " ".join(map(str, VTUNE)))
     low, high = measure.kvco_ratios(numpy.array(VTUNE), frequencies)
     print(f"low_ratio = {low:.3f}")

@@ -2,6 +2,7 @@
 
 import itertools
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -21,6 +22,7 @@ MAX_STEP = 0.5e-12
 # at slow_cold and tail code 7 the swing still fell about 0.3% a nanosecond at 20 ns in a run of
 # 20 ns, so these runs last 30 ns
 STOP = 30e-9
+WORKERS = 2
 TOP_NODES = "vcc vdig 0 en band0 band1 band2 band3 tail0 tail1 tail2 vtune out det det_ref".split()
 
 
@@ -35,6 +37,33 @@ def devices(corner):
     return found
 
 
+def case_peaks(corner, found, nodes, probes, case, folder):
+    """Worst VCE and worst lv MOS pair of one case, each with where it occurs."""
+    band, vtune = case
+    folder.mkdir(parents=True, exist_ok=True)
+    name = f"stress_band{band}_vtune{vtune:g}".replace(".", "p")
+    time, waves = runs.startup(corner, band, TAIL, vtune, folder, name, save=probes, stop=STOP, options=OPTIONS, max_step=MAX_STEP)
+
+    # every run must reach a steady oscillation, or its peaks mean nothing
+    measure.t90(time, waves[0] - waves[1], runs.ENABLE_TIME, runs.STARTUP_WINDOW)
+
+    voltage = dict(zip(nodes, waves[2:]))
+    voltage["0"] = numpy.zeros_like(time)
+    vce_peak = (0.0, "")
+    mos_peak = (0.0, "")
+    for path, kind, terminals in found:
+        if kind == "npn13g2":
+            value = float(numpy.max(voltage[terminals["c"]] - voltage[terminals["e"]]))
+            if value > vce_peak[0]:
+                vce_peak = (value, f"{path} band {band} vtune {vtune}")
+        else:
+            for first, second in itertools.combinations("dgsb", 2):
+                value = float(numpy.max(numpy.abs(voltage[terminals[first]] - voltage[terminals[second]])))
+                if value > mos_peak[0]:
+                    mos_peak = (value, f"{path} {first}{second} band {band} vtune {vtune}")
+    return vce_peak, mos_peak
+
+
 def main():
     corner = spice.corner()
     folder = corner["folder"]
@@ -42,27 +71,13 @@ def main():
     nodes = sorted({node for _, _, terminals in found for node in terminals.values()} - {"0"})
     probes = ("v(xdut.bp)", "v(xdut.bn)") + tuple(f"v({node})" for node in nodes)
 
-    vce_peak = (0.0, "")
-    mos_peak = (0.0, "")
-    for band, vtune in CASES:
-        name = f"stress_band{band}_vtune{vtune:g}".replace(".", "p")
-        time, waves = runs.startup(corner, band, TAIL, vtune, folder, name, save=probes, stop=STOP, options=OPTIONS, max_step=MAX_STEP)
-
-        # every run must reach a steady oscillation, or its peaks mean nothing
-        measure.t90(time, waves[0] - waves[1], runs.ENABLE_TIME, runs.STARTUP_WINDOW)
-
-        voltage = dict(zip(nodes, waves[2:]))
-        voltage["0"] = numpy.zeros_like(time)
-        for path, kind, terminals in found:
-            if kind == "npn13g2":
-                value = float(numpy.max(voltage[terminals["c"]] - voltage[terminals["e"]]))
-                if value > vce_peak[0]:
-                    vce_peak = (value, f"{path} band {band} vtune {vtune}")
-            else:
-                for first, second in itertools.combinations("dgsb", 2):
-                    value = float(numpy.max(numpy.abs(voltage[terminals[first]] - voltage[terminals[second]])))
-                    if value > mos_peak[0]:
-                        mos_peak = (value, f"{path} {first}{second} band {band} vtune {vtune}")
+    # two cases at once, each in its own folder, because a 30 ns run of the extracted core takes 7 to 10 minutes
+    folders = [folder / f"case{index}" for index in range(len(CASES))]
+    count = len(CASES)
+    with ProcessPoolExecutor(WORKERS) as pool:
+        peaks = list(pool.map(case_peaks, [corner] * count, [found] * count, [nodes] * count, [probes] * count, CASES, folders))
+    vce_peak = max((vce for vce, _ in peaks), key=lambda item: item[0])
+    mos_peak = max((mos for _, mos in peaks), key=lambda item: item[0])
 
     print(f"worst npn13G2: {vce_peak[1]}")
     print(f"worst lv MOS pair: {mos_peak[1]}")

@@ -863,13 +863,18 @@ for bit, y in LOGIC_ROWS.items():
     hwire("M3", -GROUND_X, x0 - 0.1, y + 0.4, 0.3)
 
     # inputs from the left edge
+    # en reaches the row from its own line at ENABLE_X, because 24 um of en beside the bit input
+    # coupled 3.6 fF and kicked the bit 70 mV above vdig at the en edge
     via_at(1, 3, pad_a.center().x, y + 2.6)
-    hwire("M3", -EDGE_X, pad_a.center().x, y + 2.6, 0.3)
+    hwire("M3", ENABLE_X, pad_a.center().x, y + 2.6, 0.3)
     via_at(2, 3, ENABLE_X, y + 2.6)
     via_at(1, 3, pad_b.center().x, y + 3.2)
     hwire("M3", -EDGE_X, pad_b.center().x, y + 3.2, 0.3)
     label("M3", f"tail{bit}", -EDGE_X, y + 3.05, -EDGE_X + 1.0, y + 3.35)
-label("M3", "en", -EDGE_X, LOGIC_ROWS[2] + 2.45, -EDGE_X + 1.0, LOGIC_ROWS[2] + 2.75)
+# en pin on a track of its own, 1.7 um clear of the bit input
+hwire("M3", -EDGE_X, ENABLE_X, LOGIC_ROWS[2] + 1.5, 0.3)
+via_at(2, 3, ENABLE_X, LOGIC_ROWS[2] + 1.5)
+label("M3", "en", -EDGE_X, LOGIC_ROWS[2] + 1.35, -EDGE_X + 1.0, LOGIC_ROWS[2] + 1.65)
 
 # enables across to the right-hand legs
 CROSS_Y = {"en": -60.0, "g2": -60.6, "g1": -61.2, "g0": -61.8}

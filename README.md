@@ -90,6 +90,6 @@ simulates the whole macro at typical (band 8, tail 4, vtune 0.75 V, from the en 
 
     make test
 
-runs the unit tests and the same macro run. `make layout` draws the core into build/layout/elvnr_core.gds and `make extract` builds its extracted netlist in build/extracted_own/. Both need PYTHON_EXE to name a Python that has the klayout module. CI (.ci/run) sets up the environment, runs `make test` and `make extract`, then `signoff run signoff/elvnr_core.toml` for the drawn core and `signoff run signoff/elvnr.toml` at every corner, and prints signoff/pending.
+runs the unit tests and the same macro run. The macro is simulated with the drawn core, so both first run `make extract`, which draws the core into build/layout/elvnr_core.gds (`make layout`) and builds its extracted netlist in build/extracted_own/. These steps need PYTHON_EXE to name a Python that has the klayout module. CI (.ci/run) sets up the environment, runs `make extract` and `make test`, then `signoff run signoff/elvnr_core.toml` for the drawn core and `signoff run signoff/elvnr.toml` at every corner, and prints signoff/pending.
 
 `make sweep` runs every band at 12 vtune points at every corner, tail code 4, into doc/results/sweep.txt, and `make plots` draws the typical curves of that file into doc/tuning.png. Its frequency runs use the trapezoidal rule at 0.5 ps like the benches (doc/frequency-step.md). The committed files come from one such run on 2026-12-25, from the schematic, with no failed run, which took 18 minutes on 8 cores while one stress bench ran beside it. The least overlap of adjacent bands in that sweep is 539% of a band step (slow_hot, bands 7 and 8).
