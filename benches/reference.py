@@ -14,7 +14,13 @@ CHECK = RAMP + 0.5e-6
 RAMP_STOP = RAMP + 1e-6
 RAMP_TAIL = 7
 
-REFERENCE = "@q.xdut.xcore.xtail.xqr2.qnpn13g2[ic]"
+# collector current of the reference's nx=8 device, in the schematic tail or flat in the extracted core
+REFERENCE_SCHEMATIC = "@q.xdut.xcore.xtail.xqr2.qnpn13g2[ic]"
+REFERENCE_EXTRACTED = "@q.xdut.xcore.xtail_xqr2.qnpn13g2[ic]"
+
+
+def reference_probe(run_corner):
+    return REFERENCE_SCHEMATIC if runs.has_subcircuit(run_corner, "elvnr_tail") else REFERENCE_EXTRACTED
 BIAS = "v(xdut.vbias)"
 TOP_NODES = "vcc vdig 0 en band0 band1 band2 band3 tail0 tail1 tail2 vtune out det det_ref".split()
 
@@ -77,13 +83,14 @@ def deck(run_corner, title, body, control, damped):
 
 
 def operating_point(run_corner, folder, name, body):
-    control = ["op", f"print {REFERENCE} {BIAS}"]
+    probe = reference_probe(run_corner)
+    control = ["op", f"print {probe} {BIAS}"]
     log = spice.run(deck(run_corner, f"elvnr reference, {name}", body, control, damped=True), folder, name)
     try:
-        values = measure.printed_values(log, [REFERENCE, BIAS])
+        values = measure.printed_values(log, [probe, BIAS])
     except ValueError as error:
         raise spice.SimulationError(f"{name}: {error}") from None
-    return values[REFERENCE], values[BIAS]
+    return values[probe], values[BIAS]
 
 
 def ramp_case(run_corner, folder):
@@ -94,7 +101,7 @@ def ramp_case(run_corner, folder):
         raise spice.SimulationError(f"reference operating point carries {settled_current:.3g} A")
 
     ramp = sources(run_corner, f"pwl(0 0 {RAMP:g} {vdd})", run_corner["vdig"], "high", 0, RAMP_TAIL)
-    vectors = f"v(vcc) {BIAS} {REFERENCE}"
+    vectors = f"v(vcc) {BIAS} {reference_probe(run_corner)}"
     control = [f"save {vectors}", f"tran 2n {RAMP_STOP:g}", f"wrdata ramp.txt {vectors}"]
     spice.run(deck(run_corner, "elvnr reference, vcc ramp", ramp, control, damped=True), folder, "ramp")
     time, (supply, bias, current) = measure.read_wrdata(Path(folder) / "ramp.txt")
@@ -124,7 +131,8 @@ def sequence_case(run_corner, folder):
 
     # vcc ramps with vdig at ground, so every code and en sit low
     supply_first = sources(run_corner, f"pwl(0 0 {RAMP:g} {vdd})", 0, "vdig", SEQUENCE_BAND, SEQUENCE_TAIL)
-    control = [f"save {probes} {REFERENCE}", f"tran 2n {RAMP_STOP:g}", f"wrdata sequence_supply.txt {probes} {REFERENCE}"]
+    probe = reference_probe(run_corner)
+    control = [f"save {probes} {probe}", f"tran 2n {RAMP_STOP:g}", f"wrdata sequence_supply.txt {probes} {probe}"]
     spice.run(deck(run_corner, "elvnr reference, vcc first", supply_first, control, damped=False), folder, "sequence_supply")
     time, waves = measure.read_wrdata(Path(folder) / "sequence_supply.txt")
     voltage = dict(zip(nodes, waves[:-1]))
