@@ -1,17 +1,17 @@
 .subckt elvnr_coil bp bn ct gnd
 
 * half windings, coupled
-* 52.2 pH halves with k = 0.4 give 73.1 pH a side in the differential mode, which centres the extracted
-* core's bands on 24.15 GHz between band 0 of the ss part and band 15 of the ff part at test conditions
+* 52.04 pH halves with k = 0.4 give 72.9 pH a side in the differential mode, which centres the extracted
+* core's bands on the trim's 24.2 GHz between band 0 of the ss part and band 15 of the ff part at test conditions
 * both halves are written in the direction of the differential current, so the coupling aids it
-lp bp wp 52.2p
-ln wn bn 52.2p
+lp bp wp 52.04p
+ln wn bn 52.04p
 kpn lp ln 0.4
 
 * series loss, q = 15 at 24 GHz
-* 0.741 ohm a side is wL/Q at 24.15 GHz; tc1 is aluminium's, so Q falls to about 12 at 105 C
-rp wp ct 0.741 tc1=3e-3
-rn ct wn 0.741 tc1=3e-3
+* 0.739 ohm a side is wL/Q at 24.15 GHz; tc1 is aluminium's, so Q falls to about 12 at 105 C
+rp wp ct 0.739 tc1=3e-3
+rn ct wn 0.739 tc1=3e-3
 
 * interwinding capacitance
 * this and the substrate capacitance scale with the winding's diameter, about as L for one turn

@@ -97,3 +97,41 @@ The first cut was reviewed from its netlists, benches and the waveforms of its s
      - stress and start-up in an untested sequence
      - The PTAT reference runs from vcc alone, with its replica switch gate at 0.8 vcc from a divider, so the bias line rests at 0.89 V with vdig at 0.
      - reference bench, vcc-first sequence at fast_cold (rows sequence_vce_peak, sequence_mos_peak, sequence_settled)
+
+Faults found with the drawn core
+--------------------------------
+
+These were found when the macro's rows moved onto the extracted core. Each names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Magic finds about 88 fF on each base and 60 fF on each emitter against the 9 and 4 fF that the schematic estimated, so the macro oscillates 6 to 7% low, and with a smaller coil alone the bank no longer spans the spread of the cap corner (band 0 of ss 24.28 GHz, band 15 of ff 24.33 GHz at test conditions).
+     - blocks tuning on the extracted core
+     - C1 and Ce a fifth smaller, 3 um bank units with 10 um switches, 30% more tail current, a 72.9 pH coil and a trim target of 24.2 GHz (doc/failures/layout-tank-capacitance.md).
+     - tuning bench at every corner on the extracted core
+   * - The 4 um TopMetal2 spine, about 0.39 ohm from the coil pin to the stage, sits in series with about 0.55 pF, so the idle core loses 3.05 mS at slow_hot against 1.56 mS on the schematic.
+     - costs the conductance ratio
+     - Wider spine, the emitter stack over the collector band, a raised base stack and 3 by 2 unit stacks; the extraction traces every joined layer along the tank wiring (doc/failures/layout-tank-wiring-resistance.md).
+     - make extract figures; conductance bench (idle_core_g_ms)
+   * - The output follower's emitter sits one VBE below vcc, so at 1.57 V and tail code 7 the output sink drain reaches 1.357 V at typical and 1.402 V at fast_cold.
+     - blocks mos_peak
+     - The followers are ac-coupled from the bases through 1 pF and biased from a clamped level that does not follow vcc (doc/failures/buffer-sink-drain-stress.md).
+     - stress bench at every corner
+   * - In the drawn core en runs 24 um beside each tail bit input on Metal3 (3.6 fF), and its edge kicks a bit input driven through 1 kohm to 1.3275 V.
+     - blocks mos_peak on the extracted core
+     - en reaches the three bit rows on a track of its own, 1.7 um clear of the bit inputs, which leaves about 1.1 fF.
+     - stress bench on the extracted core
+   * - With the extracted core the PTAT reference leaves its zero-current state during the 1 us vcc ramp even when the start-up pmos is disabled, so the planted fault tail_startup_off is not caught.
+     - the start-up circuit is not shown to be needed on the drawn core
+     - None yet. A slower ramp (100 us) stopped with a timestep error in a tail leg. The fault stands in signoff/pending.
+     - planted fault tail_startup_off
+   * - The conductance ratio on the extracted core is below 2 at typical, slow_hot and fast_cold, because the coil had to shrink to 72.9 pH and its loss rose as 1/L.
+     - misses conductance_ratio
+     - None yet after three attempts (doc/failures/extracted-conductance.md). Less fixed capacitance on the tank would let the coil grow.
+     - conductance bench at every corner, listed in signoff/pending

@@ -4,7 +4,9 @@ import math
 
 import numpy as np
 
-TARGET_FREQUENCY = 24.15e9
+# 50 MHz above the band centre, because a part trimmed at 27 C and vtune 0.75 V tunes about that much
+# further down than up at the corners (tuning bench of the drawn core)
+TARGET_FREQUENCY = 24.2e9
 TARGET_PEAK = 0.315
 BANDS = 16
 MEASURED_TAIL = 4

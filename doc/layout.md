@@ -50,7 +50,7 @@ Ground runs on Metal2 lines at x = +-60 um with a Metal3 rail in every row, and 
 | ct | TopMetal2 | top edge, centre, 2 um wide |
 | vtune | Metal1 | top edge, x = 41.8 um |
 | band0 to band3 | Metal3 | left edge, one in each driver row |
-| tail0 to tail2, en | Metal3 | left edge, beside the bit enables |
+| tail0 to tail2, en | Metal3 | left edge, beside the bit enables; en on its own track 1.7 um below the tail2 input |
 | vcc, vdig, gnd | Metal2 | bottom end of their lines |
 | vbias | Metal4 | the vbias line below the legs |
 
@@ -66,7 +66,7 @@ The layout is checked with signoff/elvnr_core.toml (kind analog). DRC runs the k
 | core_tail_match | at most 0.001% at every corner |
 | layout_leg_via_open | caught, `make extract` refuses the layout |
 
-The run still ends FAIL, because signoff/pending holds the row elvnr_core:lvs:elvnr_core for the earlier wire loads and signoff reports a pending row under which nothing fails. That row must be removed.
+The configuration passes every check (`signoff run signoff/elvnr_core.toml`, 2026-12-25). The macro configuration, signoff/elvnr.toml, lists elvnr_core as a leaf with this layout and simulates the same extracted netlist.
 
 ## Extracted netlist
 
@@ -114,7 +114,7 @@ These figures come from the extracted netlist (core_tail bench in `signoff run s
 
 ## Conductance of the extracted core
 
-The extracted core is one unit, so its .ac into the base pair contains the bank and varactor loss together with the stage. The conductance bench must then run the same .ac a second time with the tail off, at the same band, vtune and frequency. That reading is the loss of the bank, the varactors and the idle stage. It is added to the tank conductance and subtracted from the first reading to give the negative conductance of the stage. On the schematic the bench drives the stage with its tail alone and counts the bank, varactor, buffer and detector loss in the tank.
+The extracted core is one unit, so its .ac into the base pair contains the bank and varactor loss together with the stage. The conductance bench therefore runs the same .ac a second time with the core's en held low, at the same band, vtune and frequency. That reading is the loss of the bank, the varactors, the wiring and the idle stage. It is added to the tank conductance and subtracted from the first reading to give the negative conductance of the stage. On a schematic core the bench drives the stage with its tail alone and counts the bank, varactor, buffer and detector loss in the tank, and prints the tail-off ratio beside it (tail_off_ratio).
 
 The table below gives that split for the core alone, its bases fed from ct through 1 H chokes and driven by 1 A ac between bn and bp, at band 0, tail code 7 and 24 GHz. The idle reading holds en low and the stage reading is en asserted less en low. The figures come from the extracted netlist (.ac runs of 2026-12-25, about 2 s each).
 
