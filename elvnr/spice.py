@@ -99,24 +99,23 @@ def with_varactor_fixes(deck):
     raise SimulationError("a deck with the varactor needs a .control block for its fix")
 
 
-def run(deck, folder, name, timeout=900):
+def run(deck, folder, name):
     """Run one deck in batch mode, one thread, and return its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(with_varactor_fixes(deck))
     environment = dict(os.environ, PDK="ihp-sg13g2")
-    try:
-        done = subprocess.run(
-            ["ngspice", "-b", path.name],
-            cwd=folder,
-            env=environment,
-            capture_output=True,
-            text=True,
-            timeout=timeout,
-        )
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
+
+    # no wall-clock limit: a run's length is set by its time steps, and the sign-off's own time-out
+    # catches a stall, where a 900 s limit failed a 30 ns stress run of the extracted core on a loaded machine
+    done = subprocess.run(
+        ["ngspice", "-b", path.name],
+        cwd=folder,
+        env=environment,
+        capture_output=True,
+        text=True,
+    )
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
