@@ -25,27 +25,28 @@ The rows of signoff/elvnr.toml are simulated with the drawn core: elvnr_core is 
 
 The figures below come from runs of 2026-12-25 on the extracted core, each marked by the run that made it:
 
+- (CI) the run of `.ci/run` on a clean clone of revision 902d10e; its stress run at fast_cold passed the bench's former per-run limit of 900 s on the loaded machine and gave no figure, and it had not reached kvco, noise, supply, reference and the faults when these lines were written;
 - (a) single benches, one corner each, after the last design change (coil of 72.9 pH, trim target 24.2 GHz, en on its own track);
 - (b) the same, with the 73.1 pH coil and the trim target of 24.15 GHz, and for stress with the en track already changed;
 - (c) a whole `signoff run signoff/elvnr.toml` in the working tree with the 73.1 pH coil and the earlier en track, stopped before kvco, noise, supply, reference and the faults had run.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | Run | Status |
 |---|---|---|---|---|---|---|---|
-| function_typical (GHz) | 22.5 to 26 | 23.90 |  |  |  | c | met |
-| function_corners (mV) | at least 100 | 261.6 | 181.9 | 175.3 | 306.0 | c | met |
-| tuning_low (GHz) | at most 23.8 | 23.755 | 23.690 | 23.736 | 23.640 | a (slow_cold c) | met |
-| tuning_high (GHz) | at least 24.5 | 24.623 | 24.589 | 24.527 | 24.568 | a (slow_cold c) | met |
-| band_overlap (%) | at least 25 | 565 | 501 | 487 | 687 | a (slow_cold c) | met |
-| conductance_ratio | at least 2 | 1.958 | 2.705 | 1.917 | 1.898 | c (slow_hot a) | open at typical, slow_hot and fast_cold |
-| common_mode_stability | 0 unstable resonances | 0 | 0 | 0 | 0 | c | met |
-| startup_time (ns) | at most 10 | 4.46 | 7.02 | 5.84 | 3.21 | c | met |
-| vce_peak at 1.57 V, vdig 1.26 V (V) | at most 1.5 | 1.296 | 1.293 | 1.254 | 1.341 | a (typical, fast_cold b) | met |
-| mos_peak at 1.57 V, vdig 1.26 V (V) | at most 1.3 | 1.291 | 1.295 | 1.292 | 1.292 | a (typical, fast_cold b) | met |
-| output_corners (mV) | 250 to 400 | 304.7 | 272.7 | 290.7 | 292.8 | c (slow_hot a) | met |
-| output_mismatch (mV), 30 samples | 250 to 400 | 270.9 to 324.6 | | | | c | met |
-| trim_landing (tail steps) | at most 0.5 | 0.35 | 1.66 | 0.92 | 0.77 | c (slow_hot a) | open at slow_cold, slow_hot and fast_cold |
+| function_typical (GHz) | 22.5 to 26 | 23.93 |  |  |  | CI | met |
+| function_corners (mV) | at least 100 | 261.2 | 181.7 | 174.9 | 305.7 | CI | met |
+| tuning_low (GHz) | at most 23.8 | 23.755 | 23.726 | 23.736 | 23.640 | CI | met |
+| tuning_high (GHz) | at least 24.5 | 24.623 | 24.627 | 24.527 | 24.568 | CI | met |
+| band_overlap (%) | at least 25 | 565 | 501 | 487 | 687 | CI | met |
+| conductance_ratio | at least 2 | 1.958 | 2.705 | 1.917 | 1.898 | CI | open at typical, slow_hot and fast_cold |
+| common_mode_stability | 0 unstable resonances | 0 | 0 | 0 | 0 | CI | met |
+| startup_time (ns) | at most 10 | 4.47 | 7.01 | 5.83 | 3.21 | CI | met |
+| vce_peak at 1.57 V, vdig 1.26 V (V) | at most 1.5 | 1.296 | 1.293 | 1.254 | 1.341 | CI (fast_cold b) | met |
+| mos_peak at 1.57 V, vdig 1.26 V (V) | at most 1.3 | 1.291 | 1.295 | 1.292 | 1.292 | CI (fast_cold b) | met |
+| output_corners (mV) | 250 to 400 | 304.3 | 272.3 | 290.7 | 292.7 | CI | met |
+| output_mismatch (mV), 30 samples | 250 to 400 | 278.5 to 324.1 | | | | CI | met |
+| trim_landing (tail steps) | at most 0.5 | 0.36 | 1.67 | 0.92 | 0.77 | CI | open at slow_cold, slow_hot and fast_cold |
 | supply_current (mA) | at most 26 | 23.83 |  |  |  | b | met |
-| model_agreement (%) | at most 3 | 0.59 | 0.21 | 0.28 |  | c | met where run |
+| model_agreement (%) | at most 3 | 0.59 | 0.21 | 0.28 |  | CI (slow corners c) | met where run |
 | reference_start | 0.95 to 1.05 |  |  |  | 1.000 | b | met where run |
 | sequence_vce_peak (V) | at most 1.5 |  |  |  | 1.299 | b | met |
 | sequence_mos_peak (V) | at most 1.3 |  |  |  | 1.268 | b | met |
