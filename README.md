@@ -25,7 +25,7 @@ The rows of signoff/elvnr.toml are simulated with the drawn core: elvnr_core is 
 
 The figures below come from runs of 2026-12-25 on the extracted core, each marked by the run that made it:
 
-- (CI) the run of `.ci/run` on a clean clone of revision 902d10e; its stress run at fast_cold passed the bench's former per-run limit of 900 s on the loaded machine and gave no figure, and it had not reached kvco, noise, supply, reference and the faults when these lines were written;
+- (CI) the run of `.ci/run` on a clean clone of revision 902d10e; its stress run at fast_cold passed the bench's former per-run limit of 900 s on the loaded machine and gave no figure, and it had not finished kvco, noise, supply, the reference at fast_cold and the faults when these lines were written;
 - (a) single benches, one corner each, after the last design change (coil of 72.9 pH, trim target 24.2 GHz, en on its own track);
 - (b) the same, with the 73.1 pH coil and the trim target of 24.15 GHz, and for stress with the en track already changed;
 - (c) a whole `signoff run signoff/elvnr.toml` in the working tree with the 73.1 pH coil and the earlier en track, stopped before kvco, noise, supply, reference and the faults had run.
@@ -46,8 +46,8 @@ The figures below come from runs of 2026-12-25 on the extracted core, each marke
 | output_mismatch (mV), 30 samples | 250 to 400 | 278.5 to 324.1 | | | | CI | met |
 | trim_landing (tail steps) | at most 0.5 | 0.36 | 1.67 | 0.92 | 0.77 | CI | open at slow_cold, slow_hot and fast_cold |
 | supply_current (mA) | at most 26 | 23.83 |  |  |  | b | met |
-| model_agreement (%) | at most 3 | 0.59 | 0.21 | 0.28 |  | CI (slow corners c) | met where run |
-| reference_start | 0.95 to 1.05 |  |  |  | 1.000 | b | met where run |
+| model_agreement (%) | at most 3 | 0.59 | 0.21 | 0.27 | 1.05 | CI | met |
+| reference_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | CI (fast_cold b) | met |
 | sequence_vce_peak (V) | at most 1.5 |  |  |  | 1.299 | b | met |
 | sequence_mos_peak (V) | at most 1.3 |  |  |  | 1.268 | b | met |
 | sequence_settled (%) | at most 1 |  |  |  | 0.005 | b | met |
