@@ -28,7 +28,7 @@ def main():
     tail_off_ratio = -tail_off_stage.real / (loaded - tail_off_stage + coil).real
 
     # a schematic core also gives the stage with its tail alone, whose own passive loss then stays with it
-    if runs.has_subcircuit(corner, "elvnr_stage"):
+    if spice.has_subcircuit(corner, "elvnr_stage"):
         split = "stage and tail alone"
         stage = runs.side_admittance(corner, band, tail, runs.STAGE, frequency, folder, "stage")
     else:

@@ -17,12 +17,12 @@ RAMP_TAIL = 7
 # collector current of the reference's nx=8 device, in the schematic tail or flat in the extracted core
 REFERENCE_SCHEMATIC = "@q.xdut.xcore.xtail.xqr2.qnpn13g2[ic]"
 REFERENCE_EXTRACTED = "@q.xdut.xcore.xtail_xqr2.qnpn13g2[ic]"
+BIAS = "v(xdut.vbias)"
+TOP_NODES = "vcc vdig 0 en band0 band1 band2 band3 tail0 tail1 tail2 vtune out det det_ref".split()
 
 
 def reference_probe(run_corner):
-    return REFERENCE_SCHEMATIC if runs.has_subcircuit(run_corner, "elvnr_tail") else REFERENCE_EXTRACTED
-BIAS = "v(xdut.vbias)"
-TOP_NODES = "vcc vdig 0 en band0 band1 band2 band3 tail0 tail1 tail2 vtune out det det_ref".split()
+    return REFERENCE_SCHEMATIC if spice.has_subcircuit(run_corner, "elvnr_tail") else REFERENCE_EXTRACTED
 
 # vcc first, then vdig with en and the codes
 SEQUENCE_CORNER = "fast_cold"

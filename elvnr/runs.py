@@ -179,15 +179,11 @@ cdetref det_ref 0 10p"""
 DIFFERENTIAL_DRIVE = "idrive bn bp dc 0 ac 1"
 
 
-def has_subcircuit(run_corner, cell):
-    return f".subckt {cell} " in Path(run_corner["netlist"]).read_text().lower()
-
-
 def schematic_includes(run_corner, body):
     """Schematics of the core's blocks that a deck names and an extracted core no longer holds."""
     lines = []
     for cell in ("elvnr_stage", "elvnr_tail"):
-        if f" {cell}" in body.lower() and not has_subcircuit(run_corner, cell):
+        if f" {cell}" in body.lower() and not spice.has_subcircuit(run_corner, cell):
             lines.append(f".include {Path.cwd() / 'circuits' / (cell + '.sp')}")
     return lines
 

@@ -154,9 +154,14 @@ def noise_sigma(temp_c, conductance=7e-3, step=NOISE_STEP):
     return math.sqrt(density / (2 * step))
 
 
+def has_subcircuit(run_corner, cell):
+    """Whether the cells netlist of this run defines the subcircuit."""
+    return f".subckt {cell.lower()} " in Path(run_corner["netlist"]).read_text().lower()
+
+
 def core_files(run_corner):
     """The core's own level, unless the cells netlist holds the core itself, as an extracted one does."""
-    if ".subckt elvnr_core " in Path(run_corner["netlist"]).read_text().lower():
+    if has_subcircuit(run_corner, "elvnr_core"):
         return []
     return [Path.cwd() / "circuits" / "elvnr_core.sp"]
 

@@ -103,3 +103,24 @@ def test_singular_first_attempt_recovered_by_gmin_stepping_passes():
 def test_singular_matrix_without_recovery_fails():
     with pytest.raises(spice.SimulationError, match="singular matrix"):
         spice.check_log((CASES / "singular_unrecovered.log").read_text())
+
+
+def test_subcircuit_found_only_when_defined(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".SUBCKT elvnr_core vcc gnd\n.ends elvnr_core\nxcore a b elvnr_stage\n")
+    run_corner = {"netlist": netlist}
+    assert spice.has_subcircuit(run_corner, "elvnr_core")
+    assert not spice.has_subcircuit(run_corner, "elvnr_stage")
+    assert not spice.has_subcircuit(run_corner, "elvnr_cor")
+    assert spice.core_files(run_corner) == []
+
+
+def test_core_level_included_for_a_schematic_core(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt elvnr_stage vcc bp bn emp emn ct gnd\n.ends elvnr_stage\n")
+    assert [path.name for path in spice.core_files({"netlist": netlist})] == ["elvnr_core.sp"]
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        spice.has_subcircuit({"netlist": tmp_path / "absent.spice"}, "elvnr_core")
