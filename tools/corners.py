@@ -38,7 +38,7 @@ def prepare(name, folder, extracted=False):
         f".lib {models}/cornerCAP.lib cap_{capacitor}",
         f".lib {models}/cornerHBT.lib hbt_{bipolar}",
         f".lib {models}/cornerDIO.lib dio_tt",
-        ".option seed=1 reltol=1e-4",
+        ".option seed=1 reltol=1e-4 klu",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ] + [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
