@@ -31,7 +31,8 @@ def main():
     frequency = measure.frequency(time, base_p - base_n, stop - 2 * runs.SETTLED_WINDOW, stop)
 
     # noise current of the loaded core, referred to a differential source across the bases
-    control = [f"noise v(bp,bn) idrive lin 1 {frequency:.6g} {frequency:.6g}", "setplot noise1", "print inoise_spectrum"]
+    # ngspice has no .noise with the KLU solver that the header selects
+    control = ["option sparse", f"noise v(bp,bn) idrive lin 1 {frequency:.6g} {frequency:.6g}", "setplot noise1", "print inoise_spectrum"]
     deck = runs.small_signal_deck(
         corner, codes["band"], codes["tail"], runs.LOADED_CORE, runs.DIFFERENTIAL_DRIVE, control, "elvnr noise"
     )

@@ -14,6 +14,10 @@ CHECK = RAMP + 0.5e-6
 RAMP_STOP = RAMP + 1e-6
 RAMP_TAIL = 7
 
+# the slow limit of the ramp, a dc sweep of vcc from 0 that follows its own solution up, because a
+# microsecond ramp kicks the ptat core out of its zero-current state through junction capacitance
+SWEEP_STEP = 0.01
+
 # collector current of the reference's nx=8 device, in the schematic tail or flat in the extracted core
 REFERENCE_SCHEMATIC = "@q.xdut.xcore.xtail.xqr2.qnpn13g2[ic]"
 REFERENCE_EXTRACTED = "@q.xdut.xcore.xtail_xqr2.qnpn13g2[ic]"
@@ -107,12 +111,29 @@ def ramp_case(run_corner, folder):
     time, (supply, bias, current) = measure.read_wrdata(Path(folder) / "ramp.txt")
 
     after = measure.level_at(time, current, CHECK)
+    swept = quasi_static_current(run_corner, folder)
+    ratios = (after / settled_current, swept / settled_current)
     print(f"reference_settled_ua = {settled_current * 1e6:.2f}")
+    print(f"reference_swept_ua = {swept * 1e6:.2f}")
     print(f"reference_after_ramp_ua = {after * 1e6:.2f}")
     print(f"bias_settled_v = {settled_bias:.4f}")
     print(f"bias_after_ramp_v = {measure.level_at(time, bias, CHECK):.4f}")
     print(f"bias_headroom_min_v = {float(numpy.min((supply - bias)[time >= RAMP])):.4f}")
-    print(f"start_ratio = {after / settled_current:.4f}")
+    print(f"ramp_ratio = {ratios[0]:.4f}")
+    print(f"swept_ratio = {ratios[1]:.4f}")
+    print(f"start_ratio = {measure.farthest_from_one(ratios):.4f}")
+
+
+def quasi_static_current(run_corner, folder):
+    """Reference current at full vcc after a dc sweep of vcc up from 0."""
+    body = sources(run_corner, 0, run_corner["vdig"], "high", 0, RAMP_TAIL)
+    probe = reference_probe(run_corner)
+    control = [f"save v(vcc) {probe}", f"dc vsupply 0 {run_corner['vdd']:g} {SWEEP_STEP:g}", f"wrdata swept.txt v(vcc) {probe}"]
+    spice.run(deck(run_corner, "elvnr reference, dc sweep of vcc", body, control, damped=True), folder, "swept")
+    supply, (_, current) = measure.read_wrdata(Path(folder) / "swept.txt")
+    if abs(supply[-1] - run_corner["vdd"]) > SWEEP_STEP:
+        raise spice.SimulationError(f"the vcc sweep stopped at {supply[-1]:.3f} V")
+    return float(current[-1])
 
 
 def macro_devices(run_corner):

@@ -434,3 +434,17 @@ def relative_error_pct(value, reference):
     if reference == 0:
         raise ValueError("the reference is zero")
     return 100 * abs(value - reference) / abs(reference)
+
+
+def farthest_from_one(ratios):
+    """The ratio that lies farthest from 1 on a log scale, the worst of several start-up readings."""
+    values = [float(value) for value in ratios]
+    if not values:
+        raise ValueError("no ratio given")
+    if not all(np.isfinite(values)):
+        raise ValueError("a ratio is not finite")
+
+    # a reference left in its zero-current state can read a little below zero
+    if min(values) <= 0:
+        return min(values)
+    return max(values, key=lambda value: abs(np.log(value)))

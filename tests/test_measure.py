@@ -548,3 +548,21 @@ def test_relative_error_refuses_a_zero_or_missing_reading():
         measure.relative_error_pct(1.0, 0.0)
     with pytest.raises(ValueError):
         measure.relative_error_pct(float("nan"), 1.0)
+
+
+def test_farthest_from_one_picks_the_worst_in_both_orders():
+    assert measure.farthest_from_one([1.0, 0.02]) == 0.02
+    assert measure.farthest_from_one([0.02, 1.0]) == 0.02
+    assert measure.farthest_from_one([0.9, 1.2]) == 1.2
+    assert measure.farthest_from_one([1.2, 0.9]) == 1.2
+
+
+def test_farthest_from_one_keeps_a_reading_below_zero():
+    assert measure.farthest_from_one([1.0, -1e-9]) == -1e-9
+
+
+def test_farthest_from_one_refuses_a_missing_or_garbled_reading():
+    with pytest.raises(ValueError):
+        measure.farthest_from_one([])
+    with pytest.raises(ValueError):
+        measure.farthest_from_one([1.0, float("nan")])
