@@ -31,7 +31,15 @@ def band_from_frequencies(f_band0, f_band15, target=TARGET_FREQUENCY, bands=BAND
     codes = np.arange(bands)
     inverse_square = f_band0**-2 + (f_band15**-2 - f_band0**-2) * codes / (bands - 1)
     predicted = inverse_square**-0.5
-    return int(np.argmin(np.abs(predicted - target)))
+    return nearest_code(predicted, target)
+
+
+def nearest_code(values, target):
+    """Code whose value lies nearest target, the lower code on a tie (as numpy's argmin keeps)."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) == 0:
+        raise ValueError("nearest code needs a table of at least one value")
+    return int(np.argmin(np.abs(values - target)))
 
 
 def peak_from_detector(reading, transfer_peak, transfer_reading):
