@@ -174,6 +174,8 @@ def bench_failures(text, cases):
         found = END_LINE.match(line)
         if found:
             end = int(found.group(1)), int(found.group(2))
+        elif line.startswith(("check", "end", "error")):
+            raise BenchError(f"garbled bench line {line!r}")
 
     missing = [index for index in range(len(cases)) if seen.get(index) != set(CHECKS)]
     if missing:
@@ -213,6 +215,8 @@ def reset_unknowns(text):
         found = RESET_END.match(line)
         if found:
             end = int(found.group(1)), int(found.group(2))
+        elif line.startswith(("unknown", "reset", "error")):
+            raise BenchError(f"garbled reset line {line!r}")
     if end is None:
         raise BenchError("reset test printed no end line")
     if end != (RESET_BITS, len(unknown)):
