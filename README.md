@@ -83,6 +83,7 @@ While en is low the PTAT reference keeps running from vcc, so the bias line neve
 | benches/ | ngspice decks (function, supply, block benches) and the command benches of the sign-off |
 | elvnr/ | measurements, the production trim, the detector table and the core model |
 | layout/ | the klayout.db script that draws elvnr_core |
+| rtl/ | the band-search logic that drives band[3:0] from outside the macro (doc/logic.md) |
 | signoff/ | the sign-off configurations of the macro and of the drawn core, the locked limits and the list of open items |
 | tools/ | corner files for hand runs, the generators of the detector and output tables, the extraction of the drawn core, the band sweep, the step-halving run and the plots |
 | doc/ | block notes, the design review and one note for each design failure |
