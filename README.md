@@ -90,7 +90,7 @@ While en is low the PTAT reference keeps running from vcc, so the bias line neve
 
 ## Running
 
-A fresh machine needs ngspice, make, Python 3 with venv, the IHP SG13G2 PDK under PDK_ROOT, and the `signoff` command. `signoff` is the project's sign-off and a tool this project needs: only a last line of SIGNOFF PASS is signed off. Every make target creates the Python environment in build/venv from requirements.txt when it is missing.
+A fresh machine needs ngspice, Icarus Verilog 13 (iverilog and vvp, for the band-search logic), make, Python 3 with venv, the IHP SG13G2 PDK under PDK_ROOT, and the `signoff` command. `signoff` is the project's sign-off and a tool this project needs: only a last line of SIGNOFF PASS is signed off. Every make target creates the Python environment in build/venv from requirements.txt when it is missing.
 
     make function
 

@@ -90,7 +90,7 @@ Each case makes eight checks: busy rises within 8 cycles of start, done rises wi
 
 ## Results
 
-The model's band table is not yet in the tree (benches/logic_bands.txt). The run of 2026-12-25 used a table of the same format whose 16 bands lie on the 1/f^2 line between band 0 and band 15 at 24.95 and 23.55 GHz (ss), 25.65 and 24.15 GHz (tt) and 26.55 and 24.95 GHz (ff). These figures come from the RTL in Icarus Verilog 13, `signoff sim signoff/elvnr.toml logic --corner typical`, which took 8.4 s.
+The model's band table is not yet in the tree (benches/logic_bands.txt). The run of 2026-12-25 used a table of the same format whose 16 bands lie on the 1/f^2 line between band 0 and band 15 at 24.95 and 23.55 GHz (ss), 25.65 and 24.15 GHz (tt) and 26.55 and 24.95 GHz (ff). These figures come from the RTL in Icarus Verilog 13, `signoff sim signoff/elvnr.toml logic --corner typical`, which took 8.4 s and 11.2 s in two runs on the shared machine.
 
 | Figure | Result | Limit |
 |---|---|---|
