@@ -32,6 +32,7 @@ sweep: $(READY) extract
 
 plots: $(READY)
 	$(PYTHON) tools/plots.py
+	$(PYTHON) tools/plot_datasheet.py
 
 # drawn core, from the kit's PCells; PYTHON_EXE is the python that has the klayout module
 PYTHON_EXE ?= python3
