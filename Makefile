@@ -6,7 +6,7 @@ READY := $(VENV)/installed
 # benches call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test unit signoff function sweep plots layout extract clean
+.PHONY: test unit signoff function sweep plots bands records layout extract clean
 
 # python environment, made when it is missing
 $(READY): requirements.txt
@@ -32,6 +32,14 @@ sweep: $(READY) extract
 
 plots: $(READY)
 	$(PYTHON) tools/plots.py
+
+# band table of the band-search logic, from the model fitted at tt, ss and ff at test conditions
+bands: $(READY) extract
+	$(PYTHON) tools/model_records.py bands
+
+# the model's frequency and kvco over vtune and its conductance over the tail code, every corner
+records: $(READY) extract
+	$(PYTHON) tools/model_records.py records
 
 # drawn core, from the kit's PCells; PYTHON_EXE is the python that has the klayout module
 PYTHON_EXE ?= python3

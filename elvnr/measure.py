@@ -298,6 +298,23 @@ def kvco_ratios(vtune, freqs):
     return float(ratios.min()), float(ratios.max())
 
 
+def kvco(vtune, freqs):
+    """Local KVCO of every band at every vtune point, in Hz/V.
+
+    freqs has one row per band, one column per vtune point. The slope is
+    second-order accurate inside and at both ends, so a parabola reads exactly.
+    """
+    vtune = _finite_array(vtune, "vtune")
+    freqs = _finite_array(freqs, "frequencies")
+    if vtune.ndim != 1 or len(vtune) < 3:
+        raise ValueError("vtune needs at least 3 points")
+    if np.any(np.diff(vtune) <= 0):
+        raise ValueError("vtune must rise")
+    if freqs.ndim != 2 or freqs.shape[1] != len(vtune):
+        raise ValueError("frequencies need one row per band and one column per vtune point")
+    return np.gradient(freqs, vtune, axis=1, edge_order=2)
+
+
 def _is_number(text):
     try:
         float(text)
