@@ -87,15 +87,10 @@ def bands(arguments):
 # records
 
 
-def trim_key(corner):
-    """Corners that differ only in their own conditions share one trim, which runs at test conditions."""
-    return tuple(corner.get(key, "typ") for key in ("process", "res", "cap", "hbt"))
-
-
 def trim_job(job):
-    key, name, folder = job
+    name, folder = job
     codes = runs.trimmed_codes(prepared(name, folder), folder)
-    return key, {"band": codes["band"], "tail": codes["tail"]}
+    return name, {"band": codes["band"], "tail": codes["tail"]}
 
 
 def kvco_rows(core, varactor, reference):
@@ -212,7 +207,7 @@ def plot_kvco(path, codes, tables):
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
-    figure, axes = pyplot.subplots(2, len(tables), figsize=(10, 5), dpi=80, sharex=True, sharey="row")
+    figure, axes = pyplot.subplots(2, len(tables), figsize=(10, 5), dpi=70, sharex=True, sharey="row")
     for column, (name, frequencies) in enumerate(tables.items()):
         slopes = measure.kvco(VTUNE, frequencies)
         band = codes[name]["band"]
@@ -262,12 +257,8 @@ def records(arguments):
     limits = corners.corners()
     build = ROOT / arguments.build
 
-    keys = {}
-    for name, corner in limits.items():
-        keys.setdefault(trim_key(corner), name)
     with ProcessPoolExecutor(arguments.workers) as pool:
-        trims = dict(pool.map(trim_job, [(key, name, build / f"trim_{name}") for key, name in keys.items()]))
-    codes = {name: trims[trim_key(corner)] for name, corner in limits.items()}
+        codes = dict(pool.map(trim_job, [(name, build / f"trim_{name}") for name in limits]))
     for name, picked in codes.items():
         print(f"{name}: trimmed band {picked['band']}, tail code {picked['tail']}")
 

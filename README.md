@@ -84,7 +84,7 @@ While en is low the PTAT reference keeps running from vcc, so the bias line neve
 | elvnr/ | measurements, the production trim, the detector table and the core model |
 | layout/ | the klayout.db script that draws elvnr_core |
 | signoff/ | the sign-off configurations of the macro and of the drawn core, the locked limits and the list of open items |
-| tools/ | corner files for hand runs, the generators of the detector and output tables, the extraction of the drawn core, the band sweep, the step-halving run and the plots |
+| tools/ | corner files for hand runs, the generators of the detector and output tables, the extraction of the drawn core, the band sweep, the model records and band table, the step-halving run and the plots |
 | doc/ | block notes, the design review and one note for each design failure |
 
 ## Running
@@ -98,5 +98,7 @@ simulates the whole macro at typical (band 8, tail 4, vtune 0.75 V, from the en 
     make test
 
 runs the unit tests and the same macro run. The macro is simulated with the drawn core, so both first run `make extract`, which draws the core into build/layout/elvnr_core.gds (`make layout`) and builds its extracted netlist in build/extracted_own/. These steps need PYTHON_EXE to name a Python that has the klayout module. CI (.ci/run) sets up the environment, runs `make extract` and `make test`, then `signoff run signoff/elvnr_core.toml` for the drawn core and `signoff run signoff/elvnr.toml` at every corner, and prints signoff/pending.
+
+`make records` runs the core model at every corner from block simulations of the extracted core, its frequency and KVCO over vtune and its negative conductance over the tail code, into doc/results/model_kvco.txt and model_conductance.txt with their plots, and `make bands` writes the band table of the band-search logic, benches/logic_bands.txt (doc/model.md). The run of 2026-12-25 took 4.8 minutes.
 
 `make sweep` runs every band at 12 vtune points at every corner, tail code 4, on the extracted core, into doc/results/sweep.txt, and `make plots` draws the typical curves of that file into doc/tuning.png. The committed files still come from the schematic design before the core was drawn and re-centred; the sweep was not rerun for the drawn core. Its frequency runs use the trapezoidal rule at 0.5 ps like the benches (doc/frequency-step.md). That run (2026-12-25, schematic, no failed run) took 18 minutes on 8 cores, and its least overlap of adjacent bands is 539% of a band step (slow_hot, bands 7 and 8).

@@ -101,3 +101,29 @@ Phase noise is estimated from the single-sided noise current density S_i at the 
     L(f_m) = 10 log10( S_i / (4 C^2 (2 pi f_m)^2 A^2) )
 
 where C is the tank capacitance and A the peak amplitude at the node. This is an estimate from .noise and the tank, not a periodic analysis, because ngspice has no periodic noise analysis.
+
+## Records
+
+The model is also run over the whole tuning plane, too long for CI, by `make records` (tools/model_records.py, after `make extract`). Every parameter comes from block simulations of the extracted core at the corner, with the steps of `elvnr/model_fit.py` that the model bench uses: .ac of one stage device at the tail current of the code and at half of it, .ac of copies of C1 and Ce, the coil's .ac, and the loaded core's .ac at every band at vtune 0.75 V less the simulated stage. The change with vtune comes from the varactor's own .ac, the sg13_hv_svaricap pair of circuits/elvnr_bank.sp with its coupling capacitors and gate bias, at 24 GHz. Its admittance at each vtune less that at 0.75 V is added to the tank. Each corner runs at its own conditions with the tail code that its production trim picks at test conditions.
+
+| File | Contents |
+|---|---|
+| doc/results/model_kvco.txt | model frequency and local KVCO of all 16 bands at 50 vtune points from 0.2 to 1.3 V |
+| doc/results/model_conductance.txt | the model's stage conductance, tank conductance and their ratio at tail codes 0 to 7, trimmed band |
+| doc/model_kvco.png, doc/model_conductance.png | the same as plots |
+| benches/logic_bands.txt | band table of the band-search logic, `make bands` |
+
+The conductance is small-signal, with the bias-point gm of each code, at the model's steady-state frequency. The tank at each code is the loaded core at that code less the simulated stage, and the ratio is -stage_g / tank_g. Note that this split differs from that of the conductance bench on the extracted core. The bench takes the stage as the core with its tail on less the core with its tail off, so the idle stage's passive loss goes to the tank. The model keeps it in its stage, because rb and the device's output loss are model parameters.
+
+The band table holds the model frequency of every band at vtune 0.75 V and tail code 4 for the processes tt, ss and ff. Each is fitted at typical, slow_cold or fast_cold taken at test conditions (27 C, vcc 1.5 V, vdig 1.2 V) with that corner's device libraries.
+
+The figures below come from `make records` of 2026-12-25 on the extracted core, model, which took 4.8 minutes with two ngspice runs at once. The transient and bench columns name their own runs: tuning and conductance from the CI run of the README, and the model bench and conductance at typical from single runs of 2026-12-25 (`signoff sim`, extracted core).
+
+| Corner | Trimmed codes | Model range of the band (GHz) | Tuning bench (GHz, CI) | Model KVCO of the band (GHz/V) | Model gneg_ratio | Conductance bench gneg_ratio |
+|---|---|---|---|---|---|---|
+| typical | band 6, tail 5 | 23.626 to 24.566 | 23.755 to 24.623 | 0.413 to 1.235 | 2.054 | 1.958 |
+| slow_cold | band 1, tail 6 | 23.707 to 24.702 | 23.726 to 24.627 | 0.432 to 1.373 | 2.962 | 2.705 |
+| slow_hot | band 1, tail 6 | 23.720 to 24.594 | 23.736 to 24.527 | 0.448 to 1.071 | 1.974 | 1.917 |
+| fast_cold | band 13, tail 5 | 23.416 to 24.407 | 23.640 to 24.568 | 0.357 to 1.419 | 2.056 | 1.898 |
+
+At typical the model bench gives model_stage_g_ms = -14.877 and model_gneg_ratio = 2.054 at 24.059 GHz, and the conductance bench gives stage_g_ms = -16.262 and gneg_ratio = 1.958 at the transient's 24.192 GHz. The model reads the ratio 3 to 10% above the bench at every corner, so it cannot stand in for the conductance row. Its tuning range is 7 to 10% wider than the transient's, because the varactor enters at its bias point, while the swing of the transient averages its C-V curve. KVCO peaks between vtune 0.74 and 0.81 V in every band, where the varactor's capacitance changes fastest.
