@@ -1,11 +1,4 @@
-"""Parameters of the core model from block simulations at one corner.
-
-The stage comes from .ac of one npn13G2 of the stage at the tail current of a
-code and at half of it, and from .ac of copies of its capacitors. The coil is
-fitted to its own .ac, and the rest of the tank is the loaded core's .ac less
-the simulated stage. The varactor's own .ac gives the change of the tank with
-vtune.
-"""
+"""Parameters of the core model from block simulations at one corner."""
 
 import math
 import re

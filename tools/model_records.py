@@ -1,8 +1,4 @@
-"""Records of the core model at every corner, from block simulations of the extracted core; too long for CI.
-
-bands writes the band table of the band-search logic, and records the
-frequency and KVCO over vtune and the negative conductance over the tail code.
-"""
+"""The core model at every corner from block simulations of the extracted core, too long for CI."""
 
 import argparse
 import datetime
