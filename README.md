@@ -84,13 +84,14 @@ While en is low the PTAT reference keeps running from vcc, so the bias line neve
 | elvnr/ | measurements, the production trim, the detector table and the core model |
 | layout/ | the klayout.db script that draws elvnr_core |
 | rtl/ | the band-search logic that drives band[3:0] from outside the macro (doc/logic.md) |
+| flow/ | the settings and constraints of the stock OpenROAD flow for the band-search logic (doc/flow.md) |
 | signoff/ | the sign-off configurations of the macro and of the drawn core, the locked limits and the list of open items |
 | tools/ | corner files for hand runs, the generators of the detector and output tables, the extraction of the drawn core, the band sweep, the model records and band table, the step-halving run and the plots |
-| doc/ | block notes, the design review and one note for each design failure |
+| doc/ | the datasheet (doc/datasheet.md), block notes, the design review and one note for each design failure |
 
 ## Running
 
-A fresh machine needs ngspice, Icarus Verilog 13 (iverilog and vvp, for the band-search logic), make, Python 3 with venv, the IHP SG13G2 PDK under PDK_ROOT, and the `signoff` command. `signoff` is the project's sign-off and a tool this project needs: only a last line of SIGNOFF PASS is signed off. Every make target creates the Python environment in build/venv from requirements.txt when it is missing.
+A fresh machine needs ngspice, Icarus Verilog 13 (iverilog and vvp, for the band-search logic), Yosys, OpenROAD and OpenROAD-flow-scripts in FLOW_HOME (default /opt/orfs/flow, for the flow of the logic), make, Python 3 with venv, the IHP SG13G2 PDK under PDK_ROOT, and the `signoff` command. `signoff` is the project's sign-off and a tool this project needs: only a last line of SIGNOFF PASS is signed off. Every make target creates the Python environment in build/venv from requirements.txt when it is missing.
 
     make function
 

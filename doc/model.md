@@ -127,3 +127,17 @@ The figures below come from `make records` of 2026-12-25 on the extracted core, 
 | fast_cold | band 13, tail 5 | 23.416 to 24.407 | 23.640 to 24.568 | 0.357 to 1.419 | 2.056 | 1.898 |
 
 At typical the model bench gives model_stage_g_ms = -14.877 and model_gneg_ratio = 2.054 at 24.059 GHz, and the conductance bench gives stage_g_ms = -16.262 and gneg_ratio = 1.958 at the transient's 24.192 GHz. The model reads the ratio 3 to 10% above the bench at every corner, so it cannot stand in for the conductance row. Its tuning range is 7 to 10% wider than the transient's, because the varactor enters at its bias point, while the swing of the transient averages its C-V curve. KVCO peaks between vtune 0.74 and 0.81 V in every band, where the varactor's capacitance changes fastest.
+
+## Planted circuit fault
+
+The fault coil_inductance_digit (tests/faults/coil_inductance_digit.patch) types both coil halves as 42.04 pH for 52.04 pH. The model follows it, because it fits the coil from its own .ac. Applied by hand to a copy of the tree at typical (2026-12-25, extracted core), the model bench printed the following beside the unpatched run.
+
+| Figure | Unpatched | Patched |
+|---|---|---|
+| trimmed tail code | 5 | 7 |
+| model_fosc_ghz | 24.059 | 25.62 |
+| model_tank_g_ms | 7.243 | 11.093 |
+| model_gneg_ratio | 2.054 | 1.458 |
+| freq_error_pct | 0.591 | 0.805 |
+
+model_agreement still holds, since the model and the transistors move together. The sign-off catches the fault with function_typical, whose frequency at band 8 and tail 4 rose to 26.643 GHz against at most 26 in the same hand run.

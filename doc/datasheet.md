@@ -1,0 +1,186 @@
+# elvnr datasheet
+
+elvnr is a trimmed voltage-controlled oscillator hard macro for the 24 GHz industrial radar band on IHP SG13G2. After a band trim it tunes over 23.8 to 24.5 GHz with vtune from 0.2 to 1.3 V at every corner, from 1.43 to 1.57 V and from -40 to 105 C, and it drives 250 to 400 mV peak into 50 ohm after a tail trim. Its negative resistance comes from a pair of npn13G2 stages with an inductive base: each base sits on the resonant node, and C1 (base to emitter) with Ce (emitter to ground) makes the base terminal show about -gm/(w^2 C1 Ce). A centre-tapped coil closes the tank, a 4-bit binary bank of MIM capacitors and an accumulation varactor pair tune it, and a 3-bit tail DAC biased from a PTAT reference sets the current. An emitter-follower buffer drives the output, and a peak detector gives the tester an amplitude reading.
+
+## Block diagram
+
+```
+            vcc ── rct (rppd) ── coil centre tap
+                  ┌──────────── coil (lumped, Q 15) ─────────────┐
+                  │                                              │
+   vtune ──► bank + varactors across bp/bn ◄── band[3:0]         │
+                  │                                              │
+        bp ──┬── Q1 (C at vcc)                Q2 (C at vcc) ──┬── bn
+             │   │ C1 (B-E)                   C1 (B-E) │      │
+             │  emp ── Ce ── gnd          gnd ── Ce ── emn    │
+             │   │                                      │     │
+             │   └─── PTAT tail DAC (3 bit) ◄── tail[2:0], en │
+             │                                                │
+          EF buffer, class-AB sink ── out (50 ohm)       dummy EF
+                        │
+                  peak detector ── det, det_ref
+```
+
+| Block | Cell | Contents |
+|---|---|---|
+| Core stage | elvnr_stage | two npn13G2 (Nx=10), C1 14.3 um and Ce 15.2 um cap_cmim a side |
+| Bank | elvnr_bank | 15 binary-weighted units of 3 um cap_cmim with sg13_lv_nmos switches (w=10u, ng=4), one sg13_hv_svaricap pair |
+| Tail | elvnr_tail | PTAT reference (65 uA a branch at 27 C) and 3-bit DAC, 1.9 to 4.6 mA a side |
+| Coil | elvnr_coil | lumped model, 72.9 pH a side differential, Q 15 at 24 GHz (outside the drawn core) |
+| Buffer | elvnr_buffer | ac-coupled emitter followers with cross-coupled nmos sinks, output and dummy |
+| Detector | elvnr_detector | emitter-follower peak detector with hold capacitor, and its replica |
+
+The stage, bank and tail are drawn as one cell, elvnr_core. The coil, buffer and detector are schematic blocks.
+
+## Pins
+
+| Pin | Direction | Level | Function | Place on elvnr_core |
+|---|---|---|---|---|
+| vcc | supply | 1.43 to 1.57 V | core, buffer, detector, bias | bottom end of its Metal2 line |
+| vdig | supply | 1.14 to 1.26 V | control level for en, band and tail | bottom end of its Metal2 lines |
+| gnd | ground | 0 V | one ground, tied to the substrate | bottom ends of the Metal2 lines at x = +-60 um |
+| en | input | vdig CMOS | high enables the core, the buffer and the detector | left edge, Metal3 |
+| band[3:0] | input | vdig CMOS | bank code, band[3] is the MSB; a higher code lowers the frequency | left edge, Metal3, one in each driver row |
+| tail[2:0] | input | vdig CMOS | tail current code, binary weighted | left edge, Metal3 |
+| vtune | input | 0.2 to 1.3 V | varactor control, a higher voltage raises the frequency | top edge, Metal1, x = 41.8 um |
+| bp, bn, ct | RF | | tank nodes and coil centre tap, to the coil | top edge, TopMetal2, x = -8.6, +8.6 and 0 um |
+| out | output | RF | single-ended, ac-coupled, drives 50 ohm to ground | buffer |
+| det, det_ref | output | DC | detector output and its replica; the tester reads det minus det_ref | detector |
+
+While en is low the PTAT reference keeps running from vcc, so the bias line never rests at vcc. The supplies may come up in either order. A vcc-first sequence with vdig and en following is covered by the rows sequence_vce_peak, sequence_mos_peak and sequence_settled below.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vcc | 1.43 | 1.5 | 1.57 | V |
+| vdig | 1.14 | 1.2 | 1.26 | V |
+| Junction temperature | -40 | 27 | 105 | C |
+| vtune | 0.2 | 0.75 | 1.3 | V |
+| Load on out | | 50 | | ohm to ground |
+| Load on det and det_ref | | 1 Mohm, 10 pF | | tester input |
+
+The sign-off corners are typical (tt, 1.5 V, 27 C, vdig 1.2 V), slow_cold (ss, 1.43 V, -40 C, vdig 1.14 V), slow_hot (ss, 1.43 V, 105 C, vdig 1.14 V) and fast_cold (ff, 1.57 V, -40 C, vdig 1.26 V), with resistors, capacitors and HBTs at their matching corners. The stress rows run every corner at vcc 1.57 V and vdig 1.26 V.
+
+## Electrical characteristics
+
+Every figure is taken after the production trim at 27 C, 1.5 V and vdig 1.2 V with the corner's process, and the codes are held at the corner's own supply and temperature. The trim picked band 6 and tail code 5 at typical, band 1 and tail code 6 at both slow corners, and band 13 and tail code 5 at fast_cold. The source column says whether a figure comes from transistors with the extracted core (the coil, buffer and detector being schematics), from the schematic, or from the model, and the run column names the run (listed below the table).
+
+| Parameter | Row | Limit | typical | slow_cold | slow_hot | fast_cold | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| Frequency at band 8, tail 4, vtune 0.75 V (GHz) | function_typical | 22.5 to 26 | 23.93 | | | | extracted | A |
+| Differential peak at band 8, tail 4 (mV) | function_corners | at least 100 | 261.2 | 181.7 | 174.9 | 305.7 | extracted | A |
+| Lowest frequency of the trimmed band, vtune 0.2 V (GHz) | tuning_low | at most 23.8 | 23.755 | 23.726 | 23.736 | 23.640 | extracted | A |
+| Highest frequency of the trimmed band, vtune 1.3 V (GHz) | tuning_high | at least 24.5 | 24.623 | 24.627 | 24.527 | 24.568 | extracted | A |
+| Overlap of adjacent bands (% of a band step) | band_overlap | at least 25 | 565 | 501 | 487 | 687 | extracted | A |
+| Negative conductance over tank conductance | conductance_ratio | at least 2 | 1.958 | 2.705 | 1.917 | 1.898 | extracted, .ac | A |
+| Negative conductance over tank conductance, model | | | 2.054 | 2.962 | 1.974 | 2.056 | model | C |
+| Unstable common-mode resonances | common_mode_stability | 0 | 0 | 0 | 0 | 0 | extracted, .ac | A |
+| Start-up to 90% of final amplitude after en (ns) | startup_time | at most 10 | 4.47 | 7.01 | 5.83 | 3.21 | extracted | A |
+| Peak VCE of any npn13G2 at 1.57 V, vdig 1.26 V (V) | vce_peak | at most 1.5 | 1.296 | 1.293 | 1.254 | 1.341 | extracted | A, fast_cold B |
+| Peak voltage of any lv MOS terminal pair at 1.57 V, vdig 1.26 V (V) | mos_peak | at most 1.3 | 1.291 | 1.295 | 1.292 | 1.292 | extracted | A, fast_cold B |
+| Output peak into 50 ohm (mV) | output_corners | 250 to 400 | 304.3 | 272.3 | 290.7 | 292.7 | extracted | A |
+| Output peak into 50 ohm, 30 mismatch samples at typical (mV) | output_mismatch | 250 to 400 | 278.5 to 324.1 | | | | extracted | A |
+| Distance of the trimmed output from 315 mV (tail steps) | trim_landing | at most 0.5 | 0.36 | 1.67 | 0.92 | 0.77 | extracted | A |
+| Supply current at tail code 7 (mA) | supply_current | at most 26 | 23.81 | | | | extracted | B |
+| Model frequency error against the transient (%) | model_agreement | at most 3 | 0.59 | 0.21 | 0.27 | 1.05 | model against extracted | A |
+| Reference current after the vcc ramp over its operating point | reference_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | extracted | A |
+| Peak VCE in the vcc-first sequence (V) | sequence_vce_peak | at most 1.5 | | | | 1.299 | extracted | A |
+| Peak lv MOS pair in the vcc-first sequence (V) | sequence_mos_peak | at most 1.3 | | | | 1.268 | extracted | A |
+| Amplitude change over the last 2 ns of the sequence (%) | sequence_settled | at most 1 | | | | 0.005 | extracted | A |
+| Phase noise at 1 MHz offset, Leeson estimate (dBc/Hz) | phase_noise (stretch) | at most -90 | -102.57 | -104.05 | -100.62 | -103.80 | extracted, .noise | B |
+| Lowest KVCO over the band mean, central 80% of vtune | kvco_low (stretch) | at least 0.5 | 0.936 | 0.89 | | | extracted | A |
+| Highest KVCO over the band mean, central 80% of vtune | kvco_high (stretch) | at most 1.5 | 1.221 | 1.263 | | | extracted | A |
+
+The runs are:
+
+- A, the run of `.ci/run` on a clean clone of revision 902d10e, the last whole sign-off of this design, whose stress run at fast_cold gave no figure and which had not reached kvco and the sequence rows when its figures were taken; there the figures come from single benches of the same design (kvco at typical and slow_cold, and the sequence rows at fast_cold);
+- B, single benches (`signoff sim`) of 2026-12-25 on revision cc463e7, which differs from A only in the solver setting, whose frequency agreed to ten digits;
+- C, `make records` (tools/model_records.py) of 2026-12-25.
+
+The rows conductance_ratio and trim_landing are not met at every corner, as the open items below say. trim_landing, common_mode_stability and the reference and sequence rows are the project's own. The phase noise is a Leeson estimate from .noise and the tank Q, not a periodic noise analysis.
+
+## Curves
+
+![Output peak against tail code](output_peak.png)
+
+The output peak at each tail code for the tt, ss and ff processes at their trimmed bands, 27 C and 1.5 V, comes from the output table that the trim uses (tools/output_table.py on the extracted core, 2026-12-25). The trim picks the code nearest 315 mV on a log scale.
+
+![Phase noise](phase_noise.png)
+
+The phase noise is a Leeson estimate from the .noise density of the loaded core at its bias point and the tank's capacitance and swing, not a periodic noise analysis, which ngspice does not have. It has no flicker term, so it falls 20 dB a decade from its 1 MHz figure. The curves come from the noise bench at each corner with the trimmed codes (doc/results/noise.txt, signoff sim on the extracted core, 2026-12-25).
+
+![Model tuning and KVCO](model_kvco.png)
+
+The tuning curves and the KVCO of every band at every corner, each at its trimmed tail code, come from the model (doc/results/model_kvco.txt, `make records`, 2026-12-25). Its parameters are fitted from block simulations with the extracted core at that corner, and its range reads 7 to 10% wider than the transistor transient, so the tuning rows above are the transistors' figures. The transistor sweep of every band at 12 vtune points is in doc/results/sweep.txt (`make sweep`).
+
+![Model negative conductance](model_conductance.png)
+
+The model's negative conductance against tail code at each corner's trimmed band (doc/results/model_conductance.txt, `make records`) reads 3 to 10% above the conductance bench at the trimmed codes, because the bench counts the idle stage's passive loss as tank.
+
+## Trim procedure
+
+The macro is trimmed once in production at 27 C, vcc 1.5 V and vdig 1.2 V, and the codes are held over temperature and supply. The tester does the following.
+
+1. Apply the supplies, set en high, tail code 4 and vtune 0.75 V.
+2. Read the output frequency at band 0 and at band 15.
+3. Compute the band as in elvnr/trim.py: 1/f^2 is linear in the band code, so the two readings fix the line, and the band whose predicted frequency lies nearest 24.2 GHz is picked (the lower code on a tie).
+4. Set that band, read det minus det_ref at tail code 4, and convert it to an output peak with the detector table (elvnr/detector_table.py).
+5. Predict the peak of every tail code from the output table (elvnr/output_table.py), interpolating on log scales between the process curves that bracket the reading, and pick the tail code whose predicted peak lies nearest 315 mV on a log scale.
+
+The trim refuses a detector reading outside the detector table and a peak outside the output table. Step 3 can be run on chip instead, by the band-search logic below.
+
+## Band-search logic
+
+A frequency counter and a successive-approximation state machine in SystemVerilog (rtl/, doc/logic.md) set band[3:0] from outside the macro. The counter counts the VCO divided by 256 in a prescaler outside the macro over 1024 cycles of a 40 MHz reference, so 24.2 GHz reads 2420 counts and one count is about 10 MHz at the VCO. The search holds vtune at its middle through vtune_hold, tries band bits 3 to 0, and keeps the code whose count lies nearest the target, with the lower code on a tie, which is the rule of step 3.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk_ref | input | 1 | reference clock, 40 MHz |
+| rst_n | input | 1 | asynchronous reset, active low |
+| clk_div | input | 1 | VCO divided by 256, asynchronous to clk_ref, up to 125 MHz |
+| start | input | 1 | a rising edge starts a search, or restarts one that runs |
+| target | input | 12 | target count of one window (2420 for 24.2 GHz) |
+| tolerance | input | 8 | largest distance of the picked count from target for a search that passes |
+| band | output | 4 | band code to the macro, held until the next start; 8 after reset |
+| vtune_hold | output | 1 | high while a search runs, to hold vtune at 0.75 V |
+| busy | output | 1 | search running |
+| done | output | 1 | search finished, held until the next start |
+| fail | output | 1 | valid with done: the picked count lies more than tolerance from target, or clk_div is absent |
+| count | output | 12 | count of the last window |
+
+A search takes five windows, or six when the target lies above the count of band 1, each of 16 settling and 1024 counting reference cycles: 5207 reference cycles (130.2 us at 40 MHz), or 6248 (156.2 us).
+
+The logic goes through the kit's stock OpenROAD flow (doc/flow.md) with clk_ref at 25 ns and clk_div at 8 ns in asynchronous groups, the Gray-count crossing bounded at 8 ns, and a 5% derate. The flow run of 2026-12-25 (bench flow, `signoff sim`, 2 cores, 2 min 43 s) gave the following.
+
+| Item | slow | fast |
+|---|---|---|
+| Liberty | sg13g2_stdcell_slow_1p08V_125C | sg13g2_stdcell_fast_1p32V_m40C |
+| worst setup slack (ns) | 5.2018 | 6.8419 |
+| worst hold slack (ns) | 0.2520 | 0.1036 |
+
+| Item | Value |
+|---|---|
+| die | 255.88 um by 255.88 um |
+| cells (without fill) | 1,449, of which 164 registers |
+| cell area | 21,007 um2, 43.5% of the core |
+| routing and antenna violations | 0 |
+
+## Layout
+
+elvnr_core is 153.0 um wide and 252.5 um tall (38,632 um2), drawn by layout/elvnr_core.py from the kit's PCells and mirrored about its vertical centre line (doc/layout.md). The coil pins bp, bn and ct leave on TopMetal2 at the top edge, vtune on Metal1 at the top edge, the control inputs on Metal3 at the left edge, and the supplies at the bottom ends of their Metal2 lines. DRC in the kit's KLayout deck shows no error, and LVS matches the schematics (signoff/elvnr_core.toml).
+
+![Drawn core](layout.png)
+
+## Open items
+
+The following stand in signoff/pending and are printed by every sign-off run.
+
+| Item | State |
+|---|---|
+| conductance_ratio | 1.958 at typical, 1.917 at slow_hot and 1.898 at fast_cold against at least 2 (2.705 at slow_cold). The coil had to come down to 72.9 pH for the drawn core's wiring capacitance, about 88 fF a base, and its loss rose as 1/L while the stage's negative conductance saturates near -17 mS. Three attempts are recorded in doc/failures/extracted-conductance.md. The core still starts within 7.01 ns at every corner. |
+| trim_landing | the project's own row, 0.36 tail steps at typical and 1.67, 0.92 and 0.77 at slow_cold, slow_hot and fast_cold against at most 0.5. The codes are trimmed at 27 C and held, so the output drifts with temperature and supply, and the ff part's detector reading is converted by the typical detector table. The output stays within 250 to 400 mV at every corner. |
+| planted fault tail_startup_off | the PTAT reference starts with its start-up pmos disabled, because the nx 1 to nx 8 cell's loop gain of about 8 at low current amplifies the mirror's leakage, so no start-up run in ngspice can catch this fault. |
+| own_rule_script | the specification asks for a script of the project's own that measures LU.b and the wide-line spacing rules; the kit's KLayout deck, which the sign-off runs, covers both, and no such script is written. |
+
+The band-search block has no LVS, because the flow's `make lvs` does not run on this installation, and its minimal KLayout deck reports the 15 chip-level density rules, since the block carries no fill.
