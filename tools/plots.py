@@ -1,4 +1,4 @@
-"""Tuning curves of every band at typical, from the recorded sweep (make sweep), to doc/tuning.png."""
+"""Tuning curves of every band at every corner, from the recorded sweep (make sweep), to doc/tuning.png."""
 
 import argparse
 import sys
@@ -36,19 +36,22 @@ def read_sweep(path, corner):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--sweep", default="doc/results/sweep.txt")
-    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--corners", nargs="+", default=["typical", "slow_cold", "slow_hot", "fast_cold"])
     parser.add_argument("--output", default="doc/tuning.png")
     arguments = parser.parse_args()
 
-    vtune, curves = read_sweep(ROOT / arguments.sweep, arguments.corner)
-    figure, axes = pyplot.subplots(figsize=(5.5, 4), dpi=100)
-    for band, frequencies in sorted(curves.items()):
-        axes.plot(vtune, frequencies, color="tab:blue" if band % 2 else "tab:orange", linewidth=1)
-    axes.axhspan(23.8, 24.5, color="0.9", zorder=0)
-    axes.set_xlabel("vtune (V)")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"Tuning of bands 0 to 15, tail 4, {arguments.corner}, schematic")
-    axes.grid(linewidth=0.3)
+    figure, panels = pyplot.subplots(1, len(arguments.corners), figsize=(2.6 * len(arguments.corners), 3.6), dpi=100, sharey=True)
+    panels = panels if len(arguments.corners) > 1 else [panels]
+    for axes, corner in zip(panels, arguments.corners):
+        vtune, curves = read_sweep(ROOT / arguments.sweep, corner)
+        for band, frequencies in sorted(curves.items()):
+            axes.plot(vtune, frequencies, color="tab:blue" if band % 2 else "tab:orange", linewidth=1)
+        axes.axhspan(23.8, 24.5, color="0.9", zorder=0)
+        axes.set_xlabel("vtune (V)")
+        axes.set_title(corner, fontsize=9)
+        axes.grid(linewidth=0.3)
+    panels[0].set_ylabel("frequency (GHz)")
+    figure.suptitle("Bands 0 to 15, tail 4, extracted core", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / arguments.output)
     print(ROOT / arguments.output)

@@ -23,8 +23,8 @@ elvnr is a trimmed voltage-controlled oscillator hard macro for the 24 GHz indus
 
 | Block | Cell | Contents |
 |---|---|---|
-| Core stage | elvnr_stage | two npn13G2 (Nx=10), C1 14.3 um and Ce 15.2 um cap_cmim a side |
-| Bank | elvnr_bank | 15 binary-weighted units of 3 um cap_cmim with sg13_lv_nmos switches (w=10u, ng=4), one sg13_hv_svaricap pair |
+| Core stage | elvnr_stage | two npn13G2 (Nx=10), with C1 of 14.3 by 14.3 um and Ce of 15.2 by 15.2 um cap_cmim a side |
+| Bank | elvnr_bank | 15 binary-weighted units of two 3 by 3 um cap_cmim and an sg13_lv_nmos switch (w=10u, ng=4), and one sg13_hv_svaricap (Nx=10) ac-coupled across the bases |
 | Tail | elvnr_tail | PTAT reference (65 uA a branch at 27 C) and 3-bit DAC, 1.9 to 4.6 mA a side |
 | Coil | elvnr_coil | lumped model, 72.9 pH a side differential, Q 15 at 24 GHz (outside the drawn core) |
 | Buffer | elvnr_buffer | ac-coupled emitter followers with cross-coupled nmos sinks, output and dummy |
@@ -64,12 +64,12 @@ The sign-off corners are typical (tt, 1.5 V, 27 C, vdig 1.2 V), slow_cold (ss, 1
 
 ## Electrical characteristics
 
-Every figure is taken after the production trim at 27 C, 1.5 V and vdig 1.2 V with the corner's process, and the codes are held at the corner's own supply and temperature. The trim picked band 6 and tail code 5 at typical, band 1 and tail code 6 at both slow corners, and band 13 and tail code 5 at fast_cold. The source column says whether a figure comes from transistors with the extracted core (the coil, buffer and detector being schematics), from the schematic, or from the model, and the run column names the run (listed below the table).
+The function rows run at fixed codes (band 8, tail 4) from the en edge. Every other figure is taken after the production trim at 27 C, 1.5 V and vdig 1.2 V with the corner's process, and the codes are held at the corner's own supply and temperature. The trim picked band 6 and tail code 5 at typical, band 1 and tail code 6 at both slow corners, and band 13 and tail code 5 at fast_cold. The source column says whether a figure comes from transistors with the extracted core (the coil, buffer and detector being schematics), from the schematic, or from the model, and the run column names the run (listed below the table).
 
 | Parameter | Row | Limit | typical | slow_cold | slow_hot | fast_cold | Source | Run |
 |---|---|---|---|---|---|---|---|---|
 | Frequency at band 8, tail 4, vtune 0.75 V (GHz) | function_typical | 22.5 to 26 | 23.93 | | | | extracted | A |
-| Differential peak at band 8, tail 4 (mV) | function_corners | at least 100 | 261.2 | 181.7 | 174.9 | 305.7 | extracted | A |
+| Output peak into 50 ohm at band 8, tail 4, vtune 0.75 V (mV) | function_corners | at least 100 | 261.2 | 181.7 | 174.9 | 305.7 | extracted | A |
 | Lowest frequency of the trimmed band, vtune 0.2 V (GHz) | tuning_low | at most 23.8 | 23.755 | 23.726 | 23.736 | 23.640 | extracted | A |
 | Highest frequency of the trimmed band, vtune 1.3 V (GHz) | tuning_high | at least 24.5 | 24.623 | 24.627 | 24.527 | 24.568 | extracted | A |
 | Overlap of adjacent bands (% of a band step) | band_overlap | at least 25 | 565 | 501 | 487 | 687 | extracted | A |
