@@ -18,3 +18,5 @@ The coil takes most of the tank loss. Magic finds about 88 fF on each base and 6
 3. A larger share of the base swing across the base-emitter junction (C1 and Ce of 12.8 and 17 um, and of 12 and 18 um, on the present drawing, by editing the extracted netlist). At fixed codes the ratio fell to 1.73 and 1.64 at slow_hot (tail 5, small-signal .ac at 24.15 GHz), and the ss part then needed more than tail code 7 to reach 315 mV (307.8 mV at code 7, settled run at test conditions), so the DAC has no room for it.
 
 The ratio can only rise with less fixed capacitance on the tank, so that the coil can grow back toward the 100 to 120 pH of the plan. The largest parts are the off capacitance of the bank (about 5 fF a unit a side, 75 fF at band 0), the varactor path and the substrate capacitance of the wiring (34 fF to ground on each base). This stays open.
+
+A path that has not been run is the buffer's share. Its cross-coupled sinks give the buffer an input conductance of about -1.0 mS a side at typical, set by the 15 ohm base stoppers, and about -1.6 mS without them, which the conductance bench counts against the tank loss. Taking the stoppers out would take about 0.6 mS off a tank of 8.3 mS, enough on paper for typical (about 2.1) but not known at fast_cold, where the larger swing presses mos_peak (1.2916 V against 1.3 V), and it would need the output and detector tables made again.
