@@ -103,4 +103,4 @@ runs the unit tests and the same macro run. The macro is simulated with the draw
 
 `make records` runs the core model at every corner from block simulations of the extracted core, its frequency and KVCO over vtune and its negative conductance over the tail code, into doc/results/model_kvco.txt and model_conductance.txt with their plots, and `make bands` writes the band table of the band-search logic, benches/logic_bands.txt (doc/model.md). The run of 2026-12-25 took 4.8 minutes.
 
-`make sweep` runs every band at 12 vtune points at every corner, tail code 4, on the extracted core, into doc/results/sweep.txt, and `make plots` draws the typical curves of that file into doc/tuning.png. The committed files still come from the schematic design before the core was drawn and re-centred; the sweep was not rerun for the drawn core. Its frequency runs use the trapezoidal rule at 0.5 ps like the benches (doc/frequency-step.md). That run (2026-12-25, schematic, no failed run) took 18 minutes on 8 cores, and its least overlap of adjacent bands is 539% of a band step (slow_hot, bands 7 and 8).
+`make sweep` runs every band at 12 vtune points at every corner, tail code 4, on the extracted core, into doc/results/sweep.txt, and `make plots` draws the curves of every corner from that file into doc/tuning.png and the datasheet curves from the output table and the recorded noise runs. Its frequency runs use the trapezoidal rule at 0.5 ps like the benches (doc/frequency-step.md). The run of 2026-12-25 (revision 261abee, three workers, no failed run) took 66 minutes, and its least overlap of adjacent bands is 482% of a band step (slow_hot, bands 3 and 4).

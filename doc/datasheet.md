@@ -110,9 +110,13 @@ The output peak at each tail code for the tt, ss and ff processes at their trimm
 
 The phase noise is a Leeson estimate from the .noise density of the loaded core at its bias point and the tank's capacitance and swing, not a periodic noise analysis, which ngspice does not have. It has no flicker term, so it falls 20 dB a decade from its 1 MHz figure. The curves come from the noise bench at each corner with the trimmed codes (doc/results/noise.txt, signoff sim on the extracted core, 2026-12-25).
 
+![Tuning of every band](tuning.png)
+
+The tuning curves of every band at every corner at tail code 4 come from the transistors with the extracted core (`make sweep`, doc/results/sweep.txt, 2026-12-25, 12 vtune points a band, no failed run). Adjacent bands overlap by at least 482% of a band step (slow_hot, bands 3 and 4).
+
 ![Model tuning and KVCO](model_kvco.png)
 
-The tuning curves and the KVCO of every band at every corner, each at its trimmed tail code, come from the model (doc/results/model_kvco.txt, `make records`, 2026-12-25). Its parameters are fitted from block simulations with the extracted core at that corner, and its range reads 7 to 10% wider than the transistor transient, so the tuning rows above are the transistors' figures. The transistor sweep of every band at 12 vtune points is in doc/results/sweep.txt (`make sweep`).
+The tuning curves and the KVCO of every band at every corner, each at its trimmed tail code, come from the model (doc/results/model_kvco.txt, `make records`, 2026-12-25). Its parameters are fitted from block simulations with the extracted core at that corner, and its range reads 7 to 10% wider than the transistor transient, so the tuning rows above are the transistors' figures.
 
 ![Model negative conductance](model_conductance.png)
 
