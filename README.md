@@ -23,41 +23,43 @@ elvnr is a trimmed voltage-controlled oscillator for the 24 GHz industrial radar
 
 The rows of signoff/elvnr.toml are simulated with the drawn core: elvnr_core is a leaf cell with its layout, and the macro runs on its extracted netlist (Magic's wiring capacitance, the varactor and the series resistance of the tank wiring, `make extract`). The coil, buffer and detector are schematics. The corners are typical (tt, 1.5 V, 27 C, vdig 1.2 V), slow_cold (ss, 1.43 V, -40 C, vdig 1.14 V), slow_hot (ss, 1.43 V, 105 C) and fast_cold (ff, 1.57 V, -40 C, vdig 1.26 V), with resistors, capacitors and HBTs at their matching corners. The stress rows run every corner at vcc 1.57 V and vdig 1.26 V. Rows that need codes run the production trim at 27 C, 1.5 V and vdig 1.2 V with the corner's process and hold those codes; it picked band 6 and tail code 5 at typical, band 1 and tail code 6 at both slow corners, and band 13 and tail code 5 at fast_cold.
 
-The figures below come from runs of 2026-12-25 on the extracted core, each marked by the run that made it:
+Every figure below comes from one run of `.ci/run` on a clean clone of revision d8bd220 (2026-12-25, empty HOME), which took 50 minutes on 8 cores and ended SIGNOFF PASS for signoff/elvnr_core.toml and SIGNOFF OPEN for signoff/elvnr.toml, every failure being on the pending list. The analog rows come from the extracted core, the logic rows from the RTL in Icarus, and the flow rows from the routed block of the band-search logic.
 
-- (CI) the run of `.ci/run` on a clean clone of revision 902d10e; its stress run at fast_cold passed the bench's former per-run limit of 900 s on the loaded machine and gave no figure, and it had not finished kvco, noise, supply, the reference at fast_cold and the faults when these lines were written;
-- (a) single benches, one corner each, after the last design change (coil of 72.9 pH, trim target 24.2 GHz, en on its own track);
-- (b) the same, with the 73.1 pH coil and the trim target of 24.15 GHz, and for stress with the en track already changed;
-- (c) a whole `signoff run signoff/elvnr.toml` in the working tree with the 73.1 pH coil and the earlier en track, stopped before kvco, noise, supply, reference and the faults had run.
+| Row | Limit | typical | slow_cold | slow_hot | fast_cold | Status |
+|---|---|---|---|---|---|---|
+| function_typical (GHz) | 22.5 to 26 | 23.932 |  |  |  | met |
+| function_corners (mV) | at least 100 | 261.2 | 181.7 | 174.9 | 305.7 | met |
+| tuning_low (GHz) | at most 23.8 | 23.755 | 23.726 | 23.736 | 23.640 | met |
+| tuning_high (GHz) | at least 24.5 | 24.623 | 24.627 | 24.527 | 24.568 | met |
+| band_overlap (%) | at least 25 | 565 | 501 | 487 | 687 | met |
+| conductance_ratio | at least 2 | 1.958 | 2.705 | 1.917 | 1.898 | open at typical, slow_hot and fast_cold |
+| common_mode_stability | 0 unstable resonances | 0 | 0 | 0 | 0 | met |
+| startup_time (ns) | at most 10 | 4.47 | 7.01 | 5.83 | 3.21 | met |
+| vce_peak at 1.57 V, vdig 1.26 V (V) | at most 1.5 | 1.296 | 1.293 | 1.254 | 1.341 | met |
+| mos_peak at 1.57 V, vdig 1.26 V (V) | at most 1.3 | 1.2911 | 1.2954 | 1.2916 | 1.2916 | met |
+| output_corners (mV) | 250 to 400 | 304.3 | 272.3 | 290.7 | 292.7 | met |
+| output_mismatch (mV), 30 samples | 250 to 400 | 278.5 to 324.1 | | | | met |
+| trim_landing (tail steps) | at most 0.5 | 0.36 | 1.67 | 0.92 | 0.77 | open at slow_cold, slow_hot and fast_cold |
+| supply_current (mA) | at most 26 | 23.81 |  |  |  | met |
+| model_agreement (%) | at most 3 | 0.59 | 0.21 | 0.27 | 1.05 | met |
+| reference_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | met |
+| sequence_vce_peak (V) | at most 1.5 |  |  |  | 1.299 | met |
+| sequence_mos_peak (V) | at most 1.3 |  |  |  | 1.268 | met |
+| sequence_settled (%) | at most 1 |  |  |  | 0.005 | met |
+| phase_noise, stretch (dBc/Hz) | at most -90 | -102.57 | -104.05 | -100.62 | -103.80 | met |
+| kvco_low, stretch | at least 0.5 | 0.938 | 0.890 | 0.932 | 0.908 | met |
+| kvco_high, stretch | at most 1.5 | 1.222 | 1.263 | 1.204 | 1.240 | met |
+| logic_bench (failed checks) | 0 | 0 |  |  |  | met |
+| logic_reset (unknown outputs) | 0 | 0 |  |  |  | met |
+| flow_violations | 0 | 0 |  |  |  | met |
+| flow_slack_slow (ns) | at least 0 | 0.252 |  |  |  | met |
+| flow_slack_fast (ns) | at least 0 | 0.1036 |  |  |  | met |
 
-| Row | Limit | typical | slow_cold | slow_hot | fast_cold | Run | Status |
-|---|---|---|---|---|---|---|---|
-| function_typical (GHz) | 22.5 to 26 | 23.93 |  |  |  | CI | met |
-| function_corners (mV) | at least 100 | 261.2 | 181.7 | 174.9 | 305.7 | CI | met |
-| tuning_low (GHz) | at most 23.8 | 23.755 | 23.726 | 23.736 | 23.640 | CI | met |
-| tuning_high (GHz) | at least 24.5 | 24.623 | 24.627 | 24.527 | 24.568 | CI | met |
-| band_overlap (%) | at least 25 | 565 | 501 | 487 | 687 | CI | met |
-| conductance_ratio | at least 2 | 1.958 | 2.705 | 1.917 | 1.898 | CI | open at typical, slow_hot and fast_cold |
-| common_mode_stability | 0 unstable resonances | 0 | 0 | 0 | 0 | CI | met |
-| startup_time (ns) | at most 10 | 4.47 | 7.01 | 5.83 | 3.21 | CI | met |
-| vce_peak at 1.57 V, vdig 1.26 V (V) | at most 1.5 | 1.296 | 1.293 | 1.254 | 1.341 | CI (fast_cold b) | met |
-| mos_peak at 1.57 V, vdig 1.26 V (V) | at most 1.3 | 1.291 | 1.295 | 1.292 | 1.292 | CI (fast_cold b) | met |
-| output_corners (mV) | 250 to 400 | 304.3 | 272.3 | 290.7 | 292.7 | CI | met |
-| output_mismatch (mV), 30 samples | 250 to 400 | 278.5 to 324.1 | | | | CI | met |
-| trim_landing (tail steps) | at most 0.5 | 0.36 | 1.67 | 0.92 | 0.77 | CI | open at slow_cold, slow_hot and fast_cold |
-| supply_current (mA) | at most 26 | 23.83 |  |  |  | b | met |
-| model_agreement (%) | at most 3 | 0.59 | 0.21 | 0.27 | 1.05 | CI | met |
-| reference_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | CI (fast_cold b) | met |
-| sequence_vce_peak (V) | at most 1.5 |  |  |  | 1.299 | b | met |
-| sequence_mos_peak (V) | at most 1.3 |  |  |  | 1.268 | b | met |
-| sequence_settled (%) | at most 1 |  |  |  | 0.005 | b | met |
-| phase_noise, stretch (dBc/Hz) | at most -90 | -102.6 |  |  |  | b | met where run |
-| kvco_low, stretch | at least 0.5 | 0.936 |  |  |  | b | met where run |
-| kvco_high, stretch | at most 1.5 | 1.221 |  |  |  | b | met where run |
+Every row that is open stands in signoff/pending with its reason. The conductance ratio on the extracted core is short because the coil had to come down to 72.9 pH for the drawn core's wiring capacitance (doc/failures/extracted-conductance.md). Of the five planted faults of signoff/elvnr.toml, four are caught in that run (coil_coupling_sign and coil_inductance_digit by function_typical, model_bias_point_frequency by model_agreement, logic_tie_upper by logic_bench). tail_startup_off is not, because the PTAT reference starts from leakage without its start-up circuit (doc/design_review.rst), and it is listed. The phase noise is a Leeson estimate from .noise at the bias point and the loaded tank Q, not a periodic noise analysis. trim_landing, common_mode_stability and the reference and sequence rows are the project's own. Frequency runs integrate by the trapezoidal rule at 0.5 ps (doc/frequency-step.md), and every run uses the KLU solver but the .noise run, which ngspice only runs with its sparse solver.
 
-Every row that is open stands in signoff/pending with its reason. The planted model fault was applied by hand at typical and moved model_agreement to 4.598%. The planted fault tail_startup_off is not caught on the extracted core and is listed (doc/design_review.rst). The conductance ratio on the extracted core is short because the coil had to come down to 72.9 pH for the drawn core's wiring capacitance (doc/failures/extracted-conductance.md). The phase noise is a Leeson estimate from .noise at the bias point and the loaded tank Q, not a periodic noise analysis. trim_landing, common_mode_stability and the reference and sequence rows are the project's own. Frequency runs integrate by the trapezoidal rule at 0.5 ps (doc/frequency-step.md).
+The benches took about these wall times in that run, all corners of a bench at once and beside the others: kvco 16 minutes, output with its 30 samples 15, stress 13, tuning 13, reference 6, flow 5, model 4, noise 4, startup 3, conductance 2, function and supply 1, logic under a minute. The spec group took 41 minutes and the faults 8.
 
-The drawn core is judged by signoff/elvnr_core.toml: DRC shows no error in the kit's KLayout deck, LVS matches, the project's extracted netlist passes pex, the own row core_tail_match finds the tail current of the extracted core within 0.002% of the schematic at every corner, and the planted layout fault layout_leg_via_open is refused by the extraction (SIGNOFF PASS, in the CI run of 2026-12-25). The cell is 153.0 by 252.5 um.
+The drawn core is judged by signoff/elvnr_core.toml: DRC shows no error in the kit's KLayout deck, LVS matches, the project's extracted netlist passes pex, the own row core_tail_match finds the tail current of the extracted core within 0.001% of the schematic at every corner, and the planted layout fault layout_leg_via_open is refused by the extraction (SIGNOFF PASS in the same run). The cell is 153.0 by 252.5 um. The datasheet is doc/datasheet.md.
 
 ## Pins
 

@@ -64,39 +64,35 @@ The sign-off corners are typical (tt, 1.5 V, 27 C, vdig 1.2 V), slow_cold (ss, 1
 
 ## Electrical characteristics
 
-The function rows run at fixed codes (band 8, tail 4) from the en edge. Every other figure is taken after the production trim at 27 C, 1.5 V and vdig 1.2 V with the corner's process, and the codes are held at the corner's own supply and temperature. The trim picked band 6 and tail code 5 at typical, band 1 and tail code 6 at both slow corners, and band 13 and tail code 5 at fast_cold. The source column says whether a figure comes from transistors with the extracted core (the coil, buffer and detector being schematics), from the schematic, or from the model, and the run column names the run (listed below the table).
+The function rows run at fixed codes (band 8, tail 4) from the en edge. Every other figure is taken after the production trim at 27 C, 1.5 V and vdig 1.2 V with the corner's process, and the codes are held at the corner's own supply and temperature. The trim picked band 6 and tail code 5 at typical, band 1 and tail code 6 at both slow corners, and band 13 and tail code 5 at fast_cold. The source column says whether a figure comes from transistors with the extracted core (the coil, buffer and detector being schematics) or from the model, and the runs are named below the table.
 
-| Parameter | Row | Limit | typical | slow_cold | slow_hot | fast_cold | Source | Run |
-|---|---|---|---|---|---|---|---|---|
-| Frequency at band 8, tail 4, vtune 0.75 V (GHz) | function_typical | 22.5 to 26 | 23.93 | | | | extracted | A |
-| Output peak into 50 ohm at band 8, tail 4, vtune 0.75 V (mV) | function_corners | at least 100 | 261.2 | 181.7 | 174.9 | 305.7 | extracted | A |
-| Lowest frequency of the trimmed band, vtune 0.2 V (GHz) | tuning_low | at most 23.8 | 23.755 | 23.726 | 23.736 | 23.640 | extracted | A |
-| Highest frequency of the trimmed band, vtune 1.3 V (GHz) | tuning_high | at least 24.5 | 24.623 | 24.627 | 24.527 | 24.568 | extracted | A |
-| Overlap of adjacent bands (% of a band step) | band_overlap | at least 25 | 565 | 501 | 487 | 687 | extracted | A |
-| Negative conductance over tank conductance | conductance_ratio | at least 2 | 1.958 | 2.705 | 1.917 | 1.898 | extracted, .ac | A |
-| Negative conductance over tank conductance, model | | | 2.054 | 2.962 | 1.974 | 2.056 | model | C |
-| Unstable common-mode resonances | common_mode_stability | 0 | 0 | 0 | 0 | 0 | extracted, .ac | A |
-| Start-up to 90% of final amplitude after en (ns) | startup_time | at most 10 | 4.47 | 7.01 | 5.83 | 3.21 | extracted | A |
-| Peak VCE of any npn13G2 at 1.57 V, vdig 1.26 V (V) | vce_peak | at most 1.5 | 1.296 | 1.293 | 1.254 | 1.341 | extracted | A, fast_cold B |
-| Peak voltage of any lv MOS terminal pair at 1.57 V, vdig 1.26 V (V) | mos_peak | at most 1.3 | 1.291 | 1.295 | 1.292 | 1.292 | extracted | A, fast_cold B |
-| Output peak into 50 ohm (mV) | output_corners | 250 to 400 | 304.3 | 272.3 | 290.7 | 292.7 | extracted | A |
-| Output peak into 50 ohm, 30 mismatch samples at typical (mV) | output_mismatch | 250 to 400 | 278.5 to 324.1 | | | | extracted | A |
-| Distance of the trimmed output from 315 mV (tail steps) | trim_landing | at most 0.5 | 0.36 | 1.67 | 0.92 | 0.77 | extracted | A |
-| Supply current at tail code 7 (mA) | supply_current | at most 26 | 23.81 | | | | extracted | B |
-| Model frequency error against the transient (%) | model_agreement | at most 3 | 0.59 | 0.21 | 0.27 | 1.05 | model against extracted | A |
-| Reference current after the vcc ramp over its operating point | reference_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | extracted | A |
-| Peak VCE in the vcc-first sequence (V) | sequence_vce_peak | at most 1.5 | | | | 1.299 | extracted | A |
-| Peak lv MOS pair in the vcc-first sequence (V) | sequence_mos_peak | at most 1.3 | | | | 1.268 | extracted | A |
-| Amplitude change over the last 2 ns of the sequence (%) | sequence_settled | at most 1 | | | | 0.005 | extracted | A |
-| Phase noise at 1 MHz offset, Leeson estimate (dBc/Hz) | phase_noise (stretch) | at most -90 | -102.57 | -104.05 | -100.62 | -103.80 | extracted, .noise | B |
-| Lowest KVCO over the band mean, central 80% of vtune | kvco_low (stretch) | at least 0.5 | 0.936 | 0.89 | | | extracted | A |
-| Highest KVCO over the band mean, central 80% of vtune | kvco_high (stretch) | at most 1.5 | 1.221 | 1.263 | | | extracted | A |
+| Parameter | Row | Limit | typical | slow_cold | slow_hot | fast_cold | Source |
+|---|---|---|---|---|---|---|---|
+| Frequency at band 8, tail 4, vtune 0.75 V (GHz) | function_typical | 22.5 to 26 | 23.932 | | | | extracted |
+| Output peak into 50 ohm at band 8, tail 4, vtune 0.75 V (mV) | function_corners | at least 100 | 261.2 | 181.7 | 174.9 | 305.7 | extracted |
+| Lowest frequency of the trimmed band, vtune 0.2 V (GHz) | tuning_low | at most 23.8 | 23.755 | 23.726 | 23.736 | 23.640 | extracted |
+| Highest frequency of the trimmed band, vtune 1.3 V (GHz) | tuning_high | at least 24.5 | 24.623 | 24.627 | 24.527 | 24.568 | extracted |
+| Overlap of adjacent bands (% of a band step) | band_overlap | at least 25 | 565 | 501 | 487 | 687 | extracted |
+| Negative conductance over tank conductance | conductance_ratio | at least 2 | 1.958 | 2.705 | 1.917 | 1.898 | extracted, .ac |
+| Negative conductance over tank conductance, model | | | 2.054 | 2.962 | 1.974 | 2.056 | model |
+| Unstable common-mode resonances | common_mode_stability | 0 | 0 | 0 | 0 | 0 | extracted, .ac |
+| Start-up to 90% of final amplitude after en (ns) | startup_time | at most 10 | 4.47 | 7.01 | 5.83 | 3.21 | extracted |
+| Peak VCE of any npn13G2 at 1.57 V, vdig 1.26 V (V) | vce_peak | at most 1.5 | 1.296 | 1.293 | 1.254 | 1.341 | extracted |
+| Peak voltage of any lv MOS terminal pair at 1.57 V, vdig 1.26 V (V) | mos_peak | at most 1.3 | 1.2911 | 1.2954 | 1.2916 | 1.2916 | extracted |
+| Output peak into 50 ohm (mV) | output_corners | 250 to 400 | 304.3 | 272.3 | 290.7 | 292.7 | extracted |
+| Output peak into 50 ohm, 30 mismatch samples at typical (mV) | output_mismatch | 250 to 400 | 278.5 to 324.1 | | | | extracted |
+| Distance of the trimmed output from 315 mV (tail steps) | trim_landing | at most 0.5 | 0.36 | 1.67 | 0.92 | 0.77 | extracted |
+| Supply current at tail code 7 (mA) | supply_current | at most 26 | 23.81 | | | | extracted |
+| Model frequency error against the transient (%) | model_agreement | at most 3 | 0.59 | 0.21 | 0.27 | 1.05 | model against extracted |
+| Reference current after the vcc ramp over its operating point | reference_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | extracted |
+| Peak VCE in the vcc-first sequence (V) | sequence_vce_peak | at most 1.5 | | | | 1.299 | extracted |
+| Peak lv MOS pair in the vcc-first sequence (V) | sequence_mos_peak | at most 1.3 | | | | 1.268 | extracted |
+| Amplitude change over the last 2 ns of the sequence (%) | sequence_settled | at most 1 | | | | 0.005 | extracted |
+| Phase noise at 1 MHz offset, Leeson estimate (dBc/Hz) | phase_noise (stretch) | at most -90 | -102.57 | -104.05 | -100.62 | -103.80 | extracted, .noise |
+| Lowest KVCO over the band mean, central 80% of vtune | kvco_low (stretch) | at least 0.5 | 0.938 | 0.890 | 0.932 | 0.908 | extracted |
+| Highest KVCO over the band mean, central 80% of vtune | kvco_high (stretch) | at most 1.5 | 1.222 | 1.263 | 1.204 | 1.240 | extracted |
 
-The runs are:
-
-- A, the run of `.ci/run` on a clean clone of revision 902d10e, the last whole sign-off of this design, whose stress run at fast_cold gave no figure and which had not reached kvco and the sequence rows when its figures were taken; there the figures come from single benches of the same design (kvco at typical and slow_cold, and the sequence rows at fast_cold);
-- B, single benches (`signoff sim`) of 2026-12-25 on revision cc463e7, which differs from A only in the solver setting, whose frequency agreed to ten digits;
-- C, `make records` (tools/model_records.py) of 2026-12-25.
+Every figure but the model's conductance comes from one run of `.ci/run` on a clean clone of revision d8bd220 (2026-12-25), the sign-off of this design. The model's conductance comes from `make records` (tools/model_records.py, 2026-12-25).
 
 The rows conductance_ratio and trim_landing are not met at every corner, as the open items below say. trim_landing, common_mode_stability and the reference and sequence rows are the project's own. The phase noise is a Leeson estimate from .noise and the tank Q, not a periodic noise analysis.
 
@@ -155,7 +151,7 @@ A frequency counter and a successive-approximation state machine in SystemVerilo
 
 A search takes five windows, or six when the target lies above the count of band 1, each of 16 settling and 1024 counting reference cycles: 5207 reference cycles (130.2 us at 40 MHz), or 6248 (156.2 us).
 
-The logic goes through the kit's stock OpenROAD flow (doc/flow.md) with clk_ref at 25 ns and clk_div at 8 ns in asynchronous groups, the Gray-count crossing bounded at 8 ns, and a 5% derate. The flow run of 2026-12-25 (bench flow, `signoff sim`, 2 cores, 2 min 43 s) gave the following.
+The logic goes through the kit's stock OpenROAD flow (doc/flow.md) with clk_ref at 25 ns and clk_div at 8 ns in asynchronous groups, the Gray-count crossing bounded at 8 ns, and a 5% derate. The flow run of 2026-12-25 (bench flow, `signoff sim`, 2 cores, 2 min 43 s) gave the following, and the sign-off run of revision d8bd220 gave the same slack and no violation.
 
 | Item | slow | fast |
 |---|---|---|
