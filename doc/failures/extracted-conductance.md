@@ -19,4 +19,4 @@ The coil takes most of the tank loss. Magic finds about 88 fF on each base and 6
 
 The ratio can only rise with less fixed capacitance on the tank, so that the coil can grow back toward the 100 to 120 pH of the plan. The largest parts are the off capacitance of the bank (about 5 fF a unit a side, 75 fF at band 0), the varactor path and the substrate capacitance of the wiring (34 fF to ground on each base). This stays open.
 
-A path that has not been run is the buffer's share. Its cross-coupled sinks give the buffer an input conductance of about -1.0 mS a side at typical, set by the 15 ohm base stoppers, and about -1.6 mS without them, which the conductance bench counts against the tank loss. Taking the stoppers out would take about 0.6 mS off a tank of 8.3 mS, enough on paper for typical (about 2.1) but not known at fast_cold, where the larger swing presses mos_peak (1.2916 V against 1.3 V), and it would need the output and detector tables made again.
+4. The buffer's share. Its cross-coupled sinks give the buffer a negative input conductance, set by the 15 ohm base stoppers, which the conductance bench counts against the tank loss. With the stoppers widened to 3 ohm (rppd w=40u l=0.2u, in a copy of the tree) the conductance bench read 1.979 at typical (band 6, tail 5), 1.996 at slow_hot (band 0, tail 5) and 1.959 at fast_cold (band 12, tail 5) (2026-12-25, extracted core, with the trim on the unchanged output table), against 1.958, 1.917 and 1.898. The tank loss fell by only about 0.1 to 0.2 mS, so this does not close the row either, and it was not kept.
