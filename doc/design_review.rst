@@ -133,7 +133,7 @@ These were found when the macro's rows moved onto the extracted core. Each names
      - reference bench at every corner; planted fault tail_startup_off
    * - The conductance ratio on the extracted core is below 2 at typical, slow_hot and fast_cold, because the coil had to shrink to 72.9 pH and its loss rose as 1/L.
      - misses conductance_ratio
-     - None yet after three attempts (doc/failures/extracted-conductance.md). Less fixed capacitance on the tank would let the coil grow.
+     - None yet after four attempts (doc/failures/extracted-conductance.md). Less fixed capacitance on the tank would let the coil grow.
      - conductance bench at every corner, listed in signoff/pending
 
 Faults found with the model, the logic and the flow

@@ -16,7 +16,6 @@ The coil takes most of the tank loss. Magic finds about 88 fF on each base and 6
 1. Coil alone. 49 pH halves with the first bank and stage: ratio 1.39 to 1.50 at slow_hot (conductance bench by hand, extracted layout before the spine was widened), and the trim ran out of tail codes because the swing fell with the tank resistance.
 2. Wiring, caps, units and current together (the present design): the spine and emitter wiring three times lower in resistance (idle core at slow_hot, band 0, from 3.05 to 1.98 mS), C1 and Ce a fifth smaller, 3 um bank units, 30% more tail current and a 73.1 pH coil. This gives the figures above.
 3. A larger share of the base swing across the base-emitter junction (C1 and Ce of 12.8 and 17 um, and of 12 and 18 um, on the present drawing, by editing the extracted netlist). At fixed codes the ratio fell to 1.73 and 1.64 at slow_hot (tail 5, small-signal .ac at 24.15 GHz), and the ss part then needed more than tail code 7 to reach 315 mV (307.8 mV at code 7, settled run at test conditions), so the DAC has no room for it.
-
 4. The buffer's share. Its cross-coupled sinks give the buffer a negative input conductance, set by the 15 ohm base stoppers, which the conductance bench counts against the tank loss. With the stoppers widened to 3 ohm (rppd w=40u l=0.2u, in a copy of the tree) the conductance bench read 1.979 at typical (band 6, tail 5), 1.996 at slow_hot (band 0, tail 5) and 1.959 at fast_cold (band 12, tail 5) (2026-12-25, extracted core, with the trim on the unchanged output table), against 1.958, 1.917 and 1.898. The tank loss fell by only about 0.1 to 0.2 mS, so this does not close the row either, and it was not kept.
 
 The ratio can only rise with less fixed capacitance on the tank, so that the coil can grow back toward the 100 to 120 pH of the plan. The largest parts are the off capacitance of the bank (about 5 fF a unit a side, 75 fF at band 0), the varactor path and the substrate capacitance of the wiring (34 fF to ground on each base). This stays open.
