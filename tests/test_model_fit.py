@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from elvnr import measure, model, model_fit
+from test_model import STAGE, tank_for
 
 CASES = Path(__file__).resolve().parent / "cases"
 VTUNE = np.linspace(0.2, 1.3, 50)
@@ -68,17 +69,6 @@ def test_gneg_ratio_rejects_bad_input(stage, tank):
 
 
 # the model's conductance at its own frequency
-
-STAGE = {"rb": 8.0, "cje": 60e-15, "tf": 0.4e-12, "gm": 0.106, "ro": 2e3, "c1": 380e-15, "ce": 450e-15, "cmu": 8e-15}
-
-
-def tank_for(stage, frequency, gm, inductance=110e-12, quality=15.0):
-    omega = 2 * math.pi * frequency
-    resistance = omega * inductance / quality
-    core = model.core_admittance(omega, stage, gm)
-    coil = 1 / (resistance + 1j * omega * inductance)
-    return {"L": inductance, "R": resistance, "G": -(core + coil).real, "C": -(core + coil).imag / omega}
-
 
 def test_model_conductance_at_the_steady_state():
     tank = tank_for(STAGE, 23.0e9, 0.030)

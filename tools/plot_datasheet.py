@@ -21,7 +21,7 @@ import matplotlib.pyplot as pyplot  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from elvnr import output_table, trim  # noqa: E402
+from elvnr import measure, output_table, trim  # noqa: E402
 
 NOISE_RECORD = ROOT / "doc" / "results" / "noise.txt"
 NOISE_FIGURES = ("band_code", "tail_code", "fosc_ghz", "amplitude_v", "coil_q", "noise_pa_rthz", "pn_1mhz_dbc")
@@ -29,16 +29,11 @@ CORNER_ORDER = ("typical", "slow_cold", "slow_hot", "fast_cold")
 
 
 def read_bench_log(path):
-    """The 'name = number' figures of one noise run's command.log."""
-    figures = {}
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=":
-            figures[words[0]] = float(words[2])
-    missing = [name for name in NOISE_FIGURES if name not in figures]
-    if missing:
-        raise ValueError(f"{path}: no {', '.join(missing)}")
-    return figures
+    """The figures of one noise run's command.log."""
+    try:
+        return measure.printed_values(Path(path).read_text(), NOISE_FIGURES)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
 
 
 def collect_noise(folders):
