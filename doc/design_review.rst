@@ -151,19 +151,19 @@ These were found while the model took its records at every corner and the band-s
      - Covered by
    * - The clock groups between clk_ref and clk_div also cut the Gray count of the frequency counter into its first sampling flops, so a bus skew above one clk_div period (8 ns) would go untimed and a sample could mix two counts.
      - an untimed crossing of the counter
-     - The sign-off timing of the flow reads flow/crossing.sdc after the main constraints, which bounds the crossing with set_max_delay 8 ns and cuts its hold check (doc/flow.md). The bound has 7.44 ns of slack at the slow corner.
+     - The sign-off timing of the flow reads flow/crossing.sdc after the main constraints, which bounds the crossing with set_max_delay 8 ns and cuts its hold check (doc/flow.md). The bound has 7.44 ns of slack at the slow corner (flow bench on the routed block, 2026-12-25).
      - flow bench, slack_slow_ns and slack_fast_ns
    * - The band-search bench drove rst_n to 0 at time 0 with no falling edge and held clk_div idle, so the clk_div domain stayed unknown and 404 checks failed.
      - a bench that cannot judge the logic
      - rst_n goes from X to 0 at 1 ns in both benches (doc/failures/logic-bench-reset-edge.md).
      - logic bench, logic_bench and logic_reset
-   * - The model's negative conductance over tank conductance reads 3 to 10% above the conductance bench at the trimmed codes (2.054 against 1.958 at typical), because the bench on the extracted core counts the idle stage's passive loss as tank and the two read at slightly different frequencies.
+   * - The model's negative conductance over tank conductance reads 3 to 10% above the conductance bench at the trimmed codes (2.054 from the model against 1.958 from the extracted core at typical, 2026-12-25), because the bench on the extracted core counts the idle stage's passive loss as tank and the two read at slightly different frequencies.
      - the model cannot stand in for conductance_ratio
      - None. The model's figure is printed beside the bench's, and the row is judged on the transistors alone.
      - model bench (model_gneg_ratio) and conductance bench
    * - ngspice has no .noise with the KLU solver that the sign-off header now selects, and the noise run stopped with "Noise simulation is not (yet) supported".
      - no phase-noise figure
-     - The noise deck selects the sparse solver before its .noise (benches/noise.py). It read -102.57 dBc/Hz at typical, as before.
+     - The noise deck selects the sparse solver before its .noise (benches/noise.py). It read -102.57 dBc/Hz at typical, as before (noise bench, extracted core, 2026-12-25).
      - noise bench at every corner
    * - A planted coil fault with a tenfold series loss stopped the core, so the production trim in the model bench refused to run and no model figure moved.
      - the circuit fault showed no model figure

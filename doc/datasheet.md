@@ -25,12 +25,12 @@ elvnr is a trimmed voltage-controlled oscillator hard macro for the 24 GHz indus
 |---|---|---|
 | Core stage | elvnr_stage | two npn13G2 (Nx=10), with C1 of 14.3 by 14.3 um and Ce of 15.2 by 15.2 um cap_cmim a side |
 | Bank | elvnr_bank | 15 binary-weighted units of two 3 by 3 um cap_cmim and an sg13_lv_nmos switch (w=10u, ng=4), and one sg13_hv_svaricap (Nx=10) ac-coupled across the bases |
-| Tail | elvnr_tail | PTAT reference (65 uA a branch at 27 C) and 3-bit DAC, 1.9 to 4.6 mA a side |
+| Tail | elvnr_tail | PTAT reference (65.6 uA a branch at typical) and 3-bit DAC, 1.95 to 4.57 mA a side from code 0 to 7 at typical |
 | Coil | elvnr_coil | lumped model, 72.9 pH a side differential, Q 15 at 24 GHz (outside the drawn core) |
 | Buffer | elvnr_buffer | ac-coupled emitter followers with cross-coupled nmos sinks, output and dummy |
 | Detector | elvnr_detector | emitter-follower peak detector with hold capacitor, and its replica |
 
-The stage, bank and tail are drawn as one cell, elvnr_core. The coil, buffer and detector are schematic blocks.
+The stage, bank and tail are drawn as one cell, elvnr_core. The coil, buffer and detector are schematic blocks. The reference current comes from the reference bench and the tail currents from the model's block runs (`make records`), both on the extracted core on 2026-12-25, and the other sizes are those of the netlists.
 
 ## Pins
 
@@ -174,7 +174,7 @@ elvnr_core is 153.0 um wide and 252.5 um tall (38,632 um2), drawn by layout/elvn
 
 ## Open items
 
-The following stand in signoff/pending and are printed by every sign-off run.
+The following stand in signoff/pending and are printed by every sign-off run. Their figures come from the extracted core in the CI run of revision d8bd220.
 
 | Item | State |
 |---|---|
