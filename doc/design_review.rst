@@ -127,8 +127,8 @@ These were found when the macro's rows moved onto the extracted core. Each names
      - blocks mos_peak on the extracted core
      - en reaches the three bit rows on a track of its own, 1.7 um clear of the bit inputs, which leaves about 1.1 fF.
      - stress bench on the extracted core
-   * - With the start-up pmos disabled, the PTAT reference still leaves its zero-current state, on the 1 us vcc ramp with the extracted core and, on the schematic, on a 100 us ramp with en low (it turns on near 0.75 V at typical and 1.22 V at slow_cold) and on a dc sweep of vcc (near 0.7 V at slow_cold). The nx 1 to nx 8 cell has a loop gain of about 8 at low current, so the mirror's subthreshold leakage starts it, and no start-up run in ngspice tells the start-up circuit from its absence.
-     - the planted fault tail_startup_off cannot be caught by a start-up run
+   * - With the start-up pmos disabled, the PTAT reference still leaves its zero-current state, on the 1 us vcc ramp with the extracted core and, on the schematic, on a 100 us ramp with en low (it turns on near 0.75 V at typical and 1.22 V at slow_cold) and on a dc sweep of vcc (near 0.7 V at slow_cold). The nx 1 to nx 8 cell has a loop gain of about 8 at low current, so the mirror's subthreshold leakage starts it, and none of these runs tells the start-up circuit from its absence. In the sign-off run of revision d8bd220 the patched extracted core also reached its settled current on the 1 us ramp at slow_cold, where the first cut with its smaller reference had stayed off (doc/failures/tail-startup-sensor.md).
+     - the planted fault tail_startup_off is not caught by any start-up run made
      - The reference bench adds the dc sweep of vcc, the slow limit of the ramp, to its start_ratio. The 100 us ramp needs a 10 ns step limit, without which it stopped with a timestep error where the reference turns on. With the fault on the extracted core, the dc sweep stopped at 0.08 V with a timestep error at slow_cold in the sign-off run of revision d8bd220, which is not a catch. The fault stands in signoff/pending as a listed miss.
      - reference bench at every corner; planted fault tail_startup_off
    * - The conductance ratio on the extracted core is below 2 at typical, slow_hot and fast_cold, because the coil had to shrink to 72.9 pH and its loss rose as 1/L.

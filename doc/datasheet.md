@@ -180,7 +180,7 @@ The following stand in signoff/pending and are printed by every sign-off run. Th
 |---|---|
 | conductance_ratio | 1.958 at typical, 1.917 at slow_hot and 1.898 at fast_cold against at least 2 (2.705 at slow_cold). The coil had to come down to 72.9 pH for the drawn core's wiring capacitance, about 88 fF a base, and its loss rose as 1/L while the stage's negative conductance saturates near -17 mS. Four attempts are recorded in doc/failures/extracted-conductance.md. The core still starts within 7.01 ns at every corner. |
 | trim_landing | the project's own row, 0.36 tail steps at typical and 1.67, 0.92 and 0.77 at slow_cold, slow_hot and fast_cold against at most 0.5. The codes are trimmed at 27 C and held, so the output drifts with temperature and supply, and the ff part's detector reading is converted by the typical detector table. The output stays within 250 to 400 mV at every corner. |
-| planted fault tail_startup_off | the PTAT reference starts with its start-up pmos disabled, because the nx 1 to nx 8 cell's loop gain of about 8 at low current amplifies the mirror's leakage, so no start-up run in ngspice can catch this fault. |
+| planted fault tail_startup_off | the PTAT reference starts with its start-up pmos disabled, because the nx 1 to nx 8 cell's loop gain of about 8 at low current amplifies the mirror's leakage, so none of the start-up runs made (1 us and 100 us ramps of vcc and a dc sweep) catches this fault. |
 | own_rule_script | the specification asks for a script of the project's own that measures LU.b and the wide-line spacing rules; the kit's KLayout deck, which the sign-off runs, covers both, and no such script is written. |
 
 The band-search block has no LVS, because the flow's `make lvs` does not run on this installation, and its minimal KLayout deck reports the 15 chip-level density rules, since the block carries no fill.
