@@ -116,3 +116,86 @@ def test_net_capacitance_refuses_a_missing_net_or_a_garbled_value():
         extract_core.net_capacitance(core_netlist().replace("3e-14", "3e-14f"), ["bp"])
     with pytest.raises(extract_core.ExtractionError, match="without a value"):
         extract_core.net_capacitance("Cw0 bp gnd\n", ["bp"])
+
+
+FINGERS = [
+    ".subckt elvnr_core vcc gnd bp bn",
+    "X0 na g nb gnd sg13_lv_nmos ad=0.475p pd=2.88u as=0.475p ps=2.88u w=2.5u l=0.13u pre_layout=0",
+    "X6 na g nb gnd sg13_lv_nmos ad=0.85p pd=5.68u as=0.475p ps=2.88u w=2.5u l=0.13u pre_layout=0",
+    "X9 nb g na gnd sg13_lv_nmos ad=0.475p pd=2.88u as=0.85p ps=5.68u w=2.5u l=0.13u pre_layout=0",
+    "X84 nb g na gnd sg13_lv_nmos ad=0.475p pd=2.88u as=0.475p ps=2.88u w=2.5u l=0.13u pre_layout=0",
+    "X2 na g nb gnd sg13_lv_nmos ad=0.475p pd=2.88u as=0.475p ps=2.88u w=5u l=0.13u pre_layout=0",
+    "X3 na h nb gnd sg13_lv_nmos ad=0.475p pd=2.88u as=0.475p ps=2.88u w=2.5u l=0.13u pre_layout=0",
+    ".ends elvnr_core",
+]
+
+
+def test_merge_fingers_keeps_each_net_total_area_and_perimeter():
+    merged = extract_core.merge_fingers(FINGERS)
+    devices = [line for line in merged if line.startswith("X")]
+    assert len(devices) == 3
+    words = devices[0].split()
+    values = extract_core.parameters(words)
+    assert words[:6] == ["X0", "na", "g", "nb", "gnd", "sg13_lv_nmos"]
+    assert values["m"] == "4"
+    assert values["w"] == "2.5u"
+    # na holds 0.475 + 0.85 + 0.85 + 0.475 pF of diffusion over four copies, nb 1.9 pF
+    assert float(values["ad"]) * 4 == pytest.approx(2.65e-12)
+    assert float(values["as"]) * 4 == pytest.approx(1.9e-12)
+    assert float(values["pd"]) * 4 == pytest.approx(17.12e-6)
+    assert float(values["ps"]) * 4 == pytest.approx(11.52e-6)
+
+
+def test_merge_fingers_leaves_other_widths_and_gates_apart():
+    merged = extract_core.merge_fingers(FINGERS)
+    assert FINGERS[5] in merged
+    assert FINGERS[6] in merged
+
+
+def test_merge_fingers_refuses_a_multiplier_already_set():
+    with pytest.raises(extract_core.ExtractionError, match="multiplier"):
+        extract_core.merge_fingers([FINGERS[1] + " m=2", FINGERS[2]])
+
+
+def test_si_value_reads_scale_suffixes_and_refuses_garbage():
+    assert extract_core.si_value("0.475p") == pytest.approx(0.475e-12)
+    assert extract_core.si_value("2.88u") == pytest.approx(2.88e-6)
+    assert extract_core.si_value("3e-14") == pytest.approx(3e-14)
+    with pytest.raises(extract_core.ExtractionError, match="garbled"):
+        extract_core.si_value("0.4x5p")
+
+
+COUPLINGS = [
+    ".subckt elvnr_core vcc gnd bp bn",
+    "X5 unit_a bp cap_cmim l=3u w=3u",
+    "Rwire_x5 unit_a sw_a 8.8",
+    "Cw0 bp gnd 3e-14",
+    "Cw1 sw_a ctl 1e-16",
+    "Cw2 ctl vdig 2e-16",
+    "Cw3 ctl vdig 5e-16",
+    "Cw4 bias ctl 1e-16",
+    ".ends elvnr_core",
+]
+
+
+def test_rf_nets_reach_through_capacitors_and_wire_resistors():
+    assert extract_core.rf_nets(COUPLINGS, ["bp"]) == {"bp", "unit_a", "sw_a"}
+
+
+def test_small_couplings_off_the_rf_path_go_to_ground_with_their_total():
+    lines, moved = extract_core.merge_small_couplings(COUPLINGS, 0.3e-15)
+    assert moved == 3
+    assert "Cw1 sw_a ctl 1e-16" in lines
+    assert "Cw3 ctl vdig 5e-16" in lines
+    assert "Cmoved_ctl ctl gnd 3e-16" in lines
+    assert "Cmoved_vdig vdig gnd 2e-16" in lines
+    assert "Cmoved_bias bias gnd 1e-16" in lines
+    assert lines[-1] == ".ends elvnr_core"
+    before, _ = extract_core.net_capacitance("\n".join(COUPLINGS), ["ctl", "vdig", "bias"])
+    after, _ = extract_core.net_capacitance("\n".join(lines), ["ctl", "vdig", "bias"])
+    assert after == pytest.approx(before)
+
+
+def test_small_couplings_refuse_a_capacitor_without_value():
+    with pytest.raises(extract_core.ExtractionError, match="without a value"):
+        extract_core.merge_small_couplings(COUPLINGS[:4] + ["Cw9 ctl vdig", ".ends elvnr_core"])

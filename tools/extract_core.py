@@ -32,6 +32,12 @@ C1_CAP = "l=14.3u w=14.3u"
 CE_CAP = "l=15.2u w=15.2u"
 COUPLING_CAP = "l=30u w=30u"
 
+# couplings under this value between two nets that carry no rf are moved to ground at both ends,
+# which keeps each net's total capacitance and takes most of Magic's capacitors out of the matrix
+SMALL_COUPLING = 0.3e-15
+QUIET_EXCEPTIONS = ("gnd", "vcc", "vdig")
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
 
 class ExtractionError(RuntimeError):
     pass
@@ -385,6 +391,123 @@ def rewrite(text, varactor, values):
     return "\n".join(body + ["", "* series resistance of the tank wiring"] + added + tail + wrapper) + "\n"
 
 
+def si_value(text):
+    """A spice number with an optional scale suffix, as Magic writes them."""
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    try:
+        if text[-1].lower() in scales:
+            return float(text[:-1]) * scales[text[-1].lower()]
+        return float(text)
+    except (ValueError, IndexError):
+        raise ExtractionError(f"garbled value {text!r}") from None
+
+
+def parameters(words):
+    return dict(word.split("=", 1) for word in words if "=" in word)
+
+
+def merge_fingers(lines):
+    """One device with m= for each set of parallel MOS fingers of equal width and length.
+
+    Magic writes each finger as its own device, and every finger costs a model evaluation.
+    The fingers of a set differ only in their share of the diffusion, and the junction is
+    linear in area and perimeter, so each copy takes the mean area and perimeter of its net.
+    The kit's subcircuit passes m to the model as mult; nf would change the junction model.
+    """
+    groups = {}
+    order = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0][0].lower() != "x" or len(words) < 6 or words[5] not in MOS_MODELS:
+            continue
+        drain, gate, source, bulk = words[1:5]
+        values = parameters(words[6:])
+        if "ng" in values or "m" in values:
+            raise ExtractionError(f"fingers or multiplier already set on {words[0]}")
+        if drain == source:
+            raise ExtractionError(f"{words[0]} has its drain on its source")
+        fixed = tuple(sorted((key, value) for key, value in values.items() if key not in ("as", "ad", "ps", "pd")))
+        key = (words[5], gate, bulk, frozenset((drain, source)), fixed)
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+        groups[key].append(index)
+
+    merged = list(lines)
+    dropped = set()
+    for key in order:
+        members = groups[key]
+        if len(members) == 1:
+            continue
+        first = lines[members[0]].split()
+        drain, source = first[1], first[3]
+        area = {drain: 0.0, source: 0.0}
+        perimeter = {drain: 0.0, source: 0.0}
+        for index in members:
+            words = lines[index].split()
+            values = parameters(words[6:])
+            area[words[1]] += si_value(values.get("ad", "0"))
+            area[words[3]] += si_value(values.get("as", "0"))
+            perimeter[words[1]] += si_value(values.get("pd", "0"))
+            perimeter[words[3]] += si_value(values.get("ps", "0"))
+        count = len(members)
+        rest = [word for word in first[6:] if word.split("=", 1)[0] not in ("as", "ad", "ps", "pd")]
+        sizes = [
+            f"ad={area[drain] / count:.6g}", f"pd={perimeter[drain] / count:.6g}",
+            f"as={area[source] / count:.6g}", f"ps={perimeter[source] / count:.6g}",
+        ]
+        merged[members[0]] = " ".join(first[:6] + sizes + rest + [f"m={count}"])
+        dropped.update(members[1:])
+    return [line for index, line in enumerate(merged) if index not in dropped]
+
+
+def rf_nets(lines, tank=TANK_NETS):
+    """Tank nets with their pieces, and every net that reaches them through capacitors and wire resistors."""
+    links = []
+    nets = set()
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head[0] in "cr":
+            nets.update(words[1:3])
+        if head.startswith("rwire"):
+            links.append(words[1:3])
+        elif head[0] == "x" and ("cap_cmim" in words or "elvnr_core_varactor" in words):
+            links.append([word for word in words[1:] if "=" not in word][:-1])
+    found = {net for net in nets if any(net == name or net.startswith(name + "_") for name in tank)}
+    while True:
+        grown = {net for link in links if found.intersection(link) for net in link} - set(QUIET_EXCEPTIONS)
+        if grown <= found:
+            return found
+        found |= grown
+
+
+def merge_small_couplings(lines, limit=SMALL_COUPLING):
+    """Couplings under limit between nets off the rf path moved to ground, one capacitor a net."""
+    keep = rf_nets(lines)
+    moved = {}
+    out = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0].upper() != "C":
+            out.append(line)
+            continue
+        if len(words) < 4:
+            raise ExtractionError(f"capacitor line without a value: {line}")
+        value = si_value(words[3])
+        first, second = words[1:3]
+        if "gnd" in (first, second) or first in keep or second in keep or value >= limit:
+            out.append(line)
+            continue
+        for net in (first, second):
+            moved[net] = moved.get(net, 0.0) + value
+    end = next(index for index, line in enumerate(out) if line.startswith(".ends"))
+    added = [f"Cmoved_{net} {net} gnd {value:.6g}" for net, value in sorted(moved.items())]
+    return out[:end] + added + out[end:], len(moved)
+
+
 def net_capacitance(text, nets):
     """Wiring capacitance on each net in F, in total and to gnd, from the capacitors of a netlist."""
     total = {net: 0.0 for net in nets}
@@ -417,7 +540,10 @@ def main():
     text = magic_netlist(WORK)
     values, bounds = wire_resistances(wiring)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    OUTPUT.write_text(rewrite(text, varactor, values))
+    lines = rewrite(text, varactor, values).splitlines()
+    lines = merge_fingers(lines)
+    lines, moved = merge_small_couplings(lines)
+    OUTPUT.write_text("\n".join(lines) + "\n")
     for key, value in values.items():
         note = "  upper bound, the net's metal beside the section would lower it" if key in bounds else ""
         print(f"{key}_ohm = {value:.4g}{note}")
