@@ -15,8 +15,12 @@ TAIL = 4
 
 # gear at 1 ps reads about 0.75% low, but a uniform scale cancels in the ratios to the band
 # mean, so this bench keeps the coarser step at about half the run time of the frequency runs
+# settling for 1 ns and measuring over 0.5 ns moved the ratios by at most 0.004 at typical
+# against 1.5 and 1 ns, at 60% of the run time (doc/run-time.md); gear at 2 ps moved them by 0.25
 METHOD = "gear"
 STEP = 1e-12
+SETTLE = 1e-9
+MEASURE = 0.5e-9
 
 # two runs at once, each half of the bands in its own folder, because a run of the extracted core
 # takes about 23 s and 112 of them in series would set the wall time of the whole sign-off
@@ -28,7 +32,7 @@ def band_rows(corner, bands, folder):
     rows = []
     for band in bands:
         names = [f"band{band}_vtune{vtune:g}".replace(".", "p") for vtune in VTUNE]
-        rows.append([runs.frequency(corner, band, TAIL, vtune, folder, name, METHOD, STEP) for vtune, name in zip(VTUNE, names)])
+        rows.append([runs.frequency(corner, band, TAIL, vtune, folder, name, METHOD, STEP, SETTLE, MEASURE) for vtune, name in zip(VTUNE, names)])
     return rows
 
 

@@ -24,7 +24,7 @@ def main():
     codes = runs.trimmed_codes(corner, folder)
 
     time, (base_p, base_n) = runs.settled(
-        corner, codes["band"], codes["tail"], 0.75, folder, "amplitude", ("v(xdut.bp)", "v(xdut.bn)")
+        corner, codes["band"], codes["tail"], 0.75, folder, "amplitude", ("v(xdut.bp)", "v(xdut.bn)"), runs.SETTLED_STOP, "kick"
     )
     stop = time[-1]
     amplitude = measure.settled_amplitude(time, base_p - base_n, runs.SETTLED_WINDOW)

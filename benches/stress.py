@@ -14,10 +14,11 @@ from elvnr import measure, netlist, runs, spice  # noqa: E402
 TAIL = 7
 CASES = [(band, vtune) for band in (0, 15) for vtune in (0.2, 1.3)]
 
-# at fast_cold and 1.57 V the core bases rise 0.65 V above the collectors at each peak,
-# and with the default truncation tolerance and no step limit the step collapsed there
-OPTIONS = ".option trtol=1"
-MAX_STEP = 0.5e-12
+# trapezoidal at 1 ps with the default truncation tolerance read the same peaks as gear with trtol 1
+# and a 0.5 ps step limit at fast_cold, where the core bases rise 0.65 V above the collectors,
+# in 61% of the run time (doc/run-time.md)
+METHOD = "trap"
+STEP = 1e-12
 
 # at slow_cold and tail code 7 the swing still fell about 0.3% a nanosecond at 20 ns in a run of
 # 20 ns, so these runs last 30 ns
@@ -42,7 +43,7 @@ def case_peaks(corner, found, nodes, probes, case, folder):
     band, vtune = case
     folder.mkdir(parents=True, exist_ok=True)
     name = f"stress_band{band}_vtune{vtune:g}".replace(".", "p")
-    time, waves = runs.startup(corner, band, TAIL, vtune, folder, name, save=probes, stop=STOP, options=OPTIONS, max_step=MAX_STEP)
+    time, waves = runs.startup(corner, band, TAIL, vtune, folder, name, save=probes, stop=STOP, method=METHOD, step=STEP)
 
     # every run must reach a steady oscillation, or its peaks mean nothing
     measure.t90(time, waves[0] - waves[1], runs.ENABLE_TIME, runs.STARTUP_WINDOW)

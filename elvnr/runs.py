@@ -9,9 +9,10 @@ from elvnr import detector_table, measure, spice, trim
 # production test conditions: the trim runs here, whatever the corner's process
 TEST_CONDITIONS = {"vdd": 1.5, "vdig": 1.2, "temp": 27.0}
 
-# frequency runs start near full swing, settle for 1.5 ns and measure over 1 ns
-SETTLE = 1.5e-9
-MEASURE = 1e-9
+# frequency runs start near full swing, settle for 1.25 ns and measure over 0.5 ns
+# against 1.5 and 1 ns they read the same frequencies within 0.01% at typical (doc/run-time.md)
+SETTLE = 1.25e-9
+MEASURE = 0.5e-9
 
 # gear at 1 ps read 0.75% low at 24 GHz; trapezoidal at 0.5 ps reads within 0.1%
 # of the converged frequency at the cost of gear at 0.5 ps (doc/frequency-step.md)
@@ -23,12 +24,19 @@ STARTUP_STOP = 20e-9
 STARTUP_WINDOW = 2e-9
 ENABLE_TIME = 0.2e-9
 
-# amplitude and detector runs start near full swing and must agree over their last two windows
-# the bias and the hbt thermal nodes ring for about 10 ns after the start, and the detector
-# hold node charges the 10 pF tester input with a time constant of about 3.5 ns
-SETTLED_STOP = 16e-9
+# amplitude and detector runs must agree over their last two windows
+# trapezoidal at 2 ps reads the settled amplitude within 0.1% of a 0.5 ps run, where gear at 1 ps
+# read 2% low from its numerical damping (doc/run-time.md)
+SETTLED_METHOD = "trap"
+SETTLED_STEP = 2e-12
 SETTLED_WINDOW = 1e-9
-DETECTOR_STOP = SETTLED_STOP
+
+# output and base amplitude runs start from the bias point with a charge kick and settle within 3 ns
+SETTLED_STOP = 5e-9
+
+# the detector hold node charges the 10 pF tester input with a time constant of about 3 ns;
+# the start near full swing reaches its level sooner than the kick, which leaves it 0.4% low at 18 ns
+DETECTOR_STOP = 16e-9
 
 
 def at_test_conditions(run_corner):
@@ -39,29 +47,29 @@ def temperature_line(run_corner):
     return f".temp {run_corner['temp']:g}"
 
 
-def frequency(run_corner, band, tail, vtune, folder, name, method=FREQUENCY_METHOD, step=FREQUENCY_STEP):
+def frequency(run_corner, band, tail, vtune, folder, name, method=FREQUENCY_METHOD, step=FREQUENCY_STEP, settle=SETTLE, measure_time=MEASURE):
     """Oscillation frequency in Hz of a run that starts near full swing."""
     deck = spice.macro_deck(
         run_corner,
         band,
         tail,
         vtune,
-        SETTLE + MEASURE,
+        settle + measure_time,
         start="ic",
         step=step,
         method=method,
         save=("v(xdut.bp)", "v(xdut.bn)"),
-        record_from=SETTLE - 0.2e-9,
+        record_from=settle - 0.2e-9,
         extra=temperature_line(run_corner),
         wrdata=f"{name}.txt",
         title=f"elvnr frequency at band {band}, tail {tail}, vtune {vtune}",
     )
     spice.run(deck, folder, name)
     time, (base_p, base_n) = measure.read_wrdata(Path(folder) / f"{name}.txt")
-    return measure.frequency(time, base_p - base_n, SETTLE, SETTLE + MEASURE)
+    return measure.frequency(time, base_p - base_n, settle, settle + measure_time)
 
 
-def startup(run_corner, band, tail, vtune, folder, name, save=("v(xdut.bp)", "v(xdut.bn)", "v(out)", "v(det)", "v(det_ref)"), stop=STARTUP_STOP, options="", max_step=None):
+def startup(run_corner, band, tail, vtune, folder, name, save=("v(xdut.bp)", "v(xdut.bn)", "v(out)", "v(det)", "v(det_ref)"), stop=STARTUP_STOP, options="", max_step=None, method="gear", step=1e-12):
     """A run from the en edge with the seeded tank noise; returns its waveforms."""
     deck = spice.macro_deck(
         run_corner,
@@ -71,6 +79,8 @@ def startup(run_corner, band, tail, vtune, folder, name, save=("v(xdut.bp)", "v(
         stop,
         start="noise",
         enable_time=ENABLE_TIME,
+        step=step,
+        method=method,
         save=save,
         extra="\n".join(line for line in (temperature_line(run_corner), options) if line),
         wrdata=f"{name}.txt",
@@ -81,7 +91,7 @@ def startup(run_corner, band, tail, vtune, folder, name, save=("v(xdut.bp)", "v(
     return measure.read_wrdata(Path(folder) / f"{name}.txt")
 
 
-def settled(run_corner, band, tail, vtune, folder, name, save, stop=SETTLED_STOP):
+def settled(run_corner, band, tail, vtune, folder, name, save, stop, start):
     """A run that starts near full swing with en high and lasts until the amplitude has settled."""
     deck = spice.macro_deck(
         run_corner,
@@ -89,7 +99,9 @@ def settled(run_corner, band, tail, vtune, folder, name, save, stop=SETTLED_STOP
         tail,
         vtune,
         stop,
-        start="ic",
+        start=start,
+        step=SETTLED_STEP,
+        method=SETTLED_METHOD,
         save=save,
         extra=temperature_line(run_corner),
         wrdata=f"{name}.txt",
@@ -101,13 +113,13 @@ def settled(run_corner, band, tail, vtune, folder, name, save, stop=SETTLED_STOP
 
 def output_peak(run_corner, band, tail, folder, name):
     """Settled output peak into 50 ohm, in volts."""
-    time, (out,) = settled(run_corner, band, tail, 0.75, folder, name, ("v(out)",))
+    time, (out,) = settled(run_corner, band, tail, 0.75, folder, name, ("v(out)",), SETTLED_STOP, "kick")
     return measure.settled_amplitude(time, out, SETTLED_WINDOW)
 
 
 def detector_reading(run_corner, band, tail, folder, name):
     """det minus det_ref once both the oscillation and the hold node have settled."""
-    time, (out, det, det_ref) = settled(run_corner, band, tail, 0.75, folder, name, ("v(out)", "v(det)", "v(det_ref)"), DETECTOR_STOP)
+    time, (out, det, det_ref) = settled(run_corner, band, tail, 0.75, folder, name, ("v(out)", "v(det)", "v(det_ref)"), DETECTOR_STOP, "ic")
     measure.settled_amplitude(time, out, SETTLED_WINDOW)
     return measure.settled_level(time, det - det_ref, SETTLED_WINDOW)
 

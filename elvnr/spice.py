@@ -144,6 +144,12 @@ def supply_lines(run_corner):
 NOISE_STEP = 5e-12
 
 
+# start kick: 18 mA for 8 ps, a quarter of a period at 24 GHz
+KICK_CURRENT = 18e-3
+KICK_EDGE = 2e-12
+KICK_LENGTH = 10e-12
+
+
 def noise_sigma(temp_c, conductance=7e-3, step=NOISE_STEP):
     """Standard deviation of a white tank noise current sampled every step.
 
@@ -194,6 +200,8 @@ def macro_deck(
     tank starts the differential mode.
     start="ic": en is high from the start and the tank begins near full swing,
     for runs that measure frequency alone.
+    start="kick": en is high from the start, the operating point is the macro's own,
+    and a short differential charge across the tank starts it near full swing.
     """
     vdig = run_corner["vdig"]
     lines = [
@@ -214,7 +222,7 @@ def macro_deck(
         lines.append(
             f"venable esrc 0 pwl(0 0 {enable_time:g} 0 {enable_time + 50e-12:g} {vdig})"
         )
-    elif start == "ic":
+    elif start in ("ic", "kick"):
         lines.append(f"venable esrc 0 {vdig}")
     else:
         raise ValueError(f"unknown start {start!r}")
@@ -246,6 +254,13 @@ def macro_deck(
             "",
             "* seeded tank noise, the thermal noise that a transient leaves out",
             f"inoise xdut.bp xdut.bn dc 0 trrandom(2 {NOISE_STEP:g} 0 {sigma:.4g} 0)",
+        ]
+    elif start == "kick":
+        lines += [
+            "",
+            "* differential charge of 144 fC across the tank, about 0.25 V a side",
+            "* every coupling capacitor keeps the charge of the bias point, so the follower bases start settled",
+            f"ikick xdut.bn xdut.bp pwl(0 0 {KICK_EDGE:g} {KICK_CURRENT:g} {KICK_LENGTH - KICK_EDGE:g} {KICK_CURRENT:g} {KICK_LENGTH:g} 0)",
         ]
     else:
         # 0.3 V put about 1.07 V across the base-emitter of a core transistor at

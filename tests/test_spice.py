@@ -124,3 +124,26 @@ def test_core_level_included_for_a_schematic_core(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         spice.has_subcircuit({"netlist": tmp_path / "absent.spice"}, "elvnr_core")
+
+
+def kick_corner(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt elvnr_core vcc\n.ends elvnr_core\n")
+    return {"vdd": 1.5, "vdig": 1.2, "temp": 27.0, "header": tmp_path / "header.spice", "netlist": netlist}
+
+
+def test_kick_start_holds_en_high_and_charges_the_tank(tmp_path):
+    deck = spice.macro_deck(kick_corner(tmp_path), 6, 5, 0.75, 5e-9, start="kick")
+    assert "venable esrc 0 1.2" in deck
+    assert ".ic" not in deck
+    assert "inoise" not in deck
+    kick = next(line for line in deck.splitlines() if line.startswith("ikick"))
+    # current flows into bp: the source's second node
+    assert kick.split()[1:3] == ["xdut.bn", "xdut.bp"]
+    charge = spice.KICK_CURRENT * (spice.KICK_LENGTH - spice.KICK_EDGE)
+    assert charge == pytest.approx(144e-15)
+
+
+def test_unknown_start_fails(tmp_path):
+    with pytest.raises(ValueError, match="unknown start"):
+        spice.macro_deck(kick_corner(tmp_path), 6, 5, 0.75, 5e-9, start="shake")
