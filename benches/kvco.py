@@ -13,17 +13,22 @@ from elvnr import measure, runs, spice  # noqa: E402
 VTUNE = (0.2, 0.31, 0.53, 0.75, 0.97, 1.19, 1.3)
 TAIL = 4
 
-# gear at 1 ps reads about 0.75% low, but a uniform scale cancels in the ratios to the band
-# mean, so this bench keeps the coarser step at about half the run time of the frequency runs
-# settling for 1 ns and measuring over 0.5 ns moved the ratios by at most 0.004 at typical
-# against 1.5 and 1 ns, at 60% of the run time (doc/run-time.md); gear at 2 ps moved them by 0.25
-METHOD = "gear"
+# trapezoidal at 1 ps reads about 0.15% low against trapezoidal at 0.5 ps, a nearly uniform scale
+# that cancels in the ratios to the band mean: from the start with the bases held apart both read
+# 0.937 to 0.938 and 1.222 at typical, at 58% of the run time (doc/run-time.md); gear at 1 ps read
+# 0.934, and gear at 2 ps moved them by 0.25
+METHOD = "trap"
 STEP = 1e-12
-SETTLE = 1e-9
+
+# from the charge kick the ratios read 0.835 and 1.310 at typical after 0.5 ns and after 0.75 ns
+# of settling; the start with the bases held apart read 0.937 and 1.222, biased by the varactor
+# gates that it leaves off their bias (doc/run-time.md)
+SETTLE = 0.5e-9
 MEASURE = 0.5e-9
+START = "kick"
 
 # two runs at once, each half of the bands in its own folder, because a run of the extracted core
-# takes about 23 s and 112 of them in series would set the wall time of the whole sign-off
+# takes about 5 s and 112 of them in series would set the wall time of the whole sign-off
 WORKERS = 2
 
 
@@ -32,7 +37,7 @@ def band_rows(corner, bands, folder):
     rows = []
     for band in bands:
         names = [f"band{band}_vtune{vtune:g}".replace(".", "p") for vtune in VTUNE]
-        rows.append([runs.frequency(corner, band, TAIL, vtune, folder, name, METHOD, STEP, SETTLE, MEASURE) for vtune, name in zip(VTUNE, names)])
+        rows.append([runs.frequency(corner, band, TAIL, vtune, folder, name, METHOD, STEP, SETTLE, MEASURE, START) for vtune, name in zip(VTUNE, names)])
     return rows
 
 

@@ -20,6 +20,12 @@ CASES = [(band, vtune) for band in (0, 15) for vtune in (0.2, 1.3)]
 METHOD = "trap"
 STEP = 1e-12
 
+# the seeded noise ends 5 ns after the start: ngspice's noise source cut the step at each of its
+# samples for the whole run, which cost about a fifth of the run time and, by the first-order
+# steps after each cut, read mos_peak 1.3248 V at fast_hot where runs at 0.5 ps read 1.3267 and
+# 1.3275 V; with the noise ended it reads 1.3266 V (doc/run-time.md)
+NOISE_STOP = 5e-9
+
 # at slow_cold and tail code 7 the swing still fell about 0.3% a nanosecond at 20 ns in a run of
 # 20 ns, so these runs last 30 ns
 STOP = 30e-9
@@ -43,7 +49,7 @@ def case_peaks(corner, found, nodes, probes, case, folder):
     band, vtune = case
     folder.mkdir(parents=True, exist_ok=True)
     name = f"stress_band{band}_vtune{vtune:g}".replace(".", "p")
-    time, waves = runs.startup(corner, band, TAIL, vtune, folder, name, save=probes, stop=STOP, method=METHOD, step=STEP)
+    time, waves = runs.startup(corner, band, TAIL, vtune, folder, name, save=probes, stop=STOP, method=METHOD, step=STEP, noise_stop=NOISE_STOP)
 
     # every run must reach a steady oscillation, or its peaks mean nothing
     measure.t90(time, waves[0] - waves[1], runs.ENABLE_TIME, runs.STARTUP_WINDOW)

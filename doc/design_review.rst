@@ -33,7 +33,7 @@ The plan of the macro was reviewed before design work, by working concrete cases
      - function and start-up at slow_cold and fast_cold; log tests with a failed operating point
    * - A tuning sweep of 195 start-up transients a corner overruns the run limit and CI.
      - CI time
-     - Frequency runs start from a differential initial condition and last 2.5 ns. The tuning bench runs 35 runs, a separate kvco bench 112, and the 12-point sweep is a make target. One run of the whole of CI on a clean clone took 37 minutes on 8 cores.
+     - Frequency runs start from the macro's bias point with a differential charge kick and last 1.25 ns (1 ns in the kvco bench); runs that several benches make alike, such as the trim of one corner, are simulated once and kept by the digest of their input. The tuning bench runs 35 runs, a separate kvco bench 112, and the 12-point sweep is a make target. The whole of CI is held within 12,000 s of CPU so that it lands on 2 cores (doc/run-time.md).
      - wall time of each bench in the CI log
    * - A part is trimmed at 27 C and 1.5 V and used at 105 C or at 1.43 V and -40 C with the same codes, but a bench that trims at the corner itself picks new codes and hides the drift.
      - hides misses of tuning and output rows
@@ -87,7 +87,7 @@ The first cut was reviewed from its netlists, benches and the waveforms of its s
      - stress bench at every corner at vcc 1.57 V and vdig 1.26 V
    * - Gear integration at 1 ps reads 0.74% low at 24 GHz, more than a band step.
      - moves every frequency figure
-     - Frequency runs integrate by the trapezoidal rule at 0.5 ps, which reads about 0.07% low in a step-halving run at typical (doc/frequency-step.md). The kvco bench keeps gear at 1 ps, because a uniform scale cancels in its ratios.
+     - Frequency runs integrate by the trapezoidal rule at 0.5 ps, which reads about 0.07% low in a step-halving run at typical (doc/frequency-step.md). The kvco bench integrates by the trapezoidal rule at 1 ps, because a uniform scale cancels in its ratios (doc/run-time.md).
      - step-halving run of tools/frequency_step.py; tuning, model and the band sweep rerun with the new step
    * - The model bench sets the model's tank to the loaded core less the model's own core, so a constant error of the model's core cancels at every band.
      - model_agreement cannot fail on a core error

@@ -9,9 +9,11 @@ from elvnr import detector_table, measure, spice, trim
 # production test conditions: the trim runs here, whatever the corner's process
 TEST_CONDITIONS = {"vdd": 1.5, "vdig": 1.2, "temp": 27.0}
 
-# frequency runs start near full swing, settle for 1.25 ns and measure over 0.5 ns
-# against 1.5 and 1 ns they read the same frequencies within 0.01% at typical (doc/run-time.md)
-SETTLE = 1.25e-9
+# frequency runs start from the bias point with a charge kick, settle for 0.75 ns and measure over 0.5 ns
+# a start with the bases held 0.4 V apart left the varactor gates off their bias, which relaxes
+# through the gate resistors over about 56 ns and still read 6 to 26 MHz off after 20 ns; from the
+# kick the first windows read within 4 MHz (0.02%) of the window at 19.5 ns (typical, band 8, doc/run-time.md)
+SETTLE = 0.75e-9
 MEASURE = 0.5e-9
 
 # gear at 1 ps read 0.75% low at 24 GHz; trapezoidal at 0.5 ps reads within 0.1%
@@ -47,15 +49,15 @@ def temperature_line(run_corner):
     return f".temp {run_corner['temp']:g}"
 
 
-def frequency(run_corner, band, tail, vtune, folder, name, method=FREQUENCY_METHOD, step=FREQUENCY_STEP, settle=SETTLE, measure_time=MEASURE):
-    """Oscillation frequency in Hz of a run that starts near full swing."""
+def frequency(run_corner, band, tail, vtune, folder, name, method=FREQUENCY_METHOD, step=FREQUENCY_STEP, settle=SETTLE, measure_time=MEASURE, start="kick"):
+    """Oscillation frequency in Hz of a run that starts from the bias point with a charge kick."""
     deck = spice.macro_deck(
         run_corner,
         band,
         tail,
         vtune,
         settle + measure_time,
-        start="ic",
+        start=start,
         step=step,
         method=method,
         save=("v(xdut.bp)", "v(xdut.bn)"),
@@ -64,12 +66,12 @@ def frequency(run_corner, band, tail, vtune, folder, name, method=FREQUENCY_METH
         wrdata=f"{name}.txt",
         title=f"elvnr frequency at band {band}, tail {tail}, vtune {vtune}",
     )
-    spice.run(deck, folder, name)
+    spice.run(deck, folder, name, keep=True)
     time, (base_p, base_n) = measure.read_wrdata(Path(folder) / f"{name}.txt")
     return measure.frequency(time, base_p - base_n, settle, settle + measure_time)
 
 
-def startup(run_corner, band, tail, vtune, folder, name, save=("v(xdut.bp)", "v(xdut.bn)", "v(out)", "v(det)", "v(det_ref)"), stop=STARTUP_STOP, options="", max_step=None, method="gear", step=1e-12):
+def startup(run_corner, band, tail, vtune, folder, name, save=("v(xdut.bp)", "v(xdut.bn)", "v(out)", "v(det)", "v(det_ref)"), stop=STARTUP_STOP, options="", max_step=None, method="gear", step=1e-12, noise_stop=None):
     """A run from the en edge with the seeded tank noise; returns its waveforms."""
     deck = spice.macro_deck(
         run_corner,
@@ -86,6 +88,7 @@ def startup(run_corner, band, tail, vtune, folder, name, save=("v(xdut.bp)", "v(
         wrdata=f"{name}.txt",
         title=f"elvnr start-up at band {band}, tail {tail}, vtune {vtune}",
         max_step=max_step,
+        noise_stop=noise_stop,
     )
     spice.run(deck, folder, name)
     return measure.read_wrdata(Path(folder) / f"{name}.txt")
@@ -107,7 +110,7 @@ def settled(run_corner, band, tail, vtune, folder, name, save, stop, start):
         wrdata=f"{name}.txt",
         title=f"elvnr settled run at band {band}, tail {tail}, vtune {vtune}",
     )
-    spice.run(deck, folder, name)
+    spice.run(deck, folder, name, keep=True)
     return measure.read_wrdata(Path(folder) / f"{name}.txt")
 
 

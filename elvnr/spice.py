@@ -1,7 +1,12 @@
 """ngspice runs of the whole macro for the command benches."""
 
+import fcntl
+import hashlib
 import math
 import os
+import random
+import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -99,8 +104,91 @@ def with_varactor_fixes(deck):
     raise SimulationError("a deck with the varactor needs a .control block for its fix")
 
 
-def run(deck, folder, name):
-    """Run one deck in batch mode, one thread, and return its log."""
+# finished runs kept by the digest of their whole input, so that a run which several benches
+# make alike, such as the trim of one corner at test conditions, is simulated once
+RUN_STORE = Path(__file__).resolve().parent.parent / "build" / "runs"
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+WRDATA = re.compile(r"^\s*wrdata\s+(\S+)", re.IGNORECASE)
+
+
+def input_digest(text):
+    """Digest of a deck and of every file it includes, read without comment lines.
+
+    The kit's model files are taken as they are named, under PDK_ROOT. The
+    .spiceinit that signoff writes, which loads the compiled models, is read too.
+    """
+    digest = hashlib.sha256()
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+    def add(body):
+        for line in body.splitlines():
+            if line.lstrip().startswith("*"):
+                continue
+            found = INCLUDE.match(line)
+            if found and not found.group(1).startswith(pdk_root):
+                included = Path(found.group(1))
+                if not included.is_absolute():
+                    raise ValueError(f"relative include {included} in a kept run")
+                add(included.read_text())
+                continue
+            digest.update(line.encode() + b"\n")
+
+    add(text)
+    init = Path(os.environ.get("SPICE_USERINIT_DIR", ".")) / ".spiceinit"
+    digest.update(init.read_bytes() if init.is_file() else b"no spiceinit")
+
+    # the simulator itself, so that a new ngspice never reads an old run
+    simulator = shutil.which("ngspice")
+    if simulator is None:
+        raise SimulationError("ngspice is not on PATH")
+    status = Path(simulator).resolve().stat()
+    digest.update(f"{Path(simulator).resolve()} {status.st_size} {status.st_mtime_ns}".encode())
+    return digest.hexdigest()
+
+
+def written_files(text):
+    """Files that the deck writes with wrdata, which a kept run must hold."""
+    names = [found.group(1) for line in text.splitlines() if (found := WRDATA.match(line))]
+    if not names:
+        raise ValueError("a kept run must write its results with wrdata")
+    return names
+
+
+def run(deck, folder, name, keep=False):
+    """Run one deck in batch mode, one thread, and return its log.
+
+    keep=True takes the results from the run store when the same input ran
+    before, and stores them otherwise. Only a run that passed its log checks is stored.
+    """
+    if not keep:
+        return _run(deck, folder, name)
+    text = with_varactor_fixes(deck)
+    stored = RUN_STORE / input_digest(text)
+    outputs = written_files(text)
+    stored.parent.mkdir(parents=True, exist_ok=True)
+    folder = Path(folder)
+    with open(stored.with_suffix(".lock"), "w") as lock:
+        # one run a digest at a time: a second bench waits here and then copies the results
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (stored / "complete").is_file():
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / f"{name}.sp").write_text(text)
+            for output in outputs:
+                shutil.copyfile(stored / output, folder / output)
+            log = (stored / "run.log").read_text()
+            (folder / f"{name}.log").write_text(log)
+            check_log(log)
+            return log
+        log = _run(deck, folder, name)
+        stored.mkdir(exist_ok=True)
+        for output in outputs:
+            shutil.copyfile(folder / output, stored / output)
+        (stored / "run.log").write_text(log)
+        (stored / "complete").write_text(f"{folder / name}\n")
+        return log
+
+
+def _run(deck, folder, name):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -142,6 +230,25 @@ def supply_lines(run_corner):
 # new noise sample every 5 ps: 95% of the density at 24 GHz and a reach of 100 GHz,
 # with fewer current steps for the solver than samples every 1 ps
 NOISE_STEP = 5e-12
+
+
+# seed of the noise that stops: the samples are drawn here, so that the source ends
+NOISE_SEED = 1
+
+
+def stopping_noise(sigma, stop, step=NOISE_STEP, seed=NOISE_SEED):
+    """PWL points of a seeded white noise current sampled every step until stop, then zero.
+
+    ngspice's trrandom source keeps a breakpoint at every sample for the whole run; after
+    the start-up the oscillation is far above the noise, and the breakpoints only cost steps.
+    """
+    if not stop > 0 or not sigma > 0:
+        raise ValueError("noise stop and sigma must be positive")
+    draw = random.Random(seed)
+    count = int(round(stop / step))
+    points = [(index * step, draw.gauss(0.0, sigma)) for index in range(count)]
+    points.append((count * step, 0.0))
+    return points
 
 
 # start kick: 18 mA for 8 ps, a quarter of a period at 24 GHz
@@ -193,13 +300,14 @@ def macro_deck(
     wrdata="wave.txt",
     max_step=None,
     method="gear",
+    noise_stop=None,
 ):
     """Deck of the whole macro with its bench sources and loads.
 
     start="noise": en rises at enable_time and a seeded noise current across the
-    tank starts the differential mode.
+    tank starts the differential mode; with noise_stop the noise ends at that time.
     start="ic": en is high from the start and the tank begins near full swing,
-    for runs that measure frequency alone.
+    with the bases held 0.4 V apart during the operating point, for the detector run.
     start="kick": en is high from the start, the operating point is the macro's own,
     and a short differential charge across the tank starts it near full swing.
     """
@@ -248,12 +356,21 @@ def macro_deck(
         "rdetref det_ref 0 1meg",
         "cdetref det_ref 0 10p",
     ]
-    if start == "noise":
+    if start == "noise" and noise_stop is None:
         sigma = noise_sigma(run_corner["temp"])
         lines += [
             "",
             "* seeded tank noise, the thermal noise that a transient leaves out",
             f"inoise xdut.bp xdut.bn dc 0 trrandom(2 {NOISE_STEP:g} 0 {sigma:.4g} 0)",
+        ]
+    elif start == "noise":
+        points = stopping_noise(noise_sigma(run_corner["temp"]), noise_stop)
+        lines += [
+            "",
+            f"* seeded tank noise until {noise_stop * 1e9:g} ns, then none, once the oscillation stands far above it",
+            "inoise xdut.bp xdut.bn pwl(",
+            *(f"+ {time:.6g} {value:.4g}" for time, value in points),
+            "+ )",
         ]
     elif start == "kick":
         lines += [

@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import pytest
@@ -147,3 +148,123 @@ def test_kick_start_holds_en_high_and_charges_the_tank(tmp_path):
 def test_unknown_start_fails(tmp_path):
     with pytest.raises(ValueError, match="unknown start"):
         spice.macro_deck(kick_corner(tmp_path), 6, 5, 0.75, 5e-9, start="shake")
+
+
+def test_stopping_noise_has_its_spread_and_ends_at_zero():
+    sigma = 4e-6
+    points = spice.stopping_noise(sigma, 5e-9)
+    times = [time for time, _ in points]
+    values = [value for _, value in points[:-1]]
+    assert len(points) == 1001
+    assert times[-1] == pytest.approx(5e-9)
+    assert points[-1][1] == 0.0
+    assert all(later - earlier == pytest.approx(spice.NOISE_STEP) for earlier, later in zip(times, times[1:]))
+    spread = (sum(value * value for value in values) / len(values)) ** 0.5
+    # 1000 samples hold their spread within about 5%, so a factor of 2 or of sqrt 2 fails
+    assert spread == pytest.approx(sigma, rel=0.15)
+    assert abs(sum(values) / len(values)) < 0.2 * sigma
+
+
+def test_stopping_noise_is_seeded():
+    assert spice.stopping_noise(4e-6, 1e-9) == spice.stopping_noise(4e-6, 1e-9)
+    assert spice.stopping_noise(4e-6, 1e-9) != spice.stopping_noise(4e-6, 1e-9, seed=2)
+
+
+def test_stopping_noise_without_length_fails():
+    for stop, sigma in ((0.0, 4e-6), (-1e-9, 4e-6), (5e-9, 0.0)):
+        with pytest.raises(ValueError):
+            spice.stopping_noise(sigma, stop)
+
+
+def test_noise_start_with_stop_uses_a_pwl_that_ends(tmp_path):
+    deck = spice.macro_deck(kick_corner(tmp_path), 0, 7, 1.3, 30e-9, start="noise", noise_stop=5e-9)
+    assert "trrandom" not in deck
+    lines = deck.splitlines()
+    first = lines.index("inoise xdut.bp xdut.bn pwl(")
+    assert lines[first + 1001].split()[1:] == ["5e-09", "0"]
+    assert lines[first + 1002] == "+ )"
+    assert "trrandom" in spice.macro_deck(kick_corner(tmp_path), 0, 7, 1.3, 30e-9, start="noise")
+
+
+# the run store, with a stand-in ngspice that writes its wrdata file and counts its runs
+
+
+def stand_in_ngspice(tmp_path, monkeypatch, exit_code=0):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir(exist_ok=True)
+    script = bin_folder / "ngspice"
+    script.write_text(
+        "#!/bin/sh\n"
+        f"echo run >> {tmp_path / 'count'}\n"
+        "out=$(sed -n 's/^wrdata \\([^ ]*\\).*/\\1/p' \"$2\")\n"
+        "echo \"0 $(wc -c < \"$2\")\" > \"$out\"\n"
+        "echo 'Note: run done'\n"
+        f"exit {exit_code}\n"
+    )
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    monkeypatch.setattr(spice, "RUN_STORE", tmp_path / "store")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+
+
+def runs_made(tmp_path):
+    count = tmp_path / "count"
+    return len(count.read_text().splitlines()) if count.exists() else 0
+
+
+def kept_deck(included):
+    return f"title\n.include {included}\n.control\ntran 1p 1n\nwrdata wave.txt v(a)\n.endc\n.end\n"
+
+
+def test_same_input_runs_once_and_both_folders_hold_the_results(tmp_path, monkeypatch):
+    stand_in_ngspice(tmp_path, monkeypatch)
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells of one bench\nr1 a 0 1k\n")
+    spice.run(kept_deck(cells), tmp_path / "first", "trim", keep=True)
+    cells.write_text("* cells of another bench\nr1 a 0 1k\n")
+    spice.run(kept_deck(cells), tmp_path / "second", "trim", keep=True)
+    assert runs_made(tmp_path) == 1
+    assert (tmp_path / "second" / "wave.txt").read_text() == (tmp_path / "first" / "wave.txt").read_text()
+    assert (tmp_path / "second" / "trim.log").read_text() == (tmp_path / "first" / "trim.log").read_text()
+
+
+def test_changed_include_runs_again(tmp_path, monkeypatch):
+    stand_in_ngspice(tmp_path, monkeypatch)
+    cells = tmp_path / "cells.spice"
+    cells.write_text("r1 a 0 1k\n")
+    spice.run(kept_deck(cells), tmp_path / "first", "trim", keep=True)
+    cells.write_text("r1 a 0 2k\n")
+    spice.run(kept_deck(cells), tmp_path / "second", "trim", keep=True)
+    assert runs_made(tmp_path) == 2
+
+
+def test_changed_spiceinit_runs_again(tmp_path, monkeypatch):
+    stand_in_ngspice(tmp_path, monkeypatch)
+    cells = tmp_path / "cells.spice"
+    cells.write_text("r1 a 0 1k\n")
+    spice.run(kept_deck(cells), tmp_path / "first", "trim", keep=True)
+    (tmp_path / ".spiceinit").write_text("osdi other.osdi\n")
+    spice.run(kept_deck(cells), tmp_path / "second", "trim", keep=True)
+    assert runs_made(tmp_path) == 2
+
+
+def test_failed_run_is_not_kept(tmp_path, monkeypatch):
+    stand_in_ngspice(tmp_path, monkeypatch, exit_code=1)
+    cells = tmp_path / "cells.spice"
+    cells.write_text("r1 a 0 1k\n")
+    for folder in ("first", "second"):
+        with pytest.raises(spice.SimulationError):
+            spice.run(kept_deck(cells), tmp_path / folder, "trim", keep=True)
+    assert runs_made(tmp_path) == 2
+
+
+def test_kept_run_without_wrdata_fails(tmp_path, monkeypatch):
+    stand_in_ngspice(tmp_path, monkeypatch)
+    with pytest.raises(ValueError):
+        spice.run("title\n.control\ntran 1p 1n\n.endc\n.end\n", tmp_path / "first", "trim", keep=True)
+
+
+def test_kept_run_with_relative_include_fails(tmp_path, monkeypatch):
+    stand_in_ngspice(tmp_path, monkeypatch)
+    with pytest.raises(ValueError):
+        spice.run(kept_deck("cells.spice"), tmp_path / "first", "trim", keep=True)

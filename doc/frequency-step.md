@@ -1,6 +1,6 @@
 # Frequency step
 
-Integration error of a transient shows up as frequency, and at 24 GHz it is larger than a band step. Every run that reads a frequency integrates by the trapezoidal rule with a 0.5 ps step (elvnr/runs.py). The kvco bench keeps gear at 1 ps, because it only forms ratios of frequencies to their band mean, where a uniform scale cancels.
+Integration error of a transient shows up as frequency, and at 24 GHz it is larger than a band step. Every run that reads a frequency integrates by the trapezoidal rule with a 0.5 ps step (elvnr/runs.py). The kvco bench integrates by the trapezoidal rule at 1 ps, because it only forms ratios of frequencies to their band mean, where a uniform scale cancels.
 
 The table comes from one run of `python tools/frequency_step.py` (schematic, typical, band 8, tail code 4, vtune 0.75 V, 2026-12-25) with the frequency run of the benches (start near full swing, 1.5 ns of settling, 1 ns of measurement). The error is taken against the gear run at 0.125 ps. The machine was loaded by other runs, so the times only compare the methods.
 
@@ -16,4 +16,4 @@ The table comes from one run of `python tools/frequency_step.py` (schematic, typ
 
 Both series fall with the square of the step. Extrapolated from their two finest runs they converge at 24.101 GHz (gear) and 24.098 GHz (trapezoidal), so the trapezoidal rule at 0.5 ps reads about 0.07% low, within the 0.1% that the frequency runs need, for 1.2 times the run time of gear at 1 ps.
 
-The function deck integrates in the same way at 0.5 ps. The start-up, output, stress and supply runs keep gear at their own steps. They read amplitudes and voltages rather than frequency, and gear is the method with which their runs through the en edge converged.
+The function deck integrates in the same way at 0.5 ps. The table above was made with the start that held the bases apart and with windows of 1.5 and 1 ns. The frequency runs of the benches now start from a charge kick at the bias point, settle for 0.75 ns and measure over 0.5 ns, because the old start left the varactor gates off their bias (doc/failures/frequency-start-varactor-bias.md, doc/run-time.md). The start-up and supply runs keep gear at their own steps. The output, detector and amplitude runs integrate by the trapezoidal rule at 2 ps and the stress runs at 1 ps, because gear's numerical damping read the settled output 2% low (doc/run-time.md).

@@ -1,0 +1,85 @@
+# Run time of the sign-off
+
+The whole of `.ci/run` must fit a 2-core machine within its 120 minutes, so its CPU time (user plus sys, /usr/bin/time) is held at 12,000 s with all five corners, every mismatch sample, every band and vtune point, and every fault. Revision 7e682fd took 21,627 s of user time with four corners. The time goes into ngspice transients of the macro on the extracted core, and into how many nanoseconds each one simulates. Five changes cut it, and no case was dropped.
+
+## Extracted netlist
+
+`make extract` now writes the drawn core in fewer elements. The figures were checked against the netlist of 7e682fd with the trim's band-0 frequency run (typical, tail code 4, vtune 0.75 V, trapezoidal at 0.5 ps, run by hand, one at a time).
+
+| Netlist | MOS devices | Capacitors | Analysis time (s) | Frequency (GHz) |
+|---|---|---|---|---|
+| Magic, as extracted | 135 | 1,221 | 14.15 | 25.018365 |
+| fingers merged, small couplings moved | 63 | 826 | 8.37 | 25.018357 |
+
+- Parallel fingers of one device become one instance with m= on the kit's subcircuit. Each copy takes the mean drain and source area and perimeter of its net, so the junctions, which are linear in both, keep their totals. A four-finger bank switch built both ways gave the same admittance at 24 GHz, on and off at three drain levels, and the same drain current to six digits (ngspice, typical). Merging with nf= in place of m= was tried first and failed (doc/failures/extracted-finger-merge.md).
+- Couplings under 0.3 fF between two nets off the rf path are moved to ground at both ends, one capacitor a net, so every net keeps its total capacitance. The rf path is the tank nets with their pieces and every net that reaches them through a MIM capacitor, the varactor or a wire resistor (the bank units and their switch nodes, the varactor gates and well). Every coupling of those nets stays as Magic found it.
+- m= is written only on the kit's MOS devices in the generated netlist. The own subcircuits keep repeated instances. The copies of one merged device share a mismatch draw. The kit scales the spread of vth and mobility as one over the square root of m times w times l, so the merged device spreads as the mean of its fingers would. Only the small width and length offsets are no longer averaged over the fingers.
+- `signoff run signoff/elvnr_core.toml` passes with the merged netlist at all five corners (DRC, LVS, pex, core_tail_match and the layout fault), run of 2026-12-26.
+
+## Runs that start where they end
+
+- Amplitude runs (the output peak and the noise bench's base amplitude) and every frequency run now start from the macro's own operating point with a differential charge of 144 fC across the tank (18 mA for 8 ps). The old start held the bases 0.2 V apart during the operating point, which left the follower coupling capacitors 0.2 V off their charge, about 16 ns to recover with the 2.75 kohm bias, and the varactor gates off their bias, about 56 ns to recover through the gate resistors. With the kick the output peak is settled within 3 ns, so these runs last 5 ns.
+- The frequency read from the old start was biased by the varactor gates and drifted for the whole run; from the kick it holds within 4 MHz over 20 ns. The runs that show it are in doc/failures/frequency-start-varactor-bias.md. Frequency runs now settle for 0.75 ns and measure over 0.5 ns, in place of 1.5 and 1 ns, at trapezoidal 0.5 ps (doc/frequency-step.md).
+- Amplitude and detector runs integrate by the trapezoidal rule at 2 ps in place of gear at 1 ps. Gear damps an oscillator numerically and read the settled output 2% low. Output peak at 4 ns (typical, band 6, tail 5, kick start, hand runs):
+
+| Method | Step (ps) | Output peak (mV) |
+|---|---|---|
+| gear | 1 | 304.19 |
+| gear | 0.5 | 309.66 |
+| trapezoidal | 2 | 310.27 |
+| trapezoidal | 1 | 310.10 |
+| trapezoidal | 0.5 | 310.48 |
+| gear | 0.25 | 310.71 (at 3 ns) |
+
+- The detector run keeps the start with the bases held apart and its 16 ns, because the hold node charges the 10 pF tester input with a time constant near 2 to 3 ns from either start. From the kick the reading was still 0.4% low at 18 ns; from the held start it reads 177.29, 177.69 and 177.75 mV over the windows at 12, 14 and 15 ns (typical, band 6, tail 4, trapezoidal at 2 ps).
+- The output table was made again with its generator (tools/output_table.py), because the output run now reads 2% higher. Its peaks rose by 1.9 to 2.9%.
+
+## The kvco bench
+
+The kvco bench runs 112 frequency runs a corner. It now integrates by the trapezoidal rule at 1 ps in place of gear at 1 ps, starts from the kick, settles for 0.5 ns and measures over 0.5 ns. Hand runs of the whole bench at typical (extracted core, 2026-12-26, other runs beside them, so the CPU times compare only roughly):
+
+| Start | Method, step | Settle, measure (ns) | low_ratio | high_ratio | CPU (s) |
+|---|---|---|---|---|---|
+| bases held apart | gear, 1 ps | 1.0, 0.5 | 0.934 | 1.222 | 573 |
+| bases held apart | trapezoidal, 0.5 ps | 1.0, 0.5 | 0.937 | 1.222 | 913 |
+| bases held apart | trapezoidal, 1 ps | 1.0, 0.5 | 0.938 | 1.222 | 535 |
+| bases held apart | trapezoidal, 2 ps | 1.0, 0.5 | 0.923 | 1.225 | 513 |
+| bases held apart | trapezoidal, 1 ps | 0.75, 0.5 | 0.936 | 1.228 | 468 |
+| kick | trapezoidal, 1 ps | 0.75, 0.5 | 0.835 | 1.310 | 399 |
+| kick | trapezoidal, 1 ps | 0.5, 0.5 | 0.835 | 1.310 | 333 |
+
+Trapezoidal at 1 ps reads every frequency of the table about 0.15% below trapezoidal at 0.5 ps (at most 0.17%), and the ratios within 0.001. At 2 ps the scale is 0.63% and no longer uniform enough, and the run is no shorter, because the truncation-error control sets the step. Gear at 2 ps read 0.696 and 1.475 (doc/failures/kvco-gear-step.md). The kick moves the ratios by 0.10 and 0.09, which is the bias of the old start, not an error of the new one (doc/failures/frequency-start-varactor-bias.md). Both rows stay met with room: at least 0.5 and at most 1.5.
+
+## Runs made once
+
+A run that several benches make alike is simulated once. The trim of a corner runs at 27 C and 1.5 V with the corner's process, and the tuning, conductance, start-up, output, model and noise benches each trim, so each corner made the same three trim runs six times, and the model fault made them again. ngspice is deterministic on one thread, so the frequency and settled runs are kept in build/runs under the SHA-256 digest of their whole input: the deck, every file it includes read without comment lines (the cells, the corner's header, the macro and core levels), the .spiceinit that loads the compiled models, and the ngspice binary's path, size and time. The kit's model files are taken as they are named under PDK_ROOT. A bench that finds a kept run copies its log and results into its own folder and checks the log as if it had run; a lock file holds a second bench until the first has finished the same run. A run that fails is not kept. Unit tests in tests/test_spice.py run a stand-in ngspice: the same input runs once for two folders, a changed include or .spiceinit runs again, a failed run is never kept, and a kept run without wrdata or with a relative include fails.
+
+A fault that patches a circuit changes its cells and so its digests, and runs afresh. The model fault patches only the Python model, so its reruns of the model bench take the kept trim and transient runs of the unpatched macro, which are the same simulations.
+
+## Stress runs
+
+The stress runs keep their en edge, their seeded noise and their 30 ns, and integrate by the trapezoidal rule at 1 ps with the default truncation tolerance, in place of gear with trtol 1 and a 0.5 ps step limit. At fast_cold, where the bases rise 0.65 V above the collectors and gear once stopped (doc/failures/stress-run-timestep.md), both read vce_peak 1.341 V and mos_peak 1.2913 V, in 509 and 834 s of CPU (the two runs side by side on the merged netlist, 2026-12-26). At fast_hot the gear run stopped with a timestep too small in the follower transistor of band 0, vtune 1.3 V, where the trapezoidal run completes.
+
+A shorter run was tried and not kept. The 30 ns records of the slow_cold stress run at 1.57 V and vdig 1.26 V (`signoff sim`, 2026-12-26), cut at earlier times, read:
+
+| Stop (ns) | vce_peak (V) | mos_peak (V) |
+|---|---|---|
+| 12 | 1.2745 | 1.2918 |
+| 15 | 1.2837 | 1.2918 |
+| 20 | 1.2896 | 1.2918 |
+| 25 | 1.2915 | 1.2918 |
+| 30 | 1.2925 | 1.2918 |
+
+The worst npn13G2 is the dummy follower at band 0, vtune 1.3 V, whose emitter follows the base amplitude, and at tail code 7 the amplitude still rises by about 0.05% a nanosecond at 25 ns. A run started from the kick overshoots to 1.35 V and falls as slowly from above, so it would neither shorten the run nor read the en edge.
+
+STRESS_TRTOL
+
+## Figures before and after at typical
+
+Before is the revision of 7e682fd, each bench run once at typical with `signoff sim`, all eleven side by side on 8 cores. After is the changed tree in the closing CI run below. The load differed, so the CPU columns compare only roughly; the whole-CI figures below are the fair comparison.
+
+AFTER_TABLE
+
+## The whole of CI
+
+CI_FIGURES
