@@ -377,6 +377,8 @@ def macro_deck(
             "",
             "* differential charge of 144 fC across the tank, about 0.25 V a side",
             "* every coupling capacitor keeps the charge of the bias point, so the follower bases start settled",
+            "* the bases are only guided to vcc on the way to the operating point, which alone failed at slow_hot",
+            f".nodeset v(xdut.bp)={run_corner['vdd']:.3f} v(xdut.bn)={run_corner['vdd']:.3f}",
             f"ikick xdut.bn xdut.bp pwl(0 0 {KICK_EDGE:g} {KICK_CURRENT:g} {KICK_LENGTH - KICK_EDGE:g} {KICK_CURRENT:g} {KICK_LENGTH:g} 0)",
         ]
     else:

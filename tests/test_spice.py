@@ -137,6 +137,7 @@ def test_kick_start_holds_en_high_and_charges_the_tank(tmp_path):
     deck = spice.macro_deck(kick_corner(tmp_path), 6, 5, 0.75, 5e-9, start="kick")
     assert "venable esrc 0 1.2" in deck
     assert ".ic" not in deck
+    assert ".nodeset v(xdut.bp)=1.500 v(xdut.bn)=1.500" in deck
     assert "inoise" not in deck
     kick = next(line for line in deck.splitlines() if line.startswith("ikick"))
     # current flows into bp: the source's second node

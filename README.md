@@ -103,6 +103,8 @@ simulates the whole macro at typical (band 8, tail 4, vtune 0.75 V, from the en 
 
 runs the unit tests and the same macro run. The macro is simulated with the drawn core, so both first run `make extract`, which draws the core into build/layout/elvnr_core.gds (`make layout`) and builds its extracted netlist in build/extracted_own/. These steps need PYTHON_EXE to name a Python that has the klayout module. CI (.ci/run) sets up the environment, runs `make extract` and `make test`, then `signoff run signoff/elvnr_core.toml` for the drawn core and `signoff run signoff/elvnr.toml` at every corner, and prints signoff/pending.
 
+The frequency and settled runs are kept in build/runs under the digest of their whole input (deck, included cells and header, .spiceinit and the ngspice binary), so a run that several benches make alike, such as the trim of a corner, is simulated once and copied into each bench's folder (doc/run-time.md). `make clean` empties it with the rest of build/.
+
 `make records` runs the core model at every corner from block simulations of the extracted core, its frequency and KVCO over vtune and its negative conductance over the tail code, into doc/results/model_kvco.txt and model_conductance.txt with their plots, and `make bands` writes the band table of the band-search logic, benches/logic_bands.txt (doc/model.md). The run of 2026-12-25 took 4.8 minutes.
 
 `make sweep` runs every band at 12 vtune points at every corner, tail code 4, on the extracted core, into doc/results/sweep.txt, and `make plots` draws the curves of every corner from that file into doc/tuning.png and the datasheet curves from the output table and the recorded noise runs. Its frequency runs use the trapezoidal rule at 0.5 ps like the benches (doc/frequency-step.md). The run of 2026-12-25 (revision 261abee, three workers, no failed run) took 66 minutes, and its least overlap of adjacent bands is 482% of a band step (slow_hot, bands 3 and 4).
