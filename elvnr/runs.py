@@ -51,22 +51,25 @@ def temperature_line(run_corner):
 
 def frequency(run_corner, band, tail, vtune, folder, name, method=FREQUENCY_METHOD, step=FREQUENCY_STEP, settle=SETTLE, measure_time=MEASURE, start="kick"):
     """Oscillation frequency in Hz of a run that starts from the bias point with a charge kick."""
-    deck = spice.macro_deck(
-        run_corner,
-        band,
-        tail,
-        vtune,
-        settle + measure_time,
-        start=start,
-        step=step,
-        method=method,
-        save=("v(xdut.bp)", "v(xdut.bn)"),
-        record_from=settle - 0.2e-9,
-        extra=temperature_line(run_corner),
-        wrdata=f"{name}.txt",
-        title=f"elvnr frequency at band {band}, tail {tail}, vtune {vtune}",
-    )
-    spice.run(deck, folder, name, keep=True)
+    def build(op_guide):
+        return spice.macro_deck(
+            run_corner,
+            band,
+            tail,
+            vtune,
+            settle + measure_time,
+            start=start,
+            step=step,
+            method=method,
+            save=("v(xdut.bp)", "v(xdut.bn)"),
+            record_from=settle - 0.2e-9,
+            extra=temperature_line(run_corner),
+            wrdata=f"{name}.txt",
+            title=f"elvnr frequency at band {band}, tail {tail}, vtune {vtune}",
+            op_guide=op_guide,
+        )
+
+    spice.run_guided(build, start, folder, name)
     time, (base_p, base_n) = measure.read_wrdata(Path(folder) / f"{name}.txt")
     return measure.frequency(time, base_p - base_n, settle, settle + measure_time)
 
@@ -96,21 +99,24 @@ def startup(run_corner, band, tail, vtune, folder, name, save=("v(xdut.bp)", "v(
 
 def settled(run_corner, band, tail, vtune, folder, name, save, stop, start):
     """A run that starts near full swing with en high and lasts until the amplitude has settled."""
-    deck = spice.macro_deck(
-        run_corner,
-        band,
-        tail,
-        vtune,
-        stop,
-        start=start,
-        step=SETTLED_STEP,
-        method=SETTLED_METHOD,
-        save=save,
-        extra=temperature_line(run_corner),
-        wrdata=f"{name}.txt",
-        title=f"elvnr settled run at band {band}, tail {tail}, vtune {vtune}",
-    )
-    spice.run(deck, folder, name, keep=True)
+    def build(op_guide):
+        return spice.macro_deck(
+            run_corner,
+            band,
+            tail,
+            vtune,
+            stop,
+            start=start,
+            step=SETTLED_STEP,
+            method=SETTLED_METHOD,
+            save=save,
+            extra=temperature_line(run_corner),
+            wrdata=f"{name}.txt",
+            title=f"elvnr settled run at band {band}, tail {tail}, vtune {vtune}",
+            op_guide=op_guide,
+        )
+
+    spice.run_guided(build, start, folder, name)
     return measure.read_wrdata(Path(folder) / f"{name}.txt")
 
 

@@ -212,6 +212,23 @@ def _run(deck, folder, name):
     return log
 
 
+def run_guided(build, start, folder, name):
+    """Run and keep the deck that build(op_guide) returns, guiding a kick start's operating point.
+
+    Each guide of OP_GUIDES is tried in turn, and only while the operating point is what failed.
+    Returns the log of the run that completed.
+    """
+    guides = OP_GUIDES if start == "kick" else (None,)
+    for guide in guides:
+        try:
+            return run(build(guide), folder, name, keep=True)
+        except SimulationError:
+            log_path = Path(folder) / f"{name}.log"
+            log = log_path.read_text() if log_path.is_file() else ""
+            if guide == guides[-1] or not operating_point_failed(log):
+                raise
+
+
 def bits(code, width):
     return [(code >> index) & 1 for index in range(width)]
 
@@ -249,6 +266,19 @@ def stopping_noise(sigma, stop, step=NOISE_STEP, seed=NOISE_SEED):
     points = [(index * step, draw.gauss(0.0, sigma)) for index in range(count)]
     points.append((count * step, 0.0))
     return points
+
+
+# guides of the kick start's operating point, tried in turn where the plain solve fails, and which
+# one a deck needs changes from deck to deck at slow_hot; each reaches the same bias point within
+# what a run reads: a kvco deck at typical read the same frequency to 14 digits with the .nodeset,
+# and 2 kHz lower with gmin at 1e-10 (doc/failures/kick-start-operating-point.md)
+OP_GUIDES = (None, "nodeset", "gmin")
+OP_FAILED = "operating point could not be simulated"
+
+
+def operating_point_failed(log):
+    """Whether an ngspice log shows that the operating point before a transient failed."""
+    return OP_FAILED in log
 
 
 # start kick: 18 mA for 8 ps, a quarter of a period at 24 GHz
@@ -301,6 +331,7 @@ def macro_deck(
     max_step=None,
     method="gear",
     noise_stop=None,
+    op_guide=None,
 ):
     """Deck of the whole macro with its bench sources and loads.
 
@@ -310,7 +341,11 @@ def macro_deck(
     with the bases held 0.4 V apart during the operating point, for the detector run.
     start="kick": en is high from the start, the operating point is the macro's own,
     and a short differential charge across the tank starts it near full swing.
+    op_guide ("nodeset" or "gmin") helps the kick start's operating point, which the
+    plain solve misses in a few decks at slow_hot; see OP_GUIDES.
     """
+    if op_guide not in OP_GUIDES or (op_guide and start != "kick"):
+        raise ValueError(f"operating point guide {op_guide!r} for start {start!r}")
     vdig = run_corner["vdig"]
     lines = [
         title,
@@ -377,8 +412,15 @@ def macro_deck(
             "",
             "* differential charge of 144 fC across the tank, about 0.25 V a side",
             "* every coupling capacitor keeps the charge of the bias point, so the follower bases start settled",
-            "* the bases are only guided to vcc on the way to the operating point, which alone failed at slow_hot",
-            f".nodeset v(xdut.bp)={run_corner['vdd']:.3f} v(xdut.bn)={run_corner['vdd']:.3f}",
+        ]
+        if op_guide in ("nodeset", "gmin"):
+            lines += [
+                "* the bases are guided to vcc on the way to the operating point, and then let go",
+                f".nodeset v(xdut.bp)={run_corner['vdd']:.3f} v(xdut.bn)={run_corner['vdd']:.3f}",
+            ]
+        if op_guide == "gmin":
+            lines.append(".option gmin=1e-10")
+        lines += [
             f"ikick xdut.bn xdut.bp pwl(0 0 {KICK_EDGE:g} {KICK_CURRENT:g} {KICK_LENGTH - KICK_EDGE:g} {KICK_CURRENT:g} {KICK_LENGTH:g} 0)",
         ]
     else:

@@ -137,13 +137,29 @@ def test_kick_start_holds_en_high_and_charges_the_tank(tmp_path):
     deck = spice.macro_deck(kick_corner(tmp_path), 6, 5, 0.75, 5e-9, start="kick")
     assert "venable esrc 0 1.2" in deck
     assert ".ic" not in deck
-    assert ".nodeset v(xdut.bp)=1.500 v(xdut.bn)=1.500" in deck
+    assert ".nodeset" not in deck
     assert "inoise" not in deck
     kick = next(line for line in deck.splitlines() if line.startswith("ikick"))
     # current flows into bp: the source's second node
     assert kick.split()[1:3] == ["xdut.bn", "xdut.bp"]
     charge = spice.KICK_CURRENT * (spice.KICK_LENGTH - spice.KICK_EDGE)
     assert charge == pytest.approx(144e-15)
+
+
+def test_operating_point_guides_of_the_kick_start(tmp_path):
+    plain = spice.macro_deck(kick_corner(tmp_path), 6, 5, 0.75, 5e-9, start="kick")
+    guided = spice.macro_deck(kick_corner(tmp_path), 6, 5, 0.75, 5e-9, start="kick", op_guide="nodeset")
+    heavy = spice.macro_deck(kick_corner(tmp_path), 6, 5, 0.75, 5e-9, start="kick", op_guide="gmin")
+    assert ".nodeset" not in plain and "gmin" not in plain
+    assert ".nodeset v(xdut.bp)=1.500 v(xdut.bn)=1.500" in guided and "gmin" not in guided
+    assert ".nodeset v(xdut.bp)=1.500 v(xdut.bn)=1.500" in heavy and ".option gmin=1e-10" in heavy
+
+
+def test_operating_point_guide_needs_the_kick_start(tmp_path):
+    with pytest.raises(ValueError):
+        spice.macro_deck(kick_corner(tmp_path), 6, 5, 0.75, 5e-9, start="ic", op_guide="nodeset")
+    with pytest.raises(ValueError):
+        spice.macro_deck(kick_corner(tmp_path), 6, 5, 0.75, 5e-9, start="kick", op_guide="shake")
 
 
 def test_unknown_start_fails(tmp_path):
@@ -269,3 +285,52 @@ def test_kept_run_with_relative_include_fails(tmp_path, monkeypatch):
     stand_in_ngspice(tmp_path, monkeypatch)
     with pytest.raises(ValueError):
         spice.run(kept_deck("cells.spice"), tmp_path / "first", "trim", keep=True)
+
+
+def guided_ngspice(tmp_path, monkeypatch, fails_without, message):
+    """Stand-in ngspice that fails with message unless the deck holds the text fails_without."""
+    stand_in_ngspice(tmp_path, monkeypatch)
+    script = tmp_path / "bin" / "ngspice"
+    script.write_text(
+        "#!/bin/sh\n"
+        f"echo run >> {tmp_path / 'count'}\n"
+        f"if ! grep -q '{fails_without}' \"$2\"; then echo '{message}'; exit 1; fi\n"
+        "out=$(sed -n 's/^wrdata \\([^ ]*\\).*/\\1/p' \"$2\")\n"
+        "echo '0 1' > \"$out\"\n"
+        "echo 'Note: run done'\n"
+    )
+
+
+def guided_deck(guide):
+    lines = ["title", ".control", "tran 1p 1n", "wrdata wave.txt v(a)", ".endc", ".end"]
+    if guide:
+        lines.insert(1, f"* guide {guide}")
+    return "\n".join(lines) + "\n"
+
+
+def test_guided_run_tries_the_next_guide_where_the_operating_point_failed(tmp_path, monkeypatch):
+    guided_ngspice(tmp_path, monkeypatch, "guide gmin", "Error: The operating point could not be simulated successfully.")
+    log = spice.run_guided(guided_deck, "kick", tmp_path / "run", "trim")
+    assert "run done" in log
+    assert runs_made(tmp_path) == 3
+
+
+def test_guided_run_stops_at_a_failure_that_is_not_the_operating_point(tmp_path, monkeypatch):
+    guided_ngspice(tmp_path, monkeypatch, "guide gmin", "doAnalyses: TRAN: Timestep too small")
+    with pytest.raises(spice.SimulationError):
+        spice.run_guided(guided_deck, "kick", tmp_path / "run", "trim")
+    assert runs_made(tmp_path) == 1
+
+
+def test_guided_run_fails_when_every_guide_fails(tmp_path, monkeypatch):
+    guided_ngspice(tmp_path, monkeypatch, "no deck holds this", "Error: The operating point could not be simulated successfully.")
+    with pytest.raises(spice.SimulationError):
+        spice.run_guided(guided_deck, "kick", tmp_path / "run", "trim")
+    assert runs_made(tmp_path) == len(spice.OP_GUIDES)
+
+
+def test_guided_run_of_another_start_has_no_guide(tmp_path, monkeypatch):
+    guided_ngspice(tmp_path, monkeypatch, "guide gmin", "Error: The operating point could not be simulated successfully.")
+    with pytest.raises(spice.SimulationError):
+        spice.run_guided(guided_deck, "ic", tmp_path / "run", "trim")
+    assert runs_made(tmp_path) == 1

@@ -20,6 +20,7 @@ The whole of `.ci/run` must fit a 2-core machine within its 120 minutes, so its 
 
 - Amplitude runs (the output peak and the noise bench's base amplitude) and every frequency run now start from the macro's own operating point with a differential charge of 144 fC across the tank (18 mA for 8 ps). The old start held the bases 0.2 V apart during the operating point, which left the follower coupling capacitors 0.2 V off their charge, about 16 ns to recover with the 2.75 kohm bias, and the varactor gates off their bias, about 56 ns to recover through the gate resistors. With the kick the output peak is settled within 3 ns, so these runs last 5 ns.
 - The frequency read from the old start was biased by the varactor gates and drifted for the whole run; from the kick it holds within 4 MHz over 20 ns. The runs that show it are in doc/failures/frequency-start-varactor-bias.md. Frequency runs now settle for 0.75 ns and measure over 0.5 ns, in place of 1.5 and 1 ns, at trapezoidal 0.5 ps (doc/frequency-step.md).
+- With en high from the start, the operating point is harder to find: in the first CI run with the kick two decks at slow_hot failed it. A kick-started run now tries guides in turn where the operating point alone failed, the plain solve, a .nodeset of the bases at vcc, then that with gmin at 1e-10, which all reach the same bias point (doc/failures/kick-start-operating-point.md).
 - Amplitude and detector runs integrate by the trapezoidal rule at 2 ps in place of gear at 1 ps. Gear damps an oscillator numerically and read the settled output 2% low. Output peak at 4 ns (typical, band 6, tail 5, kick start, hand runs):
 
 | Method | Step (ps) | Output peak (mV) |
