@@ -21,43 +21,43 @@ elvnr is a trimmed voltage-controlled oscillator for the 24 GHz industrial radar
 
 ## Results
 
-The rows of signoff/elvnr.toml are simulated with the drawn core: elvnr_core is a leaf cell with its layout, and the macro runs on its extracted netlist (Magic's wiring capacitance, the varactor and the series resistance of the tank wiring, with parallel fingers merged and couplings under 0.3 fF off the rf path moved to ground, `make extract`, doc/run-time.md). The coil, buffer and detector are schematics. The corners are typical (tt, 1.5 V, 27 C, vdig 1.2 V), slow_cold (ss, 1.43 V, -40 C, vdig 1.14 V), slow_hot (ss, 1.43 V, 105 C, vdig 1.14 V), fast_cold (ff, 1.57 V, -40 C, vdig 1.26 V) and fast_hot (ff, 1.43 V, 105 C, vdig 1.14 V), with resistors, capacitors and HBTs at their matching corners. The stress rows run every corner at vcc 1.57 V and vdig 1.26 V. Rows that need codes run the production trim at 27 C, 1.5 V and vdig 1.2 V with the corner's process and hold those codes; it picked band 6 and tail code 5 at typical, band 1 and tail code 6 at both slow corners, and band 13 and tail code 5 at fast_cold.
+The rows of signoff/elvnr.toml are simulated with the drawn core: elvnr_core is a leaf cell with its layout, and the macro runs on its extracted netlist (Magic's wiring capacitance, the varactor and the series resistance of the tank wiring, with parallel fingers merged and couplings under 0.3 fF off the rf path moved to ground, `make extract`, doc/run-time.md). The coil, buffer and detector are schematics. The corners are typical (tt, 1.5 V, 27 C, vdig 1.2 V), slow_cold (ss, 1.43 V, -40 C, vdig 1.14 V), slow_hot (ss, 1.43 V, 105 C, vdig 1.14 V), fast_cold (ff, 1.57 V, -40 C, vdig 1.26 V) and fast_hot (ff, 1.43 V, 105 C, vdig 1.14 V), with resistors, capacitors and HBTs at their matching corners. The stress rows run every corner at vcc 1.57 V and vdig 1.26 V. Rows that need codes run the production trim at 27 C, 1.5 V and vdig 1.2 V with the corner's process and hold those codes; it picked band 6 and tail code 5 at typical, band 1 and tail code 5 at both slow corners, and band 13 and tail code 5 at both fast corners.
 
-Every figure below comes from one run of `.ci/run` on a clean clone of revision d8bd220 (2026-12-25, empty HOME), which took 50 minutes on 8 cores and ended SIGNOFF PASS for signoff/elvnr_core.toml and SIGNOFF OPEN for signoff/elvnr.toml, every failure being on the pending list. The analog rows come from the extracted core, the logic rows from the RTL in Icarus, and the flow rows from the routed block of the band-search logic.
+Every figure below comes from one run of `.ci/run` on a clean clone of revision a408a93 (2026-12-26, empty HOME, under /usr/bin/time), which took 29 minutes 48 s of wall time and 10,389 s of CPU time (10,227 s user and 162 s sys) on this 8-core machine and ended SIGNOFF PASS for signoff/elvnr_core.toml and SIGNOFF OPEN for signoff/elvnr.toml, every failure being on the pending list. The analog rows come from the extracted core, the logic rows from the RTL in Icarus, and the flow rows from the routed block of the band-search logic. CI must fit 120 minutes on a 2-core machine, so its CPU time is held within 12,000 s (doc/run-time.md).
 
-| Row | Limit | typical | slow_cold | slow_hot | fast_cold | Status |
-|---|---|---|---|---|---|---|
-| function_typical (GHz) | 22.5 to 26 | 23.932 |  |  |  | met |
-| function_corners (mV) | at least 100 | 261.2 | 181.7 | 174.9 | 305.7 | met |
-| tuning_low (GHz) | at most 23.8 | 23.755 | 23.726 | 23.736 | 23.640 | met |
-| tuning_high (GHz) | at least 24.5 | 24.623 | 24.627 | 24.527 | 24.568 | met |
-| band_overlap (%) | at least 25 | 565 | 501 | 487 | 687 | met |
-| conductance_ratio | at least 2 | 1.958 | 2.705 | 1.917 | 1.898 | open at typical, slow_hot and fast_cold |
-| common_mode_stability | 0 unstable resonances | 0 | 0 | 0 | 0 | met |
-| startup_time (ns) | at most 10 | 4.47 | 7.01 | 5.83 | 3.21 | met |
-| vce_peak at 1.57 V, vdig 1.26 V (V) | at most 1.5 | 1.296 | 1.293 | 1.254 | 1.341 | met |
-| mos_peak at 1.57 V, vdig 1.26 V (V) | at most 1.3 | 1.2911 | 1.2954 | 1.2916 | 1.2916 | met |
-| output_corners (mV) | 250 to 400 | 304.3 | 272.3 | 290.7 | 292.7 | met |
-| output_mismatch (mV), 30 samples | 250 to 400 | 278.5 to 324.1 | | | | met |
-| trim_landing (tail steps) | at most 0.5 | 0.36 | 1.67 | 0.92 | 0.77 | open at slow_cold, slow_hot and fast_cold |
-| supply_current (mA) | at most 26 | 23.81 |  |  |  | met |
-| model_agreement (%) | at most 3 | 0.59 | 0.21 | 0.27 | 1.05 | met |
-| reference_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | met |
-| sequence_vce_peak (V) | at most 1.5 |  |  |  | 1.299 | met |
-| sequence_mos_peak (V) | at most 1.3 |  |  |  | 1.268 | met |
-| sequence_settled (%) | at most 1 |  |  |  | 0.005 | met |
-| phase_noise, stretch (dBc/Hz) | at most -90 | -102.57 | -104.05 | -100.62 | -103.80 | met |
-| kvco_low, stretch | at least 0.5 | 0.938 | 0.890 | 0.932 | 0.908 | met |
-| kvco_high, stretch | at most 1.5 | 1.222 | 1.263 | 1.204 | 1.240 | met |
-| logic_bench (failed checks) | 0 | 0 |  |  |  | met |
-| logic_reset (unknown outputs) | 0 | 0 |  |  |  | met |
-| flow_violations | 0 | 0 |  |  |  | met |
-| flow_slack_slow (ns) | at least 0 | 0.252 |  |  |  | met |
-| flow_slack_fast (ns) | at least 0 | 0.1036 |  |  |  | met |
+| Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | Status |
+|---|---|---|---|---|---|---|---|
+| function_typical (GHz) | 22.5 to 26 | 23.932 |  |  |  |  | met |
+| function_corners (mV) | at least 100 | 261.2 | 181.7 | 174.9 | 305.7 | 298.1 | met |
+| tuning_low (GHz) | at most 23.8 | 23.740 | 23.719 | 23.730 | 23.627 | 23.898 | open at fast_hot |
+| tuning_high (GHz) | at least 24.5 | 24.630 | 24.646 | 24.547 | 24.578 | 24.740 | met |
+| band_overlap (%) | at least 25 | 585 | 523 | 505 | 709 | 729 | met |
+| conductance_ratio | at least 2 | 1.956 | 2.619 | 1.850 | 1.895 | 1.409 | open at typical, slow_hot, fast_cold and fast_hot |
+| common_mode_stability | 0 unstable resonances | 0 | 0 | 0 | 0 | 0 | met |
+| startup_time (ns) | at most 10 | 4.44 | 7.07 | 5.75 | 3.19 | 2.76 | met |
+| vce_peak at 1.57 V, vdig 1.26 V (V) | at most 1.5 | 1.2958 | 1.2924 | 1.2541 | 1.3408 | 1.2655 | met |
+| mos_peak at 1.57 V, vdig 1.26 V (V) | at most 1.3 | 1.2909 | 1.2918 | 1.2915 | 1.2913 | 1.3266 | open at fast_hot |
+| output_corners (mV) | 250 to 400 | 310.0 | 265.1 | 276.9 | 297.8 | 281.8 | met |
+| output_mismatch (mV), 30 samples | 250 to 400 | 279.7 to 328.0 | | | | | met |
+| trim_landing (tail steps) | at most 0.5 | 0.17 | 1.81 | 1.35 | 0.59 | 1.17 | open at slow_cold, slow_hot, fast_cold and fast_hot |
+| supply_current (mA) | at most 26 | 23.81 |  |  |  |  | met |
+| model_agreement (%) | at most 3 | 0.50 | 0.14 | 0.45 | 0.94 | 0.81 | met |
+| reference_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | met |
+| sequence_vce_peak (V) | at most 1.5 |  |  |  | 1.2988 |  | met |
+| sequence_mos_peak (V) | at most 1.3 |  |  |  | 1.2682 |  | met |
+| sequence_settled (%) | at most 1 |  |  |  | 0.012 |  | met |
+| phase_noise, stretch (dBc/Hz) | at most -90 | -102.76 | -103.73 | -100.12 | -104.01 | -99.61 | met |
+| kvco_low, stretch | at least 0.5 | 0.835 | 0.860 | 0.874 | 0.781 | 0.888 | met |
+| kvco_high, stretch | at most 1.5 | 1.310 | 1.342 | 1.272 | 1.360 | 1.251 | met |
+| logic_bench (failed checks) | 0 | 0 |  |  |  |  | met |
+| logic_reset (unknown outputs) | 0 | 0 |  |  |  |  | met |
+| flow_violations | 0 | 0 |  |  |  |  | met |
+| flow_slack_slow (ns) | at least 0 | 0.252 |  |  |  |  | met |
+| flow_slack_fast (ns) | at least 0 | 0.1036 |  |  |  |  | met |
 
-Every row that is open stands in signoff/pending with its reason. The conductance ratio on the extracted core is short because the coil had to come down to 72.9 pH for the drawn core's wiring capacitance (doc/failures/extracted-conductance.md). Of the five planted faults of signoff/elvnr.toml, four are caught in that run (coil_coupling_sign and coil_inductance_digit by function_typical, model_bias_point_frequency by model_agreement, logic_tie_upper by logic_bench). tail_startup_off is not, because the PTAT reference starts from leakage without its start-up circuit (doc/design_review.rst), and it is listed. The phase noise is a Leeson estimate from .noise at the bias point and the loaded tank Q, not a periodic noise analysis. trim_landing, common_mode_stability and the reference and sequence rows are the project's own. Frequency runs integrate by the trapezoidal rule at 0.5 ps (doc/frequency-step.md), and every run uses the KLU solver but the .noise run, which ngspice only runs with its sparse solver.
+Every row that is open stands in signoff/pending with its reason. The conductance ratio on the extracted core is short because the coil had to come down to 72.9 pH for the drawn core's wiring capacitance (doc/failures/extracted-conductance.md), and at fast_hot, where the amplitude in units of VT falls, it is 1.409. At fast_hot the ff part trimmed to band 13 also starts its band at 23.898 GHz, 98 MHz above 23.8 GHz, and the buffer's sink nmos xmp sees 1.3266 V across drain and source at 1.57 V. Of the five planted faults of signoff/elvnr.toml, four are caught in that run (coil_coupling_sign and coil_inductance_digit by function_typical, model_bias_point_frequency by model_agreement, logic_tie_upper by logic_bench). tail_startup_off is not, because the PTAT reference starts from leakage without its start-up circuit (doc/design_review.rst), and it is listed. The phase noise is a Leeson estimate from .noise at the bias point and the loaded tank Q, not a periodic noise analysis. trim_landing, common_mode_stability and the reference and sequence rows are the project's own. Frequency runs start from a charge kick at the macro's bias point and integrate by the trapezoidal rule at 0.5 ps (doc/frequency-step.md, doc/failures/frequency-start-varactor-bias.md), and every run uses the KLU solver but the .noise run, which ngspice only runs with its sparse solver.
 
-The benches took about these wall times in that run, all corners of a bench at once and beside the others: kvco 16 minutes, output with its 30 samples 15, stress 13, tuning 13, reference 6, flow 5, model 4, noise 4, startup 3, conductance 2, function and supply 1, logic under a minute. The spec group took 41 minutes and the faults 8.
+The benches took these wall times in that run, summed over their run folders, all corners of a bench at once and beside the others: output with its 30 samples 35 minutes, stress 31, kvco 28, tuning 25, startup 7, flow 7, function 7, reference 6, model 2, supply 2, conductance and noise under 2, logic under a minute; the trim of each corner ran once, in the tuning bench, and the other benches took it from build/runs. The spec group took 21 minutes and the faults 7. What each change saved, and the runs that show each figure held, are in doc/run-time.md.
 
 The drawn core is judged by signoff/elvnr_core.toml: DRC shows no error in the kit's KLayout deck, LVS matches, the project's extracted netlist passes pex, the own row core_tail_match finds the tail current of the extracted core within 0.001% of the schematic at every corner, and the planted layout fault layout_leg_via_open is refused by the extraction (SIGNOFF PASS in the same run). The cell is 153.0 by 252.5 um. The datasheet is doc/datasheet.md.
 
@@ -107,4 +107,4 @@ The frequency and settled runs are kept in build/runs under the digest of their 
 
 `make records` runs the core model at every corner from block simulations of the extracted core, its frequency and KVCO over vtune and its negative conductance over the tail code, into doc/results/model_kvco.txt and model_conductance.txt with their plots, and `make bands` writes the band table of the band-search logic, benches/logic_bands.txt (doc/model.md). The run of 2026-12-25 took 4.8 minutes.
 
-`make sweep` runs every band at 12 vtune points at every corner, tail code 4, on the extracted core, into doc/results/sweep.txt, and `make plots` draws the curves of every corner from that file into doc/tuning.png and the datasheet curves from the output table and the recorded noise runs. Its frequency runs use the trapezoidal rule at 0.5 ps like the benches (doc/frequency-step.md). The run of 2026-12-25 (revision 261abee, three workers, no failed run) took 66 minutes, and its least overlap of adjacent bands is 482% of a band step (slow_hot, bands 3 and 4).
+`make sweep` runs every band at 12 vtune points at every corner, tail code 4, on the extracted core, into doc/results/sweep.txt, and `make plots` draws the curves of every corner from that file into doc/tuning.png and the datasheet curves from the output table and the recorded noise runs. Its frequency runs use the trapezoidal rule at 0.5 ps like the benches (doc/frequency-step.md). The run of 2026-12-25 (revision 261abee, three workers, no failed run), made with the start that held the bases apart and not yet with the charge kick, took 66 minutes, and its least overlap of adjacent bands is 482% of a band step (slow_hot, bands 3 and 4).

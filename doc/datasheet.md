@@ -60,41 +60,41 @@ While en is low the PTAT reference keeps running from vcc, so the bias line neve
 | Load on out | | 50 | | ohm to ground |
 | Load on det and det_ref | | 1 Mohm, 10 pF | | tester input |
 
-The sign-off corners are typical (tt, 1.5 V, 27 C, vdig 1.2 V), slow_cold (ss, 1.43 V, -40 C, vdig 1.14 V), slow_hot (ss, 1.43 V, 105 C, vdig 1.14 V) and fast_cold (ff, 1.57 V, -40 C, vdig 1.26 V), with resistors, capacitors and HBTs at their matching corners. The stress rows run every corner at vcc 1.57 V and vdig 1.26 V.
+The sign-off corners are typical (tt, 1.5 V, 27 C, vdig 1.2 V), slow_cold (ss, 1.43 V, -40 C, vdig 1.14 V), slow_hot (ss, 1.43 V, 105 C, vdig 1.14 V), fast_cold (ff, 1.57 V, -40 C, vdig 1.26 V) and fast_hot (ff, 1.43 V, 105 C, vdig 1.14 V), with resistors, capacitors and HBTs at their matching corners. The stress rows run every corner at vcc 1.57 V and vdig 1.26 V.
 
 ## Electrical characteristics
 
-The function rows run at fixed codes (band 8, tail 4) from the en edge. Every other figure is taken after the production trim at 27 C, 1.5 V and vdig 1.2 V with the corner's process, and the codes are held at the corner's own supply and temperature. The trim picked band 6 and tail code 5 at typical, band 1 and tail code 6 at both slow corners, and band 13 and tail code 5 at fast_cold. The source column says whether a figure comes from transistors with the extracted core (the coil, buffer and detector being schematics) or from the model, and the runs are named below the table.
+The function rows run at fixed codes (band 8, tail 4) from the en edge. Every other figure is taken after the production trim at 27 C, 1.5 V and vdig 1.2 V with the corner's process, and the codes are held at the corner's own supply and temperature. The trim picked band 6 and tail code 5 at typical, band 1 and tail code 5 at both slow corners, and band 13 and tail code 5 at both fast corners. The source column says whether a figure comes from transistors with the extracted core (the coil, buffer and detector being schematics) or from the model, and the runs are named below the table.
 
-| Parameter | Row | Limit | typical | slow_cold | slow_hot | fast_cold | Source |
-|---|---|---|---|---|---|---|---|
-| Frequency at band 8, tail 4, vtune 0.75 V (GHz) | function_typical | 22.5 to 26 | 23.932 | | | | extracted |
-| Output peak into 50 ohm at band 8, tail 4, vtune 0.75 V (mV) | function_corners | at least 100 | 261.2 | 181.7 | 174.9 | 305.7 | extracted |
-| Lowest frequency of the trimmed band, vtune 0.2 V (GHz) | tuning_low | at most 23.8 | 23.755 | 23.726 | 23.736 | 23.640 | extracted |
-| Highest frequency of the trimmed band, vtune 1.3 V (GHz) | tuning_high | at least 24.5 | 24.623 | 24.627 | 24.527 | 24.568 | extracted |
-| Overlap of adjacent bands (% of a band step) | band_overlap | at least 25 | 565 | 501 | 487 | 687 | extracted |
-| Negative conductance over tank conductance | conductance_ratio | at least 2 | 1.958 | 2.705 | 1.917 | 1.898 | extracted, .ac |
-| Negative conductance over tank conductance, model | | | 2.054 | 2.962 | 1.974 | 2.056 | model |
-| Unstable common-mode resonances | common_mode_stability | 0 | 0 | 0 | 0 | 0 | extracted, .ac |
-| Start-up to 90% of final amplitude after en (ns) | startup_time | at most 10 | 4.47 | 7.01 | 5.83 | 3.21 | extracted |
-| Peak VCE of any npn13G2 at 1.57 V, vdig 1.26 V (V) | vce_peak | at most 1.5 | 1.296 | 1.293 | 1.254 | 1.341 | extracted |
-| Peak voltage of any lv MOS terminal pair at 1.57 V, vdig 1.26 V (V) | mos_peak | at most 1.3 | 1.2911 | 1.2954 | 1.2916 | 1.2916 | extracted |
-| Output peak into 50 ohm (mV) | output_corners | 250 to 400 | 304.3 | 272.3 | 290.7 | 292.7 | extracted |
-| Output peak into 50 ohm, 30 mismatch samples at typical (mV) | output_mismatch | 250 to 400 | 278.5 to 324.1 | | | | extracted |
-| Distance of the trimmed output from 315 mV (tail steps) | trim_landing | at most 0.5 | 0.36 | 1.67 | 0.92 | 0.77 | extracted |
-| Supply current at tail code 7 (mA) | supply_current | at most 26 | 23.81 | | | | extracted |
-| Model frequency error against the transient (%) | model_agreement | at most 3 | 0.59 | 0.21 | 0.27 | 1.05 | model against extracted |
-| Reference current after the vcc ramp over its operating point | reference_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | extracted |
-| Peak VCE in the vcc-first sequence (V) | sequence_vce_peak | at most 1.5 | | | | 1.299 | extracted |
-| Peak lv MOS pair in the vcc-first sequence (V) | sequence_mos_peak | at most 1.3 | | | | 1.268 | extracted |
-| Amplitude change over the last 2 ns of the sequence (%) | sequence_settled | at most 1 | | | | 0.005 | extracted |
-| Phase noise at 1 MHz offset, Leeson estimate (dBc/Hz) | phase_noise (stretch) | at most -90 | -102.57 | -104.05 | -100.62 | -103.80 | extracted, .noise |
-| Lowest KVCO over the band mean, central 80% of vtune | kvco_low (stretch) | at least 0.5 | 0.938 | 0.890 | 0.932 | 0.908 | extracted |
-| Highest KVCO over the band mean, central 80% of vtune | kvco_high (stretch) | at most 1.5 | 1.222 | 1.263 | 1.204 | 1.240 | extracted |
+| Parameter | Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | Source |
+|---|---|---|---|---|---|---|---|---|
+| Frequency at band 8, tail 4, vtune 0.75 V (GHz) | function_typical | 22.5 to 26 | 23.932 |  |  |  |  | extracted |
+| Output peak into 50 ohm at band 8, tail 4, vtune 0.75 V (mV) | function_corners | at least 100 | 261.2 | 181.7 | 174.9 | 305.7 | 298.1 | extracted |
+| Lowest frequency of the trimmed band, vtune 0.2 V (GHz) | tuning_low | at most 23.8 | 23.740 | 23.719 | 23.730 | 23.627 | 23.898 | extracted |
+| Highest frequency of the trimmed band, vtune 1.3 V (GHz) | tuning_high | at least 24.5 | 24.630 | 24.646 | 24.547 | 24.578 | 24.740 | extracted |
+| Overlap of adjacent bands (% of a band step) | band_overlap | at least 25 | 585 | 523 | 505 | 709 | 729 | extracted |
+| Negative conductance over tank conductance | conductance_ratio | at least 2 | 1.956 | 2.619 | 1.850 | 1.895 | 1.409 | extracted, .ac |
+| Negative conductance over tank conductance, model | | | 2.054 | 2.844 | 1.899 | 2.056 | 1.441 | model |
+| Unstable common-mode resonances | common_mode_stability | 0 | 0 | 0 | 0 | 0 | 0 | extracted, .ac |
+| Start-up to 90% of final amplitude after en (ns) | startup_time | at most 10 | 4.44 | 7.07 | 5.75 | 3.19 | 2.76 | extracted |
+| Peak VCE of any npn13G2 at 1.57 V, vdig 1.26 V (V) | vce_peak | at most 1.5 | 1.2958 | 1.2924 | 1.2541 | 1.3408 | 1.2655 | extracted |
+| Peak voltage of any lv MOS terminal pair at 1.57 V, vdig 1.26 V (V) | mos_peak | at most 1.3 | 1.2909 | 1.2918 | 1.2915 | 1.2913 | 1.3266 | extracted |
+| Output peak into 50 ohm (mV) | output_corners | 250 to 400 | 310.0 | 265.1 | 276.9 | 297.8 | 281.8 | extracted |
+| Output peak into 50 ohm, 30 mismatch samples at typical (mV) | output_mismatch | 250 to 400 | 279.7 to 328.0 | | | | | extracted |
+| Distance of the trimmed output from 315 mV (tail steps) | trim_landing | at most 0.5 | 0.17 | 1.81 | 1.35 | 0.59 | 1.17 | extracted |
+| Supply current at tail code 7 (mA) | supply_current | at most 26 | 23.81 |  |  |  |  | extracted |
+| Model frequency error against the transient (%) | model_agreement | at most 3 | 0.50 | 0.14 | 0.45 | 0.94 | 0.81 | model against extracted |
+| Reference current after the vcc ramp over its operating point | reference_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | extracted |
+| Peak VCE in the vcc-first sequence (V) | sequence_vce_peak | at most 1.5 | | | | 1.2988 | | extracted |
+| Peak lv MOS pair in the vcc-first sequence (V) | sequence_mos_peak | at most 1.3 | | | | 1.2682 | | extracted |
+| Amplitude change over the last 2 ns of the sequence (%) | sequence_settled | at most 1 | | | | 0.012 | | extracted |
+| Phase noise at 1 MHz offset, Leeson estimate (dBc/Hz) | phase_noise (stretch) | at most -90 | -102.76 | -103.73 | -100.12 | -104.01 | -99.61 | extracted, .noise |
+| Lowest KVCO over the band mean, central 80% of vtune | kvco_low (stretch) | at least 0.5 | 0.835 | 0.860 | 0.874 | 0.781 | 0.888 | extracted |
+| Highest KVCO over the band mean, central 80% of vtune | kvco_high (stretch) | at most 1.5 | 1.310 | 1.342 | 1.272 | 1.360 | 1.251 | extracted |
 
-Every figure but the model's conductance comes from one run of `.ci/run` on a clean clone of revision d8bd220 (2026-12-25), the sign-off of this design. The model's conductance comes from `make records` (tools/model_records.py, 2026-12-25).
+Every figure comes from one run of `.ci/run` on a clean clone of revision a408a93 (2026-12-26), the sign-off of this design; the model's conductance is the model bench's figure in that run, at the trimmed codes. Frequency runs start from a charge kick at the macro's bias point (doc/failures/frequency-start-varactor-bias.md), which moved the kvco ratios and the tuning ends against earlier runs (doc/run-time.md).
 
-The rows conductance_ratio and trim_landing are not met at every corner, as the open items below say. trim_landing, common_mode_stability and the reference and sequence rows are the project's own. The phase noise is a Leeson estimate from .noise and the tank Q, not a periodic noise analysis.
+The rows conductance_ratio and trim_landing are not met at every corner, and tuning_low and mos_peak are not met at fast_hot, as the open items below say. trim_landing, common_mode_stability and the reference and sequence rows are the project's own. The phase noise is a Leeson estimate from .noise and the tank Q, not a periodic noise analysis.
 
 ## Curves
 
@@ -151,7 +151,7 @@ A frequency counter and a successive-approximation state machine in SystemVerilo
 
 A search takes five windows, or six when the target lies above the count of band 1, each of 16 settling and 1024 counting reference cycles: 5207 reference cycles (130.2 us at 40 MHz), or 6248 (156.2 us).
 
-The logic goes through the kit's stock OpenROAD flow (doc/flow.md) with clk_ref at 25 ns and clk_div at 8 ns in asynchronous groups, the Gray-count crossing bounded at 8 ns, and a 5% derate. The flow run of 2026-12-25 (bench flow, `signoff sim`, 2 cores, 2 min 43 s) gave the following, and the sign-off run of revision d8bd220 gave the same slack and no violation.
+The logic goes through the kit's stock OpenROAD flow (doc/flow.md) with clk_ref at 25 ns and clk_div at 8 ns in asynchronous groups, the Gray-count crossing bounded at 8 ns, and a 5% derate. The flow run of 2026-12-25 (bench flow, `signoff sim`, 2 cores, 2 min 43 s) gave the following, and the sign-off run of revision a408a93 gave the same slack and no violation.
 
 | Item | slow | fast |
 |---|---|---|
@@ -174,12 +174,14 @@ elvnr_core is 153.0 um wide and 252.5 um tall (38,632 um2), drawn by layout/elvn
 
 ## Open items
 
-The following stand in signoff/pending and are printed by every sign-off run. Their figures come from the extracted core in the CI run of revision d8bd220.
+The following stand in signoff/pending and are printed by every sign-off run. Their figures come from the extracted core in the CI run of revision a408a93.
 
 | Item | State |
 |---|---|
-| conductance_ratio | 1.958 at typical, 1.917 at slow_hot and 1.898 at fast_cold against at least 2 (2.705 at slow_cold). The coil had to come down to 72.9 pH for the drawn core's wiring capacitance, about 88 fF a base, and its loss rose as 1/L while the stage's negative conductance saturates near -17 mS. Four attempts are recorded in doc/failures/extracted-conductance.md. The core still starts within 7.01 ns at every corner. |
-| trim_landing | the project's own row, 0.36 tail steps at typical and 1.67, 0.92 and 0.77 at slow_cold, slow_hot and fast_cold against at most 0.5. The codes are trimmed at 27 C and held, so the output drifts with temperature and supply, and the ff part's detector reading is converted by the typical detector table. The output stays within 250 to 400 mV at every corner. |
+| conductance_ratio | 1.956 at typical, 1.850 at slow_hot, 1.895 at fast_cold and 1.409 at fast_hot against at least 2 (2.619 at slow_cold). The coil had to come down to 72.9 pH for the drawn core's wiring capacitance, about 88 fF a base, and its loss rose as 1/L while the stage's negative conductance saturates near -17 mS; at 105 C the amplitude in units of VT falls as well. Four attempts are recorded in doc/failures/extracted-conductance.md. The core still starts within 7.07 ns at every corner. |
+| tuning_low | 23.898 GHz at fast_hot against at most 23.8: the ff part trimmed to band 13 loses the bottom of its band at 105 C and 1.43 V. Met at the other four corners. |
+| mos_peak | 1.3266 V at fast_hot against at most 1.3, across drain and source of the buffer's sink nmos xmp at band 0, vtune 1.3 V, tail code 7, vcc 1.57 V and vdig 1.26 V. Met at the other four corners. |
+| trim_landing | the project's own row, 0.17 tail steps at typical and 1.81, 1.35, 0.59 and 1.17 at slow_cold, slow_hot, fast_cold and fast_hot against at most 0.5. The codes are trimmed at 27 C and held, so the output drifts with temperature and supply, and the ff part's detector reading is converted by the typical detector table. The output stays within 250 to 400 mV at every corner. |
 | planted fault tail_startup_off | the PTAT reference starts with its start-up pmos disabled, because the nx 1 to nx 8 cell's loop gain of about 8 at low current amplifies the mirror's leakage, so none of the start-up runs made (1 us and 100 us ramps of vcc and a dc sweep) catches this fault. |
 | own_rule_script | the specification asks for a script of the project's own that measures LU.b and the wide-line spacing rules; the kit's KLayout deck, which the sign-off runs, covers both, and no such script is written. |
 

@@ -117,7 +117,7 @@ The conductance is small-signal, with the bias-point gm of each code, at the mod
 
 The band table holds the model frequency of every band at vtune 0.75 V and tail code 4 for the processes tt, ss and ff. Each is fitted at typical, slow_cold or fast_cold taken at test conditions (27 C, vcc 1.5 V, vdig 1.2 V) with that corner's device libraries.
 
-The figures below come from `make records` of 2026-12-25 on the extracted core, model, which took 4.8 minutes with two ngspice runs at once. The transient and bench columns name their own runs: tuning and conductance from the CI run of the README, and the model bench and conductance at typical from single runs of 2026-12-25 (`signoff sim`, extracted core).
+The figures below come from `make records` of 2026-12-25 on the extracted core, model, which took 4.8 minutes with two ngspice runs at once. The transient and bench columns name their own runs: tuning and conductance from the CI run of d8bd220, and the model bench and conductance at typical from single runs of 2026-12-25 (`signoff sim`, extracted core).
 
 | Corner | Trimmed codes | Model range of the band (GHz) | Tuning bench (GHz, CI) | Model KVCO of the band (GHz/V) | Model gneg_ratio | Conductance bench gneg_ratio |
 |---|---|---|---|---|---|---|
