@@ -6,7 +6,7 @@ READY := $(VENV)/installed
 # benches call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test unit signoff function sweep plots bands records layout extract clean
+.PHONY: test unit signoff function sweep plots bands records study crossings layout extract clean
 
 # python environment, made when it is missing
 $(READY): requirements.txt
@@ -41,6 +41,14 @@ bands: $(READY) extract
 # the model's frequency and kvco over vtune and its conductance over the tail code, every corner
 records: $(READY) extract
 	$(PYTHON) tools/model_records.py records
+
+# candidate tanks in the model at every corner at the trimmed codes; results go to doc/results/design_study.txt
+study: $(READY) extract
+	$(PYTHON) tools/design_study.py
+
+# the function bench at the crossings that the corners leave out; results go to doc/results/crossings.txt
+crossings: $(READY) extract
+	$(PYTHON) tools/crossings.py
 
 # drawn core, from the kit's PCells; PYTHON_EXE is the python that has the klayout module
 PYTHON_EXE ?= python3

@@ -36,6 +36,7 @@ foreach c 0 1 2 4 8 15
     reset
     * the kit's varactor well diode has no capacitance above about 50 C under its default temperature law
     altermod xbank.xvar:dsubw tlevc=1
+    altermod xbank.xvar2:dsubw tlevc=1
     ac lin 1 24.15e9 24.15e9
     let yside = -2*i(vdp)
     let cside = imag(yside)/(2*pi*24.15e9)*1e15

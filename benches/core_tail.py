@@ -16,7 +16,15 @@ SUPPLY = "i(vsupply)"
 SCHEMATIC = ("elvnr_stage.sp", "elvnr_bank.sp", "elvnr_tail.sp", "elvnr_core.sp")
 
 
-def deck(run_corner, enabled, netlists):
+# guides of the operating point, tried in turn where the plain solve fails, as the kick-started runs do
+GUIDES = {
+    None: [],
+    "nodeset": ["nodeset"],
+    "gmin": ["nodeset", "gmin"],
+}
+
+
+def deck(run_corner, enabled, netlists, guide=None):
     vdig = run_corner["vdig"]
     lines = [
         "elvnr core tail current",
@@ -24,6 +32,8 @@ def deck(run_corner, enabled, netlists):
         *(f".include {path}" for path in netlists),
         f".include {Path.cwd() / 'circuits' / 'elvnr_coil.sp'}",
         ".option reltol=1e-4 vntol=1e-5 abstol=1e-10",
+        *([f".nodeset v(bp)={run_corner['vdd']:.3f} v(bn)={run_corner['vdd']:.3f}"] if "nodeset" in GUIDES[guide] else []),
+        *([".option gmin=1e-10"] if "gmin" in GUIDES[guide] else []),
         "",
         *spice.supply_lines(run_corner),
         "",
@@ -54,11 +64,24 @@ def deck(run_corner, enabled, netlists):
     return "\n".join(lines) + "\n"
 
 
+def guided_run(corner, enabled, netlists, name):
+    """The operating point of one deck, with the next guide only where the solve failed."""
+    guides = list(GUIDES)
+    for guide in guides:
+        try:
+            return spice.run(deck(corner, enabled, netlists, guide), corner["folder"], name)
+        except spice.SimulationError:
+            log_path = corner["folder"] / f"{name}.log"
+            log = log_path.read_text() if log_path.is_file() else ""
+            if guide == guides[-1] or "DC solution failed" not in log:
+                raise
+
+
 def tail_current(corner, netlists, name):
     readings = {}
     for enabled in (True, False):
         state = "enabled" if enabled else "disabled"
-        log = spice.run(deck(corner, enabled, netlists), corner["folder"], f"{name}_{state}")
+        log = guided_run(corner, enabled, netlists, f"{name}_{state}")
         readings[state] = measure.printed_values(log, [SUPPLY])[SUPPLY]
     return measure.tail_per_side(readings["enabled"], readings["disabled"])
 

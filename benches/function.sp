@@ -48,6 +48,7 @@ inoise xdut.bp xdut.bn dc 0 trrandom(2 5p 0 3.4u 0)
 set num_threads=1
 * the kit's varactor well diode has no capacitance above about 50 C under its default temperature law
 altermod xdut.xcore.xbank.xvar:dsubw tlevc=1
+altermod xdut.xcore.xbank.xvar2:dsubw tlevc=1
 save v(xdut.bp) v(xdut.bn) v(out)
 tran 0.5p 12n
 wrdata function.txt v(xdut.bp) v(xdut.bn) v(out)

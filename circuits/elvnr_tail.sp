@@ -1,15 +1,15 @@
 .subckt elvnr_tail emp emn vbias en tail0 tail1 tail2 vcc vdig gnd
 
-* ptat core, 65 uA a branch at 27 c
+* ptat core, about 78 uA a branch at 27 c
 * the current is vt ln 8 over xrr2, whose rppd moves only 170 ppm/k
 xmr1 pg pg vcc vcc sg13_lv_pmos w=10u l=0.5u ng=2
 xmr2 vr pg vcc vcc sg13_lv_pmos w=10u l=0.5u ng=2
 * nx 1 against nx 8 for the vbe difference
 xqr1 vr vr gnd gnd npn13G2 Nx=1
 xqr2 pg vr er2 gnd npn13G2 Nx=8
-* about 0.82 kohm, 54 mV at 27 c, for 65 uA
-* the drawn tank takes about 30% more current for the same swing
-xrr2 er2 gnd gnd rppd w=1u l=3.1u
+* about 0.69 kohm, 54 mV at 27 c, for about 78 uA
+* the drawn tank with its larger varactor takes about half as much current again as the schematic's
+xrr2 er2 gnd gnd rppd w=1u l=2.54u
 
 * bias line driver, six times the core branch into two units at the leg density
 * a separate diode keeps the leg base current out of the ptat loop

@@ -10,6 +10,7 @@ C1 is an added base-emitter capacitor.
 import math
 
 import numpy as np
+from scipy import special
 from scipy.optimize import brentq, least_squares
 
 FREQUENCY_RANGE = (1e9, 200e9)
@@ -126,6 +127,52 @@ def core_admittance(omega, stage, gm):
         cmu=stage["cmu"],
         rpi=rpi,
     )
+
+
+def junction_voltage(omega, stage, gm):
+    """Voltage across the internal base-emitter junction for 1 V at the base terminal, at gm.
+
+    Solves the same two node equations as base_admittance.
+    """
+    s = 1j * float(omega)
+    rpi = stage["beta"] / gm if "beta" in stage else math.inf
+    y_pi = 1 / rpi + s * (stage["cje"] + stage["tf"] * gm)
+    c1, cmu = stage["c1"], stage["cmu"]
+    y_emitter = y_pi + gm + s * c1 + 1 / stage["ro"] + s * stage["ce"]
+    if stage["rb"] == 0:
+        v_emitter = (y_pi + gm + s * c1) / y_emitter
+        return 1 - v_emitter
+    g_rb = 1 / stage["rb"]
+    a11 = g_rb + s * cmu + y_pi
+    a12 = -y_pi
+    a21 = -(y_pi + gm)
+    determinant = a11 * y_emitter - a12 * a21
+    v_base = (g_rb * y_emitter - a12 * s * c1) / determinant
+    v_emitter = (a11 * s * c1 - a21 * g_rb) / determinant
+    return v_base - v_emitter
+
+
+def compression(x):
+    """Fundamental large-signal gm over the bias-point gm of an exponential junction, 2 I1(x) / (x I0(x)).
+
+    x is the junction's peak amplitude over VT, with the emitter current held by the tail.
+    """
+    x = float(x)
+    if not (math.isfinite(x) and x >= 0):
+        raise ValueError("the amplitude over VT must be a finite number at least 0")
+    if x < 1e-6:
+        return 1.0
+    return 2 * special.i1e(x) / (x * special.i0e(x))
+
+
+def junction_amplitude(ratio):
+    """Peak junction amplitude over VT at which compression(x) equals ratio (0 < ratio <= 1)."""
+    ratio = float(ratio)
+    if not (math.isfinite(ratio) and 0 < ratio <= 1):
+        raise ValueError(f"large-signal over small-signal gm {ratio:.4g} is not in (0, 1]")
+    if ratio == 1:
+        return 0.0
+    return brentq(lambda x: compression(x) - ratio, 1e-6, 2 / ratio + 10, xtol=1e-12)
 
 
 def oscillation_frequency(stage, tank, gm, frequency_range=FREQUENCY_RANGE):

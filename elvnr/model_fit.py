@@ -18,7 +18,7 @@ SWEEP = "dec 20 1g 100g"
 TRIM_VTUNE = 0.75
 
 # the varactor pair with its coupling caps and gate bias, as the bank draws it
-VARACTOR_DEVICES = ("xcvp", "xcvn", "xrvp", "xrvn", "xrwell", "xvar", "xrgtop", "xrgbot")
+VARACTOR_DEVICES = ("xcvp", "xcvn", "xrvp", "xrvn", "xrwell", "xvar", "xvar2", "xrgtop", "xrgbot")
 
 
 def stage_device():
@@ -166,8 +166,9 @@ def varactor_lines(text=None):
     missing = [name for name in VARACTOR_DEVICES if name not in found]
     if missing:
         raise ValueError(f"{BANK_CELL}: no {', '.join(missing)} in the bank")
-    if "sg13_hv_svaricap" not in found["xvar"].lower():
-        raise ValueError(f"{BANK_CELL}: xvar is not an sg13_hv_svaricap")
+    for name in spice.VARACTORS:
+        if "sg13_hv_svaricap" not in found[name].lower():
+            raise ValueError(f"{BANK_CELL}: {name} is not an sg13_hv_svaricap")
     return [found[name] for name in VARACTOR_DEVICES]
 
 
@@ -192,7 +193,7 @@ def varactor_deck(corner, vtune, name):
         ".control",
         "set num_threads=1",
         # the kit's well diode needs the linear temperature law, as in spice.varactor_fixes
-        "altermod xvar:dsubw tlevc=1",
+        *[f"altermod {name}:dsubw tlevc=1" for name in spice.VARACTORS],
         f"ac lin 1 {NOMINAL:g} {NOMINAL:g}",
         f"wrdata {name}.txt real(v(bp)) imag(v(bp)) real(v(bn)) imag(v(bn))",
         ".endc",

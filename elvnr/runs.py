@@ -33,8 +33,10 @@ SETTLED_METHOD = "trap"
 SETTLED_STEP = 2e-12
 SETTLED_WINDOW = 1e-9
 
-# output and base amplitude runs start from the bias point with a charge kick and settle within 3 ns
-SETTLED_STOP = 5e-9
+# output and base amplitude runs start from the bias point with a charge kick; the class-AB buffer's
+# bias follows the amplitude with a time constant near 2 ns, so the output still fell 1.3% a ns at
+# 5 ns at slow_cold and 0.25% a ns at 8 ns (doc/failures/buffer-lean.md)
+SETTLED_STOP = 8e-9
 
 # the detector hold node charges the 10 pF tester input with a time constant of about 3 ns;
 # the start near full swing reaches its level sooner than the kick, which leaves it 0.4% low at 18 ns

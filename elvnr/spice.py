@@ -63,6 +63,10 @@ def check_log(text):
             raise SimulationError(f"ngspice: {line.strip()}")
 
 
+# the bank's sg13_hv_svaricap instances
+VARACTORS = ("xvar", "xvar2")
+
+
 def varactor_fixes(deck):
     """altermod lines for the well diode of every sg13_hv_svaricap in the deck.
 
@@ -89,7 +93,7 @@ def varactor_fixes(deck):
             prefix = {"elvnr": ".xcore.xbank", "elvnr_core": ".xbank", "elvnr_bank": ""}.get(cell)
             if prefix is not None:
                 paths.append(head + prefix)
-    return [f"altermod {path}.xvar:dsubw tlevc=1" for path in paths]
+    return [f"altermod {path}.{name}:dsubw tlevc=1" for path in paths for name in VARACTORS]
 
 
 def with_varactor_fixes(deck):

@@ -117,6 +117,10 @@ class Device:
 FLIP_X = db.DCplxTrans(1.0, 180, True, 0, 0)
 
 
+def mirror_box(box):
+    return [-box[2], box[1], -box[0], box[3]]
+
+
 def place(kind, params, x, y, rotation=0, mirror=False, side=-1):
     """One PCell; side +1 reflects the left-hand placement about the centre line."""
     cell = layout.create_cell(kind, "SG13_dev", params)
@@ -284,10 +288,27 @@ UNIT_BITS = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
 GATE_TRACKS = [-1.2, -0.6, 0.6, 1.2]
 BIAS_TRACKS = [-52.5 - 0.8 * bit for bit in range(4)]
 SPINE_X1, SPINE_X2 = -10.6, -6.6
-# the topmetal1 strap ends a TM1 space short of the unit top plates
-STRAP_X2 = -7.95
-UNIT_SIZE = 3.0
-UNIT_X2 = -3.51
+# the topmetal1 strap covers the unit caps, whose top plates are on the base
+STRAP_X2 = -6.7
+UNIT_SIZE = 3.1
+UNIT_X1 = -10.2
+UNIT_MIDDLE = 0.6 + UNIT_SIZE / 2
+SWITCH_X = -1.68
+
+# via stack from a bottom plate down to its switch, left for node a and mirrored for b
+STACK_X1, STACK_X2 = -6.3, -1.885
+STACK_Y1, STACK_Y2 = 0.6, 4.0
+DRAIN_CUTS = 5
+DRAIN_BUS_Y1, DRAIN_BUS_Y2 = 3.12, 3.98
+SOURCE_BAR_Y1, SOURCE_BAR_Y2 = -0.15, 0.49
+GATE_VIA_DY = 4.42
+# the decoupling links cross the stack column in the gap above a unit row
+LINK_DY = 4.7
+
+# the coupling cap bottom plates reach the base through a metal5 strip over the top of the bank,
+# outside the unit plates
+BASE_M5_X1, BASE_M5_X2 = -14.3, -11.1
+BASE_M5_LENGTH = 20.0
 
 # topmetal2 spine widths by region: bank column, drivers, coupling caps
 BANK_OUTER = -14.5
@@ -296,43 +317,44 @@ COUPLING_OUTER, COUPLING_INNER = -20.0, -5.0
 
 for row, bit in enumerate(UNIT_BITS):
     y0 = UNITS_Y + row * UNIT_PITCH
-    yc = y0 + 2.2
-    # four 2.5 um fingers, because two of 5 um would not fit the unit pitch
-    switch = mos("nmos", 10.0, 0.13, 4, -1.17, y0 + 0.7)
+    # six 2.33 um fingers, because fewer and wider ones would not fit the unit pitch
+    switch = mos("nmos", 14.0, 0.13, 6, SWITCH_X, y0 + 0.7)
     strips = sd_strips(switch)
     sources, drains = strips[0::2], strips[1::2]
 
-    # b: the sources, joined under the device
+    # b: the sources on a metal1 bar under the device, out to the right-hand stack
     for strip in sources:
-        rect("M1", strip.left, y0 + 0.2, strip.right, strip.bottom + 0.01)
-    rect("M1", sources[0].left, y0 + 0.2, sources[-1].right, y0 + 0.45)
-    rect("M1", sources[-1].right - 0.01, yc - 0.15, 2.0, yc + 0.15)
+        rect("M1", strip.left, y0 + SOURCE_BAR_Y1, strip.right, strip.bottom + 0.01)
+    rect("M1", sources[0].left, y0 + SOURCE_BAR_Y1, -STACK_X1, y0 + SOURCE_BAR_Y2)
+    vias(1, 5, -STACK_X2, y0 + STACK_Y1, -STACK_X1, y0 + STACK_Y2)
+    rect("M1", -STACK_X2, y0 + SOURCE_BAR_Y1, -STACK_X1, y0 + STACK_Y2)
 
-    # a: the drains, on metal2
+    # a: cuts along every drain onto a metal2 finger, the fingers joined over the gate strap
     for strip in drains:
-        strip_via(strip, yc)
-    hwire("M2", -2.0, drains[-1].center().x, yc, 0.3)
+        cx = strip.center().x
+        rect("M1", cx - 0.145, strip.bottom, cx + 0.145, strip.top)
+        rect("M2", cx - 0.145, strip.bottom, cx + 0.145, y0 + DRAIN_BUS_Y2)
+        for index in range(DRAIN_CUTS):
+            cy = strip.bottom + 0.05 + 0.48 * index
+            rect("V1", cx - 0.095, cy, cx + 0.095, cy + 0.19)
+    rect("M2", STACK_X2 - 0.5, y0 + DRAIN_BUS_Y1, drains[-1].center().x + 0.145, y0 + DRAIN_BUS_Y2)
+    vias(2, 5, STACK_X1, y0 + STACK_Y1, STACK_X2, y0 + STACK_Y2)
 
-    # gate to its bit track
+    # gate to its bit track, above the drain bus
     pad = gate_strap(switch)
     track = GATE_TRACKS[bit]
-    gate_y = (pad.top + pad.bottom) / 2
-    hwire("M1", min(pad.left, track - 0.2), max(pad.right, track + 0.2), gate_y, 0.26)
-    via_at(1, 3, track, gate_y)
+    vwire("M1", track, pad.bottom, y0 + GATE_VIA_DY + 0.195, 0.3)
+    via_at(1, 3, track, y0 + GATE_VIA_DY)
 
     for half in (LEFT, RIGHT):
-        # the plate grows toward the spine, away from the via stack
-        half.place("cmim", {"w": um(UNIT_SIZE), "l": um(UNIT_SIZE)}, UNIT_X2 - UNIT_SIZE, y0 + 0.6)
-
-        # top plate down to metal1 at x 2, three cuts high and two wide below topvia1
-        half.rect("TM1", UNIT_X2 - 0.4, yc - 0.82, -1.18, yc + 0.82)
-        half.vias(5, 6, -2.31, yc - 0.31, -1.69, yc + 0.31)
-        half.vias(1, 5, -2.385, yc - 0.625, -1.615, yc + 0.625)
+        # bottom plate on the switch side, top plate on the base strap and spine
+        half.place("cmim", {"w": um(UNIT_SIZE), "l": um(UNIT_SIZE)}, UNIT_X1, y0 + 0.6)
+        half.rect("M5", UNIT_X1 + UNIT_SIZE, y0 + STACK_Y1, STACK_X2, y0 + STACK_Y2)
+        # two rows of topvia2 over the cap
+        half.vias(6, 7, SPINE_X1, y0 + UNIT_MIDDLE - 1.93, STRAP_X2, y0 + UNIT_MIDDLE + 1.93)
 
         # bias resistor from the switch node out to its bit line
         half.place("rppd", {"w": "0.5u", "l": "40u"}, -7.43, y0 + 0.3, rotation=90)
-        half.vwire("M1", -2.0, y0 + 0.4, yc, 0.3)
-        half.rect("M1", -7.3, y0 + 0.4, -1.85, y0 + 0.7)
         half.rect("M1", BIAS_TRACKS[bit] - 0.2, y0 + 0.4, -47.56, y0 + 0.7)
         half.via_at(1, 2, BIAS_TRACKS[bit], y0 + 0.55)
 
@@ -340,8 +362,10 @@ for row, bit in enumerate(UNIT_BITS):
         half.place("ptap1", {}, -9.0, y0 + 1.6)
         half.via_at(1, 2, -8.61, y0 + 1.99)
 
-        # bottom plate into the base spine
-        half.rect("M5", SPINE_X1, y0, -6.0, y0 + 3.85)
+    # bias links, a onto the metal2 of its stack and b onto the metal1 of its own
+    rect("M1", -7.3, y0 + 0.4, -2.2, y0 + 0.7)
+    via_at(1, 2, -2.4, y0 + 0.55)
+    rect("M1", 1.85, y0 + 0.4, 7.3, y0 + 0.7)
 
 units_top = UNITS_Y + len(UNIT_BITS) * UNIT_PITCH
 for track in GATE_TRACKS:
@@ -352,11 +376,14 @@ for half in (LEFT, RIGHT):
     half.vwire("M2", -8.61, CONTROL_Y, units_top, 0.3)
 
     # base spine
-    half.rect("M5", SPINE_X1, UNITS_Y - 0.5, SPINE_X2, units_top)
-    half.vias(5, 6, SPINE_X1, UNITS_Y, STRAP_X2, units_top)
-    half.vias(6, 7, SPINE_X1, UNITS_Y, STRAP_X2, units_top)
+    half.rect("TM1", SPINE_X1, UNITS_Y, STRAP_X2, units_top)
     half.rect("TM2", BANK_OUTER, UNITS_Y, SPINE_X2, units_top)
     half.rect("TM2", DRIVER_OUTER, STAGE_Y + 1.45, SPINE_X2, UNITS_Y)
+
+    # base metal5 strip up to the coupling cap
+    half.vias(5, 6, BASE_M5_X1, units_top - BASE_M5_LENGTH, BASE_M5_X2, units_top)
+    half.vias(6, 7, BASE_M5_X1, units_top - BASE_M5_LENGTH, BASE_M5_X2, units_top)
+    half.rect("TM1", BASE_M5_X1, units_top - BASE_M5_LENGTH, STRAP_X2, units_top)
 
 
 # bank bit drivers and bias dividers
@@ -463,15 +490,24 @@ for bit in range(4):
 
 # varactor pair and its bias
 NX_VARACTOR = 10
+NX_VARACTOR_LOWER = 4
 VARACTOR_TOP = units_top + 30.0
-TOP_Y = units_top + 37.0
+TOP_Y = units_top + 47.0
 place("SVaricap", {"w": "9.74u", "l": "0.3u", "Nx": NX_VARACTOR}, -5.385, VARACTOR_TOP, rotation=270)
+
+# second varactor under the first, on the same gate bars and well
+lower = place("SVaricap", {"w": "9.74u", "l": "0.3u", "Nx": NX_VARACTOR_LOWER}, -5.385, VARACTOR_TOP - 13.55, rotation=270)
+lower_box = lower.bbox()
+vwire("M1", 0.0, lower_box.top - 0.45, lower_box.top + 0.8, 0.3)
+via_at(1, 2, 0.0, lower_box.top + 0.5)
+vwire("M2", 0.0, lower_box.top + 0.5, VARACTOR_TOP + 1.0, 0.3)
+via_at(1, 2, 0.0, VARACTOR_TOP + 1.0)
 feed_y = units_top + 2.02
 gate_bias_y = feed_y - 80.56
 
 for half in (LEFT, RIGHT):
-    half.place("cmim", {"w": "30u", "l": "30u"}, -37.2, units_top + 1.6)
-    half.rect("M5", SPINE_X1, units_top - 1.0, SPINE_X2, units_top + 2.0)
+    half.place("cmim", {"w": "40u", "l": "40u"}, -47.2, units_top + 1.6)
+    half.rect("M5", BASE_M5_X1, units_top - 1.0, BASE_M5_X2, units_top + 2.0)
 
     # over the coupling cap the spine lies on its top plate, so that the added capacitance
     # goes across the coupling cap rather than to ground
@@ -479,6 +515,7 @@ for half in (LEFT, RIGHT):
 
     # coupling cap top plate onto the varactor gate bar
     half.vias(1, 4, -5.375, VARACTOR_TOP - 10.5, -5.115, VARACTOR_TOP - 1.7)
+    half.vias(1, 3, -5.375, lower_box.bottom + 0.45, -5.115, lower_box.top - 0.45)
     half.vias(4, 5, -5.555, VARACTOR_TOP - 8.0, -4.935, VARACTOR_TOP - 4.0)
     half.vias(5, 6, -5.555, VARACTOR_TOP - 8.0, -4.935, VARACTOR_TOP - 4.0)
     half.rect("TM1", -9.0, VARACTOR_TOP - 8.0, -4.425, VARACTOR_TOP - 4.0)
@@ -491,15 +528,16 @@ for half in (LEFT, RIGHT):
     half.via_at(1, 4, -56.05, gate_bias_y)
 
 # gate bias divider beside it, one vgbias net across
-place("rppd", {"w": "0.5u", "l": "55u"}, -57.9, gate_bias_y + 0.28)
-place("rppd", {"w": "0.5u", "l": "45u"}, -59.5, gate_bias_y + 0.28)
+GATE_TOP, GATE_BOTTOM = 62.0, 38.0
+place("rppd", {"w": "0.5u", "l": um(GATE_TOP)}, -57.9, gate_bias_y + 0.28)
+place("rppd", {"w": "0.5u", "l": um(GATE_BOTTOM)}, -59.5, gate_bias_y + 0.28)
 hwire("M1", -59.48, -55.82, gate_bias_y, 0.3)
 hwire("M4", -56.05, 56.05, gate_bias_y, 0.3)
-via_at(1, 3, -57.65, gate_bias_y + 55.56)
-hwire("M3", VDIG_LEFT_X, -57.65, gate_bias_y + 55.56, 0.3)
-via_at(2, 3, VDIG_LEFT_X, gate_bias_y + 55.56)
-hwire("M1", -GROUND_X, -58.92, gate_bias_y + 45.56, 0.3)
-via_at(1, 2, -GROUND_X, gate_bias_y + 45.56)
+via_at(1, 3, -57.65, gate_bias_y + GATE_TOP + 0.56)
+hwire("M3", VDIG_LEFT_X, -57.65, gate_bias_y + GATE_TOP + 0.56, 0.3)
+via_at(2, 3, VDIG_LEFT_X, gate_bias_y + GATE_TOP + 0.56)
+hwire("M1", -GROUND_X, -58.92, gate_bias_y + GATE_BOTTOM + 0.56, 0.3)
+via_at(1, 2, -GROUND_X, gate_bias_y + GATE_BOTTOM + 0.56)
 hwire("M3", VDIG_LEFT_X, VDIG_X, TOP_Y - 1.0, 0.3)
 via_at(2, 3, VDIG_LEFT_X, TOP_Y - 1.0)
 via_at(2, 3, VDIG_X, TOP_Y - 1.0)
@@ -513,18 +551,21 @@ label("M1", "vtune", 41.63, TOP_Y - 0.6, 41.93, TOP_Y)
 
 # unit gate decoupling, grouped by bit and split between the sides; the single cap of
 # bit 0 is matched on the right by a dummy with both plates on ground
-DECOUPLING_X = [-34.0, -24.0]
-DECOUPLING_Y = [UNITS_Y + 10.0 + 10.0 * row for row in range(5)]
-ISLAND_X = -36.0
-GROUPS = [(3, [(0, 0), (1, 0), (0, 1), (1, 1)], 3), (2, [(0, 2), (1, 2)], 7), (1, [(1, 3)], 9), (0, [(1, 4)], 11)]
+DECOUPLING_SIZE = 9.7
+DECOUPLING_X = [-36.0, -25.5]
+DECOUPLING_Y = [UNITS_Y + 10.0 + 10.6 * row for row in range(5)]
+ISLAND_X = -38.0
+GROUPS = [(3, [(0, 0), (1, 0), (0, 1), (1, 1)], 2), (2, [(0, 2), (1, 2)], 6), (1, [(1, 3)], 8), (0, [(1, 4)], 10)]
 for half in (LEFT, RIGHT):
     for bit, spots, link_row in GROUPS:
         for column, row in spots:
-            half.place("cmim", {"w": "8.2u", "l": "8.2u"}, DECOUPLING_X[column], DECOUPLING_Y[row])
+            size = {"w": um(DECOUPLING_SIZE), "l": um(DECOUPLING_SIZE)}
+            half.place("cmim", size, DECOUPLING_X[column], DECOUPLING_Y[row])
         columns = [column for column, row in spots]
         rows = [row for column, row in spots]
-        x1, x2 = DECOUPLING_X[min(columns)] + 0.5, DECOUPLING_X[max(columns)] + 7.7
-        y1, y2 = DECOUPLING_Y[min(rows)] + 0.5, DECOUPLING_Y[max(rows)] + 7.7
+        # the block plate covers the cell's own top plates, which sit 0.44 um inside a 9.7 um cap
+        x1, x2 = DECOUPLING_X[min(columns)] + 0.4, DECOUPLING_X[max(columns)] + DECOUPLING_SIZE - 0.4
+        y1, y2 = DECOUPLING_Y[min(rows)] + 0.4, DECOUPLING_Y[max(rows)] + DECOUPLING_SIZE - 0.4
         half.rect("TM1", x1, y1, x2, y2)
         if bit == 0 and half is RIGHT:
             half.rect("TM1", DECOUPLING_X[0] + 1.0, y1, x1, y1 + 3.0)
@@ -533,7 +574,7 @@ for half in (LEFT, RIGHT):
 
         # top plates to the bit's gate track through an island at the outer edge of the
         # block, so that the spine has no other topmetal1 beside it
-        link_y = UNITS_Y + link_row * UNIT_PITCH + 1.1
+        link_y = UNITS_Y + link_row * UNIT_PITCH + LINK_DY
         half.rect("TM1", ISLAND_X - 0.82, link_y - 0.82, x1, link_y + 0.82)
         half.vias(5, 6, ISLAND_X - 0.31, link_y - 0.31, ISLAND_X + 0.31, link_y + 0.31)
         half.via_at(4, 5, ISLAND_X, link_y)
@@ -541,26 +582,38 @@ for half in (LEFT, RIGHT):
         via_at(3, 4, GATE_TRACKS[bit], link_y)
 
     # bottom plates on ground
-    half.rect("M5", DECOUPLING_X[0] - 0.6, DECOUPLING_Y[0] - 0.6, DECOUPLING_X[1] + 8.8, DECOUPLING_Y[-1] + 8.8)
+    half.rect("M5", DECOUPLING_X[0] - 0.6, DECOUPLING_Y[0] - 0.6, DECOUPLING_X[1] + DECOUPLING_SIZE + 0.6,
+              DECOUPLING_Y[-1] + DECOUPLING_SIZE + 0.6)
     # the ground stack stays clear of the island links that pass under it on metal4
     half.vias(3, 5, DECOUPLING_X[0] - 0.6, DECOUPLING_Y[1], DECOUPLING_X[0] + 0.2, DECOUPLING_Y[1] + 7.5)
     half.hwire("M3", -GROUND_X, DECOUPLING_X[0] - 0.2, DECOUPLING_Y[1] + 4.0, 0.4)
     half.via_at(2, 3, -GROUND_X, DECOUPLING_Y[1] + 4.0)
 
-# lift resistors, 180 um, in columns outside the right-hand trickles
+# lift resistors in columns outside the right-hand trickles
+# each 380 um resistor is drawn as two straight 190 um halves in series, because the cell is not
+# 380 um tall and a bent one does not match; both decks add the lengths of resistors in series
+LIFT_HALF = 190.0
 for bit in range(4):
-    column = 73.5 + 1.6 * bit
+    column = 73.5 + 3.2 * bit
     top_y = units_top + 3.0 + 0.8 * bit
-    place("rppd", {"w": "0.5u", "l": "180u"}, column, top_y - 180.28)
+    bottom_y = top_y - LIFT_HALF - 0.56
+    for offset in (0.0, 1.6):
+        place("rppd", {"w": "0.5u", "l": um(LIFT_HALF)}, column + offset, top_y - LIFT_HALF - 0.28)
+    hwire("M1", column + 0.25, column + 1.85, bottom_y, 0.3)
+
+    # bias end
     bias_x = -BIAS_TRACKS[bit]
     vwire("M2", bias_x, units_top, top_y, 0.3)
     via_at(2, 3, bias_x, top_y)
     hwire("M3", bias_x, column + 0.25, top_y, 0.3)
     via_at(1, 3, column + 0.25, top_y)
-    bottom_y = top_y - 180.56
-    via_at(1, 3, column + 0.25, bottom_y)
-    hwire("M3", VDIG_X, column + 0.25, bottom_y, 0.3)
-    via_at(2, 3, VDIG_X, bottom_y)
+
+    # vdig end, on a track above the bias ends
+    vdig_y = units_top + 6.2 + 0.8 * bit
+    vwire("M1", column + 1.85, top_y, vdig_y, 0.3)
+    via_at(1, 3, column + 1.85, vdig_y)
+    hwire("M3", VDIG_X, column + 1.85, vdig_y, 0.3)
+    via_at(2, 3, VDIG_X, vdig_y)
 
 # tank and centre-tap pins
 label("TM2", "bp", SPINE_X1, TOP_Y - 4.0, SPINE_X2, TOP_Y)
@@ -734,10 +787,11 @@ rect("M2", -19.0, NPN_Y - 0.4, -16.9, NPN_Y + 0.4)
 via_at(2, 3, -18.6, NPN_Y)
 vwire("M3", -18.6, RAIL_Y, NPN_Y, 0.3)
 rect("M2", 7.3, NPN_Y - 0.4, 11.3, NPN_Y + 0.4)
-place("rppd", {"w": "1u", "l": "3.1u"}, 10.5, NPN_Y - 3.38)
+RR2_LENGTH = 2.54
+place("rppd", {"w": "1u", "l": um(RR2_LENGTH)}, 10.5, NPN_Y - RR2_LENGTH - 0.28)
 via_at(1, 2, 11.0, NPN_Y)
-via_at(1, 3, 11.0, NPN_Y - 3.66)
-vwire("M3", 11.0, RAIL_Y, NPN_Y - 3.66, 0.3)
+via_at(1, 3, 11.0, NPN_Y - RR2_LENGTH - 0.56)
+vwire("M3", 11.0, RAIL_Y, NPN_Y - RR2_LENGTH - 0.56, 0.3)
 
 # qr3 diode onto vbias, emitter through the replica switch
 rect("M1", 18.7, NPN_Y + 1.02, 19.6, NPN_Y + 1.46)
@@ -919,9 +973,52 @@ for half in (LEFT, RIGHT):
     half.via_at(2, 3, -GROUND_X, c1_y + CE_SIZE / 2)
 vias(2, 5, VCC_X - 0.2, STAGE_Y - 3.6, VCC_X + 0.2, STAGE_Y - 1.1)
 
+# unit series paths, a on the left and b on the right, from the strips of the last row
+# boxes are measured from the bottom of each unit row, and a run is the metal between two cut levels
+# given as the length and width of a strip of the same resistance, the length being the mean path
+device_y1, device_y2 = drains[0].bottom - y0, drains[0].top - y0
+cut_middles = [device_y1 + 0.145 + 0.48 * index for index in range(DRAIN_CUTS)]
+# an outer source strip carries half the current of an inner one
+shares = [1.0 if 0 < index < len(sources) - 1 else 0.5 for index in range(len(sources))]
+shares = [share / sum(shares) for share in shares]
+stack_box = [STACK_X1, STACK_Y1, STACK_X2, STACK_Y2]
+plate_run = ["M5", (STACK_X1 + STACK_X2) / 2 - (UNIT_X1 + UNIT_SIZE), STACK_Y2 - STACK_Y1]
+unit_paths = {
+    "rows": [UNITS_Y + row * UNIT_PITCH for row in range(len(UNIT_BITS))],
+    "bp": {
+        "seed": ["M5", (STACK_X1 + STACK_X2) / 2, (STACK_Y1 + STACK_Y2) / 2],
+        "cuts": {
+            "TV2": [SPINE_X1, 0.0, STRAP_X2, UNIT_PITCH],
+            "V4": stack_box, "V3": stack_box, "V2": stack_box,
+            "V1": [drains[0].left - 0.2, device_y1, drains[-1].right + 0.2, device_y2],
+        },
+        "runs": [
+            plate_run,
+            ["M2", sum(strip.center().x - STACK_X2 for strip in drains) / len(drains), DRAIN_BUS_Y2 - DRAIN_BUS_Y1],
+            ["M2", DRAIN_BUS_Y1 - sum(cut_middles) / len(cut_middles), 0.29 * len(drains)],
+        ],
+    },
+    "bn": {
+        "seed": ["M5", -(STACK_X1 + STACK_X2) / 2, (STACK_Y1 + STACK_Y2) / 2],
+        "cuts": {
+            "TV2": [-STRAP_X2, 0.0, -SPINE_X1, UNIT_PITCH],
+            "V4": mirror_box(stack_box), "V3": mirror_box(stack_box), "V2": mirror_box(stack_box),
+            "V1": mirror_box(stack_box),
+        },
+        "runs": [
+            plate_run,
+            ["M1", sum(share * (-STACK_X2 - strip.center().x) for share, strip in zip(shares, sources)),
+             SOURCE_BAR_Y2 - SOURCE_BAR_Y1],
+            # current enters a source strip all along it, which counts as a third of its length
+            ["M1", (device_y2 - device_y1) / 3 + device_y1 - SOURCE_BAR_Y2,
+             sources[0].width() / sum(share * share for share in shares)],
+        ],
+    },
+}
+
 # tank wiring for the series resistance of the extracted netlist, left half; every
 # section is a list of boxes along its run, and the seeds name the nets
-coupling_y = units_top + 16.6
+coupling_y = units_top + 21.6
 bank_y = (UNITS_Y + units_top) / 2
 emitter_mid = (emitter_x1 + emitter_x2) / 2
 wiring = {
@@ -937,10 +1034,8 @@ wiring = {
     "emitter_sheet": [emitter_x1, c1_y + C1_SIZE, emitter_x2, EMITTER_BOTTOM],
     "ce_feed": [c1_x - 3.875, c1_y - 0.2, c1_x - 1.6, c1_y + C1_SIZE + 0.2],
     "ce_strip": [ce_x + CE_SIZE - 1.0, c1_y - 0.2, c1_x - 3.875, c1_y + C1_SIZE + 0.2],
-    "unit_stacks": [[-2.82, UNITS_Y + row * UNIT_PITCH + 1.38, -1.18, UNITS_Y + row * UNIT_PITCH + 3.02]
-                    for row in range(len(UNIT_BITS))],
-    "unit_link": 2.0,
-    "varactor": {"w": "9.74u", "l": "0.3u", "Nx": NX_VARACTOR},
+    "units": unit_paths,
+    "varactor": [{"w": "9.74u", "l": "0.3u", "Nx": NX_VARACTOR}, {"w": "9.74u", "l": "0.3u", "Nx": NX_VARACTOR_LOWER}],
 }
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)

@@ -7,8 +7,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
 import extract_core  # noqa: E402
 
-VALUES = {"pin": 0.05, "coupling": 0.15, "bank": 0.19, "base": 0.58, "emitter": 0.32, "ce": 0.14, "unit": 11.8}
-VARACTOR = (["vgp", "well", "vgn", "gnd"], {"w": "9.74u", "l": "0.3u", "Nx": 10})
+VALUES = {"pin": 0.05, "coupling": 0.15, "bank": 0.19, "base": 0.58, "emitter": 0.32, "ce": 0.14, "unit_bp": 1.7, "unit_bn": 1.4}
+VARACTOR = (
+    ["vgp", "well", "vgn", "gnd"],
+    [("xvar", {"w": "9.74u", "l": "0.3u", "Nx": 10}), ("xvar2", {"w": "9.74u", "l": "0.3u", "Nx": 4})],
+)
 
 
 def core_netlist(drop=None):
@@ -20,14 +23,14 @@ def core_netlist(drop=None):
         "X2 bn emn cap_cmim l=14.3u w=14.3u",
         "X3 emp gnd cap_cmim l=15.2u w=15.2u",
         "X4 emn gnd cap_cmim l=15.2u w=15.2u",
-        "X5 xbank_vgp bp cap_cmim l=30u w=30u",
-        "X6 xbank_vgn bn cap_cmim l=30u w=30u",
+        "X5 xbank_vgp bp cap_cmim l=40u w=40u",
+        "X6 xbank_vgn bn cap_cmim l=40u w=40u",
         "Cw0 bp gnd 3e-14",
         "Cw1 bp emp 1.2e-14",
     ]
     for index in range(15):
-        lines.append(f"Xa{index} unit_a{index} bp cap_cmim l=3u w=3u")
-        lines.append(f"Xb{index} unit_b{index} bn cap_cmim l=3u w=3u")
+        lines.append(f"Xa{index} bp unit_a{index} cap_cmim l=3.1u w=3.1u")
+        lines.append(f"Xb{index} bn unit_b{index} cap_cmim l=3.1u w=3.1u")
     lines.append(".ends elvnr_core")
     return "\n".join(line for line in lines if line.split()[0] != drop) + "\n"
 
@@ -42,6 +45,18 @@ def test_stack_resistance_refuses_a_level_without_cuts():
         extract_core.stack_resistance({"V3": 0}, ["V3"])
 
 
+def test_path_resistance_adds_levels_and_runs_in_series():
+    counts = {"TV2": 4, "V2": 63, "V1": 15}
+    runs = [["M2", 1.885, 0.86], ["M5", 3.0, 3.4]]
+    expected = 1.1 / 4 + 9.0 / 63 + 9.0 / 15 + 0.088 * 1.885 / 0.86 + 0.088 * 3.0 / 3.4
+    assert extract_core.path_resistance(counts, runs) == pytest.approx(expected)
+
+
+def test_path_resistance_refuses_a_level_without_cuts():
+    with pytest.raises(extract_core.ExtractionError, match="no V1 cut"):
+        extract_core.path_resistance({"V2": 63, "V1": 0}, [])
+
+
 def test_strip_counts_squares():
     assert extract_core.strip("TM2", 40.0, 4.0) == pytest.approx(0.11)
 
@@ -51,14 +66,17 @@ def test_rewrite_splits_the_tank_nets():
     assert "Xstage_xq1 vcc bp_base emp_emitter gnd npn13g2 nx=8" in text
     assert "X1 bp_stage emp cap_cmim l=14.3u w=14.3u" in text
     assert "X3 emp_ce gnd cap_cmim l=15.2u w=15.2u" in text
-    assert "X5 xbank_vgp bp_coupling cap_cmim l=30u w=30u" in text
-    assert "Xa0 unit_a0_plate bp_bank cap_cmim l=3u w=3u" in text
+    assert "X5 xbank_vgp bp_coupling cap_cmim l=40u w=40u" in text
+    assert "Xa0 bp_bank unit_a0_plate cap_cmim l=3.1u w=3.1u" in text
+    assert "Xb0 bn_bank unit_b0_plate cap_cmim l=3.1u w=3.1u" in text
     assert "Cw1 bp_bank emp 1.2e-14" in text
     assert "Rwire_bp_pin bp bp_coupling 0.05" in text
     assert "Rwire_bp_base bp_stage bp_base 0.58" in text
-    assert "Rwire_xa0 unit_a0_plate unit_a0 11.8" in text
+    assert "Rwire_xa0 unit_a0_plate unit_a0 1.7" in text
+    assert "Rwire_xb0 unit_b0_plate unit_b0 1.4" in text
     assert "Xbank xbank_vgp xbank_well xbank_vgn gnd elvnr_core_varactor" in text
-    assert "sg13_hv_svaricap w=9.74u l=0.3u Nx=10" in text
+    assert "xvar gate_p well gate_n sub sg13_hv_svaricap w=9.74u l=0.3u Nx=10" in text
+    assert "xvar2 gate_p well gate_n sub sg13_hv_svaricap w=9.74u l=0.3u Nx=4" in text
     assert text.count("Rwire_") == 2 * 6 + 30
 
 
@@ -167,8 +185,8 @@ def test_si_value_reads_scale_suffixes_and_refuses_garbage():
 
 COUPLINGS = [
     ".subckt elvnr_core vcc gnd bp bn",
-    "X5 unit_a bp cap_cmim l=3u w=3u",
-    "Rwire_x5 unit_a sw_a 8.8",
+    "X5 bp unit_a cap_cmim l=3.1u w=3.1u",
+    "Rwire_x5 unit_a sw_a 1.7",
     "Cw0 bp gnd 3e-14",
     "Cw1 sw_a ctl 1e-16",
     "Cw2 ctl vdig 2e-16",
@@ -199,3 +217,16 @@ def test_small_couplings_off_the_rf_path_go_to_ground_with_their_total():
 def test_small_couplings_refuse_a_capacitor_without_value():
     with pytest.raises(extract_core.ExtractionError, match="without a value"):
         extract_core.merge_small_couplings(COUPLINGS[:4] + ["Cw9 ctl vdig", ".ends elvnr_core"])
+
+
+def test_varactor_nodes_of_every_device():
+    bank = "xvar vgp well vgn gnd sg13_hv_svaricap w=9.74u l=0.3u Nx=10\nxvar2 vgp well vgn gnd sg13_hv_svaricap w=9.74u l=0.3u Nx=4\n"
+    assert extract_core.varactor_nodes(bank) == [("xvar", ["vgp", "well", "vgn", "gnd"]), ("xvar2", ["vgp", "well", "vgn", "gnd"])]
+
+
+def test_varactor_nodes_refuse_devices_on_different_nodes():
+    bank = "xvar vgp well vgn gnd sg13_hv_svaricap Nx=10\nxvar2 vgn well vgp gnd sg13_hv_svaricap Nx=4\n"
+    with pytest.raises(extract_core.ExtractionError, match="share"):
+        extract_core.varactor_nodes(bank)
+    with pytest.raises(extract_core.ExtractionError, match="no sg13_hv_svaricap"):
+        extract_core.varactor_nodes("xcap a b cap_cmim w=1u l=1u\n")

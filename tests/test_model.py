@@ -326,3 +326,37 @@ def test_leeson_slopes():
 def test_leeson_rejects_bad_input(args):
     with pytest.raises(ValueError):
         model.leeson(*args)
+
+
+def test_compression_by_hand():
+    # I1(5)/I0(5) = 24.3356/27.2399 from tables of the modified Bessel functions
+    assert model.compression(5) == pytest.approx(2 * 24.3356 / 27.2399 / 5, rel=1e-4)
+    assert model.compression(0) == 1
+    assert model.compression(40) == pytest.approx(2 / 40, rel=0.02)
+    assert model.compression(6) < model.compression(4)
+
+
+@pytest.mark.parametrize("x", [0.5, 3.0, 5.4, 12.0])
+def test_junction_amplitude_inverts_compression(x):
+    assert model.junction_amplitude(model.compression(x)) == pytest.approx(x, rel=1e-8)
+
+
+@pytest.mark.parametrize("value", [0.0, -0.2, 1.5, math.nan, "garbled"])
+def test_junction_amplitude_rejects_bad_input(value):
+    with pytest.raises((ValueError, TypeError)):
+        model.junction_amplitude(value)
+
+
+def test_junction_voltage_of_the_capacitive_divider():
+    # with rb, cpi, cmu and gm at zero the junction sees the divider c1 over ce: ce / (c1 + ce)
+    stage = {"rb": 0, "cje": 0, "tf": 0, "cmu": 0, "ro": math.inf, "c1": 300e-15, "ce": 100e-15}
+    share = model.junction_voltage(2 * math.pi * 24e9, stage, 1e-12)
+    assert share.real == pytest.approx(0.25, rel=1e-6)
+    assert abs(share.imag) < 1e-6
+
+
+def test_junction_voltage_falls_as_gm_bootstraps_the_emitter():
+    stage = {"rb": 5.0, "cje": 50e-15, "tf": 0.3e-12, "cmu": 10e-15, "ro": 2e3, "c1": 300e-15, "ce": 350e-15}
+    omega = 2 * math.pi * 24e9
+    low, high = abs(model.junction_voltage(omega, stage, 10e-3)), abs(model.junction_voltage(omega, stage, 200e-3))
+    assert high < low / 2

@@ -114,9 +114,9 @@ def test_varactor_lines_of_the_bank():
     assert "sg13_hv_svaricap" in lines[model_fit.VARACTOR_DEVICES.index("xvar")].lower()
 
 
-@pytest.mark.parametrize("case", ["bank_without_varactor.sp", "bank_varactor_swapped.sp"])
-def test_varactor_lines_refuse_a_bank_without_its_varactor(case):
-    with pytest.raises(ValueError):
+@pytest.mark.parametrize(("case", "message"), [("bank_without_varactor.sp", "no xvar"), ("bank_varactor_swapped.sp", "xvar is not")])
+def test_varactor_lines_refuse_a_bank_without_its_varactor(case, message):
+    with pytest.raises(ValueError, match=message):
         model_fit.varactor_lines((CASES / case).read_text())
 
 

@@ -68,8 +68,11 @@ tran 1p 1n
 def test_varactor_fix_for_each_bank_path():
     assert spice.varactor_fixes(MACRO_DECK) == [
         "altermod xdut.xcore.xbank.xvar:dsubw tlevc=1",
+        "altermod xdut.xcore.xbank.xvar2:dsubw tlevc=1",
         "altermod xcore.xbank.xvar:dsubw tlevc=1",
+        "altermod xcore.xbank.xvar2:dsubw tlevc=1",
         "altermod xb.xvar:dsubw tlevc=1",
+        "altermod xb.xvar2:dsubw tlevc=1",
     ]
 
 
@@ -77,8 +80,8 @@ def test_varactor_fix_goes_first_in_control():
     lines = spice.with_varactor_fixes(MACRO_DECK).splitlines()
     control = lines.index(".control")
     assert lines[control + 1] == "altermod xdut.xcore.xbank.xvar:dsubw tlevc=1"
-    assert lines[control + 4] == "set num_threads=1"
-    assert lines.index("tran 1p 1n") > control + 3
+    assert lines[control + 7] == "set num_threads=1"
+    assert lines.index("tran 1p 1n") > control + 6
 
 
 def test_deck_without_varactor_is_unchanged():

@@ -17,12 +17,13 @@ def corners():
     return {corner["name"]: corner for corner in limits["corner"]}
 
 
-def prepare(name, folder, extracted=False):
+def prepare(name, folder, extracted=False, corner=None):
     """Write header, cells and .spiceinit for a corner and set the variables a bench reads.
 
-    extracted=True takes the core from make extract in place of its schematics.
+    extracted=True takes the core from make extract in place of its schematics. corner, when
+    given, is a corner of the limits file's form that the file does not hold, such as a crossing.
     """
-    corner = corners()[name]
+    corner = corners()[name] if corner is None else corner
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     models = MODELS / "models"

@@ -27,10 +27,10 @@ JOINS = [("V1", "M1", "M2"), ("V2", "M2", "M3"), ("V3", "M3", "M4"), ("V4", "M4"
 # share by which metal beside a section box may lower its figure before it is called an upper bound
 LEFT_OUT = 0.05
 
-UNIT_CAP = "l=3u w=3u"
+UNIT_CAP = "l=3.1u w=3.1u"
 C1_CAP = "l=14.3u w=14.3u"
 CE_CAP = "l=15.2u w=15.2u"
-COUPLING_CAP = "l=30u w=30u"
+COUPLING_CAP = "l=40u w=40u"
 
 # couplings under this value between two nets that carry no rf are moved to ground at both ends,
 # which keeps each net's total capacitance and takes most of Magic's capacitors out of the matrix
@@ -44,12 +44,17 @@ class ExtractionError(RuntimeError):
 
 
 def varactor_nodes(bank_text):
-    """Nodes of the svaricap instance in the bank schematic."""
+    """Name and nodes of every svaricap instance in the bank schematic, which must share their nodes."""
+    found = []
     for line in bank_text.splitlines():
         words = line.split()
         if words and words[0].lower().startswith("x") and "sg13_hv_svaricap" in words:
-            return words[1:words.index("sg13_hv_svaricap")]
-    raise ExtractionError("the bank schematic holds no sg13_hv_svaricap")
+            found.append((words[0].lower(), words[1:words.index("sg13_hv_svaricap")]))
+    if not found:
+        raise ExtractionError("the bank schematic holds no sg13_hv_svaricap")
+    if any(nodes != found[0][1] for _, nodes in found):
+        raise ExtractionError("the bank's varactors do not share their nodes")
+    return found
 
 
 def prepare(work):
@@ -66,8 +71,6 @@ def prepare(work):
         if instance.cell.name.startswith("SVaricap"):
             instance.delete()
             removed += 1
-    if removed != 1:
-        raise ExtractionError(f"expected one SVaricap in the layout, found {removed}")
     layout.write(str(work / "elvnr_core.gds"))
 
     varactor = None
@@ -77,6 +80,8 @@ def prepare(work):
             varactor = varactor_nodes(text)
             text = "\n".join(line for line in text.splitlines() if "sg13_hv_svaricap" not in line) + "\n"
         (work / f"{block}.sp").write_text(text)
+    if removed != len(varactor):
+        raise ExtractionError(f"expected {len(varactor)} SVaricap in the layout, found {removed}")
 
     relative = work.relative_to(ROOT)
     schematics = ", ".join(f'"{relative / (block + ".sp")}"' for block in BLOCKS)
@@ -248,6 +253,33 @@ def cut_counts(geometry, box):
     return counts
 
 
+def net_cuts(geometry, net, level, box):
+    """Cuts of one level inside a box that join the net's metal below and above."""
+    below, above = next((low, high) for cut, low, high in JOINS if cut == level)
+    inside = geometry.cuts[level] & to_region(box, geometry.dbu)
+    return inside.interacting(net[below]).interacting(net[above]).count()
+
+
+def unit_resistance(geometry, base, side, y0):
+    """Series resistance of one unit from the base spine to its switch, on one side.
+
+    The cuts of each level are counted on the unit's own net (on the base net for TopVia2),
+    and the runs of metal between the levels add as strips.
+    """
+    name, x, y = side["seed"]
+    node = geometry.net([name, x, y0 + y])
+    counts = {}
+    for level, box in side["cuts"].items():
+        net = base if level == "TV2" else node
+        counts[level] = net_cuts(geometry, net, level, [box[0], y0 + box[1], box[2], y0 + box[3]])
+    return path_resistance(counts, side["runs"])
+
+
+def path_resistance(counts, runs):
+    """Cut levels in series, each with its cuts in parallel, and runs of metal as strips."""
+    return stack_resistance(counts, list(counts)) + sum(strip(metal, length, width) for metal, length, width in runs)
+
+
 def stack_resistance(counts, levels):
     total = 0.0
     for level in levels:
@@ -300,19 +332,20 @@ def wire_resistances(wiring):
         if bound:
             bounds.add("ce")
 
-        units = []
-        for box in wiring["unit_stacks"]:
-            counts = cut_counts(geometry, place(box))
-            units.append(stack_resistance(counts, ["TV1", "V4", "V3", "V2", "V1"]) + strip("M2", wiring["unit_link"], 0.3))
-        if max(units) - min(units) > 1e-9:
-            raise ExtractionError(f"bank unit stacks differ: {units}")
-        values["unit"] = units[0]
-        sides.append((values, bounds))
-    (left, left_bounds), (right, right_bounds) = sides
+        sides.append((values, bounds, base))
+    (left, left_bounds, _), (right, right_bounds, _) = sides
     for key in left:
         if abs(left[key] - right[key]) > 1e-9:
             raise ExtractionError(f"the two sides differ in {key}: {left[key]} and {right[key]}")
-    return left, left_bounds | right_bounds
+
+    # the unit paths differ between a on the left and b on the right, but not between rows
+    values = dict(left)
+    for (_, _, base), name in zip(sides, ("bp", "bn")):
+        units = [unit_resistance(geometry, base, wiring["units"][name], y0) for y0 in wiring["units"]["rows"]]
+        if max(units) - min(units) > 1e-9:
+            raise ExtractionError(f"bank unit paths on {name} differ: {units}")
+        values[f"unit_{name}"] = units[0]
+    return values, left_bounds | right_bounds
 
 
 def split(lines, wanted, node, new_node, count=None):
@@ -344,7 +377,7 @@ def rewrite(text, varactor, values):
         split(body, lambda words: words[0].lower() == core and words[2] == base, 2, f"{base}_base", 1)
         split(body, lambda words: device(words, "cap_cmim", C1_CAP) and words[1] == base, 1, f"{base}_stage", 1)
         split(body, lambda words: device(words, "cap_cmim", COUPLING_CAP) and words[2] == base, 2, f"{base}_coupling", 1)
-        units += split(body, lambda words: device(words, "cap_cmim", UNIT_CAP) and words[2] == base, 2, f"{base}_bank")
+        units += split(body, lambda words: device(words, "cap_cmim", UNIT_CAP) and words[1] == base, 1, f"{base}_bank")
 
         # the wiring capacitance of the base net is lumped at the bank
         for index, line in enumerate(body):
@@ -369,25 +402,27 @@ def rewrite(text, varactor, values):
     if units != 30:
         raise ExtractionError(f"expected 30 bank unit caps, found {units}")
 
-    # each unit cap reaches its switch through the via stack beside it
+    # each unit cap has its top plate on the base and reaches its switch from the bottom plate
     for index, line in enumerate(body):
         words = line.split()
         if words and device(words, "cap_cmim", UNIT_CAP):
-            plate = f"{words[1]}_plate"
-            added.append(f"Rwire_{words[0].lower()} {plate} {words[1]} {values['unit']:.4g}")
-            words[1] = plate
+            base = words[1].split("_")[0]
+            plate = f"{words[2]}_plate"
+            added.append(f"Rwire_{words[0].lower()} {plate} {words[2]} {values['unit_' + base]:.4g}")
+            words[2] = plate
             body[index] = " ".join(words)
 
-    nodes, parameters = varactor
-    parameters = [f"{key}={value}" for key, value in parameters.items()]
+    nodes, devices = varactor
     added.append(f"Xbank {' '.join('xbank_' + node if node != 'gnd' else node for node in nodes)} elvnr_core_varactor")
     wrapper = [
         "",
-        "* the varactor sits one level down so that its model fix reaches xbank.xvar as in the schematic",
+        "* the varactors sit one level down so that their model fix reaches xbank.xvar as in the schematic",
         ".subckt elvnr_core_varactor gate_p well gate_n sub",
-        f"xvar gate_p well gate_n sub sg13_hv_svaricap {' '.join(parameters)}",
-        ".ends elvnr_core_varactor",
     ]
+    for name, parameters in devices:
+        sizes = " ".join(f"{key}={value}" for key, value in parameters.items())
+        wrapper.append(f"{name} gate_p well gate_n sub sg13_hv_svaricap {sizes}")
+    wrapper.append(".ends elvnr_core_varactor")
     return "\n".join(body + ["", "* series resistance of the tank wiring"] + added + tail + wrapper) + "\n"
 
 
@@ -536,7 +571,10 @@ def net_capacitance(text, nets):
 def main():
     wiring = json.loads(WIRING.read_text())
     # the terminals are the schematic's, the size is what the layout drew
-    varactor = (prepare(WORK), wiring["varactor"])
+    found = prepare(WORK)
+    if len(found) != len(wiring["varactor"]):
+        raise ExtractionError(f"the layout script lists {len(wiring['varactor'])} varactors, the schematic {len(found)}")
+    varactor = (found[0][1], [(name, size) for (name, _), size in zip(found, wiring["varactor"])])
     text = magic_netlist(WORK)
     values, bounds = wire_resistances(wiring)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)

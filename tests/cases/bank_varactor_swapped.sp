@@ -7,4 +7,5 @@ xrvp vgp vgbias gnd rppd w=0.5u l=80u
 xrvn vgn vgbias gnd rppd w=0.5u l=80u
 xrwell vtune well gnd rppd w=0.5u l=40u
 xvar vgp well gnd cap_cmim w=9.74u l=0.3u
+xvar2 vgp well vgn gnd sg13_hv_svaricap w=9.74u l=0.3u Nx=4
 .ends elvnr_bank

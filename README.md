@@ -1,6 +1,6 @@
 # elvnr
 
-elvnr is a trimmed voltage-controlled oscillator for the 24 GHz industrial radar band (23.8 to 24.5 GHz), a hard macro on IHP SG13G2. Its negative resistance comes from a pair of npn13G2 transistors whose bases sit on the resonant node and whose emitters see a capacitance to ground, so that the base terminal shows -gm/(w^2 C1 Ce). A centre-tapped coil closes the loop, a 4-bit binary bank of MIM capacitors and a pair of accumulation varactors tune it, and a 3-bit tail DAC biased from a PTAT reference sets the current. One base drives an ac-coupled emitter follower, biased from a clamped level and with a class-AB sink, into 50 ohm, a matching follower loads the other base, and a peak detector reads the buffer output for the production trim. The core (stage, bank and tail) is drawn as one cell of 153.0 by 252.5 um (doc/layout.md, doc/layout.png).
+elvnr is a trimmed voltage-controlled oscillator for the 24 GHz industrial radar band (23.8 to 24.5 GHz), a hard macro on IHP SG13G2. Its negative resistance comes from a pair of npn13G2 transistors whose bases sit on the resonant node and whose emitters see a capacitance to ground, so that the base terminal shows -gm/(w^2 C1 Ce). A centre-tapped coil closes the loop, a 4-bit binary bank of MIM capacitors and a pair of accumulation varactors tune it, and a 3-bit tail DAC biased from a PTAT reference sets the current. One base drives an ac-coupled emitter follower, biased from a clamped level and with a class-AB sink, into 50 ohm, a matching follower loads the other base, and a peak detector reads the buffer output for the production trim. The core (stage, bank and tail) is drawn as one cell of 159.4 by 262.5 um (doc/layout.md, doc/layout.png).
 
 ```
             vcc ── rct (rppd, no decoupling) ── coil centre tap
@@ -21,45 +21,45 @@ elvnr is a trimmed voltage-controlled oscillator for the 24 GHz industrial radar
 
 ## Results
 
-The rows of signoff/elvnr.toml are simulated with the drawn core: elvnr_core is a leaf cell with its layout, and the macro runs on its extracted netlist (Magic's wiring capacitance, the varactor and the series resistance of the tank wiring, with parallel fingers merged and couplings under 0.3 fF off the rf path moved to ground, `make extract`, doc/run-time.md). The coil, buffer and detector are schematics. The corners are typical (tt, 1.5 V, 27 C, vdig 1.2 V), slow_cold (ss, 1.43 V, -40 C, vdig 1.14 V), slow_hot (ss, 1.43 V, 105 C, vdig 1.14 V), fast_cold (ff, 1.57 V, -40 C, vdig 1.26 V) and fast_hot (ff, 1.43 V, 105 C, vdig 1.14 V), with resistors, capacitors and HBTs at their matching corners. The stress rows run every corner at vcc 1.57 V and vdig 1.26 V. Rows that need codes run the production trim at 27 C, 1.5 V and vdig 1.2 V with the corner's process and hold those codes; it picked band 6 and tail code 5 at typical, band 1 and tail code 5 at both slow corners, and band 13 and tail code 5 at both fast corners.
+The rows of signoff/elvnr.toml are simulated with the drawn core: elvnr_core is a leaf cell with its layout, and the macro runs on its extracted netlist (Magic's wiring capacitance, the varactor and the series resistance of the tank wiring, with parallel fingers merged and couplings under 0.3 fF off the rf path moved to ground, `make extract`, doc/run-time.md). The coil, buffer and detector are schematics. The corners are typical (tt, 1.5 V, 27 C, vdig 1.2 V), slow_cold (ss, 1.43 V, -40 C, vdig 1.14 V), slow_hot (ss, 1.43 V, 105 C, vdig 1.14 V), fast_cold (ff, 1.57 V, -40 C, vdig 1.26 V) and fast_hot (ff, 1.43 V, 105 C, vdig 1.14 V), with resistors, capacitors and HBTs at their matching corners. The stress rows run every corner at vcc 1.57 V and vdig 1.26 V. Rows that need codes run the production trim at 27 C, 1.5 V and vdig 1.2 V with the corner's process and hold those codes; it picked band 6 and tail code 5 at typical, band 1 and tail code 6 at both slow corners, and band 14 and tail code 4 at both fast corners.
 
-Every figure below comes from one run of `.ci/run` on a clean clone of revision a408a93 (2026-12-26, empty HOME, under /usr/bin/time), which took 29 minutes 48 s of wall time and 10,389 s of CPU time (10,227 s user and 162 s sys) on this 8-core machine and ended SIGNOFF PASS for signoff/elvnr_core.toml and SIGNOFF OPEN for signoff/elvnr.toml, every failure being on the pending list. The analog rows come from the extracted core, the logic rows from the RTL in Icarus, and the flow rows from the routed block of the band-search logic. CI must fit 120 minutes on a 2-core machine, so its CPU time is held within 12,000 s (doc/run-time.md).
+Every figure below comes from the sign-off run of the working tree of 2026-12-26 (`make signoff`), whose code is that of this revision; the closing run of `.ci/run` on a clean clone is given under Continuous integration. The analog rows come from the extracted core, the logic rows from the RTL in Icarus, and the flow rows from the routed block of the band-search logic.
 
-| Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | Status |
-|---|---|---|---|---|---|---|---|
-| function_typical (GHz) | 22.5 to 26 | 23.932 |  |  |  |  | met |
-| function_corners (mV) | at least 100 | 261.2 | 181.7 | 174.9 | 305.7 | 298.1 | met |
-| tuning_low (GHz) | at most 23.8 | 23.740 | 23.719 | 23.730 | 23.627 | 23.898 | open at fast_hot |
-| tuning_high (GHz) | at least 24.5 | 24.630 | 24.646 | 24.547 | 24.578 | 24.740 | met |
-| band_overlap (%) | at least 25 | 585 | 523 | 505 | 709 | 729 | met |
-| conductance_ratio | at least 2 | 1.956 | 2.619 | 1.850 | 1.895 | 1.409 | open at typical, slow_hot, fast_cold and fast_hot |
+| function_typical (GHz) | 22.5 to 26 | 23.992 |  |  |  |  | met |
+| function_corners (mV) | at least 100 | 281.1 | 206.5 | 201.4 | 322.6 | 314.0 | met |
+| tuning_low (GHz) | at most 23.8 | 23.578 | 23.502 | 23.564 | 23.444 | 23.788 | met |
+| tuning_high (GHz) | at least 24.5 | 24.733 | 24.698 | 24.611 | 24.696 | 24.868 | met |
+| band_overlap (%) | at least 25 | 866 | 758 | 732 | 1079 | 1069 | met |
+| conductance_ratio | at least 2 | 1.875 | 2.513 | 1.799 | 1.817 | 1.353 | open at typical, slow_hot, fast_cold and fast_hot |
 | common_mode_stability | 0 unstable resonances | 0 | 0 | 0 | 0 | 0 | met |
-| startup_time (ns) | at most 10 | 4.44 | 7.07 | 5.75 | 3.19 | 2.76 | met |
-| vce_peak at 1.57 V, vdig 1.26 V (V) | at most 1.5 | 1.2958 | 1.2924 | 1.2541 | 1.3408 | 1.2655 | met |
-| mos_peak at 1.57 V, vdig 1.26 V (V) | at most 1.3 | 1.2909 | 1.2918 | 1.2915 | 1.2913 | 1.3266 | open at fast_hot |
-| output_corners (mV) | 250 to 400 | 310.0 | 265.1 | 276.9 | 297.8 | 281.8 | met |
-| output_mismatch (mV), 30 samples | 250 to 400 | 279.7 to 328.0 | | | | | met |
-| trim_landing (tail steps) | at most 0.5 | 0.17 | 1.81 | 1.35 | 0.59 | 1.17 | open at slow_cold, slow_hot, fast_cold and fast_hot |
-| supply_current (mA) | at most 26 | 23.81 |  |  |  |  | met |
-| model_agreement (%) | at most 3 | 0.50 | 0.14 | 0.45 | 0.94 | 0.81 | met |
+| startup_time (ns) | at most 10 | 2.78 | 4.34 | 3.62 | 2.09 | 2.79 | met |
+| vce_peak at 1.57 V, vdig 1.26 V (V) | at most 1.5 | 1.3138 | 1.2906 | 1.2787 | 1.3433 | 1.2945 | met |
+| mos_peak at 1.57 V, vdig 1.26 V (V) | at most 1.3 | 1.2909 | 1.2918 | 1.2914 | 1.2916 | 1.2898 | met |
+| output_corners (mV) | 250 to 400 | 321.4 | 278.3 | 295.6 | 294.1 | 275.0 | met |
+| output_mismatch (mV), 30 samples | 250 to 400 | 293.5 to 335.8 | | | | | met |
+| trim_landing (tail steps) | at most 0.5 | 0.21 | 1.42 | 0.73 | 0.65 | 1.29 | open at slow_cold, slow_hot, fast_cold and fast_hot |
+| supply_current (mA) | at most 26 | 21.98 |  |  |  |  | met |
+| model_agreement (%) | at most 3 | 0.43 | 0.07 | 0.18 | 0.74 | 0.71 | met |
 | reference_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | met |
-| sequence_vce_peak (V) | at most 1.5 |  |  |  | 1.2988 |  | met |
-| sequence_mos_peak (V) | at most 1.3 |  |  |  | 1.2682 |  | met |
-| sequence_settled (%) | at most 1 |  |  |  | 0.012 |  | met |
-| phase_noise, stretch (dBc/Hz) | at most -90 | -102.76 | -103.73 | -100.12 | -104.01 | -99.61 | met |
-| kvco_low, stretch | at least 0.5 | 0.835 | 0.860 | 0.874 | 0.781 | 0.888 | met |
-| kvco_high, stretch | at most 1.5 | 1.310 | 1.342 | 1.272 | 1.360 | 1.251 | met |
+| sequence_vce_peak (V) | at most 1.5 |  |  |  | 1.3323 |  | met |
+| sequence_mos_peak (V) | at most 1.3 |  |  |  | 1.2697 |  | met |
+| sequence_settled (%) | at most 1 |  |  |  | 0.104 |  | met |
+| phase_noise, stretch (dBc/Hz) | at most -90 | -104.10 | -104.99 | -100.30 | -104.98 | -98.79 | met |
+| kvco_low, stretch | at least 0.5 | 0.838 | 0.767 | 0.847 | 0.836 | 0.848 | met |
+| kvco_high, stretch | at most 1.5 | 1.315 | 1.399 | 1.282 | 1.353 | 1.277 | met |
 | logic_bench (failed checks) | 0 | 0 |  |  |  |  | met |
 | logic_reset (unknown outputs) | 0 | 0 |  |  |  |  | met |
 | flow_violations | 0 | 0 |  |  |  |  | met |
 | flow_slack_slow (ns) | at least 0 | 0.252 |  |  |  |  | met |
 | flow_slack_fast (ns) | at least 0 | 0.1036 |  |  |  |  | met |
 
-Every row that is open stands in signoff/pending with its reason. The conductance ratio on the extracted core is short because the coil had to come down to 72.9 pH for the drawn core's wiring capacitance (doc/failures/extracted-conductance.md), and at fast_hot, where the amplitude in units of VT falls, it is 1.409. At fast_hot the ff part trimmed to band 13 also starts its band at 23.898 GHz, 98 MHz above 23.8 GHz, and the buffer's sink nmos xmp sees 1.3266 V across drain and source at 1.57 V. Of the five planted faults of signoff/elvnr.toml, four are caught in that run (coil_coupling_sign and coil_inductance_digit by function_typical, model_bias_point_frequency by model_agreement, logic_tie_upper by logic_bench). tail_startup_off is not, because the PTAT reference starts from leakage without its start-up circuit (doc/design_review.rst), and it is listed. The phase noise is a Leeson estimate from .noise at the bias point and the loaded tank Q, not a periodic noise analysis. trim_landing, common_mode_stability and the reference and sequence rows are the project's own. Frequency runs start from a charge kick at the macro's bias point and integrate by the trapezoidal rule at 0.5 ps (doc/frequency-step.md, doc/failures/frequency-start-varactor-bias.md), and every run uses the KLU solver but the .noise run, which ngspice only runs with its sparse solver.
+Every row that is open stands in signoff/pending with its reason. The conductance ratio on the extracted core is short at four corners: the stage's real part is at most w Cs/2, the coil's loss grows with the tank's capacitance, and the coil loses Q when hot. A design study with the model (doc/model.md) and five attempts (doc/failures/extracted-conductance.md) show what closing it takes. The tank of this revision has a bank unit of Q 15 at fast_hot, a larger varactor that gives a fast part's band its bottom at 105 C (doc/failures/band-bottom-hot.md), and a leaner buffer (doc/failures/buffer-lean.md), which took mos_peak under 1.3 V at fast_hot and the supply from 23.8 to 22.0 mA, and together they cost the ratio 0.05 to 0.11 at every corner against the previous revision. Of the five planted faults of signoff/elvnr.toml, four are caught (coil_coupling_sign and coil_inductance_digit by function_typical, model_bias_point_frequency by model_agreement, logic_tie_upper by logic_bench). tail_startup_off is not, because the PTAT reference starts from leakage without its start-up circuit (doc/design_review.rst), and it is listed. The phase noise is a Leeson estimate from .noise at the bias point and the loaded tank Q, not a periodic noise analysis. trim_landing, common_mode_stability and the reference and sequence rows are the project's own. Frequency runs start from a charge kick at the macro's bias point and integrate by the trapezoidal rule at 0.5 ps (doc/frequency-step.md, doc/failures/frequency-start-varactor-bias.md), and every run uses the KLU solver but the .noise run, which ngspice only runs with its sparse solver.
 
-The benches took these wall times in that run, summed over their run folders, all corners of a bench at once and beside the others: output with its 30 samples 35 minutes, stress 31, kvco 28, tuning 25, startup 7, flow 7, function 7, reference 6, model 2, supply 2, conductance and noise under 2, logic under a minute; the trim of each corner ran once, in the tuning bench, and the other benches took it from build/runs. The spec group took 21 minutes and the faults 7. What each change saved, and the runs that show each figure held, are in doc/run-time.md.
+### Continuous integration
 
-The drawn core is judged by signoff/elvnr_core.toml: DRC shows no error in the kit's KLayout deck, LVS matches, the project's extracted netlist passes pex, the own row core_tail_match finds the tail current of the extracted core within 0.001% of the schematic at every corner, and the planted layout fault layout_leg_via_open is refused by the extraction (SIGNOFF PASS in the same run). The cell is 153.0 by 252.5 um. The datasheet is doc/datasheet.md.
+CI must fit 120 minutes on a 2-core machine, so its CPU time is held within 12,000 s (doc/run-time.md). The last run of `.ci/run` on a clean clone, of revision 6e54c02 with the previous tank (2026-12-26, empty HOME, under /usr/bin/time), took 19 minutes 49 s of wall time and 6,928 s of CPU time (6,799 s user and 129 s sys) on this 8-core machine and ended SIGNOFF PASS for signoff/elvnr_core.toml and SIGNOFF OPEN for signoff/elvnr.toml. The output and amplitude runs now last 8 ns in place of 5 ns (doc/failures/buffer-lean.md).
+
+The drawn core is judged by signoff/elvnr_core.toml: DRC shows no error in the kit's KLayout deck, LVS matches, the project's extracted netlist passes pex, the own row core_tail_match finds the tail current of the extracted core within 0.001% of the schematic at every corner, and the planted layout fault layout_leg_via_open is refused by the extraction (SIGNOFF PASS in the same run). The cell is 159.4 by 262.5 um. The datasheet is doc/datasheet.md.
 
 ## Pins
 
@@ -107,4 +107,6 @@ The frequency and settled runs are kept in build/runs under the digest of their 
 
 `make records` runs the core model at every corner from block simulations of the extracted core, its frequency and KVCO over vtune and its negative conductance over the tail code, into doc/results/model_kvco.txt and model_conductance.txt with their plots, and `make bands` writes the band table of the band-search logic, benches/logic_bands.txt (doc/model.md). The run of 2026-12-25 took 4.8 minutes.
 
-`make sweep` runs every band at 12 vtune points at every corner, tail code 4, on the extracted core, into doc/results/sweep.txt, and `make plots` draws the curves of every corner from that file into doc/tuning.png and the datasheet curves from the output table and the recorded noise runs. Its frequency runs use the trapezoidal rule at 0.5 ps like the benches (doc/frequency-step.md). The run of 2026-12-25 (revision 261abee, three workers, no failed run), made with the start that held the bases apart and not yet with the charge kick, took 66 minutes, and its least overlap of adjacent bands is 482% of a band step (slow_hot, bands 3 and 4).
+`make study` runs the model's design study of the tank at every corner into doc/results/design_study.txt (doc/model.md, design study of the tank), and `make crossings` runs the function bench at the crossings of process, passives and supplies that the corners leave out into doc/results/crossings.txt (doc/crossings.md).
+
+`make sweep` runs every band at 12 vtune points at every corner, tail code 4, on the extracted core, into doc/results/sweep.txt, and `make plots` draws the curves of every corner from that file into doc/tuning.png and the datasheet curves from the output table and the recorded noise runs. Its frequency runs use the trapezoidal rule at 0.5 ps like the benches (doc/frequency-step.md). The run of 2026-12-25 (revision 261abee, three workers, no failed run), made with the start that held the bases apart and not yet with the charge kick, took 66 minutes, and its least overlap of adjacent bands is 482% of a band step (slow_hot, bands 3 and 4). It was made on an earlier tank and has not been run again on the tank of this revision, nor have the plots drawn from it, so doc/results/sweep.txt and doc/tuning.png show that earlier tank.

@@ -2,25 +2,27 @@
 
 ## Buffer
 
-The buffer (circuits/elvnr_buffer.sp) drives out from one emitter follower whose base is ac-coupled from bp through a 1 pF cap_cmim and a 15 ohm rppd stopper. The follower is an npn13G2 (Nx=10) with its collector at vcc, and its emitter (outi) drives out through a 1.5 pF cap_cmim. A dummy follower of the same size sits on bn behind the same coupling cap and stopper and drives an on-chip 50 ohm rppd through the same output cap, so both bases see the same load.
+The buffer (circuits/elvnr_buffer.sp) drives out from one emitter follower whose base is ac-coupled from bp through a 1 pF cap_cmim and a 15 ohm rppd stopper. The follower is an npn13G2 (Nx=10) with its collector at vcc, and its emitter (outi) drives out through a 1.5 pF cap_cmim. A lighter dummy follower (Nx=8) sits on bn behind the same coupling cap and stopper and drives 143 ohm of rppd through 0.52 pF. It carries about a third of the current of the output follower and gives bn about the input admittance of bp. A 65 kohm rhigh from its base to ground sets it about 60 mV under vrep, so that outn does not rise above outi at the top of the swing.
 
-The follower bases take their DC level from vrep through 2.75 kohm of rhigh each. vrep is fed from vcc through 294 ohm of rppd and held down by a shunt clamp, an npn13G2 (Nx=1) whose base sits on a divider from vrep. The divider makes about 1.1 VBE, and a PTAT current of about 17 uA at typical from an npn13G2 on vbias adds about 0.6 V across its upper rhigh. At 1.57 V the clamp therefore holds vrep between 1.45 and 1.48 V at -40 C and near 1.51 V at 27 C. Below that level vrep stays 10 to 20 mV under vcc, so at 1.43 V the bases sit within about 30 mV of where bp would hold them, the rest being the base current in the bias resistor. A diode-connected npn13G2 in the clamp collector keeps the clamp's own VCE near 0.7 V. The clamp runs while en is low, because vbias is up before en, and the bases are at their level when the oscillation starts.
+The follower bases take their DC level from vrep through 2.75 kohm of rhigh each. vrep is fed from vcc through 294 ohm of rppd and held down by a shunt clamp, an npn13G2 (Nx=1) whose base sits on a divider from vrep. The divider makes about 1.33 VBE, and a PTAT current of about 17 uA at typical from an npn13G2 on vbias adds about 0.3 V across its upper rhigh. The two terms nearly cancel in temperature, and at 1.57 V the clamp holds vrep between 1.46 and 1.49 V from -40 to 105 C. Below that level vrep stays 20 to 35 mV under vcc, as it does at 1.43 V, and the base current drops a further 20 to 60 mV in the bias resistor. A diode-connected npn13G2 in the clamp collector keeps the clamp's own VCE near 0.7 V. The clamp runs while en is low, because vbias is up before en, and the bases are at their level when the oscillation starts.
 
 | Corner | vcc (V) | vrep (V) | outi (V) |
 |---|---|---|---|
-| slow_cold | 1.43 | 1.414 | 0.502 |
-| slow_cold | 1.57 | 1.475 | 0.562 |
-| typical | 1.5 | 1.472 | 0.603 |
-| typical | 1.57 | 1.506 | 0.636 |
-| fast_cold | 1.57 | 1.446 | 0.552 |
+| slow_cold | 1.43 | 1.409 | 0.491 |
+| slow_cold | 1.57 | 1.477 | 0.557 |
+| typical | 1.5 | 1.446 | 0.576 |
+| typical | 1.57 | 1.475 | 0.602 |
+| fast_cold | 1.57 | 1.459 | 0.564 |
+| fast_hot | 1.43 | 1.395 | 0.591 |
+| fast_hot | 1.57 | 1.480 | 0.673 |
 
-These levels come from the operating point of benches/buffer_tran.sp (schematic, 2026-12-25). With the bases on bp, outi sat at 0.535 V at slow_cold, 0.653 V at typical and 0.679 V at fast_cold and 1.57 V.
+These levels come from the operating point of benches/buffer_current.sp with the bases still at vcc (schematic, 2026-12-26). The clamp of 2026-12-25, with its divider of 11u over 88u, held vrep at 1.550 V at fast_hot and 1.57 V in the same bench, and outi at 0.737 V. With the bases on bp, outi sat at 0.535 V at slow_cold, 0.653 V at typical and 0.679 V at fast_cold and 1.57 V.
 
-Each follower has an sg13_lv_nmos sink (w=40u, ng=8) whose gate is biased through 2 kohm and ac-coupled to the emitter of the other follower through 600 fF. The sink current therefore rises while its own emitter falls, which is when the 50 ohm load returns current into outi, and the follower current stays close to constant over the cycle. The lower end of outi is set by the sink current, near 0.25 V at slow_cold, and the 600 fF gate coupling lets the sink pull about 10 mV further than 290 fF did.
+Each follower has an sg13_lv_nmos sink whose gate is biased through 2 kohm and ac-coupled to the emitter of the other follower. The output sink (w=40u, ng=8) is coupled through 600 fF and the dummy sink (w=14u, ng=3) through 100 fF. The sink current therefore rises while its own emitter falls, which is when the 50 ohm load returns current into outi, and the follower current stays close to constant over the cycle. The lower end of outi is set by the sink current, near 0.27 V at slow_cold, and the 600 fF gate coupling lets the sink pull about 10 mV further than 290 fF did.
 
-The cross-coupled sinks make the input conductance of the buffer negative. Seen through the coupling cap and with the loss of the bias resistor, it is about -1.0 mS a side at 24.15 GHz at typical, and it adds to the negative conductance of the stage. The 15 ohm stoppers set it there. Without stoppers the sinks gave -1.6 mS a side, and a larger value would raise the swing at fast_cold and tail code 7.
+The cross-coupled sinks make the input conductance of the buffer negative. Seen through the coupling cap and with the loss of the bias resistor, it is about -0.7 mS a side at 24.15 GHz at typical, and it adds to the negative conductance of the stage. The 15 ohm stoppers set it there. Without stoppers the sinks gave -1.6 mS a side, and a larger value would raise the swing at fast_cold and tail code 7.
 
-The sink gates are biased from an npn13G2 source (Nx=1, base on vbias, en-gated emitter), an sg13_lv_pmos mirror of ratio 3.5 and a diode nmos (w=4u), with a sink-to-diode width ratio of 10. The mirror was 1:4 until the tail reference was raised by 30% for the drawn core, and its ratio came down to hold the sink current. The mirror current of about 0.6 mA charges the gate networks after the en edge. The sinks carry about 5.7 mA each at rest at typical, and the buffer draws 12.9 mA with 0.4 V per base. The sink current follows vbias and so the PTAT tail reference. With en low the trickle of the npn source is mirrored into the sinks. An rhigh on each emitter adds a trickle of a few uA.
+The sink gates are biased from an npn13G2 source (Nx=1, base on vbias, en-gated emitter), an sg13_lv_pmos mirror of ratio 2 and a diode nmos (w=2.55u), with a width ratio of 15.7 to the output sink. The mirror current of about 0.36 mA charges the gate networks after the en edge. At rest at typical the output sink carries 5.7 mA and the dummy sink 2.0 mA, and the buffer draws 8.34 mA with the bases still and 8.67 mA with 0.34 V per base. The sink current follows vbias and so the PTAT tail reference. With en low the trickle of the npn source is mirrored into the sinks. An rhigh on each emitter adds a trickle of a few uA.
 
 | Port | Function |
 |---|---|
@@ -47,18 +49,18 @@ The base resistor was 24 kohm. With the larger swing of the new buffer its base 
 
 The production trim (elvnr/trim.py) converts det minus det_ref at tail code 4 to the out peak through the detector table, predicts the out peak of every tail code from the output table, and picks the code closest to 315 mV on a log scale.
 
-The detector table (elvnr/detector_table.py) is generated by tools/detector_table.py from benches/detector_transfer.sp at typical and 27 C, with both bases driven in antiphase at 24.15 GHz around vcc - 5 mV through 50 ohm each.
+The detector table (elvnr/detector_table.py) is generated by tools/detector_table.py from the macro itself, with the extracted core, at test conditions (27 C, 1.5 V, vdig 1.2 V): the typical part at its trimmed band 6 and vtune 0.75 V, at every tail code, each a detector run of the trim (start near full swing, 16 ns), which gives the out peak and det minus det_ref in the same run. Until 2026-12-26 it came from a bench of the buffer and detector alone with the bases driven in antiphase through 50 ohm. With the lean buffer that bench read 1.9% high against the macro at typical (300.5 mV for the 294.8 mV that the part gave at code 4), which made the trim pick code 4 where code 5 lay nearer 315 mV. The table of the run of 2026-12-26:
 
-| Drive per base (V peak) | out peak (mV) | det - det_ref (mV) |
+| Tail code | out peak (mV) | det - det_ref (mV) |
 |---|---|---|
-| 0.15 | 147.4 | 74.9 |
-| 0.2 | 195.0 | 110.2 |
-| 0.25 | 240.9 | 144.5 |
-| 0.3 | 283.8 | 175.9 |
-| 0.35 | 321.9 | 202.9 |
-| 0.4 | 354.4 | 225.7 |
-| 0.45 | 382.6 | 246.0 |
-| 0.5 | 407.7 | 265.3 |
+| 0 | 160.4 | 85.0 |
+| 1 | 197.9 | 113.8 |
+| 2 | 232.2 | 140.4 |
+| 3 | 264.7 | 164.7 |
+| 4 | 294.8 | 186.7 |
+| 5 | 320.6 | 206.2 |
+| 6 | 343.2 | 223.8 |
+| 7 | 363.2 | 240.2 |
 
 The output table (elvnr/output_table.py) is generated by tools/output_table.py from the whole macro, with the extracted core, at 27 C, 1.5 V and vdig 1.2 V. It holds one curve for each of the tt, ss and ff libraries (those of the corners typical, slow_cold and fast_cold), each at the band that the trim's own band search picks for that process, at vtune 0.75 V. Every point is the settled out peak of a run that starts near full swing.
 
@@ -106,6 +108,91 @@ The drain figures of the output sink are read from the waveforms of the same str
 
 The tank conductance of the conductance bench contains the buffer, whose own input conductance is -1.13 mS a side at slow_hot in benches/buffer_tran.sp.
 
+## Current, gain and stress of the buffer
+
+The buffer draws 8.67 mA at typical with 0.34 V per base, 4.79 mA less than the buffer of 2026-12-25 in the same bench, and 8.34 mA with the bases still, 4.46 mA less. Most of the saving is on the dummy side, whose sink went from 6.0 to 2.0 mA at rest and whose load went from 50 ohm and 1.5 pF to 143 ohm and 0.52 pF. The sink mirror went from 1:3.5 to 1:2 and the output sink lost 0.3 mA. The gain from base to out fell by 3 to 7%, and the loading of bp at rest moved by at most 0.35 mS, towards a less negative conductance, and 0.9 fF.
+
+The bench, benches/buffer_current.sp, drives bp and bn at vcc from ideal antiphase sources at 24.15 GHz, so the base swing is the amplitude itself. The tail reference, the detector and the loads are those of benches/buffer_tran.sp. tools/corners.py writes the run folder of a corner, and an overrides.spice in the folder sets the amplitude and, for the stress runs, vcc 1.57 V and vdig 1.26 V. The current, the peaks and the pairs come from 12 to 14 ns of a 14 ns transient (gear, 0.5 ps step), the loading from an .ac at the operating point and the second harmonic from a Fourier analysis of the last period of out. A run takes about 25 s.
+
+All rows below are runs of benches/buffer_current.sp, schematic, 2026-12-26, at each corner's own supply. The old buffer is circuits/elvnr_buffer.sp of 2026-12-25. The current and the second harmonic are taken at 0.34 V per base.
+
+| Corner | Buffer | Current (mA) | Bases still (mA) | Gain at 0.30, 0.34, 0.42 V | out peak at 0.34, 0.42 V (mV) | Loading of bp | Loading of bn | Second harmonic (dBc) |
+|---|---|---|---|---|---|---|---|---|
+| typical | old | 13.46 | 12.80 | 0.935, 0.918, 0.869 | 312.2, 365.1 | -1.00 mS, 31.3 fF | -0.96 mS, 31.1 fF | -23.1 |
+| typical | new | 8.67 | 8.34 | 0.885, 0.866, 0.813 | 294.4, 341.4 | -0.70 mS, 30.9 fF | -0.75 mS, 29.6 fF | -22.7 |
+| slow_cold | old | 9.30 | 8.15 | 0.833, 0.798, 0.737 | 271.4, 309.6 | -1.07 mS, 35.5 fF | -1.06 mS, 34.8 fF | -16.3 |
+| slow_cold | new | 5.83 | 5.33 | 0.778, 0.741, 0.677 | 251.8, 284.3 | -0.76 mS, 35.0 fF | -0.94 mS, 33.3 fF | -15.7 |
+| slow_hot | old | 12.42 | 12.58 | 0.864, 0.839, 0.780 | 285.3, 327.5 | -1.13 mS, 39.2 fF | -1.14 mS, 38.4 fF | -22.9 |
+| slow_hot | new | 8.25 | 8.23 | 0.827, 0.803, 0.746 | 273.1, 313.3 | -0.79 mS, 38.3 fF | -0.96 mS, 35.7 fF | -22.7 |
+| fast_cold | old | 13.62 | 12.48 | 0.950, 0.935, 0.888 | 317.8, 372.9 | -0.64 mS, 26.1 fF | -0.60 mS, 26.4 fF | -22.0 |
+| fast_cold | new | 8.74 | 8.20 | 0.906, 0.887, 0.832 | 301.7, 349.6 | -0.40 mS, 26.0 fF | -0.43 mS, 25.3 fF | -21.7 |
+| fast_hot | old | 16.48 | 17.18 | 0.917, 0.905, 0.870 | 307.7, 365.5 | -0.69 mS, 29.2 fF | -0.64 mS, 29.5 fF | -30.9 |
+| fast_hot | new | 10.87 | 11.13 | 0.889, 0.874, 0.839 | 297.3, 352.2 | -0.41 mS, 28.8 fF | -0.42 mS, 27.3 fF | -32.5 |
+
+The gain at 0.34 V is 5.7% lower at typical, 7.2% at slow_cold, 4.3% at slow_hot, 5.1% at fast_cold and 3.4% at fast_hot. Over 0.30 to 0.42 V the gain falls by 6 to 13%, against 5 to 12% before. At typical the buffer reaches 315 mV of out peak at about 0.375 V per base, against 0.344 V before. At slow_cold neither buffer reaches 315 mV at 0.42 V per base. The second harmonic misses -20 dBc at slow_cold with both buffers, where the sink floor clips the negative peak of outi.
+
+At full swing the loading differs from the .ac figures at rest. The table below takes it from the fundamentals of the base current and voltage over the last period of the same runs at 0.34 V per base.
+
+| Corner | Buffer | Loading of bp | Loading of bn |
+|---|---|---|---|
+| typical | old | -0.97 mS, 34.8 fF | -0.94 mS, 34.5 fF |
+| typical | new | -0.59 mS, 35.8 fF | -0.61 mS, 36.1 fF |
+| slow_cold | old | -0.92 mS, 43.0 fF | -0.94 mS, 42.3 fF |
+| slow_cold | new | -0.41 mS, 42.8 fF | -0.36 mS, 42.6 fF |
+| slow_hot | old | -0.95 mS, 43.4 fF | -0.98 mS, 42.6 fF |
+| slow_hot | new | -0.48 mS, 43.3 fF | -0.55 mS, 42.1 fF |
+| fast_cold | old | -0.70 mS, 29.3 fF | -0.65 mS, 29.5 fF |
+| fast_cold | new | -0.42 mS, 30.5 fF | -0.45 mS, 31.3 fF |
+| fast_hot | old | -0.62 mS, 31.6 fF | -0.57 mS, 31.9 fF |
+| fast_hot | new | -0.33 mS, 32.2 fF | -0.38 mS, 31.1 fF |
+
+At full swing bp is 0.28 to 0.51 mS less negative than before and within 1.2 fF of it, and bn lies within 1.2 fF of bp. A dummy of Nx=9 matched bn to bp within 1 fF at rest but loaded bn with 1.3 to 3.3 fF more than bp at full swing. The dummy is therefore Nx=8, which lies 0.7 to 2.6 fF under bp at rest.
+
+The detector sees outi through 100 fF, so the lower rest level of outi does not move its bias. Its reading follows the out peak. The readings below are det minus det_ref averaged over 12 to 14 ns, before the hold node has fully settled, and serve only to compare the two buffers.
+
+| Corner | Buffer | outi at rest (V) | outi at 0.34 V (V) | det - det_ref at 0.34 V (mV) |
+|---|---|---|---|---|
+| typical | old | 0.612 | 0.297 to 0.927 | 196.0 |
+| typical | new | 0.576 | 0.283 to 0.878 | 183.3 |
+| slow_cold | old | 0.505 | 0.254 to 0.804 | 165.1 |
+| slow_cold | new | 0.495 | 0.275 to 0.787 | 161.6 |
+| slow_hot | old | 0.542 | 0.266 to 0.843 | 162.8 |
+| slow_hot | new | 0.539 | 0.275 to 0.828 | 154.5 |
+| fast_cold | old | 0.595 | 0.275 to 0.916 | 213.7 |
+| fast_cold | new | 0.564 | 0.265 to 0.874 | 202.4 |
+| fast_hot | old | 0.607 | 0.306 to 0.928 | 193.1 |
+| fast_hot | new | 0.594 | 0.302 to 0.903 | 185.0 |
+
+The stress rows of the same bench run every corner at vcc 1.57 V and vdig 1.26 V with 0.42 V per base, and fast_hot once more with 0.63 V per base. The largest sink pair is the largest of drain, gate and drain to gate of xmp and xmn, settled. The gate of the en switch xmsg sits at vdig, 1.26 V, with either buffer, and its drain to gate reaches 1.16 to 1.22 V.
+
+| Corner | Base swing (V) | Buffer | Largest sink pair (V) | outi (V) | Largest npn VCE (V) |
+|---|---|---|---|---|---|
+| typical | 0.42 | old | 1.183, xmp gate | 0.288 to 1.050 | 1.283, xqn |
+| typical | 0.42 | new | 1.124, xmn gate | 0.266 to 0.975 | 1.304, xqp |
+| slow_cold | 0.42 | old | 1.153, xmp gate | 0.275 to 0.958 | 1.308, xqn |
+| slow_cold | 0.42 | new | 1.107, xmn gate | 0.296 to 0.921 | 1.274, xqp |
+| slow_hot | 0.42 | old | 1.264, xmp gate | 0.311 to 1.033 | 1.269, xqn |
+| slow_hot | 0.42 | new | 1.202, xmn gate | 0.297 to 0.976 | 1.273, xqp |
+| fast_cold | 0.42 | old | 1.106, xmn gate | 0.232 to 0.985 | 1.338, xqp |
+| fast_cold | 0.42 | new | 1.054, xmn gate | 0.236 to 0.945 | 1.334, xqp |
+| fast_hot | 0.42 | old | 1.224, xmn gate | 0.354 to 1.136 | 1.216, xqp |
+| fast_hot | 0.42 | new | 1.151, xmn gate | 0.312 to 1.056 | 1.258, xqp |
+| fast_hot | 0.63 | old | 1.323, xmn gate | 0.270 to 1.314 | 1.300, xqp |
+| fast_hot | 0.63 | new | 1.248, xmn drain | 0.259 to 1.240 | 1.311, xqp |
+
+The whole macro swings wider than 0.42 V per base at 1.57 V. In the stress cases of benches/stress.py (tail code 7, bands 0 and 15, vtune 0.2 and 1.3 V, 30 ns from the en edge, extracted core) the bases settle at up to 0.61 V a side at fast_hot (0.63 V with the old buffer), 0.58 V at fast_cold and 0.53 V at typical. The table below comes from those four cases run by hand at each corner with the new buffer, and at fast_hot with the old one (schematic buffer and detector, extracted core, 2026-12-26). The case runs take 1 to 2 minutes each. mos_peak is the largest lv MOS pair of the whole macro.
+
+| Corner | Buffer | Largest base swing (V) | mos_peak (V) | Largest sink pair (V) | Largest buffer VCE (V) |
+|---|---|---|---|---|---|
+| typical | new | 0.525 | 1.2909, core | 1.1638, xmn gate | 1.2929, xqp |
+| slow_cold | new | 0.417 | 1.2918, core | 1.1019, xmn gate | 1.2595, xqp |
+| slow_hot | new | 0.428 | 1.2915, core | 1.1917, xmn gate | 1.2499, xqp |
+| fast_cold | new | 0.581 | 1.2913, detector en switch | 1.1550, xmp drain | 1.3221, xqp |
+| fast_hot | new | 0.608 | 1.2897, detector en switch | 1.2472, xmp drain | 1.2803, xqp |
+| fast_hot | old | 0.632 | 1.3266, xmp drain | 1.3266, xmp drain | 1.2655, xqp |
+
+The drain of xmp peaks at 1.37 ns, while the oscillation grows and vg is still rising, in the case of band 0 and vtune 1.3 V. Settled, outi tops out at 1.215 V there and outn at 1.225 V, against 1.301 and 1.294 V with the old buffer. vg now reaches 98% of its level 1.1 ns after the en edge, against 3.2 ns before. The en switches of the buffer and the detector see 1.29 V from gate to source at the en edge with either buffer, where en overshoots vdig by about 30 mV.
+
 ## Limits
 
 The trim lands 1.149 steps from 315 mV at fast_cold. The ff part reads 190.4 mV at code 4 and 27 C, which the typical detector table turns into 302.5 mV against the 287.6 mV that the part gives (output bench at fast_cold, its trim run). The detector follows the positive peak of outi, and the lower level of outi flattens the negative peak, which most likely makes the reading per mV of out peak depend more on the process than it did with the bases on bp (doc/failures/buffer-detector-ff-reading.md). The ff and tt curves of the output table also lie closer together, so such an error is taken as a part beyond the ff curve and extrapolated. The trim picks code 4, which gives 279.08 mV at -40 C and 1.57 V.
@@ -115,3 +202,5 @@ At slow_cold the trim lands 1.492 steps from 315 mV, because the ss curve reache
 The input capacitance of the buffer is 31.6 fF a side at typical and 36.0 fF at slow_cold, close to where it was with the bases on bp (31.8 and 36.0 fF). The input conductance at fast_cold is -0.64 mS against -0.82 mS before.
 
 The common-level bump of ct at start-up still reaches outi through the coupling caps. In hand runs of the stress case (band 0, vtune 1.3 V, 1.57 V, 8 ns) the start-up peak of outi stands 110 mV above its settled peak at typical and 94 mV above it at fast_cold.
+
+The buffer of 2026-12-26 gives 3 to 7% less out peak per volt of base swing, so the detector table and the output table must be made again, and the trim and output rows run again, before the figures of the trim above hold for it. At slow_cold, where the trim already runs out of codes, the out peak at 0.42 V per base falls from 309.6 to 284.3 mV in benches/buffer_current.sp. outi also rests 36 mV lower at typical and 1.5 V, where the trim runs, and its effect on the ff reading has not been run. The loading of bp and bn is 0.12 to 0.35 mS less negative a side than before at rest and 0.28 to 0.58 mS at full swing, which the conductance ratio of the core gives up.

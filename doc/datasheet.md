@@ -168,7 +168,7 @@ The logic goes through the kit's stock OpenROAD flow (doc/flow.md) with clk_ref 
 
 ## Layout
 
-elvnr_core is 153.0 um wide and 252.5 um tall (38,632 um2), drawn by layout/elvnr_core.py from the kit's PCells and mirrored about its vertical centre line (doc/layout.md). The coil pins bp, bn and ct leave on TopMetal2 at the top edge, vtune on Metal1 at the top edge, the control inputs on Metal3 at the left edge, and the supplies at the bottom ends of their Metal2 lines. DRC in the kit's KLayout deck shows no error, and LVS matches the schematics (signoff/elvnr_core.toml).
+elvnr_core is 159.4 um wide and 262.5 um tall (41,843 um2), drawn by layout/elvnr_core.py from the kit's PCells and mirrored about its vertical centre line (doc/layout.md). The coil pins bp, bn and ct leave on TopMetal2 at the top edge, vtune on Metal1 at the top edge, the control inputs on Metal3 at the left edge, and the supplies at the bottom ends of their Metal2 lines. DRC in the kit's KLayout deck shows no error, and LVS matches the schematics (signoff/elvnr_core.toml).
 
 ![Drawn core](layout.png)
 

@@ -128,6 +128,57 @@ The figures below come from `make records` of 2026-12-25 on the extracted core, 
 
 At typical the model bench gives model_stage_g_ms = -14.877 and model_gneg_ratio = 2.054 at 24.059 GHz, and the conductance bench gives stage_g_ms = -16.262 and gneg_ratio = 1.958 at the transient's 24.192 GHz. The model reads the ratio 3 to 10% above the bench at every corner, so it cannot stand in for the conductance row. Its tuning range is 7 to 10% wider than the transient's, because the varactor enters at its bias point, while the swing of the transient averages its C-V curve. KVCO peaks between vtune 0.74 and 0.81 V in every band, where the varactor's capacitance changes fastest.
 
+## Design study of the tank
+
+`make study` (tools/design_study.py) runs the model against the drawn core at every corner at its trimmed codes, for candidate changes of the stage and the tank. Each corner starts from the conductance bench's own split: .ac of the core with its tail on and off, of the loaded core and of the coil, at the frequency of a frequency run. The stage of a candidate comes from `fit_hybrid_pi` of one npn13G2 at the candidate's current, with C1 and Ce scaled, and its real and imaginary parts are scaled by the ratio of the bench's stage to the model's stage of the unchanged core at that corner (1.06 to 1.09 for the real part, 0.85 to 0.99 for the imaginary part). A wiring cut takes capacitance off the rest of the tank, a better bank unit takes loss off the units that are on (today's unit Q taken as 7.5), and the bank and varactor grow with the tank's capacitance, so that the band plan keeps its steps. The coil is then set, at its stated Q, so that the candidate resonates at the same frequency where the steady state cancels the loss, and the ratio is read as the bench reads it, the small-signal stage against the tank. The base swing follows from the steady state: the large-signal Gm over the bias-point gm gives the junction amplitude x through 2 I1(x)/(x I0(x)) (`model.compression`, `model.junction_amplitude`), and the junction's share of the base voltage (`model.junction_voltage`) turns it into the swing at the base. The supply column adds the tail DAC's change at code 7 to the supply bench's 23.814 mA, and the output column scales 315 mV by the base swing over that at typical, with the buffer's gain set to land 315 mV there. A candidate named "swing" has its DAC scale solved so that its model base swing at typical meets that figure, which stands for a buffer of the gain that lands it.
+
+The table holds 18 of the 49 candidates of the run of 2026-12-26 on the extracted core of revision 6e54c02 (model, doc/results/design_study.txt, 1.9 minutes with three workers). "Q 15" is a bank unit of Q 15, "wiring 30" takes 30 fF of ground-like wiring off each base, "2 devices" is two Nx=10 transistors a side, and "T^n" a tail current that goes as the n-th power of absolute temperature in place of PTAT.
+
+| Candidate | Ratio at typical, slow_cold, slow_hot, fast_cold, fast_hot | Least ratio | Model base swing at the same corners (mV) | Output (mV) | Core current, typical (mA) | Supply at code 7 (mA) |
+|---|---|---|---|---|---|---|
+| today | 1.96, 2.64, 1.86, 1.89, 1.40 | 1.40 | 241, 229, 239, 231, 237 | 299 to 315 | 7.66 | 23.8 |
+| wiring 30 fF | 2.09, 2.81, 1.98, 2.02, 1.50 | 1.50 | 261, 246, 258, 250, 261 | 297 to 315 | 7.66 | 23.8 |
+| unit Q 15 | 2.13, 2.71, 1.90, 2.15, 1.59 | 1.59 | 267, 236, 245, 268, 282 | 278 to 333 | 7.66 | 23.8 |
+| tail x1.3 | 2.06, 2.85, 2.03, 1.91, 1.43 | 1.43 | 294, 274, 292, 282, 298 | 293 to 319 | 9.96 | 26.6 |
+| C1, Ce x1.3 | 2.02, 2.60, 1.82, 2.09, 1.53 | 1.53 | 217, 204, 210, 213, 218 | 297 to 317 | 7.66 | 23.8 |
+| C1, Ce x1.5 tail x1.5 | 2.31, 2.99, 2.11, 2.36, 1.74 | 1.74 | 274, 249, 266, 274, 293 | 286 to 336 | 11.49 | 28.4 |
+| C1, Ce x1.5 tail x1.5 2 devices | 2.44, 3.27, 2.30, 2.38, 1.75 | 1.75 | 356, 323, 342, 355, 376 | 285 to 332 | 11.49 | 28.4 |
+| C1, Ce x1.5 tail x1.5 Q 15 wiring 30 | 2.64, 3.23, 2.27, 2.82, 2.06 | 2.06 | 319, 271, 289, 334, 362 | 267 to 357 | 11.49 | 28.4 |
+| C1, Ce x1.8 tail x1.8 Q 15 wiring 30 | 2.76, 3.30, 2.33, 3.02, 2.21 | 2.21 | 322, 270, 291, 343, 374 | 264 to 366 | 13.79 | 31.1 |
+| C1, Ce x1.8 tail x1.2 Q 15 wiring 30 T^1.8 | 2.38, 2.55, 2.13, 2.53, 2.08 | 2.08 | 244, 183, 251, 218, 316 | 237 to 409 | 9.19 | 25.6 |
+| C1, Ce x1.8 tail x1.2 Q 15 wiring 30 T^2.5 | 2.38, 2.31, 2.27, 2.33, 2.17 | 2.17 | 244, 160, 280, 187, 358 | 206 to 463 | 9.19 | 25.6 |
+| swing 241 C1, Ce x1.5 Q 15 | 2.26, 2.73, 1.90, 2.48, 1.80 | 1.80 | 241, 211, 218, 250, 263 | 276 to 344 | 8.58 | 24.9 |
+| swing 241 C1, Ce x2.0 Q 15 | 2.36, 2.78, 1.94, 2.71, 1.95 | 1.94 | 241, 208, 217, 256, 272 | 272 to 355 | 10.81 | 27.6 |
+| swing 241 C1, Ce x2.5 Q 15 | 2.42, 2.79, 1.96, 2.86, 2.05 | 1.96 | 241, 206, 216, 260, 279 | 269 to 364 | 13.54 | 30.8 |
+| swing 270 C1, Ce x1.5 Q 15 | 2.38, 2.90, 2.03, 2.57, 1.88 | 1.88 | 270, 234, 245, 281, 300 | 273 to 350 | 9.99 | 26.6 |
+| swing 270 C1, Ce x2.0 Q 15 | 2.51, 2.97, 2.08, 2.84, 2.05 | 2.05 | 270, 230, 244, 288, 310 | 268 to 361 | 12.78 | 29.9 |
+| swing 270 C1, Ce x2.0 Q 15 wiring 30 T^1.3 | 2.56, 2.91, 2.17, 2.86, 2.16 | 2.16 | 270, 220, 255, 272, 326 | 256 to 380 | 11.69 | 28.6 |
+| swing 270 C1, Ce x1.8 Q 15 T^1.5 | 2.47, 2.80, 2.17, 2.65, 2.05 | 2.05 | 270, 214, 264, 260, 334 | 250 to 390 | 11.59 | 28.5 |
+
+The model's base swing is a describing-function figure. Settled runs of the macro at the trimmed codes read 339 mV a side at typical and 309 mV at fast_hot (band 6 and band 13, tail code 5, kick start, extracted core, 2026-12-26), 1.41 and 1.30 times the model's 241 and 237 mV, so the model's 270 mV stands for about 370 mV at the base, near the 0.4 V that the collector at vcc allows.
+
+The study gives these conclusions.
+
+- The hot corners set the design. slow_hot and fast_hot lose Q in the coil, and fast_hot also trims to band 13, so every candidate's least ratio is at one of them.
+- At the base swing of today (model 241 mV), no candidate reaches 2 at both hot corners. Larger C1 and Ce move the stage's ceiling, but the coil's loss grows with the capacitance that the bank and the varactor must add to keep the band plan, so C1 and Ce at 2.5 times their size give 1.96 at slow_hot with 30.8 mA of supply.
+- A bank unit of Q 15 gives the most for nothing: 2.13 at typical and 2.15 at fast_cold, with today's stage.
+- A tail that rises faster than absolute temperature helps the hot corners, but the output then leaves the 250 to 400 mV window, because the trim is made at 27 C (T^1.8: 237 to 409 mV).
+- Ratios of 2.0 to 2.2 at every corner need C1 and Ce at 1.5 to 2 times their size, about 1.5 to 1.8 times the core current, a bank unit of Q 15 and 30 fF less base wiring, with a supply of 28 to 31 mA at code 7, so the output chain must give back 3 to 5 mA.
+
+## Attempt on the drawn core
+
+One candidate of the study was drawn and extracted: C1 and Ce at twice their size (20.2 and 21.5 um), the tail DAC at 1.63 times its current, a second varactor device of Nx=4, bank units of 4.4 by 3.3 um with a 23.3 um switch, so that the band plan still spans the process spread, and a 48.2 pH coil (make extract and `signoff run signoff/elvnr_core.toml` passed on it, 2026-12-26). The tank's capacitance grew by 51%, against the 37% that the study's scaling had assumed, because the larger unit switches and the second varactor add fixed capacitance as well as range. Small-signal .ac of the extracted core at tail code 5 (hand runs of 2026-12-26, the conductance bench's split) read as below. The bands are those that the conductance bench's trim picked at typical and fast_hot (6 and 14), with band 1 for the ss part. The last column is the closing CI run of a408a93 at its trimmed codes.
+
+| Corner | Band | Stage (mS) | Tank (mS) | Ratio | Ratio before |
+|---|---|---|---|---|---|
+| typical | 6 | -25.733 | 12.241 | 2.102 | 1.956 |
+| slow_cold | 1 | -23.672 | 9.542 | 2.481 | 2.619 |
+| slow_hot | 1 | -23.818 | 13.545 | 1.758 | 1.850 |
+| fast_cold | 14 | -25.882 | 11.220 | 2.307 | 1.895 |
+| fast_hot | 14 | -26.306 | 15.791 | 1.666 | 1.409 |
+
+The stage reached what the study gave for that candidate (-26.3 against -27.3 mS at fast_hot), but the tank came out 2.5 mS higher at fast_hot and 1.8 mS higher at slow_hot. slow_hot fell, the supply at code 7 would have risen by about 6 mA, and the design was not kept (doc/failures/extracted-conductance.md, fifth attempt).
+
 ## Planted circuit fault
 
 The fault coil_inductance_digit (tests/faults/coil_inductance_digit.patch) types both coil halves as 42.04 pH for 52.04 pH. The model follows it, because it fits the coil from its own .ac. Applied by hand to a copy of the tree at typical (2026-12-25, extracted core), the model bench printed the following beside the unpatched run.

@@ -18,7 +18,7 @@ The whole of `.ci/run` must fit a 2-core machine within its 120 minutes, so its 
 
 ## Runs that start where they end
 
-- Amplitude runs (the output peak and the noise bench's base amplitude) and every frequency run now start from the macro's own operating point with a differential charge of 144 fC across the tank (18 mA for 8 ps). The old start held the bases 0.2 V apart during the operating point, which left the follower coupling capacitors 0.2 V off their charge, about 16 ns to recover with the 2.75 kohm bias, and the varactor gates off their bias, about 56 ns to recover through the gate resistors. With the kick the output peak is settled within 3 ns, so these runs last 5 ns.
+- Amplitude runs (the output peak and the noise bench's base amplitude) and every frequency run now start from the macro's own operating point with a differential charge of 144 fC across the tank (18 mA for 8 ps). The old start held the bases 0.2 V apart during the operating point, which left the follower coupling capacitors 0.2 V off their charge, about 16 ns to recover with the 2.75 kohm bias, and the varactor gates off their bias, about 56 ns to recover through the gate resistors. With the kick the output peak is settled within 3 ns, so these runs last 5 ns. The leaner buffer that came later settles more slowly at slow_cold, so these runs now last 8 ns (doc/failures/buffer-lean.md).
 - The frequency read from the old start was biased by the varactor gates and drifted for the whole run; from the kick it holds within 4 MHz over 20 ns. The runs that show it are in doc/failures/frequency-start-varactor-bias.md. Frequency runs now settle for 0.75 ns and measure over 0.5 ns, in place of 1.5 and 1 ns, at trapezoidal 0.5 ps (doc/frequency-step.md).
 - With en high from the start, the operating point is harder to find: in the first CI run with the kick two decks at slow_hot failed it. A kick-started run now tries guides in turn where the operating point alone failed, the plain solve, a .nodeset of the bases at vcc, then that with gmin at 1e-10, which reach the same bias point within 2 kHz of a frequency run (doc/failures/kick-start-operating-point.md).
 - Amplitude and detector runs integrate by the trapezoidal rule at 2 ps in place of gear at 1 ps. Gear damps an oscillator numerically and read the settled output 2% low. Output peak at 4 ns (typical, band 6, tail 5, kick start, hand runs):
@@ -127,8 +127,9 @@ Each run below is the whole of `.ci/run` on a clean clone with an empty HOME und
 | working tree after be13d0c, sign-off of the macro alone | 5 | 39 min | 14,447 | 168 | 14,615 | SIGNOFF OPEN |
 | e8ea941 | 5 | 27 min 41 s | 9,486 | 153 | 9,639 | SIGNOFF FAIL: two runs at slow_hot missed their operating point, so part of the tuning and kvco benches did not run |
 | a408a93 | 5 | 29 min 48 s | 10,227 | 162 | 10,389 | exit 0: SIGNOFF PASS for the core, SIGNOFF OPEN for the macro |
+| 6e54c02 | 5 | 19 min 49 s | 6,799 | 129 | 6,928 | exit 0: SIGNOFF PASS for the core, SIGNOFF OPEN for the macro, the same figures as a408a93 |
 
-The closing run is the last row: 10,389 s of CPU, 13% under the 12,000 s that a 2-core machine allows, or about 87 minutes of its 120 if it runs two jobs at once all the way. CPU time counts differently on another machine: on this one, eight runs side by side take about 28% more CPU each than one run alone (a kvco deck, 2.49 s alone and 2.9 to 3.9 s with seven others, hand runs of 2026-12-26), so a 2-core machine of the same speed should take less. The spec group took 1,250 s and the faults 399 s of wall time in that run. build/runs held 1,781 kept runs (120 MB) at its end.
+The a408a93 row is the closing run of this work. The 6e54c02 row is the same code with the documents added. It took a third less CPU for the same runs, on the same machine just after it had started and with nothing else running; what else ran beside the a408a93 run was not recorded. The a408a93 run: 10,389 s of CPU, 13% under the 12,000 s that a 2-core machine allows, or about 87 minutes of its 120 if it runs two jobs at once all the way. CPU time counts differently on another machine: on this one, eight runs side by side take about 28% more CPU each than one run alone (a kvco deck, 2.49 s alone and 2.9 to 3.9 s with seven others, hand runs of 2026-12-26), so a 2-core machine of the same speed should take less. The spec group took 1,250 s and the faults 399 s of wall time in that run. build/runs held 1,781 kept runs (120 MB) at its end.
 
 Wall time of each bench in the closing run, summed over its run folders (every corner, and the 30 samples of the output bench), with about six runs on the 8 cores at any time: output 2,093 s, stress 1,830, kvco 1,679, tuning 1,480, startup 438, flow 416, function 396, reference 349, model 129, supply 112, conductance 90, noise 73, logic 30. The trims of each corner were made in the tuning bench's folder, which ran first, and the conductance, start-up, output, model and noise benches took them from build/runs.
 

@@ -18,4 +18,6 @@ The coil takes most of the tank loss. Magic finds about 88 fF on each base and 6
 3. A larger share of the base swing across the base-emitter junction (C1 and Ce of 12.8 and 17 um, and of 12 and 18 um, on the present drawing, by editing the extracted netlist). At fixed codes the ratio fell to 1.73 and 1.64 at slow_hot (tail 5, small-signal .ac at 24.15 GHz), and the ss part then needed more than tail code 7 to reach 315 mV (307.8 mV at code 7, settled run at test conditions), so the DAC has no room for it.
 4. The buffer's share. Its cross-coupled sinks give the buffer a negative input conductance, set by the 15 ohm base stoppers, which the conductance bench counts against the tank loss. With the stoppers widened to 3 ohm (rppd w=40u l=0.2u, in a copy of the tree) the conductance bench read 1.979 at typical (band 6, tail 5), 1.996 at slow_hot (band 0, tail 5) and 1.959 at fast_cold (band 12, tail 5) (2026-12-25, extracted core, with the trim on the unchanged output table), against 1.958, 1.917 and 1.898. The tank loss fell by only about 0.1 to 0.2 mS, so this does not close the row either, and it was not kept.
 
+5. Larger stage, larger tank. C1 and Ce at twice their size, the tail at 1.63 times its current, and the bank and varactor grown so that the band plan still spans the process spread, with a 48.2 pH coil, drawn and extracted (doc/model.md, attempt on the drawn core). At tail code 5 it read 2.10 at typical, 2.48 at slow_cold, 1.76 at slow_hot, 2.31 at fast_cold and 1.67 at fast_hot (small-signal .ac of the extracted core, 2026-12-26). The tank's capacitance grew by half, so the coil's loss grew with it, and slow_hot fell. It also cost about 6 mA at code 7, and it was not kept.
+
 The ratio can only rise with less fixed capacitance on the tank, so that the coil can grow back toward the 100 to 120 pH of the plan. The largest parts are the off capacitance of the bank (about 5 fF a unit a side, 75 fF at band 0), the varactor path and the substrate capacitance of the wiring (34 fF to ground on each base). This stays open.
