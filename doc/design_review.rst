@@ -133,8 +133,42 @@ These were found when the macro's rows moved onto the extracted core. Each names
      - reference bench at every corner; planted fault tail_startup_off
    * - The conductance ratio on the extracted core is below 2 at typical, slow_hot and fast_cold, because the coil had to shrink to 72.9 pH and its loss rose as 1/L.
      - misses conductance_ratio
-     - None yet after four attempts (doc/failures/extracted-conductance.md). Less fixed capacitance on the tank would let the coil grow.
+     - None yet after five attempts (doc/failures/extracted-conductance.md) and a design study with the model (doc/model.md). Less fixed capacitance on the tank would let the coil grow.
      - conductance bench at every corner, listed in signoff/pending
+
+Review of the drawn core
+------------------------
+
+The macro with its drawn core was reviewed from its netlists, its extraction and its waveforms, and its rows were run between the signed corners. Each finding names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The fast, hot end of the range was not a corner. At ff, 1.43 V and 105 C a fast part trimmed to band 13 covered 23.898 to 24.740 GHz and its conductance ratio was 1.409.
+     - misses tuning_low and conductance_ratio at a corner of the specification
+     - fast_hot is a corner of the lock and of signoff/elvnr_core.toml. The bottom of a fast part's band rose about 270 MHz from -40 to 105 C, about half of it from the stage's capacitance at the amplitude, which falls as the PTAT tail rises, and about 40% from the varactor. A second varactor device (Nx=4), 40 um coupling caps and a gate bias of 0.38 vdig put more of the range below vtune 0.75 V (doc/failures/band-bottom-hot.md). The trimmed band at fast_hot now covers 23.788 to 24.868 GHz. The conductance ratio at fast_hot, 1.353, is still open.
+     - every row at fast_hot; tuning bench at every corner (sign-off run of the working tree, 2026-12-26)
+   * - The stage's real part is at most w Cs/2, and the coil's loss grows with the tank's capacitance and with temperature, so the ratio is at most about (Q/2)(Cs/Ctot).
+     - the route of the plan cannot close conductance_ratio
+     - A design study with the model at every corner at the trimmed codes (doc/model.md, design study of the tank) and a drawn attempt with C1 and Ce doubled, which read 1.76 at slow_hot and 1.67 at fast_hot (doc/failures/extracted-conductance.md). No candidate holds 2 at both hot corners at today's base swing within the supply limit. The row stays open in signoff/pending.
+     - make study; conductance bench at every corner
+   * - Each bank unit that is on added about 0.21 mS a side, a unit Q near 7.5, so the bank added 2.7 mS at band 13.
+     - the largest loss after the coil for a fast part
+     - The unit switch is w=14u with six fingers, its source and drain sit at 0.05 vdig when on, and the unit cap is flipped so that its bottom plate sits on the switch node. The drawn path from cap to switch is 1.4 to 1.7 ohm, against 8.8 to 11.8 ohm before, and the unit's on-state Q at fast_hot is 15.3 on the extracted core (doc/bank.md, doc/layout.md).
+     - benches/bank_unit_ac.sp at every corner; conductance bench at fast_hot and fast_cold
+   * - The output bench with its 30 mismatch samples at ff, 1.43 V and 105 C stopped in two samples at the operating point of a tail leg whose emitter switch is off.
+     - a check that cannot run, and the hot end never run in mismatch
+     - Runs that start from the kick try guides of their operating point in turn where the plain solve fails, a .nodeset of the bases and then gmin at 1e-10, which reach the same bias point (doc/failures/kick-start-operating-point.md). In the output bench with its 30 samples at fast_hot every sample ran, sample 14 with the .nodeset, and the output read 256.8 to 326.5 mV, within 250 to 400 mV (`signoff sim signoff/elvnr.toml output --corner fast_hot --samples 30`, extracted core, 2026-12-26). The tail legs were not changed, and the leg that is off keeps its trickle.
+     - the output bench with 30 samples at fast_hot, once outside CI
+   * - The tuning curve and the tail current follow vdig. A slow part at 105 C and 1.43 V with vdig at 1.26 V missed 24.5 GHz by 18 MHz.
+     - misses tuning_high inside the specification's ranges
+     - The larger varactor range covers it: with vdig at 1.26 V at slow_hot the trimmed band covers 23.531 to 24.567 GHz, and with vdig at 1.14 V at fast_cold 23.489 to 24.749 GHz. The varactor's gate bias and the tail switches still take their level from vdig, so the band moves about 40 MHz and the output peak about 35 mV over vdig's range (doc/crossings.md).
+     - tuning and conductance with vdig at the other end, once outside CI; the function bench at every crossing (make crossings)
 
 Faults found with the model, the logic and the flow
 ---------------------------------------------------

@@ -23,7 +23,7 @@ elvnr is a trimmed voltage-controlled oscillator for the 24 GHz industrial radar
 
 The rows of signoff/elvnr.toml are simulated with the drawn core: elvnr_core is a leaf cell with its layout, and the macro runs on its extracted netlist (Magic's wiring capacitance, the varactor and the series resistance of the tank wiring, with parallel fingers merged and couplings under 0.3 fF off the rf path moved to ground, `make extract`, doc/run-time.md). The coil, buffer and detector are schematics. The corners are typical (tt, 1.5 V, 27 C, vdig 1.2 V), slow_cold (ss, 1.43 V, -40 C, vdig 1.14 V), slow_hot (ss, 1.43 V, 105 C, vdig 1.14 V), fast_cold (ff, 1.57 V, -40 C, vdig 1.26 V) and fast_hot (ff, 1.43 V, 105 C, vdig 1.14 V), with resistors, capacitors and HBTs at their matching corners. The stress rows run every corner at vcc 1.57 V and vdig 1.26 V. Rows that need codes run the production trim at 27 C, 1.5 V and vdig 1.2 V with the corner's process and hold those codes; it picked band 6 and tail code 5 at typical, band 1 and tail code 6 at both slow corners, and band 14 and tail code 4 at both fast corners.
 
-Every figure below comes from the sign-off run of the working tree of 2026-12-26 (`make signoff`), whose code is that of this revision; the closing run of `.ci/run` on a clean clone is given under Continuous integration. The analog rows come from the extracted core, the logic rows from the RTL in Icarus, and the flow rows from the routed block of the band-search logic.
+Every figure below comes from one run of `.ci/run` on a clean clone of revision 93c82f2 (2026-12-26, empty HOME, under /usr/bin/time), which ended SIGNOFF PASS for signoff/elvnr_core.toml and SIGNOFF OPEN for signoff/elvnr.toml, every failure being on the pending list; the sign-off run of the working tree before it gave the same figures. The analog rows come from the extracted core, the logic rows from the RTL in Icarus, and the flow rows from the routed block of the band-search logic.
 
 | function_typical (GHz) | 22.5 to 26 | 23.992 |  |  |  |  | met |
 | function_corners (mV) | at least 100 | 281.1 | 206.5 | 201.4 | 322.6 | 314.0 | met |
@@ -57,9 +57,7 @@ Every row that is open stands in signoff/pending with its reason. The conductanc
 
 ### Continuous integration
 
-CI must fit 120 minutes on a 2-core machine, so its CPU time is held within 12,000 s (doc/run-time.md). The last run of `.ci/run` on a clean clone, of revision 6e54c02 with the previous tank (2026-12-26, empty HOME, under /usr/bin/time), took 19 minutes 49 s of wall time and 6,928 s of CPU time (6,799 s user and 129 s sys) on this 8-core machine and ended SIGNOFF PASS for signoff/elvnr_core.toml and SIGNOFF OPEN for signoff/elvnr.toml. The output and amplitude runs now last 8 ns in place of 5 ns (doc/failures/buffer-lean.md).
-
-The drawn core is judged by signoff/elvnr_core.toml: DRC shows no error in the kit's KLayout deck, LVS matches, the project's extracted netlist passes pex, the own row core_tail_match finds the tail current of the extracted core within 0.001% of the schematic at every corner, and the planted layout fault layout_leg_via_open is refused by the extraction (SIGNOFF PASS in the same run). The cell is 159.4 by 262.5 um. The datasheet is doc/datasheet.md.
+CI must fit 120 minutes on a 2-core machine, so its CPU time is held within 12,000 s (doc/run-time.md). The run of `.ci/run` on a clean clone of revision 93c82f2 took 22 minutes 10 s of wall time and 7,280 s of CPU time (7,168 s user and 113 s sys) on this 8-core machine. The output and amplitude runs last 8 ns since the leaner buffer, in place of 5 ns (doc/failures/buffer-lean.md), and the previous tank's run of revision 6e54c02 took 19 minutes 49 s and 6,928 s.
 
 ## Pins
 

@@ -124,25 +124,22 @@ These runs select the linear temperature law for the varactor's well diode (doc/
 
 ## Band plan
 
-The bank is sized with the coil (81.9 pH a side) so that the trim at 27 C and 1.5 V finds a band at every process. At vtune 0.75 V and tail code 4 the ss part reads 24.33 GHz at band 0 and 22.25 GHz at band 15, and the ff part reads 26.04 and 24.04 GHz (trim readings of the tuning bench, 2026-12-25, schematic). Band 0 of the ss part sits 0.75% above 24.15 GHz, which leaves room for only about 8 fF a side of extracted wiring before the trim runs out of codes at the slow corners.
+The bank is sized with the coil (46.93 pH halves, 65.7 pH a side) so that the trim at 27 C and 1.5 V finds a band for every process. At vtune 0.75 V and tail code 4 the ss part reads 24.270 GHz at band 0 and 24.142 GHz at band 1, the ff part 24.205 GHz at band 14 and 24.121 GHz at band 15, and the typical part 24.189 GHz at band 6 (frequency runs at test conditions, extracted core, 2026-12-26, before the buffer of this revision). Band 0 of the ss part lies 0.3% above the trim's 24.2 GHz and band 15 of the ff part 0.3% below it, against about 0.5% on each side for the previous tank, because the drawn unit's step is smaller and the larger varactor adds fixed capacitance.
 
-The readings in this section were taken with an earlier unit and have not been taken again. The present unit lies about 15 fF a side above the previous one at every code, which lowers every band by about 1.2% and alone would put band 0 of the ss part below 24.15 GHz. The coil's inductance has to fall by about 2.5% to put the bands back.
+Tuning bench, trimmed codes held at the corner (sign-off run of the working tree of revision 93c82f2, extracted core, 2026-12-26):
 
-Tuning bench, trimmed codes held at the corner (2026-12-25, schematic):
-
-| Corner | Band | Low (GHz) | High (GHz) | Least overlap (%) |
+| Corner | Band, tail | Low (GHz) | High (GHz) | Least overlap (%) |
 |---|---|---|---|---|
-| slow_hot | 1 | 23.645 | 24.607 | 536 |
-| fast_cold | 14 | 23.567 | 24.650 | 772 |
-
-The varactor span shrinks with the band code, because a higher code adds fixed capacitance. At slow_hot band 0 spans 0.98 GHz and band 15 0.74 GHz, and at fast_cold band 0 spans 1.33 GHz and band 15 1.07 GHz.
+| typical | 6, 5 | 23.578 | 24.733 | 866 |
+| slow_cold | 1, 6 | 23.502 | 24.698 | 758 |
+| slow_hot | 1, 6 | 23.564 | 24.611 | 732 |
+| fast_cold | 14, 4 | 23.444 | 24.696 | 1079 |
+| fast_hot | 14, 4 | 23.788 | 24.868 | 1069 |
 
 ## Open points
 
-The span of the higher bands at the slow corners is below the 1.0 GHz budgeted for every band. Reaching it at band 15 of slow_hot would take a varactor about 35% larger, whose fixed capacitance would lower the coil and the conductance ratio. The bands that the trim picks span 0.96 GHz at slow_hot and 1.08 GHz at fast_cold.
+The margin of the band plan over the process spread is about half what it was. A part whose band 0 or band 15 falls further than the spread of these corners will trim to the end code with its band off centre, and the trimmed band then covers 23.8 to 24.5 GHz only through the varactor's range.
 
-The floor of the bank and varactor (191.2 fF at code 0 and vtune 1.3 V, typical) is still far above its budget of 40 fF. The varactor path holds about 100 fF of it, because the svaricap changes by only 1.6 to 1 over the vtune window and the coupling cap lowers that further, and the fifteen off units hold about 92 fF. The unit's on-state Q of 15 at fast_hot took about 15 fF of it. The room for extracted wiring is short of the 20 to 40 fF a side that the drawn core is expected to add.
+The floor of the bank and varactor (228.5 fF at code 0 and vtune 1.3 V, typical) is far above its budget of 40 fF. Most of it sits in the varactor path, whose svaricap changes by only about 1.6 to 1 over the vtune window, and in the off units.
 
-The step of the drawn unit in the extracted core is 8% below that of the previous drawn unit, and the band plan has not been read again on the extracted core with the present unit.
-
-The on switches of the new unit come within 16 mV of the gate line in the unit transients, and a base common mode two thirds above that of the stress bench takes them past 1.3 V. The stress bench of the whole macro has been run with the new unit at fast_cold and slow_cold only, on the schematic core.
+The on switches of the unit come within 16 mV of the gate line in the unit transients, and a base common mode two thirds above that of the stress bench takes them past 1.3 V. The stress bench of the whole macro on the extracted core reads at most 1.2918 V for any lv MOS pair at every corner (sign-off run of the working tree of revision 93c82f2).

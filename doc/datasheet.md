@@ -64,59 +64,59 @@ The sign-off corners are typical (tt, 1.5 V, 27 C, vdig 1.2 V), slow_cold (ss, 1
 
 ## Electrical characteristics
 
-The function rows run at fixed codes (band 8, tail 4) from the en edge. Every other figure is taken after the production trim at 27 C, 1.5 V and vdig 1.2 V with the corner's process, and the codes are held at the corner's own supply and temperature. The trim picked band 6 and tail code 5 at typical, band 1 and tail code 5 at both slow corners, and band 13 and tail code 5 at both fast corners. The source column says whether a figure comes from transistors with the extracted core (the coil, buffer and detector being schematics) or from the model, and the runs are named below the table.
+The function rows run at fixed codes (band 8, tail 4) from the en edge. Every other figure is taken after the production trim at 27 C, 1.5 V and vdig 1.2 V with the corner's process, and the codes are held at the corner's own supply and temperature. The trim picked band 6 and tail code 5 at typical, band 1 and tail code 6 at both slow corners, and band 14 and tail code 4 at both fast corners. The source column says whether a figure comes from transistors with the extracted core (the coil, buffer and detector being schematics) or from the model, and the runs are named below the table.
 
 | Parameter | Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | Source |
 |---|---|---|---|---|---|---|---|---|
-| Frequency at band 8, tail 4, vtune 0.75 V (GHz) | function_typical | 22.5 to 26 | 23.932 |  |  |  |  | extracted |
-| Output peak into 50 ohm at band 8, tail 4, vtune 0.75 V (mV) | function_corners | at least 100 | 261.2 | 181.7 | 174.9 | 305.7 | 298.1 | extracted |
-| Lowest frequency of the trimmed band, vtune 0.2 V (GHz) | tuning_low | at most 23.8 | 23.740 | 23.719 | 23.730 | 23.627 | 23.898 | extracted |
-| Highest frequency of the trimmed band, vtune 1.3 V (GHz) | tuning_high | at least 24.5 | 24.630 | 24.646 | 24.547 | 24.578 | 24.740 | extracted |
-| Overlap of adjacent bands (% of a band step) | band_overlap | at least 25 | 585 | 523 | 505 | 709 | 729 | extracted |
-| Negative conductance over tank conductance | conductance_ratio | at least 2 | 1.956 | 2.619 | 1.850 | 1.895 | 1.409 | extracted, .ac |
-| Negative conductance over tank conductance, model | | | 2.054 | 2.844 | 1.899 | 2.056 | 1.441 | model |
+| Frequency at band 8, tail 4, vtune 0.75 V (GHz) | function_typical | 22.5 to 26 | 23.992 |  |  |  |  | extracted |
+| Output peak into 50 ohm at band 8, tail 4, vtune 0.75 V (mV) | function_corners | at least 100 | 281.1 | 206.5 | 201.4 | 322.6 | 314.0 | extracted |
+| Lowest frequency of the trimmed band, vtune 0.2 V (GHz) | tuning_low | at most 23.8 | 23.578 | 23.502 | 23.564 | 23.444 | 23.788 | extracted |
+| Highest frequency of the trimmed band, vtune 1.3 V (GHz) | tuning_high | at least 24.5 | 24.733 | 24.698 | 24.611 | 24.696 | 24.868 | extracted |
+| Overlap of adjacent bands (% of a band step) | band_overlap | at least 25 | 866 | 758 | 732 | 1079 | 1069 | extracted |
+| Negative conductance over tank conductance | conductance_ratio | at least 2 | 1.875 | 2.513 | 1.799 | 1.817 | 1.353 | extracted, .ac |
+| Negative conductance over tank conductance, model | | | 1.979 | 2.745 | 1.847 | 1.973 | 1.379 | model |
 | Unstable common-mode resonances | common_mode_stability | 0 | 0 | 0 | 0 | 0 | 0 | extracted, .ac |
-| Start-up to 90% of final amplitude after en (ns) | startup_time | at most 10 | 4.44 | 7.07 | 5.75 | 3.19 | 2.76 | extracted |
-| Peak VCE of any npn13G2 at 1.57 V, vdig 1.26 V (V) | vce_peak | at most 1.5 | 1.2958 | 1.2924 | 1.2541 | 1.3408 | 1.2655 | extracted |
-| Peak voltage of any lv MOS terminal pair at 1.57 V, vdig 1.26 V (V) | mos_peak | at most 1.3 | 1.2909 | 1.2918 | 1.2915 | 1.2913 | 1.3266 | extracted |
-| Output peak into 50 ohm (mV) | output_corners | 250 to 400 | 310.0 | 265.1 | 276.9 | 297.8 | 281.8 | extracted |
-| Output peak into 50 ohm, 30 mismatch samples at typical (mV) | output_mismatch | 250 to 400 | 279.7 to 328.0 | | | | | extracted |
-| Distance of the trimmed output from 315 mV (tail steps) | trim_landing | at most 0.5 | 0.17 | 1.81 | 1.35 | 0.59 | 1.17 | extracted |
-| Supply current at tail code 7 (mA) | supply_current | at most 26 | 23.81 |  |  |  |  | extracted |
-| Model frequency error against the transient (%) | model_agreement | at most 3 | 0.50 | 0.14 | 0.45 | 0.94 | 0.81 | model against extracted |
+| Start-up to 90% of final amplitude after en (ns) | startup_time | at most 10 | 2.78 | 4.34 | 3.62 | 2.09 | 2.79 | extracted |
+| Peak VCE of any npn13G2 at 1.57 V, vdig 1.26 V (V) | vce_peak | at most 1.5 | 1.3138 | 1.2906 | 1.2787 | 1.3433 | 1.2945 | extracted |
+| Peak voltage of any lv MOS terminal pair at 1.57 V, vdig 1.26 V (V) | mos_peak | at most 1.3 | 1.2909 | 1.2918 | 1.2914 | 1.2916 | 1.2898 | extracted |
+| Output peak into 50 ohm (mV) | output_corners | 250 to 400 | 321.4 | 278.3 | 295.6 | 294.1 | 275.0 | extracted |
+| Output peak into 50 ohm, 30 mismatch samples at typical (mV) | output_mismatch | 250 to 400 | 293.5 to 335.8 |  |  |  |  | extracted |
+| Distance of the trimmed output from 315 mV (tail steps) | trim_landing | at most 0.5 | 0.21 | 1.42 | 0.73 | 0.65 | 1.29 | extracted |
+| Supply current at tail code 7 (mA) | supply_current | at most 26 | 21.98 |  |  |  |  | extracted |
+| Model frequency error against the transient (%) | model_agreement | at most 3 | 0.43 | 0.07 | 0.18 | 0.74 | 0.71 | model against extracted |
 | Reference current after the vcc ramp over its operating point | reference_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | extracted |
-| Peak VCE in the vcc-first sequence (V) | sequence_vce_peak | at most 1.5 | | | | 1.2988 | | extracted |
-| Peak lv MOS pair in the vcc-first sequence (V) | sequence_mos_peak | at most 1.3 | | | | 1.2682 | | extracted |
-| Amplitude change over the last 2 ns of the sequence (%) | sequence_settled | at most 1 | | | | 0.012 | | extracted |
-| Phase noise at 1 MHz offset, Leeson estimate (dBc/Hz) | phase_noise (stretch) | at most -90 | -102.76 | -103.73 | -100.12 | -104.01 | -99.61 | extracted, .noise |
-| Lowest KVCO over the band mean, central 80% of vtune | kvco_low (stretch) | at least 0.5 | 0.835 | 0.860 | 0.874 | 0.781 | 0.888 | extracted |
-| Highest KVCO over the band mean, central 80% of vtune | kvco_high (stretch) | at most 1.5 | 1.310 | 1.342 | 1.272 | 1.360 | 1.251 | extracted |
+| Peak VCE in the vcc-first sequence (V) | sequence_vce_peak | at most 1.5 |  |  |  | 1.3323 |  | extracted |
+| Peak lv MOS pair in the vcc-first sequence (V) | sequence_mos_peak | at most 1.3 |  |  |  | 1.2697 |  | extracted |
+| Amplitude change over the last 2 ns of the sequence (%) | sequence_settled | at most 1 |  |  |  | 0.104 |  | extracted |
+| Phase noise at 1 MHz offset, Leeson estimate (dBc/Hz) | phase_noise (stretch) | at most -90 | -104.10 | -104.99 | -100.30 | -104.98 | -98.79 | extracted, .noise |
+| Lowest KVCO over the band mean, central 80% of vtune | kvco_low (stretch) | at least 0.5 | 0.838 | 0.767 | 0.847 | 0.836 | 0.848 | extracted |
+| Highest KVCO over the band mean, central 80% of vtune | kvco_high (stretch) | at most 1.5 | 1.315 | 1.399 | 1.282 | 1.353 | 1.277 | extracted |
 
-Every figure comes from one run of `.ci/run` on a clean clone of revision a408a93 (2026-12-26), the sign-off of this design; the model's conductance is the model bench's figure in that run, at the trimmed codes. Frequency runs start from a charge kick at the macro's bias point (doc/failures/frequency-start-varactor-bias.md), which moved the kvco ratios and the tuning ends against earlier runs (doc/run-time.md).
+Every figure comes from one run of `.ci/run` on a clean clone of revision 93c82f2 (2026-12-26), the sign-off of this design; the model's conductance is the model bench's figure in that run, at the trimmed codes. Frequency runs start from a charge kick at the macro's bias point (doc/failures/frequency-start-varactor-bias.md), which moved the kvco ratios and the tuning ends against earlier runs (doc/run-time.md).
 
-The rows conductance_ratio and trim_landing are not met at every corner, and tuning_low and mos_peak are not met at fast_hot, as the open items below say. trim_landing, common_mode_stability and the reference and sequence rows are the project's own. The phase noise is a Leeson estimate from .noise and the tank Q, not a periodic noise analysis.
+The rows conductance_ratio and trim_landing are not met at every corner, as the open items below say. tuning_low at fast_hot is met with 12 MHz of room. trim_landing, common_mode_stability and the reference and sequence rows are the project's own. The phase noise is a Leeson estimate from .noise and the tank Q, not a periodic noise analysis.
 
 ## Curves
 
 ![Output peak against tail code](output_peak.png)
 
-The output peak at each tail code for the tt, ss and ff processes at their trimmed bands, 27 C and 1.5 V, comes from the output table that the trim uses (tools/output_table.py on the extracted core, 2026-12-25). The trim picks the code nearest 315 mV on a log scale.
+The output peak at each tail code for the tt, ss and ff processes at their trimmed bands, 27 C and 1.5 V, comes from the output table that the trim uses (tools/output_table.py on the extracted core, 2026-12-26). The trim picks the code nearest 315 mV on a log scale.
 
 ![Phase noise](phase_noise.png)
 
-The phase noise is a Leeson estimate from the .noise density of the loaded core at its bias point and the tank's capacitance and swing, not a periodic noise analysis, which ngspice does not have. It has no flicker term, so it falls 20 dB a decade from its 1 MHz figure. The curves come from the noise bench at each corner with the trimmed codes (doc/results/noise.txt, signoff sim on the extracted core, 2026-12-25).
+The phase noise is a Leeson estimate from the .noise density of the loaded core at its bias point and the tank's capacitance and swing, not a periodic noise analysis, which ngspice does not have. It has no flicker term, so it falls 20 dB a decade from its 1 MHz figure. The curves come from the noise bench at each corner with the trimmed codes (doc/results/noise.txt, the sign-off run of the working tree of revision 93c82f2 on the extracted core, 2026-12-26).
 
 ![Tuning of every band](tuning.png)
 
-The tuning curves of every band at every corner at tail code 4 come from the transistors with the extracted core (`make sweep`, doc/results/sweep.txt, 2026-12-25, 12 vtune points a band, no failed run). Adjacent bands overlap by at least 482% of a band step (slow_hot, bands 3 and 4).
+The tuning curves of every band at every corner at tail code 4 come from the transistors with the extracted core (`make sweep`, doc/results/sweep.txt, 2026-12-25, 12 vtune points a band, no failed run). Adjacent bands overlap by at least 482% of a band step (slow_hot, bands 3 and 4). They were made on an earlier tank and have not been made again on the tank of this revision, whose tuning rows are in the table above.
 
 ![Model tuning and KVCO](model_kvco.png)
 
-The tuning curves and the KVCO of every band at every corner, each at its trimmed tail code, come from the model (doc/results/model_kvco.txt, `make records`, 2026-12-25). Its parameters are fitted from block simulations with the extracted core at that corner, and its range reads 7 to 10% wider than the transistor transient, so the tuning rows above are the transistors' figures.
+The tuning curves and the KVCO of every band at every corner, each at its trimmed tail code, come from the model (doc/results/model_kvco.txt, `make records`, 2026-12-26). Its parameters are fitted from block simulations with the extracted core at that corner, and its range reads 3 to 7% wider than the transistor transient, so the tuning rows above are the transistors' figures.
 
 ![Model negative conductance](model_conductance.png)
 
-The model's negative conductance against tail code at each corner's trimmed band (doc/results/model_conductance.txt, `make records`) reads 3 to 10% above the conductance bench at the trimmed codes, because the bench counts the idle stage's passive loss as tank.
+The model's negative conductance against tail code at each corner's trimmed band (doc/results/model_conductance.txt, `make records`) reads 2 to 9% above the conductance bench at the trimmed codes, because the bench counts the idle stage's passive loss as tank.
 
 ## Trim procedure
 
@@ -174,15 +174,13 @@ elvnr_core is 159.4 um wide and 262.5 um tall (41,843 um2), drawn by layout/elvn
 
 ## Open items
 
-The following stand in signoff/pending and are printed by every sign-off run. Their figures come from the extracted core in the CI run of revision a408a93.
+The following stand in signoff/pending and are printed by every sign-off run. Their figures come from the extracted core in the CI run of revision 93c82f2.
 
 | Item | State |
 |---|---|
-| conductance_ratio | 1.956 at typical, 1.850 at slow_hot, 1.895 at fast_cold and 1.409 at fast_hot against at least 2 (2.619 at slow_cold). The coil had to come down to 72.9 pH for the drawn core's wiring capacitance, about 88 fF a base, and its loss rose as 1/L while the stage's negative conductance saturates near -17 mS; at 105 C the amplitude in units of VT falls as well. Four attempts are recorded in doc/failures/extracted-conductance.md. The core still starts within 7.07 ns at every corner. |
-| tuning_low | 23.898 GHz at fast_hot against at most 23.8: the ff part trimmed to band 13 loses the bottom of its band at 105 C and 1.43 V. Met at the other four corners. |
-| mos_peak | 1.3266 V at fast_hot against at most 1.3, across drain and source of the buffer's sink nmos xmp at band 0, vtune 1.3 V, tail code 7, vcc 1.57 V and vdig 1.26 V. Met at the other four corners. |
-| trim_landing | the project's own row, 0.17 tail steps at typical and 1.81, 1.35, 0.59 and 1.17 at slow_cold, slow_hot, fast_cold and fast_hot against at most 0.5. The codes are trimmed at 27 C and held, so the output drifts with temperature and supply, and the ff part's detector reading is converted by the typical detector table. The output stays within 250 to 400 mV at every corner. |
+| conductance_ratio | 1.875 at typical, 1.799 at slow_hot, 1.817 at fast_cold and 1.353 at fast_hot against at least 2 (2.513 at slow_cold). The stage's real part is at most w Cs/2, and the coil's loss grows with the tank's capacitance and with temperature. The model's design study and five attempts (doc/model.md, doc/failures/extracted-conductance.md) show that 2 at both hot corners needs a larger stage, more core current and less fixed capacitance on the tank than this revision has. The core still starts within 4.34 ns at every corner. |
+| trim_landing | the project's own row, 0.21 tail steps at typical and 1.42, 0.73, 0.65 and 1.29 at slow_cold, slow_hot, fast_cold and fast_hot against at most 0.5. The codes are trimmed at 27 C and held, so the output drifts with temperature and supply, and the ff and ss parts' detector readings are converted by the typical part's detector table. The output stays within 250 to 400 mV at every corner. |
 | planted fault tail_startup_off | the PTAT reference starts with its start-up pmos disabled, because the nx 1 to nx 8 cell's loop gain of about 8 at low current amplifies the mirror's leakage, so none of the start-up runs made (1 us and 100 us ramps of vcc and a dc sweep) catches this fault. |
-| own_rule_script | the specification asks for a script of the project's own that measures LU.b and the wide-line spacing rules; the kit's KLayout deck, which the sign-off runs, covers both, and no such script is written. |
+| own_rule_script | the specification asks for a script of the project's own that measures LU.b and the wide-line spacing rules; the kit's KLayout DRC deck, which the sign-off runs, holds LU.b, M1.e, M2.e to M5.e and TM2.bR, so no such script is written. |
 
 The band-search block has no LVS, because the flow's `make lvs` does not run on this installation, and its minimal KLayout deck reports the 15 chip-level density rules, since the block carries no fill.

@@ -117,16 +117,17 @@ The conductance is small-signal, with the bias-point gm of each code, at the mod
 
 The band table holds the model frequency of every band at vtune 0.75 V and tail code 4 for the processes tt, ss and ff. Each is fitted at typical, slow_cold or fast_cold taken at test conditions (27 C, vcc 1.5 V, vdig 1.2 V) with that corner's device libraries.
 
-The figures below come from `make records` of 2026-12-25 on the extracted core, model, which took 4.8 minutes with two ngspice runs at once. The transient and bench columns name their own runs: tuning and conductance from the CI run of d8bd220, and the model bench and conductance at typical from single runs of 2026-12-25 (`signoff sim`, extracted core).
+The figures below come from `make records` of 2026-12-26 on the extracted core of revision 93c82f2, model, which took 4.9 minutes with two ngspice runs at once. The tuning and conductance columns come from the closing CI run of that revision.
 
 | Corner | Trimmed codes | Model range of the band (GHz) | Tuning bench (GHz, CI) | Model KVCO of the band (GHz/V) | Model gneg_ratio | Conductance bench gneg_ratio |
 |---|---|---|---|---|---|---|
-| typical | band 6, tail 5 | 23.626 to 24.566 | 23.755 to 24.623 | 0.413 to 1.235 | 2.054 | 1.958 |
-| slow_cold | band 1, tail 6 | 23.707 to 24.702 | 23.726 to 24.627 | 0.432 to 1.373 | 2.962 | 2.705 |
-| slow_hot | band 1, tail 6 | 23.720 to 24.594 | 23.736 to 24.527 | 0.448 to 1.071 | 1.974 | 1.917 |
-| fast_cold | band 13, tail 5 | 23.416 to 24.407 | 23.640 to 24.568 | 0.357 to 1.419 | 2.056 | 1.898 |
+| typical | band 6, tail 5 | 23.470 to 24.689 | 23.578 to 24.733 | 0.633 to 1.593 | 1.979 | 1.875 |
+| slow_cold | band 1, tail 6 | 23.474 to 24.746 | 23.502 to 24.698 | 0.619 to 1.750 | 2.745 | 2.513 |
+| slow_hot | band 1, tail 6 | 23.559 to 24.673 | 23.564 to 24.611 | 0.609 to 1.362 | 1.847 | 1.799 |
+| fast_cold | band 14, tail 4 | 23.255 to 24.560 | 23.444 to 24.696 | 0.575 to 1.847 | 1.973 | 1.817 |
+| fast_hot | band 14, tail 4 | 23.616 to 24.723 | 23.788 to 24.868 | 0.592 to 1.386 | 1.379 | 1.353 |
 
-At typical the model bench gives model_stage_g_ms = -14.877 and model_gneg_ratio = 2.054 at 24.059 GHz, and the conductance bench gives stage_g_ms = -16.262 and gneg_ratio = 1.958 at the transient's 24.192 GHz. The model reads the ratio 3 to 10% above the bench at every corner, so it cannot stand in for the conductance row. Its tuning range is 7 to 10% wider than the transient's, because the varactor enters at its bias point, while the swing of the transient averages its C-V curve. KVCO peaks between vtune 0.74 and 0.81 V in every band, where the varactor's capacitance changes fastest.
+The model reads the ratio 2 to 9% above the bench at every corner, so it cannot stand in for the conductance row. Its band lies up to 190 MHz lower than the transient's at the fast corners and its range is 3 to 7% wider, because the varactor enters at its bias point, while the swing of the transient averages its C-V curve.
 
 ## Design study of the tank
 

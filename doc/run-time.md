@@ -128,6 +128,7 @@ Each run below is the whole of `.ci/run` on a clean clone with an empty HOME und
 | e8ea941 | 5 | 27 min 41 s | 9,486 | 153 | 9,639 | SIGNOFF FAIL: two runs at slow_hot missed their operating point, so part of the tuning and kvco benches did not run |
 | a408a93 | 5 | 29 min 48 s | 10,227 | 162 | 10,389 | exit 0: SIGNOFF PASS for the core, SIGNOFF OPEN for the macro |
 | 6e54c02 | 5 | 19 min 49 s | 6,799 | 129 | 6,928 | exit 0: SIGNOFF PASS for the core, SIGNOFF OPEN for the macro, the same figures as a408a93 |
+| 93c82f2 | 5 | 22 min 10 s | 7,168 | 113 | 7,280 | exit 0: SIGNOFF PASS for the core, SIGNOFF OPEN for the macro; a new tank, with 8 ns output runs |
 
 The a408a93 row is the closing run of this work. The 6e54c02 row is the same code with the documents added. It took a third less CPU for the same runs, on the same machine just after it had started and with nothing else running; what else ran beside the a408a93 run was not recorded. The a408a93 run: 10,389 s of CPU, 13% under the 12,000 s that a 2-core machine allows, or about 87 minutes of its 120 if it runs two jobs at once all the way. CPU time counts differently on another machine: on this one, eight runs side by side take about 28% more CPU each than one run alone (a kvco deck, 2.49 s alone and 2.9 to 3.9 s with seven others, hand runs of 2026-12-26), so a 2-core machine of the same speed should take less. The spec group took 1,250 s and the faults 399 s of wall time in that run. build/runs held 1,781 kept runs (120 MB) at its end.
 
