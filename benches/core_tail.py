@@ -16,14 +16,6 @@ SUPPLY = "i(vsupply)"
 SCHEMATIC = ("elvnr_stage.sp", "elvnr_bank.sp", "elvnr_tail.sp", "elvnr_core.sp")
 
 
-# guides of the operating point, tried in turn where the plain solve fails, as the kick-started runs do
-GUIDES = {
-    None: [],
-    "nodeset": ["nodeset"],
-    "gmin": ["nodeset", "gmin"],
-}
-
-
 def deck(run_corner, enabled, netlists, guide=None):
     vdig = run_corner["vdig"]
     lines = [
@@ -32,8 +24,7 @@ def deck(run_corner, enabled, netlists, guide=None):
         *(f".include {path}" for path in netlists),
         f".include {Path.cwd() / 'circuits' / 'elvnr_coil.sp'}",
         ".option reltol=1e-4 vntol=1e-5 abstol=1e-10",
-        *([f".nodeset v(bp)={run_corner['vdd']:.3f} v(bn)={run_corner['vdd']:.3f}"] if "nodeset" in GUIDES[guide] else []),
-        *([".option gmin=1e-10"] if "gmin" in GUIDES[guide] else []),
+        *spice.guide_lines(guide, run_corner["vdd"]),
         "",
         *spice.supply_lines(run_corner),
         "",
@@ -64,24 +55,12 @@ def deck(run_corner, enabled, netlists, guide=None):
     return "\n".join(lines) + "\n"
 
 
-def guided_run(corner, enabled, netlists, name):
-    """The operating point of one deck, with the next guide only where the solve failed."""
-    guides = list(GUIDES)
-    for guide in guides:
-        try:
-            return spice.run(deck(corner, enabled, netlists, guide), corner["folder"], name)
-        except spice.SimulationError:
-            log_path = corner["folder"] / f"{name}.log"
-            log = log_path.read_text() if log_path.is_file() else ""
-            if guide == guides[-1] or "DC solution failed" not in log:
-                raise
-
-
 def tail_current(corner, netlists, name):
     readings = {}
     for enabled in (True, False):
         state = "enabled" if enabled else "disabled"
-        log = guided_run(corner, enabled, netlists, f"{name}_{state}")
+        # the operating point takes the kick start's guides where its plain solve fails
+        log = spice.run_with_guides(lambda guide: deck(corner, enabled, netlists, guide), spice.OP_GUIDES, corner["folder"], f"{name}_{state}")
         readings[state] = measure.printed_values(log, [SUPPLY])[SUPPLY]
     return measure.tail_per_side(readings["enabled"], readings["disabled"])
 

@@ -170,6 +170,11 @@ The macro with its drawn core was reviewed from its netlists, its extraction and
      - The larger varactor range covers it: with vdig at 1.26 V at slow_hot the trimmed band covers 23.531 to 24.567 GHz, and with vdig at 1.14 V at fast_cold 23.489 to 24.749 GHz. The varactor's gate bias and the tail switches still take their level from vdig, so the band moves about 40 MHz and the output peak about 35 mV over vdig's range (doc/crossings.md).
      - tuning and conductance with vdig at the other end, once outside CI; the function bench at every crossing (make crossings)
 
+Sleep mode, not built yet
+-------------------------
+
+The review of the drawn core also found four faults of the planned sleep mode (findings 17 to 20: lv PMOS devices of the vcc domain with nearly all of vcc across them in sleep, about twenty npn13G2 at zero current, an active-high sleep pin that reads as awake while vdig is down, and the little isolation one emitter follower gives the oscillator from its load). The macro has no sleep mode, no bias_en pin and no pushing or pulling bench yet, so none of these is repaired or covered by a run. They are not rows of the specification's lock, and they stand as work still to do.
+
 Faults found with the model, the logic and the flow
 ---------------------------------------------------
 

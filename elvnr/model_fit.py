@@ -93,6 +93,16 @@ def capacitors(corner, folder):
     return values[0], values[1]
 
 
+def device_fit(corner, nx, current, folder, name):
+    """Hybrid-pi fit of one stage device at a current, with Cje and tf from a second fit at half of it."""
+    fits = []
+    for share in (1.0, 0.5):
+        frequency, y11, y12, y21, y22 = transistor_y(corner, nx, current * share, folder, f"{name}_{share:g}")
+        fits.append(model.fit_hybrid_pi(frequency, y11, y12, y21, y22))
+    cje, tf = model.fit_cpi_line([fit["gm"] for fit in fits], [fit["cpi"] for fit in fits])
+    return fits[0], cje, tf
+
+
 def stage_parameters(corner, code, folder, emitter_capacitors, nx=None, name="device"):
     """Stage dict of the model at a tail code.
 
@@ -101,12 +111,7 @@ def stage_parameters(corner, code, folder, emitter_capacitors, nx=None, name="de
     """
     nx = stage_device() if nx is None else nx
     current, tail_capacitance = tail(corner, code, folder, f"tail_code{code}")
-    fits = []
-    for share in (1.0, 0.5):
-        frequency, y11, y12, y21, y22 = transistor_y(corner, nx, current * share, folder, f"{name}_code{code}_{share:g}")
-        fits.append(model.fit_hybrid_pi(frequency, y11, y12, y21, y22))
-    cje, tf = model.fit_cpi_line([fit["gm"] for fit in fits], [fit["cpi"] for fit in fits])
-    device = fits[0]
+    device, cje, tf = device_fit(corner, nx, current, folder, f"{name}_code{code}")
     c1, ce = emitter_capacitors
     return {
         "rb": device["rb"],

@@ -217,15 +217,18 @@ def _run(deck, folder, name):
 
 
 def run_guided(build, start, folder, name):
-    """Run and keep the deck that build(op_guide) returns, guiding a kick start's operating point.
+    """Run and keep the deck that build(op_guide) returns, guiding a kick start's operating point."""
+    return run_with_guides(build, OP_GUIDES if start == "kick" else (None,), folder, name, keep=True)
 
-    Each guide of OP_GUIDES is tried in turn, and only while the operating point is what failed.
+
+def run_with_guides(build, guides, folder, name, keep=False):
+    """Run the deck that build(op_guide) returns with each guide in turn, only while the operating point is what failed.
+
     Returns the log of the run that completed.
     """
-    guides = OP_GUIDES if start == "kick" else (None,)
     for guide in guides:
         try:
-            return run(build(guide), folder, name, keep=True)
+            return run(build(guide), folder, name, keep=keep)
         except SimulationError:
             log_path = Path(folder) / f"{name}.log"
             log = log_path.read_text() if log_path.is_file() else ""
@@ -278,11 +281,22 @@ def stopping_noise(sigma, stop, step=NOISE_STEP, seed=NOISE_SEED):
 # and 2 kHz lower with gmin at 1e-10 (doc/failures/kick-start-operating-point.md)
 OP_GUIDES = (None, "nodeset", "gmin")
 OP_FAILED = "operating point could not be simulated"
+DC_FAILED = "DC solution failed"
 
 
 def operating_point_failed(log):
-    """Whether an ngspice log shows that the operating point before a transient failed."""
-    return OP_FAILED in log
+    """Whether an ngspice log shows that the operating point of a transient or of an .op failed."""
+    return OP_FAILED in log or DC_FAILED in log
+
+
+def guide_lines(op_guide, vdd, bases=("bp", "bn")):
+    """The .nodeset of both bases at vcc and, for "gmin", the raised gmin of an operating-point guide."""
+    lines = []
+    if op_guide in ("nodeset", "gmin"):
+        lines.append(f".nodeset v({bases[0]})={vdd:.3f} v({bases[1]})={vdd:.3f}")
+    if op_guide == "gmin":
+        lines.append(".option gmin=1e-10")
+    return lines
 
 
 # start kick: 18 mA for 8 ps, a quarter of a period at 24 GHz
@@ -418,12 +432,8 @@ def macro_deck(
             "* every coupling capacitor keeps the charge of the bias point, so the follower bases start settled",
         ]
         if op_guide in ("nodeset", "gmin"):
-            lines += [
-                "* the bases are guided to vcc on the way to the operating point, and then let go",
-                f".nodeset v(xdut.bp)={run_corner['vdd']:.3f} v(xdut.bn)={run_corner['vdd']:.3f}",
-            ]
-        if op_guide == "gmin":
-            lines.append(".option gmin=1e-10")
+            lines.append("* the bases are guided to vcc on the way to the operating point, and then let go")
+        lines += guide_lines(op_guide, run_corner["vdd"], ("xdut.bp", "xdut.bn"))
         lines += [
             f"ikick xdut.bn xdut.bp pwl(0 0 {KICK_EDGE:g} {KICK_CURRENT:g} {KICK_LENGTH - KICK_EDGE:g} {KICK_CURRENT:g} {KICK_LENGTH:g} 0)",
         ]

@@ -12,7 +12,8 @@ BANDS = 16
 MEASURED_TAIL = 4
 TRIM_VTUNE = 0.75
 
-# tail current a side per code, 1.5 mA plus 0.3 mA a step
+# tail current law a side per code, in the ratio of the DAC's legs; the trim reads only the ratios,
+# and the drawn core runs about 1.55 times these currents
 TAIL_CURRENTS = tuple(1.5e-3 + 0.3e-3 * code for code in range(8))
 
 

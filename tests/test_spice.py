@@ -337,3 +337,16 @@ def test_guided_run_of_another_start_has_no_guide(tmp_path, monkeypatch):
     with pytest.raises(spice.SimulationError):
         spice.run_guided(guided_deck, "ic", tmp_path / "run", "trim")
     assert runs_made(tmp_path) == 1
+
+
+def test_guides_also_follow_a_failed_dc_operating_point(tmp_path, monkeypatch):
+    guided_ngspice(tmp_path, monkeypatch, "guide gmin", "DC solution failed -")
+    log = spice.run_with_guides(guided_deck, spice.OP_GUIDES, tmp_path / "run", "core")
+    assert "run done" in log
+    assert runs_made(tmp_path) == 3
+
+
+def test_guide_lines():
+    assert spice.guide_lines(None, 1.43) == []
+    assert spice.guide_lines("nodeset", 1.43) == [".nodeset v(bp)=1.430 v(bn)=1.430"]
+    assert spice.guide_lines("gmin", 1.5, ("xdut.bp", "xdut.bn")) == [".nodeset v(xdut.bp)=1.500 v(xdut.bn)=1.500", ".option gmin=1e-10"]

@@ -1,7 +1,6 @@
 """Design study of the tank with the core model, at every corner at the trimmed codes, too long for CI."""
 
 import argparse
-import cmath
 import datetime
 import math
 import os
@@ -140,13 +139,8 @@ def device_stage(measured, candidate, folder):
     kelvin = corner["temp"] + 273.15
     current = base["tail_current"] * candidate["dac"] * (kelvin / 300.15) ** (candidate["law"] - 1)
     per_device = current / candidate["devices"]
-    fits = []
-    for share in (1.0, 0.5):
-        label = f"device_nx{candidate['nx']}_{per_device * 1e6:.0f}ua_{share:g}"
-        frequency, y11, y12, y21, y22 = model_fit.transistor_y(corner, candidate["nx"], per_device * share, folder, label)
-        fits.append(model.fit_hybrid_pi(frequency, y11, y12, y21, y22))
-    cje, tf = model.fit_cpi_line([fit["gm"] for fit in fits], [fit["cpi"] for fit in fits])
-    device = fits[0]
+    label = f"device_nx{candidate['nx']}_{per_device * 1e6:.0f}ua"
+    device, cje, tf = model_fit.device_fit(corner, candidate["nx"], per_device, folder, label)
     count = candidate["devices"]
     c1, ce = measured["capacitors"]
     tail_capacitance = base["ce"] - ce
@@ -164,11 +158,16 @@ def device_stage(measured, candidate, folder):
     }
 
 
+def idle(stage):
+    """The stage with its tail off: no transconductance and no rpi from beta."""
+    off = dict(stage, gm=OFF_GM)
+    off.pop("beta", None)
+    return off
+
+
 def stage_increment(omega, stage, gm):
     """What the tail adds at the base, as the conductance bench splits it: the stage at gm less the stage off."""
-    off = dict(stage)
-    off.pop("beta", None)
-    return model.core_admittance(omega, stage, gm) - model.core_admittance(omega, off, OFF_GM)
+    return model.core_admittance(omega, stage, gm) - model.core_admittance(omega, idle(stage), OFF_GM)
 
 
 def evaluate(measured, candidate, stage):
@@ -185,12 +184,8 @@ def evaluate(measured, candidate, stage):
         return complex(value.real * scale.real, value.imag * scale.imag)
 
     # the rest of the tank: the idle stage's change, the wiring cut and the bank unit Q
-    off_today = dict(today, gm=OFF_GM)
-    off_today.pop("beta", None)
-    off_new = dict(stage, gm=OFF_GM)
-    off_new.pop("beta", None)
     rest = measured["tank_rest"]
-    rest += model.core_admittance(omega, off_new, OFF_GM) - model.core_admittance(omega, off_today, OFF_GM)
+    rest += model.core_admittance(omega, idle(stage), OFF_GM) - model.core_admittance(omega, idle(today), OFF_GM)
     rest -= 1j * omega * candidate["wiring"] * 1e-15
     units = measured["units"]
     if candidate["unit_q"] is not None:
