@@ -2,13 +2,15 @@
 
 * base coupling, 1 pF against the 31 fF of the follower input
 * the follower bases sit on vrep and no longer follow vcc, so outi stays under 1.3 v at 1.57 v
-xccp ap bp cap_cmim w=26u l=26u
-xccn an bn cap_cmim w=26u l=26u
+* top plate on the base, so the bottom plate's substrate capacitance sits on the follower side
+xccp bp ap cap_cmim w=26u l=26u
+xccn bn an cap_cmim w=26u l=26u
 
 * base stoppers, 15 ohm
 * they hold the input conductance near -1 mS a side at typical
-xrsp ap bqp gnd rppd w=8u l=0.2u
-xrsn an bqn gnd rppd w=8u l=0.2u
+* w=13.1u at l=0.5u, the kit's shortest rppd, has the 15.2 ohm of w=8u l=0.2u, which the pcell cannot draw
+xrsp ap bqp gnd rppd w=13.1u l=0.5u
+xrsn an bqn gnd rppd w=13.1u l=0.5u
 
 * base bias, 2.75 kohm
 * the base current drops about 20 mV across it at typical, 60 mV at slow_hot
@@ -82,21 +84,5 @@ xmpd pd pd vcc vcc sg13_lv_pmos w=4u l=0.13u
 xmpm vg pd vcc vcc sg13_lv_pmos w=8u l=0.13u ng=4
 * diode w=2.55u, was 4u, for a sink to diode width ratio of 15.7
 xmd vg vg gnd gnd sg13_lv_nmos w=2.55u l=0.13u
-
-* estimated wire loads
-xwbqp bqp gnd cparasitic c=2f
-xwbqn bqn gnd cparasitic c=2f
-xwap ap gnd cparasitic c=2f
-xwan an gnd cparasitic c=2f
-xwccp bp gnd cparasitic c=4f
-xwccn bn gnd cparasitic c=4f
-xwrep vrep gnd cparasitic c=4f
-xwtc tc gnd cparasitic c=2f
-xwgp gp gnd cparasitic c=4f
-xwgn gn gnd cparasitic c=4f
-xwoi outi gnd cparasitic c=8f
-xwon outn gnd cparasitic c=8f
-xwout out gnd cparasitic c=10f
-xwdum dum gnd cparasitic c=10f
 
 .ends elvnr_buffer

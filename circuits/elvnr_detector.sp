@@ -33,10 +33,4 @@ xsr det_ref vbias sr gnd npn13G2 Nx=1
 xmsr sr en gnd gnd sg13_lv_nmos w=2u l=0.13u
 xtsr sr gnd gnd rhigh w=0.5u l=100u
 
-* estimated wire loads
-xwbd bd gnd cparasitic c=2f
-xwbr br gnd cparasitic c=2f
-xwdet det gnd cparasitic c=6f
-xwref det_ref gnd cparasitic c=6f
-
 .ends elvnr_detector
