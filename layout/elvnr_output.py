@@ -177,10 +177,6 @@ def strip_via(strip, y, level_top=2):
     via_at(1, level_top, cx, y)
 
 
-def tap(kind, x, y, size=1.0):
-    return place(kind, {"w": um(size), "l": um(size)}, x, y)
-
-
 class Half:
     """Drawing calls for one side; coordinates are written for the left half."""
 
@@ -386,9 +382,96 @@ via_at(3, 4, GP_X, GP_Y)
 hwire("M3", gp_pad.center().x, GP_X, GP_Y, 0.3)
 
 # dummy load resistor under the dummy cap's outer corner, to ground on the trunk
+label("TM1", "outi", feed["p"]["emitter"].left, OUT_TOP + 1.6, feed["p"]["emitter"].right, OUT_TOP + 3.24)
+
+# trickle resistors under the hold caps, whose bottom plates are on ground
+# each 100 um rhigh is five straight 20 um segments in series, signal end outside and ground end inside
+SEGMENT = 20.0
+FIELD_X = -32.01
+FIELD_TOP = -1.3
+FIELD_PITCH = 1.32
+SIGNAL_STEP = 0.7
+
+
+def field(half, resistors):
+    """Rows of segments from the top; returns the signal end of each resistor on metal4."""
+    row = 0
+    ends = {}
+    ground = []
+    for index, (net, count, length) in enumerate(resistors):
+        terminals = []
+        for segment in range(count):
+            y = FIELD_TOP - FIELD_PITCH * row
+            device = half.place("rhigh", {"w": "0.5u", "l": um(length)}, FIELD_X, y, rotation=90)
+            terminals.append(sorted(device.boxes("M1"), key=lambda box: half.x(box.left)))
+            row += 1
+        for segment in range(count - 1):
+            end = 1 if segment % 2 == 0 else 0
+            first, second = terminals[segment][end], terminals[segment + 1][end]
+            rect("M1", first.left, second.bottom, first.right, first.top)
+        outer = terminals[0][0]
+        x = -52.9 - SIGNAL_STEP * index
+        y = outer.center().y
+        half.rect("M1", x - 0.2, outer.bottom, half.x(outer.center().x), outer.top)
+        half.via_at(1, 4, x, y)
+        ends[net] = (x, y)
+        ground.append(terminals[-1][1])
+    # ground ends on a metal2 line down to the source bar of the sink
+    x = half.x(FIELD_X + 0.28)
+    for box in ground:
+        via_at(1, 2, x, box.center().y)
+    vwire("M2", x, SOURCE_BAR_Y, ground[0].center().y, 0.3)
+    via_at(1, 2, x, SOURCE_BAR_Y)
+    return ends, x
+
+
+left_ends, left_ground_x = field(LEFT, [("sd", 5, SEGMENT), ("outi", 5, SEGMENT), ("bb", 5, SEGMENT)])
+right_ends, right_ground_x = field(RIGHT, [("sr", 5, SEGMENT), ("outn", 5, SEGMENT), ("qc", 5, SEGMENT),
+                                            ("sg", 5, SEGMENT), ("bqn", 1, 20.7)])
+
+# detector follower and its bleed sink beside the left hold cap
+DETECTOR_Y = -32.6
+follower = place("npn13G2", {"Nx": 1}, -51.1, DETECTOR_Y)
+base, collector, emitter = bands(follower, False)
+vias(2, 6, emitter.left, emitter.bottom, emitter.right, emitter.top)
+rect("TM1", emitter.left, emitter.bottom, emitter.right, CAP_Y + 0.6)
+bleed = place("npn13G2", {"Nx": 1}, -43.5, DETECTOR_Y)
+bleed_base, bleed_collector, bleed_emitter = bands(bleed, False)
+
+# det: bleed collector onto the follower emitter stack, and out to the left edge
+rect("M1", -47.2, bleed_collector.bottom, bleed_collector.right, bleed_collector.top)
+via_at(1, 3, -47.0, bleed_collector.center().y)
+rect("M3", -EDGE_X, -31.9, -46.8, -31.2)
+label("M3", "det", -EDGE_X, -31.9, -EDGE_X + 1.0, -31.2)
+
+# sd: bleed emitter to the enable switch and up to its trickle
+switch = mos("nmos", 2.0, 0.13, 1, -39.6, DETECTOR_Y - 1.0)
+drain, source = sd_strips(switch)
+strip_via(drain, DETECTOR_Y)
+rect("M2", bleed_emitter.left, DETECTOR_Y - 0.35, drain.center().x, DETECTOR_Y + 0.35)
+vwire("M2", bleed_emitter.center().x, bleed_emitter.top, -30.3, 0.3)
+via_at(2, 4, bleed_emitter.center().x, -30.5)
+x, y = left_ends["sd"]
+vwire("M4", x, -30.65, y, 0.3)
+hwire("M4", x, bleed_emitter.center().x, -30.5, 0.3)
+rect("M1", source.left, TRUNK_Y1 + 0.35, source.right, source.bottom + 0.01)
+via_at(1, 3, source.center().x, (TRUNK_Y1 + TRUNK_Y2) / 2)
+
+# outi trickle onto the emitter stack of the output follower
+x, y = left_ends["outi"]
+vwire("M4", x, -34.3, y, 0.3)
+via_at(3, 4, x, -34.3)
+hwire("M3", x, feed["p"]["emitter"].left + 0.5, -34.3, 0.3)
+
+# bd: coupling cap beside the gate cap, bottom plate up to the follower base
+LEFT.place("cmim", {"w": "8.2u", "l": "8.2u"}, -55.2, OUT_TOP - 8.2)
+rect("TM1", -47.6, OUT_TOP - 7.8, -44.0, OUT_TOP - 0.4)
+rect("M1", -51.4, OUT_TOP - 1.2, -50.8, base.top)
+vias(1, 5, -51.4, OUT_TOP - 1.2, -50.8, OUT_TOP - 0.2)
+
 # series runs of the base feeds and the output line, for the resistance of the extracted netlist;
 # a run is a list of [layer, length, width] strips in the direction of the current, with its cuts
-def strip(name, start, end, width):
+def run_strip(name, start, end, width):
     return [name, round(abs(end - start), 3), round(width, 3)]
 
 
@@ -402,23 +485,23 @@ for net, side in (("p", "bp"), ("n", "bn")):
     lower, upper = run["stopper"]
     base, emitter = run["base"], run["emitter"]
     wiring[side] = {
-        "runs": [strip("TM2", pin_y, pin_array_y, PIN_X2 - PIN_X1)],
+        "runs": [run_strip("TM2", pin_y, pin_array_y, PIN_X2 - PIN_X1)],
         "cuts": pin_cuts[side],
     }
     wiring["a" + net] = {
-        "runs": [strip("M5", CAP_Y - 0.6, plate_array_y, upper.width()),
-                 strip("M1", plate_array_y, upper.center().y, upper.width())],
+        "runs": [run_strip("M5", CAP_Y - 0.6, plate_array_y, upper.width()),
+                 run_strip("M1", plate_array_y, upper.center().y, upper.width())],
         "cuts": run["plate_cuts"],
         "stopper": {"w": um(STOPPER_W), "l": "0.5u"},
-        "to_base": [strip("M1", lower.center().y, base.center().y, lower.width())],
+        "to_base": [run_strip("M1", lower.center().y, base.center().y, lower.width())],
     }
     wiring["out" + ("i" if net == "p" else "n")] = {
-        "runs": [strip("TM1", emitter.center().y, OUT_TOP - 0.4, emitter.width())],
+        "runs": [run_strip("TM1", emitter.center().y, OUT_TOP - 0.4, emitter.width())],
         "cuts": run["emitter_cuts"],
     }
 wiring["out"] = {
-    "runs": [strip("M5", OUT_TOP - 32.6, out_array_y, OUT_X2 - OUT_X1),
-             strip("TM2", out_array_y, BOTTOM_Y + 1.0, OUT_X2 - OUT_X1 - 0.8)],
+    "runs": [run_strip("M5", OUT_TOP - 32.6, out_array_y, OUT_X2 - OUT_X1),
+             run_strip("TM2", out_array_y, BOTTOM_Y + 1.0, OUT_X2 - OUT_X1 - 0.8)],
     "cuts": out_cuts,
 }
 
