@@ -210,6 +210,10 @@ class Half:
     def label(self, metal, net, x1, y1, x2, y2):
         label(metal, net, min(self.x(x1), self.x(x2)), y1, max(self.x(x1), self.x(x2)), y2)
 
+    def local(self, box):
+        """A drawn box in the coordinates of the left half."""
+        return box if self.side < 0 else db.DBox(-box.right, box.bottom, -box.left, box.top)
+
 
 LEFT, RIGHT = Half(-1), Half(1)
 
@@ -264,7 +268,9 @@ for half, net, nx, sink_w, sink_ng in ((LEFT, "p", 10, 40.0, 8), (RIGHT, "n", 8,
     follower = half.place("npn13G2", {"Nx": nx}, FOLLOWER_X - (nx - 1) * 0.925, FOLLOWER_Y, mirror=True)
     base, collector, emitter = bands(follower, True)
     rect("M1", lower.left, base.bottom, lower.right, lower.top)
-    half.place("rhigh", {"w": "1u", "l": "1.75u"}, BIAS_X, base.bottom + 0.47)
+    bias = half.place("rhigh", {"w": "1u", "l": "1.75u"}, BIAS_X, base.bottom + 0.47)
+    vrep_end = max(bias.boxes("M1"), key=lambda box: box.top)
+    rect("M1", vrep_end.left, vrep_end.bottom, vrep_end.right, STOPPER_Y + 1.56)
     half.rect("M1", -8.0, base.bottom, BIAS_X + 0.98, base.bottom + 0.32)
 
     # emitter stacked to topmetal1 and straight down onto the output cap
@@ -381,7 +387,6 @@ vwire("M4", GP_X, GP_CAP_Y + 19.0, GP_Y, 0.3)
 via_at(3, 4, GP_X, GP_Y)
 hwire("M3", gp_pad.center().x, GP_X, GP_Y, 0.3)
 
-# dummy load resistor under the dummy cap's outer corner, to ground on the trunk
 label("TM1", "outi", feed["p"]["emitter"].left, OUT_TOP + 1.6, feed["p"]["emitter"].right, OUT_TOP + 3.24)
 
 # trickle resistors under the hold caps, whose bottom plates are on ground
@@ -429,45 +434,329 @@ left_ends, left_ground_x = field(LEFT, [("sd", 5, SEGMENT), ("outi", 5, SEGMENT)
 right_ends, right_ground_x = field(RIGHT, [("sr", 5, SEGMENT), ("outn", 5, SEGMENT), ("qc", 5, SEGMENT),
                                             ("sg", 5, SEGMENT), ("bqn", 1, 20.7)])
 
-# detector follower and its bleed sink beside the left hold cap
+# detector and replica followers beside the hold caps, each with its bleed sink and enable switch
 DETECTOR_Y = -32.6
-follower = place("npn13G2", {"Nx": 1}, -51.1, DETECTOR_Y)
-base, collector, emitter = bands(follower, False)
-vias(2, 6, emitter.left, emitter.bottom, emitter.right, emitter.top)
-rect("TM1", emitter.left, emitter.bottom, emitter.right, CAP_Y + 0.6)
-bleed = place("npn13G2", {"Nx": 1}, -43.5, DETECTOR_Y)
-bleed_base, bleed_collector, bleed_emitter = bands(bleed, False)
+VCC_LINE_X = -57.09
+VBIAS_LINE_X, EN_LINE_X = -46.05, -45.4
+VDB_Y = -80.6
 
-# det: bleed collector onto the follower emitter stack, and out to the left edge
-rect("M1", -47.2, bleed_collector.bottom, bleed_collector.right, bleed_collector.top)
-via_at(1, 3, -47.0, bleed_collector.center().y)
-rect("M3", -EDGE_X, -31.9, -46.8, -31.2)
-label("M3", "det", -EDGE_X, -31.9, -EDGE_X + 1.0, -31.2)
 
-# sd: bleed emitter to the enable switch and up to its trickle
-switch = mos("nmos", 2.0, 0.13, 1, -39.6, DETECTOR_Y - 1.0)
-drain, source = sd_strips(switch)
-strip_via(drain, DETECTOR_Y)
-rect("M2", bleed_emitter.left, DETECTOR_Y - 0.35, drain.center().x, DETECTOR_Y + 0.35)
-vwire("M2", bleed_emitter.center().x, bleed_emitter.top, -30.3, 0.3)
-via_at(2, 4, bleed_emitter.center().x, -30.5)
-x, y = left_ends["sd"]
-vwire("M4", x, -30.65, y, 0.3)
-hwire("M4", x, bleed_emitter.center().x, -30.5, 0.3)
-rect("M1", source.left, TRUNK_Y1 + 0.35, source.right, source.bottom + 0.01)
-via_at(1, 3, source.center().x, (TRUNK_Y1 + TRUNK_Y2) / 2)
+def detector(half, net, sink_end):
+    """Follower, bleed sink and switch of one side; returns the follower base band."""
+    follower = half.place("npn13G2", {"Nx": 1}, -51.1, DETECTOR_Y)
+    base, collector, emitter = (half.local(box) for box in bands(follower, False))
+    half.vias(2, 6, emitter.left, emitter.bottom, emitter.right, emitter.top)
+    half.rect("TM1", emitter.left, emitter.bottom, emitter.right, CAP_Y + 0.6)
+    bleed = half.place("npn13G2", {"Nx": 1}, -43.5, DETECTOR_Y)
+    bleed_base, bleed_collector, bleed_emitter = (half.local(box) for box in bands(bleed, False))
 
-# outi trickle onto the emitter stack of the output follower
-x, y = left_ends["outi"]
-vwire("M4", x, -34.3, y, 0.3)
-via_at(3, 4, x, -34.3)
-hwire("M3", x, feed["p"]["emitter"].left + 0.5, -34.3, 0.3)
+    # output: bleed collector onto the follower emitter stack, and out to the edge
+    half.rect("M1", -47.2, bleed_collector.bottom, bleed_collector.right, bleed_collector.top)
+    half.via_at(1, 3, -47.0, bleed_collector.center().y)
+    half.rect("M3", -EDGE_X, -31.9, -46.8, -31.2)
+    half.label("M3", net, -EDGE_X, -31.9, -EDGE_X + 1.0, -31.2)
+
+    # follower collector out to the vcc line at the edge
+    half.rect("M1", VCC_LINE_X - 0.2, collector.bottom, collector.left, collector.top)
+    half.rect("M1", VCC_LINE_X - 0.2, collector.bottom, VCC_LINE_X + 0.2, -30.0)
+    drop(half.x(VCC_LINE_X), -30.2, (VCC_RAIL[0] + VCC_RAIL[1]) / 2)
+
+    # bleed emitter to the enable switch and up to its trickle
+    switch = half.mos("nmos", 2.0, 0.13, 1, -39.6, DETECTOR_Y - 1.0)
+    drain, source = sorted((half.local(box) for box in sd_strips(switch)), key=lambda box: box.left)
+    half.rect("M1", drain.center().x - 0.145, DETECTOR_Y - 0.145, drain.center().x + 0.145, DETECTOR_Y + 0.145)
+    half.via_at(1, 2, drain.center().x, DETECTOR_Y)
+    half.rect("M2", bleed_emitter.left, DETECTOR_Y - 0.35, drain.center().x, DETECTOR_Y + 0.35)
+    half.vwire("M2", bleed_emitter.center().x, bleed_emitter.top, -30.3, 0.3)
+    half.via_at(2, 4, bleed_emitter.center().x, -30.5)
+    x, y = sink_end
+    half.vwire("M4", x, -30.65, y, 0.3)
+    half.hwire("M4", x, bleed_emitter.center().x, -30.5, 0.3)
+    half.rect("M1", source.left, TRUNK_Y1 + 0.35, source.right, source.bottom + 0.01)
+    half.via_at(1, 3, source.center().x, (TRUNK_Y1 + TRUNK_Y2) / 2)
+
+    # switch gate over the bleed sink and down to en
+    pad = half.local(gate_strap(switch, above=True))
+    half.via_at(1, 2, pad.center().x, pad.center().y)
+    half.rect("M2", pad.center().x - 0.15, pad.center().y - 0.15, -38.05, pad.center().y + 0.15)
+    half.vwire("M2", -38.2, -36.35, pad.center().y + 0.15, 0.3)
+    half.hwire("M2", EN_LINE_X, -38.05, -36.2, 0.3)
+    drop(half.x(EN_LINE_X), -36.2, EN_Y, low=2)
+
+    # bleed base to vbias
+    half.rect("M1", VBIAS_LINE_X - 0.2, bleed_base.bottom, bleed_base.left, bleed_base.top)
+    half.rect("M1", VBIAS_LINE_X - 0.2, -37.2, VBIAS_LINE_X + 0.2, bleed_base.top)
+    drop(half.x(VBIAS_LINE_X), -37.0, VBIAS_Y)
+    return base
+
+
+detector_base = detector(LEFT, "det", left_ends["sd"])
+replica_base = detector(RIGHT, "det_ref", right_ends["sr"])
+
+# trickles of outi and outn onto the emitter stacks of the followers
+for half, net, end in ((LEFT, "p", left_ends["outi"]), (RIGHT, "n", right_ends["outn"])):
+    x, y = end
+    half.vwire("M4", x, -34.3, y, 0.3)
+    half.via_at(3, 4, x, -34.3)
+    half.hwire("M3", x, half.local(feed[net]["emitter"]).left + 0.5, -34.3, 0.3)
+
+# bqn trickle over the replica detector and down onto the base band of the dummy follower
+BQN_Y = -29.6
+x, y = right_ends["bqn"]
+base = RIGHT.local(feed["n"]["base"])
+RIGHT.vwire("M4", x, BQN_Y, y, 0.3)
+RIGHT.via_at(3, 4, x, BQN_Y)
+RIGHT.hwire("M3", x, base.left - 0.55, BQN_Y, 0.3)
+RIGHT.via_at(1, 3, base.left - 0.55, BQN_Y)
+RIGHT.rect("M1", base.left - 0.75, base.bottom, base.left - 0.35, BQN_Y + 0.2)
+RIGHT.rect("M1", base.left - 0.75, base.bottom, base.left + 0.1, base.top)
 
 # bd: coupling cap beside the gate cap, bottom plate up to the follower base
 LEFT.place("cmim", {"w": "8.2u", "l": "8.2u"}, -55.2, OUT_TOP - 8.2)
 rect("TM1", -47.6, OUT_TOP - 7.8, -44.0, OUT_TOP - 0.4)
-rect("M1", -51.4, OUT_TOP - 1.2, -50.8, base.top)
+rect("M1", -51.4, OUT_TOP - 1.2, -50.8, detector_base.top)
 vias(1, 5, -51.4, OUT_TOP - 1.2, -50.8, OUT_TOP - 0.2)
+
+# br: replica cap in the same place, top plate over the trunk and down to the follower base, bottom plate to ground
+RIGHT.place("cmim", {"w": "8.2u", "l": "8.2u"}, -55.2, OUT_TOP - 8.2)
+RIGHT.rect("TM1", -51.92, OUT_TOP - 0.5, -50.28, -37.04)
+RIGHT.vias(5, 6, -51.73, -38.3, -50.47, -37.04)
+RIGHT.vias(1, 5, -51.4, -38.0, -50.8, -37.4)
+RIGHT.rect("M1", -51.4, -38.0, -50.8, replica_base.top)
+RIGHT.rect("M5", -49.6, OUT_TOP + 0.5, -47.6, TRUNK_Y2)
+RIGHT.vias(3, 5, -49.6, TRUNK_Y1, -47.6, TRUNK_Y2)
+
+# xrr from the replica base to vdb, which comes up beside the vcc line
+replica_bias = RIGHT.place("rhigh", {"w": "1u", "l": "4u"}, -52.0, -37.7, rotation=90)
+vdb_end, br_end = sorted((RIGHT.local(box) for box in replica_bias.boxes("M1")), key=lambda box: box.left)
+RIGHT.rect("M1", br_end.left, br_end.bottom, -50.8, br_end.top)
+RIGHT.rect("M1", -56.7, vdb_end.bottom, vdb_end.right, vdb_end.top)
+drop(56.5, vdb_end.center().y, VDB_Y)
+
+# detector bias chain below the detector cap: xrbt, the xqb diode, xrbb and the en switch xmb
+BB_LINE_X = -56.5
+x, y = left_ends["bb"]
+vwire("M4", x, -37.65, y, 0.3)
+hwire("M4", BB_LINE_X - 0.15, x + 0.15, -37.5, 0.3)
+lower_resistor = place("rppd", {"w": "1u", "l": "24u"}, -56.0, -76.0)
+bb_end, xb_end = sorted(lower_resistor.boxes("M1"), key=lambda box: box.bottom)
+vwire("M4", BB_LINE_X, bb_end.center().y, -37.5, 0.3)
+rect("M1", BB_LINE_X - 0.2, bb_end.bottom, bb_end.right, bb_end.top)
+via_at(1, 4, BB_LINE_X, bb_end.center().y)
+
+diode = place("npn13G2", {"Nx": 1}, -50.0, -55.0)
+diode_base, diode_collector, diode_emitter = bands(diode, False)
+rect("M1", -51.35, diode_base.bottom, -50.85, diode_collector.top)
+rect("M2", xb_end.left, diode_emitter.center().y - 0.3, diode_emitter.left, diode_emitter.center().y + 0.3)
+vwire("M2", xb_end.center().x, diode_emitter.center().y, xb_end.center().y, 0.3)
+via_at(1, 2, xb_end.center().x, xb_end.center().y)
+
+# vdb: xrd up to the detector cap, xrbt down to the vcc rail, and the track to the replica
+detector_bias = place("rhigh", {"w": "1u", "l": "4u"}, -53.5, -50.0)
+vdb_low, bd_high = sorted(detector_bias.boxes("M1"), key=lambda box: box.bottom)
+rect("M1", bd_high.left, bd_high.bottom, bd_high.right, bd_high.top + 0.3)
+vias(1, 5, bd_high.left, bd_high.bottom, bd_high.right, bd_high.top + 0.3)
+rect("M1", vdb_low.left, diode_collector.bottom, vdb_low.right, vdb_low.top)
+rect("M1", vdb_low.left, diode_collector.bottom, -50.85, diode_collector.top)
+upper_resistor = place("rppd", {"w": "1u", "l": "12u"}, -45.5, -66.0)
+vcc_end, vdb_end = sorted(upper_resistor.boxes("M1"), key=lambda box: box.bottom)
+rect("M1", diode_collector.right - 0.1, diode_collector.bottom, vdb_end.right, vdb_end.top)
+rect("M1", vcc_end.left + 0.18, VCC_RAIL[0] + 0.2, vcc_end.right - 0.18, vcc_end.top)
+via_at(1, 3, vcc_end.center().x, (VCC_RAIL[0] + VCC_RAIL[1]) / 2)
+via_at(1, 2, -48.2, vdb_end.center().y)
+vwire("M2", -48.2, VDB_Y, vdb_end.center().y, 0.3)
+via_at(2, 3, -48.2, VDB_Y)
+hwire("M3", -48.4, 56.7, VDB_Y, 0.3)
+
+# xmb: drain on bb, gate on the en rail, source onto a tie and the ground rail
+switch = mos("nmos", 1.0, 0.13, 1, -54.0, -79.0)
+drain, source = sd_strips(switch)
+rect("M1", drain.left, drain.top - 0.01, drain.right, bb_end.top)
+rect("M1", bb_end.left, bb_end.bottom, drain.right, bb_end.top)
+pad = gate_strap(switch, above=False)
+rect("M1", pad.left, EN_Y - 0.2, pad.right, pad.top)
+via_at(1, 3, pad.center().x, EN_Y)
+tie = place("ptap1", {}, -52.7, -79.0)
+tie_metal = tie.boxes("M1")[0]
+rect("M1", source.left, tie_metal.bottom, tie_metal.right, tie_metal.top)
+rect("M1", tie_metal.left, GND_RAIL[0] + 0.2, tie_metal.right, tie_metal.top)
+via_at(1, 3, tie_metal.center().x, (GND_RAIL[0] + GND_RAIL[1]) / 2)
+
+# generators beside the dummy side: the vrep clamp and the sink gate bias, npn row over the rails
+NPN_Y = -75.5
+GROUND_BAR_Y = -70.98
+QC_Y = -72.9
+VG_Y = -58.0
+RIGHT_GROUND_X = EDGE_X - 0.5
+RIGHT_VCC_X = -VCC_LINE_X
+row = {}
+for name, x in (("qd", 29.75), ("qc", 36.8), ("qs", 43.85), ("sg", 50.9)):
+    row[name] = bands(place("npn13G2", {"Nx": 1}, x, NPN_Y), False)
+
+# ground bar over the npn row, onto the ground line at the right edge
+hwire("M3", 33.5, EDGE_X, GROUND_BAR_Y, 0.3)
+via_at(3, 4, RIGHT_GROUND_X, GROUND_BAR_Y)
+
+# bases of xqs and xsg down to the vbias rail, emitter of xqc down to the ground rail
+for name in ("qs", "sg"):
+    base = row[name][0]
+    rect("M1", base.center().x - 0.3, VBIAS_Y - 0.2, base.center().x + 0.3, base.top)
+    via_at(1, 3, base.center().x, VBIAS_Y)
+emitter = row["qc"][2]
+vwire("M2", emitter.center().x, GND_RAIL[0] + 0.2, emitter.top, 0.3)
+via_at(2, 3, emitter.center().x, (GND_RAIL[0] + GND_RAIL[1]) / 2)
+
+# qc: xqd emitter onto the xqc collector, and over to its trickle
+qd_base, qd_collector, qd_emitter = row["qd"]
+qc_base, qc_collector = row["qc"][:2]
+vwire("M2", qd_emitter.center().x, QC_Y - 0.15, qd_emitter.top, 0.3)
+hwire("M2", qd_emitter.center().x - 0.15, qc_collector.center().x + 0.2, QC_Y, 0.3)
+rect("M1", qc_collector.center().x - 0.3, qc_collector.bottom, qc_collector.center().x + 0.3, QC_Y + 0.2)
+via_at(1, 3, qc_collector.center().x, QC_Y)
+x, y = right_ends["qc"]
+RIGHT.vwire("M4", x, QC_Y, y, 0.3)
+RIGHT.via_at(3, 4, x, QC_Y)
+hwire("M3", qc_collector.center().x, -x, QC_Y, 0.3)
+
+# vrep: xqd as a diode, up to the vrep line
+rect("M1", qd_base.left - 0.65, qd_base.bottom, qd_base.left + 0.15, qd_collector.top)
+VREP_DROP_X = qd_base.left - 0.45
+via_at(1, 2, VREP_DROP_X, qd_collector.bottom)
+vwire("M2", VREP_DROP_X, qd_collector.bottom, -59.85, 0.3)
+via_at(2, 3, VREP_DROP_X, -59.85)
+
+# tc: xqc base round to the xqs collector, and up to xrs and xrg
+TC_X = 40.15
+qs_collector = row["qs"][1]
+rect("M1", qc_base.right - 0.1, qc_base.bottom, TC_X + 0.15, qc_base.top)
+vwire("M1", TC_X, qc_base.bottom, -70.85, 0.3)
+rect("M1", TC_X - 0.15, qs_collector.bottom, qs_collector.left + 0.1, qs_collector.top)
+
+# xrs and xrg from tc, xrg in two 9 um halves with both ends at the bottom
+divider = place("rhigh", {"w": "0.5u", "l": "6u"}, 39.9, -70.7)
+divider_tc, divider_vrep = sorted(divider.boxes("M1"), key=lambda box: box.bottom)
+segments = [place("rhigh", {"w": "0.5u", "l": "9u"}, x, -70.7) for x in (41.22, 42.54)]
+(lower_tc, lower_join), (lower_ground, lower_join_right) = (
+    sorted(segment.boxes("M1"), key=lambda box: box.bottom) for segment in segments)
+rect("M1", divider_tc.left, divider_tc.bottom, lower_tc.right, divider_tc.top)
+rect("M1", lower_join.left, lower_join.bottom, lower_join_right.right, lower_join.top)
+via_at(1, 3, lower_ground.center().x, GROUND_BAR_Y)
+
+# es: xqs emitter up to xres, whose other end is on the ground bar
+emitter = row["qs"][2]
+emitter_resistor = place("rhigh", {"w": "0.5u", "l": "2u"}, 45.2, -70.7)
+es_ground, es_end = sorted(emitter_resistor.boxes("M1"), key=lambda box: box.bottom)
+vwire("M2", emitter.center().x, emitter.top, es_end.center().y, 0.3)
+via_at(1, 2, emitter.center().x, es_end.center().y)
+rect("M1", emitter.center().x - 0.2, es_end.bottom, es_end.right, es_end.top)
+via_at(1, 3, es_ground.center().x, GROUND_BAR_Y)
+
+# xrtop from vcc, and the vrep line across xrs to it
+clamp_resistor = place("rppd", {"w": "2u", "l": "2u"}, 46.5, -67.0)
+clamp_vcc, clamp_vrep = sorted(clamp_resistor.boxes("M1"), key=lambda box: box.bottom)
+hwire("M2", VREP_DROP_X - 0.15, clamp_vrep.center().x + 0.2, divider_vrep.center().y, 0.3)
+via_at(1, 2, divider_vrep.center().x, divider_vrep.center().y)
+via_at(1, 2, clamp_vrep.center().x, divider_vrep.center().y)
+rect("M1", clamp_vrep.center().x - 0.2, divider_vrep.bottom, clamp_vrep.center().x + 0.2, clamp_vrep.top)
+via_at(1, 3, clamp_vcc.center().x, clamp_vcc.center().y)
+hwire("M3", clamp_vcc.center().x, RIGHT_VCC_X, clamp_vcc.center().y, 0.3)
+via_at(3, 4, RIGHT_VCC_X, clamp_vcc.center().y)
+
+# xcrep over the vrep wiring, bottom plate onto the ground bar, top plate down to the vrep line
+place("cmim", {"w": "10u", "l": "10u"}, 27.5, -70.0)
+rect("M5", 33.5, GROUND_BAR_Y - 0.15, 36.5, -70.0)
+vias(3, 5, 33.5, GROUND_BAR_Y - 0.15, 36.5, GROUND_BAR_Y + 0.15)
+rect("TM1", 29.18, -60.5, 30.82, -57.84)
+vias(5, 6, 29.37, -59.1, 30.63, -57.84)
+vias(3, 5, 29.7, -58.8, 30.3, -58.2)
+rect("M3", 29.7, -60.0, 30.3, -58.2)
+
+# sg: xsg emitter to the enable switch xmsg and its trickle
+SG_Y = -76.0
+emitter = row["sg"][2]
+switch = mos("nmos", 2.0, 0.13, 1, 54.75, -77.5)
+drain, source = sd_strips(switch)
+strip_via(drain, SG_Y)
+x, y = right_ends["sg"]
+hwire("M2", emitter.center().x, -x + 0.195, SG_Y, 0.3)
+RIGHT.vwire("M4", x, SG_Y, y, 0.3)
+RIGHT.via_at(2, 4, x, SG_Y)
+pad = gate_strap(switch, above=False)
+rect("M1", pad.left, EN_Y - 0.2, pad.right, pad.top)
+via_at(1, 3, pad.center().x, EN_Y)
+tie = place("ptap1", {}, 55.85, -77.5)
+tie_metal = tie.boxes("M1")[0]
+rect("M1", source.left, tie_metal.bottom, tie_metal.right, tie_metal.top)
+rect("M1", tie_metal.left, GND_RAIL[0] + 0.2, tie_metal.right, tie_metal.top)
+via_at(1, 3, tie_metal.center().x, (GND_RAIL[0] + GND_RAIL[1]) / 2)
+
+# pd: xsg collector up to the gates of the pmos pair, xmpd as its diode
+pmos_diode = mos("pmos", 4.0, 0.13, 1, 47.0, -57.0)
+mirror_pmos = mos("pmos", 8.0, 0.13, 4, 48.6, -57.0)
+diode_pad = gate_strap(pmos_diode, above=False)
+mirror_pad = gate_strap(mirror_pmos, above=False)
+diode_source, diode_drain = sd_strips(pmos_diode)
+rect("M1", diode_pad.left, diode_pad.bottom, mirror_pad.left, diode_pad.top)
+rect("M1", diode_drain.left, diode_pad.bottom, diode_drain.right, diode_drain.bottom + 0.01)
+rect("M1", diode_pad.left, diode_pad.bottom, diode_drain.right, diode_pad.top)
+sg_collector = row["sg"][1]
+vwire("M1", mirror_pad.right - 0.15, sg_collector.bottom, mirror_pad.top, 0.3)
+
+# vcc: sources and well tap on a bar to the vcc line
+VCC_BAR_Y = -52.5
+strips = sd_strips(mirror_pmos)
+for strip in [diode_source] + strips[0::2]:
+    rect("M1", strip.left, strip.top - 0.01, strip.right, VCC_BAR_Y + 0.15)
+well_tap = place("ntap1", {"w": "1u", "l": "1u"}, 51.5, -54.5)
+tap_metal = well_tap.boxes("M1")[0]
+rect("M1", tap_metal.left + 0.2, tap_metal.top - 0.01, tap_metal.right - 0.2, VCC_BAR_Y + 0.15)
+rect("NWell", 46.69, -57.31, 52.74, -52.69)
+hwire("M1", diode_source.left, RIGHT_VCC_X + 0.2, VCC_BAR_Y, 0.3)
+via_at(1, 4, RIGHT_VCC_X, VCC_BAR_Y)
+
+# vg: mirror drains, the xmd diode and both gate resistors on one metal2 track
+for strip in strips[1::2]:
+    strip_via(strip, -56.0)
+    vwire("M2", strip.center().x, VG_Y, -56.0, 0.3)
+sink_diode = mos("nmos", 2.55, 0.13, 1, 54.2, -57.0)
+drain, source = sd_strips(sink_diode)
+pad = gate_strap(sink_diode, above=False)
+rect("M1", drain.left, pad.bottom, pad.right, pad.top)
+rect("M1", drain.left, pad.bottom, drain.right, drain.bottom + 0.01)
+rect("M1", pad.left, VG_Y - 0.2, pad.left + 0.3, pad.top)
+via_at(1, 2, pad.left + 0.15, VG_Y)
+tie = place("ptap1", {}, 55.3, -57.0)
+tie_metal = tie.boxes("M1")[0]
+rect("M1", source.left, tie_metal.bottom, EDGE_X - 0.3, tie_metal.top)
+via_at(1, 4, RIGHT_GROUND_X, tie_metal.center().y)
+
+# xrgp under the corner of the gp cap, its bottom end up into the plate
+gate_p = place("rppd", {"w": "1u", "l": "7.5u"}, 24.0, -70.5)
+gp_end, vg_p = sorted(gate_p.boxes("M1"), key=lambda box: box.bottom)
+vias(1, 5, gp_end.left, gp_end.bottom, gp_end.right, gp_end.top)
+via_at(1, 2, vg_p.center().x, vg_p.center().y)
+vwire("M2", vg_p.center().x, vg_p.center().y, VG_Y + 0.15, 0.3)
+hwire("M2", vg_p.center().x - 0.15, pad.left + 0.3, VG_Y, 0.3)
+
+# xrgn up to the gn track
+gate_n = place("rppd", {"w": "1u", "l": "7.5u"}, 32.25, -48.5)
+vg_n, gn_end = sorted(gate_n.boxes("M1"), key=lambda box: box.bottom)
+via_at(1, 2, vg_n.center().x, vg_n.center().y)
+vwire("M2", vg_n.center().x, VG_Y, vg_n.center().y, 0.3)
+via_at(1, 4, gn_end.center().x, gn_end.center().y)
+vwire("M4", gn_end.center().x, gn_end.center().y, GN_Y, 0.3)
+via_at(3, 4, gn_end.center().x, GN_Y)
+
+# dummy load resistor under the dummy cap's outer corner, to ground on the trunk
+dummy = place("rppd", {"w": "3.5u", "l": "1.65u"}, 20.5, -42.3)
+dum_end, ground_end = sorted(dummy.boxes("M1"), key=lambda box: box.bottom)
+vias(1, 5, dum_end.left, dum_end.bottom, dum_end.right, dum_end.top)
+rect("M1", 21.95, ground_end.bottom, 22.55, TRUNK_Y1 + 0.545)
+via_at(1, 3, 22.25, (TRUNK_Y1 + TRUNK_Y2) / 2)
+
+# hold cap bottom plates onto the ground line of their trickle field
+for x in (left_ground_x, right_ground_x):
+    vias(2, 5, x - 0.15, -26.0, x + 0.15, -8.0)
 
 # series runs of the base feeds and the output line, for the resistance of the extracted netlist;
 # a run is a list of [layer, length, width] strips in the direction of the current, with its cuts
