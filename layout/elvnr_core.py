@@ -8,8 +8,11 @@ base = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python
 sys.path[:0] = [base, os.path.join(base, "pycell4klayout-api", "source", "python")]
 import sg13g2_pycell_lib  # noqa: E402,F401
 
+from lef import write_lef  # noqa: E402
+
 OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "layout", "elvnr_core.gds")
 WIRING = OUTPUT.replace(".gds", ".wiring.json")
+ABSTRACT = OUTPUT.replace(".gds", ".lef")
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -1042,3 +1045,11 @@ os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
 with open(WIRING, "w") as handle:
     json.dump(wiring, handle, indent=1)
+
+# abstract for the integrator
+ports = {"vcc": "inout power", "vdig": "inout power", "gnd": "inout ground"}
+ports.update({name: "inout analog" for name in ("bp", "bn", "ct")})
+ports["vtune"] = "input analog"
+ports.update({name: "input signal" for name in ("band0", "band1", "band2", "band3", "tail0", "tail1", "tail2", "en")})
+ports["vbias"] = "output analog"
+write_lef(layout, top, ABSTRACT, ports)
