@@ -1,6 +1,6 @@
 # Core layout
 
-elvnr_core (stage, bank and tail) is drawn as one cell by layout/elvnr_core.py, a klayout.db script that places the kit's PCells one at a time at fixed coordinates and draws every wire as a rectangle. `make layout` writes build/layout/elvnr_core.gds. The cell is 159.4 um wide and 262.5 um tall (41,843 um2) and holds 271 PCell instances. The coil, buffer, detector and supply decoupling stay schematic.
+elvnr_core (stage, bank and tail) is drawn as one cell by layout/elvnr_core.py, a klayout.db script that places the kit's PCells one at a time at fixed coordinates and draws every wire as a rectangle. `make layout` writes build/layout/elvnr_core.gds and its LEF abstract, build/layout/elvnr_core.lef. The cell is 159.4 um wide and 262.5 um tall (41,843 um2) and holds 271 PCell instances. The coil, buffer, detector and supply decoupling stay schematic.
 
 ![Drawn core](layout.png)
 
@@ -65,6 +65,8 @@ The layout is checked with signoff/elvnr_core.toml (kind analog). DRC runs the k
 | pex | the project's own extracted netlist matches the schematics and holds 1,723 fF of wiring capacitance |
 | core_tail_match | at most 0.001% at every corner |
 | layout_leg_via_open | caught, `make extract` refuses the layout |
+
+The lef check holds the abstract to the GDS: its size, the 16 ports each on its own net's metal, and no metal outside a PIN or an OBS (`signoff run signoff/elvnr_core.toml --only lef`).
 
 The configuration passes every check (`signoff run signoff/elvnr_core.toml`, 2026-12-26). The macro configuration, signoff/elvnr.toml, lists elvnr_core as a leaf with this layout and simulates the same extracted netlist.
 
