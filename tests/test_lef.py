@@ -3,7 +3,6 @@ from pathlib import Path
 
 import pytest
 
-# build/venv has no klayout (requirements.txt), so there these tests are skipped
 import klayout.db as db  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
