@@ -36,7 +36,7 @@ def read_sweep(path, corner):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--sweep", default="doc/results/sweep.txt")
-    parser.add_argument("--corners", nargs="+", default=["typical", "slow_cold", "slow_hot", "fast_cold"])
+    parser.add_argument("--corners", nargs="+", default=["typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot"])
     parser.add_argument("--output", default="doc/tuning.png")
     arguments = parser.parse_args()
 

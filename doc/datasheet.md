@@ -108,7 +108,7 @@ The phase noise is a Leeson estimate from the .noise density of the loaded core 
 
 ![Tuning of every band](tuning.png)
 
-The tuning curves of every band at every corner at tail code 4 come from the transistors with the extracted core (`make sweep`, doc/results/sweep.txt, 2026-12-25, 12 vtune points a band, no failed run). Adjacent bands overlap by at least 482% of a band step (slow_hot, bands 3 and 4). They were made on an earlier tank and have not been made again on the tank of this revision, whose tuning rows are in the table above.
+The tuning curves of every band at every corner at tail code 4 come from the transistors with the extracted core (`make sweep`, doc/results/sweep.txt, revision bc07048, 2026-12-26, 12 vtune points a band, no failed run). Adjacent bands overlap by at least 736% of a band step (slow_hot, bands 1 and 2). At fast_hot, band 14, which the ff part trims to, spans 23.788 to 24.868 GHz, and band 15 starts at 23.723 GHz.
 
 ![Model tuning and KVCO](model_kvco.png)
 
