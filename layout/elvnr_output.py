@@ -8,8 +8,11 @@ base = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python
 sys.path[:0] = [base, os.path.join(base, "pycell4klayout-api", "source", "python")]
 import sg13g2_pycell_lib  # noqa: E402,F401
 
+from lef import write_lef  # noqa: E402
+
 OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "layout", "elvnr_output.gds")
 WIRING = OUTPUT.replace(".gds", ".wiring.json")
+ABSTRACT = OUTPUT.replace(".gds", ".lef")
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -798,3 +801,10 @@ os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
 with open(WIRING, "w") as handle:
     json.dump(wiring, handle, indent=1)
+
+# abstract for the integrator
+ports = {"vcc": "inout power", "gnd": "inout ground", "bp": "inout analog", "bn": "inout analog"}
+ports.update({name: "output analog" for name in ("out", "outi", "det", "det_ref")})
+ports["vbias"] = "input analog"
+ports["en"] = "input signal"
+write_lef(layout, top, ABSTRACT, ports)
