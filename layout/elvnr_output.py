@@ -399,10 +399,15 @@ FIELD_X = -32.01
 FIELD_TOP = -1.3
 FIELD_PITCH = 1.32
 SIGNAL_STEP = 0.7
+PLATE_STACK_X = -56.3
 
 
-def field(half, resistors):
-    """Rows of segments from the top; returns the signal end of each resistor on metal4."""
+def field(half, resistors, inward=()):
+    """Rows of segments from the top; returns the signal end of each resistor on metal4.
+
+    A one-segment resistor named in inward is turned round: its inner end, returned as a box,
+    carries the signal and its outer end goes up into the bottom plate.
+    """
     row = 0
     ends = {}
     ground = []
@@ -418,6 +423,11 @@ def field(half, resistors):
             first, second = terminals[segment][end], terminals[segment + 1][end]
             rect("M1", first.left, second.bottom, first.right, first.top)
         outer = terminals[0][0]
+        if net in inward:
+            half.rect("M1", PLATE_STACK_X - 0.3, outer.bottom, half.x(outer.center().x), outer.top)
+            half.vias(1, 5, PLATE_STACK_X - 0.3, outer.bottom, PLATE_STACK_X + 0.3, outer.top)
+            ends[net] = half.local(terminals[0][1])
+            continue
         x = -52.9 - SIGNAL_STEP * index
         y = outer.center().y
         half.rect("M1", x - 0.2, outer.bottom, half.x(outer.center().x), outer.top)
@@ -435,7 +445,7 @@ def field(half, resistors):
 
 left_ends, left_ground_x = field(LEFT, [("sd", 5, SEGMENT), ("outi", 5, SEGMENT), ("bb", 5, SEGMENT)])
 right_ends, right_ground_x = field(RIGHT, [("sr", 5, SEGMENT), ("outn", 5, SEGMENT), ("qc", 5, SEGMENT),
-                                            ("sg", 5, SEGMENT), ("bqn", 1, 20.7)])
+                                            ("sg", 5, SEGMENT), ("bqn", 1, 20.7)], inward=("bqn",))
 
 # detector and replica followers beside the hold caps, each with its bleed sink and enable switch
 DETECTOR_Y = -32.6
@@ -503,13 +513,14 @@ for half, net, end in ((LEFT, "p", left_ends["outi"]), (RIGHT, "n", right_ends["
     half.via_at(3, 4, x, -34.3)
     half.hwire("M3", x, half.local(feed[net]["emitter"]).left + 0.5, -34.3, 0.3)
 
-# bqn trickle over the replica detector and down onto the base band of the dummy follower
+# bqn trickle from its inner end onto the base band of the dummy follower
 BQN_Y = -29.6
-x, y = right_ends["bqn"]
+inner = right_ends["bqn"]
 base = RIGHT.local(feed["n"]["base"])
-RIGHT.vwire("M4", x, BQN_Y, y, 0.3)
-RIGHT.via_at(3, 4, x, BQN_Y)
-RIGHT.hwire("M3", x, base.left - 0.55, BQN_Y, 0.3)
+RIGHT.rect("M1", inner.left, inner.bottom, -30.8, inner.top)
+RIGHT.rect("M1", -31.2, BQN_Y - 0.2, -30.8, inner.top)
+RIGHT.via_at(1, 3, -31.0, BQN_Y)
+RIGHT.hwire("M3", -31.0, base.left - 0.55, BQN_Y, 0.3)
 RIGHT.via_at(1, 3, base.left - 0.55, BQN_Y)
 RIGHT.rect("M1", base.left - 0.75, base.bottom, base.left - 0.35, BQN_Y + 0.2)
 RIGHT.rect("M1", base.left - 0.75, base.bottom, base.left + 0.1, base.top)
