@@ -476,9 +476,9 @@ def detector(half, net, sink_end):
 
     # bleed emitter to the enable switch and up to its trickle
     switch = half.mos("nmos", 2.0, 0.13, 1, -39.6, DETECTOR_Y - 1.0)
-    drain, source = sorted((half.local(box) for box in sd_strips(switch)), key=lambda box: box.left)
-    half.rect("M1", drain.center().x - 0.145, DETECTOR_Y - 0.145, drain.center().x + 0.145, DETECTOR_Y + 0.145)
-    half.via_at(1, 2, drain.center().x, DETECTOR_Y)
+    drain, source = sorted(sd_strips(switch), key=lambda box: half.x(box.center().x))
+    strip_via(drain, DETECTOR_Y)
+    drain, source = half.local(drain), half.local(source)
     half.rect("M2", bleed_emitter.left, DETECTOR_Y - 0.35, drain.center().x, DETECTOR_Y + 0.35)
     half.vwire("M2", bleed_emitter.center().x, bleed_emitter.top, -30.3, 0.3)
     half.via_at(2, 4, bleed_emitter.center().x, -30.5)
@@ -531,7 +531,7 @@ rect("TM1", -47.6, OUT_TOP - 7.8, -44.0, OUT_TOP - 0.4)
 rect("M1", -51.4, OUT_TOP - 1.2, -50.8, detector_base.top)
 vias(1, 5, -51.4, OUT_TOP - 1.2, -50.8, OUT_TOP - 0.2)
 
-# br: replica cap in the same place, top plate over the trunk and down to the follower base, bottom plate to ground
+# br: replica cap in the same place, top plate down to the follower base, bottom plate on the trunk
 RIGHT.place("cmim", {"w": "8.2u", "l": "8.2u"}, -55.2, OUT_TOP - 8.2)
 RIGHT.rect("TM1", -51.92, OUT_TOP - 0.5, -50.28, -37.04)
 RIGHT.vias(5, 6, -51.73, -38.3, -50.47, -37.04)
@@ -650,11 +650,11 @@ rect("M1", TC_X - 0.15, qs_collector.bottom, qs_collector.left + 0.1, qs_collect
 divider = place("rhigh", {"w": "0.5u", "l": "6u"}, 39.9, -70.7)
 divider_tc, divider_vrep = sorted(divider.boxes("M1"), key=lambda box: box.bottom)
 segments = [place("rhigh", {"w": "0.5u", "l": "9u"}, x, -70.7) for x in (41.22, 42.54)]
-(lower_tc, lower_join), (lower_ground, lower_join_right) = (
+(first_tc, first_join), (second_ground, second_join) = (
     sorted(segment.boxes("M1"), key=lambda box: box.bottom) for segment in segments)
-rect("M1", divider_tc.left, divider_tc.bottom, lower_tc.right, divider_tc.top)
-rect("M1", lower_join.left, lower_join.bottom, lower_join_right.right, lower_join.top)
-via_at(1, 3, lower_ground.center().x, GROUND_BAR_Y)
+rect("M1", divider_tc.left, divider_tc.bottom, first_tc.right, divider_tc.top)
+rect("M1", first_join.left, first_join.bottom, second_join.right, first_join.top)
+via_at(1, 3, second_ground.center().x, GROUND_BAR_Y)
 
 # es: xqs emitter up to xres, whose other end is on the ground bar
 emitter = row["qs"][2]
@@ -745,18 +745,18 @@ rect("M1", source.left, tie_metal.bottom, EDGE_X - 0.3, tie_metal.top)
 via_at(1, 4, RIGHT_GROUND_X, tie_metal.center().y)
 
 # xrgp under the corner of the gp cap, its bottom end up into the plate
-gate_p = place("rppd", {"w": "1u", "l": "7.5u"}, 24.0, -70.5)
-gp_end, vg_p = sorted(gate_p.boxes("M1"), key=lambda box: box.bottom)
+gp_resistor = place("rppd", {"w": "1u", "l": "7.5u"}, 24.0, -70.5)
+gp_end, gp_vg_end = sorted(gp_resistor.boxes("M1"), key=lambda box: box.bottom)
 vias(1, 5, gp_end.left, gp_end.bottom, gp_end.right, gp_end.top)
-via_at(1, 2, vg_p.center().x, vg_p.center().y)
-vwire("M2", vg_p.center().x, vg_p.center().y, VG_Y + 0.15, 0.3)
-hwire("M2", vg_p.center().x - 0.15, pad.left + 0.3, VG_Y, 0.3)
+via_at(1, 2, gp_vg_end.center().x, gp_vg_end.center().y)
+vwire("M2", gp_vg_end.center().x, gp_vg_end.center().y, VG_Y + 0.15, 0.3)
+hwire("M2", gp_vg_end.center().x - 0.15, pad.left + 0.3, VG_Y, 0.3)
 
 # xrgn up to the gn track
-gate_n = place("rppd", {"w": "1u", "l": "7.5u"}, 32.25, -48.5)
-vg_n, gn_end = sorted(gate_n.boxes("M1"), key=lambda box: box.bottom)
-via_at(1, 2, vg_n.center().x, vg_n.center().y)
-vwire("M2", vg_n.center().x, VG_Y, vg_n.center().y, 0.3)
+gn_resistor = place("rppd", {"w": "1u", "l": "7.5u"}, 32.25, -48.5)
+gn_vg_end, gn_end = sorted(gn_resistor.boxes("M1"), key=lambda box: box.bottom)
+via_at(1, 2, gn_vg_end.center().x, gn_vg_end.center().y)
+vwire("M2", gn_vg_end.center().x, VG_Y, gn_vg_end.center().y, 0.3)
 via_at(1, 4, gn_end.center().x, gn_end.center().y)
 vwire("M4", gn_end.center().x, gn_end.center().y, GN_Y, 0.3)
 via_at(3, 4, gn_end.center().x, GN_Y)
