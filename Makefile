@@ -50,11 +50,12 @@ study: $(READY) extract
 crossings: $(READY) extract
 	$(PYTHON) tools/crossings.py
 
-# drawn core, from the kit's PCells; PYTHON_EXE is the python that has the klayout module
+# drawn core and output cell, from the kit's PCells; PYTHON_EXE is the python that has the klayout module
 PYTHON_EXE ?= python3
 
 layout:
 	$(PYTHON_EXE) layout/elvnr_core.py
+	$(PYTHON_EXE) layout/elvnr_output.py
 
 # extracted core, which both configurations simulate: Magic's netlist with the varactor and the tank wiring resistance
 extract: layout

@@ -1,6 +1,6 @@
 # elvnr
 
-elvnr is a trimmed voltage-controlled oscillator for the 24 GHz industrial radar band (23.8 to 24.5 GHz), a hard macro on IHP SG13G2. Its negative resistance comes from a pair of npn13G2 transistors whose bases sit on the resonant node and whose emitters see a capacitance to ground, so that the base terminal shows -gm/(w^2 C1 Ce). A centre-tapped coil closes the loop, a 4-bit binary bank of MIM capacitors and a pair of accumulation varactors tune it, and a 3-bit tail DAC biased from a PTAT reference sets the current. One base drives an ac-coupled emitter follower, biased from a clamped level and with a class-AB sink, into 50 ohm, a matching follower loads the other base, and a peak detector reads the buffer output for the production trim. The core (stage, bank and tail) is drawn as one cell of 159.4 by 262.5 um (doc/layout.md, doc/layout.png).
+elvnr is a trimmed voltage-controlled oscillator for the 24 GHz industrial radar band (23.8 to 24.5 GHz), a hard macro on IHP SG13G2. Its negative resistance comes from a pair of npn13G2 transistors whose bases sit on the resonant node and whose emitters see a capacitance to ground, so that the base terminal shows -gm/(w^2 C1 Ce). A centre-tapped coil closes the loop, a 4-bit binary bank of MIM capacitors and a pair of accumulation varactors tune it, and a 3-bit tail DAC biased from a PTAT reference sets the current. One base drives an ac-coupled emitter follower, biased from a clamped level and with a class-AB sink, into 50 ohm, a matching follower loads the other base, and a peak detector reads the buffer output for the production trim. The core (stage, bank and tail) is drawn as one cell of 159.4 by 262.5 um (doc/layout.md, doc/layout.png), and the buffer and detector as a second cell, elvnr_output, of 117.0 by 84.8 um (doc/layout_output.png).
 
 ```
             vcc ── rct (rppd, no decoupling) ── coil centre tap
@@ -77,7 +77,7 @@ While en is low the PTAT reference keeps running from vcc, so the bias line neve
 
 ## Placing the cells
 
-The level above places each drawn cell from its LEF 5.8 abstract, which the cell's script writes beside its GDS through layout/lef.py; for the core, `make layout` writes build/layout/elvnr_core.lef. The abstract is a CLASS BLOCK macro of the cell's bounding box, 159.4 by 262.5 um for the core. Its geometry is in the cell's own coordinates, as in the GDS (FOREIGN at 0 0), and ORIGIN 74 106 puts the lower-left corner at 0,0, so the core's GDS origin lies on its centre line, 74 um from the left edge and 106 um from the bottom edge. Each port is a PIN on the metal of its label: vcc, vdig (USE POWER) and gnd (USE GROUND) on Metal2 at the bottom edge, band0 to band3, tail0 to tail2 and en on Metal3 at the left edge, bp, bn and ct on TopMetal2 and vtune on Metal1 at the top edge, and vbias on Metal4 inside the cell with no metal above it. All other metal, Metal1 to TopMetal2, is an obstruction of its own shape, so the tracks between the shapes stay open to a router, and the level above keeps its routes off the tank with blockages of its own. The coil belongs to neither cell: it joins bp, bn and ct at the core's top edge, and the sign-off simulates it as the lumped model circuits/elvnr_coil.sp (inductance, series resistance with its temperature coefficient, winding and substrate capacitance). The buffer and the detector take bp, bn and vbias from the core. The lef check of signoff/elvnr_core.toml holds the abstract to the GDS: its size, each pin on its own net's metal, and no metal outside a PIN or an OBS.
+The level above places each drawn cell from its LEF 5.8 abstract, which the cell's script writes beside its GDS through layout/lef.py; for the core, `make layout` writes build/layout/elvnr_core.lef. The abstract is a CLASS BLOCK macro of the cell's bounding box, 159.4 by 262.5 um for the core. Its geometry is in the cell's own coordinates, as in the GDS (FOREIGN at 0 0), and ORIGIN 74 106 puts the lower-left corner at 0,0, so the core's GDS origin lies on its centre line, 74 um from the left edge and 106 um from the bottom edge. Each port is a PIN on the metal of its label: vcc, vdig (USE POWER) and gnd (USE GROUND) on Metal2 at the bottom edge, band0 to band3, tail0 to tail2 and en on Metal3 at the left edge, bp, bn and ct on TopMetal2 and vtune on Metal1 at the top edge, and vbias on Metal4 inside the cell with no metal above it. All other metal, Metal1 to TopMetal2, is an obstruction of its own shape, so the tracks between the shapes stay open to a router, and the level above keeps its routes off the tank with blockages of its own. The coil belongs to neither cell: it joins bp, bn and ct at the core's top edge, and the sign-off simulates it as the lumped model circuits/elvnr_coil.sp (inductance, series resistance with its temperature coefficient, winding and substrate capacitance). The buffer and the detector take bp, bn and vbias from the core. The lef check of signoff/elvnr_core.toml holds the abstract to the GDS: its size, each pin on its own net's metal, and no metal outside a PIN or an OBS. The output cell's script writes build/layout/elvnr_output.lef in the same way, 117.0 by 84.8 um with ORIGIN 58.5 84.8, and signoff/elvnr_output.toml checks it.
 
 ## Files
 
@@ -86,10 +86,10 @@ The level above places each drawn cell from its LEF 5.8 abstract, which the cell
 | circuits/ | one block a file: elvnr_stage, elvnr_bank, elvnr_tail, elvnr_core, elvnr_coil, elvnr_buffer, elvnr_detector and the macro elvnr |
 | benches/ | ngspice decks (function, supply, block benches) and the command benches of the sign-off |
 | elvnr/ | measurements, the production trim, the detector table and the core model |
-| layout/ | the klayout.db script that draws elvnr_core, and lef.py, which writes the LEF abstract of a drawn cell |
+| layout/ | the klayout.db scripts that draw elvnr_core and elvnr_output, and lef.py, which writes the LEF abstract of a drawn cell |
 | rtl/ | the band-search logic that drives band[3:0] from outside the macro (doc/logic.md) |
 | flow/ | the settings and constraints of the stock OpenROAD flow for the band-search logic (doc/flow.md) |
-| signoff/ | the sign-off configurations of the macro and of the drawn core, the locked limits and the list of open items |
+| signoff/ | the sign-off configurations of the macro, of the drawn core and of the output cell, the locked limits and the list of open items |
 | tools/ | corner files for hand runs, the generators of the detector and output tables, the extraction of the drawn core, the band sweep, the model records and band table, the step-halving run and the plots |
 | doc/ | the datasheet (doc/datasheet.md), block notes, the design review and one note for each design failure |
 
@@ -103,7 +103,7 @@ simulates the whole macro at typical (band 8, tail 4, vtune 0.75 V, from the en 
 
     make test
 
-runs the unit tests and the same macro run. The macro is simulated with the drawn core, so both first run `make extract`, which draws the core into build/layout/elvnr_core.gds with its LEF abstract (`make layout`) and builds its extracted netlist in build/extracted_own/. These steps need PYTHON_EXE to name a Python that has the klayout module. CI (.ci/run) sets up the environment, runs `make extract` and `make test`, then `signoff run signoff/elvnr_core.toml` for the drawn core and `signoff run signoff/elvnr.toml` at every corner, and prints signoff/pending.
+runs the unit tests and the same macro run. The macro is simulated with the drawn core, so both first run `make extract`, which draws the core and the output cell into build/layout/ with their LEF abstracts (`make layout`) and builds its extracted netlist in build/extracted_own/. These steps need PYTHON_EXE to name a Python that has the klayout module. CI (.ci/run) sets up the environment, runs `make extract` and `make test`, then `signoff run signoff/elvnr_core.toml` for the drawn core and `signoff run signoff/elvnr.toml` at every corner, and prints signoff/pending.
 
 The frequency and settled runs are kept in build/runs under the digest of their whole input (deck, included cells and header, .spiceinit and the ngspice binary), so a run that several benches make alike, such as the trim of a corner, is simulated once and copied into each bench's folder (doc/run-time.md). `make clean` empties it with the rest of build/.
 

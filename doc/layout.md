@@ -1,4 +1,4 @@
-# Core layout
+# Layout
 
 elvnr_core (stage, bank and tail) is drawn as one cell by layout/elvnr_core.py, a klayout.db script that places the kit's PCells one at a time at fixed coordinates and draws every wire as a rectangle. `make layout` writes build/layout/elvnr_core.gds and its LEF abstract, build/layout/elvnr_core.lef. The cell is 159.4 um wide and 262.5 um tall (41,843 um2) and holds 271 PCell instances. The coil, buffer, detector and supply decoupling stay schematic.
 
@@ -177,3 +177,56 @@ The units count most with the bank switched in. The idle core at fast_hot, tail 
 | extracted, unit paths at 1 mohm | 1.475 | 495.9 | 3.343 | 572.9 | 3.605 | 584.3 |
 
 At band 13 the extracted core loses 0.94 mS less than before, and the unit paths take 0.09 mS of its loss against 0.42 mS. The wiring adds 0.70 mS to the schematic's loss at band 13 against 1.10 mS before. The step of a unit between band 0 and band 13 is 5.91 fF in the extracted core against 7.48 fF in the schematic, where the earlier drawing gave 6.42 and 7.46 fF. The larger off capacitance of the drawn unit nodes takes 8% off the extracted step, and the band plan has to allow for it.
+
+## Output cell
+
+elvnr_output (buffer and detector) is drawn as a second cell by layout/elvnr_output.py in the same way. `make layout` writes build/layout/elvnr_output.gds, its LEF abstract and build/layout/elvnr_output.wiring.json. The cell is 117.0 um wide and 84.8 um tall (9,922 um2) and holds 89 PCell instances. Its origin lies on the centre line at the top edge.
+
+![Drawn output cell](layout_output.png)
+
+The plot is made by `tools/plot_layout.py elvnr_output` from the layout of 2026-12-26.
+
+The output follower (bp) is on the left and the dummy follower (bn) on the right. The coupling caps, stoppers, followers, sinks, hold caps with their trickle fields and the two detector followers with their bleed sinks mirror about the centre line. The generators sit on the right only, the detector bias chain on the left only.
+
+| Region | Contents |
+|---|---|
+| Top edge | coupling caps (26 um) with the bp and bn pins on their top plates; hold caps (26 um) at the outer ends, their bottom plates on ground, with the trickle rhigh fields under them |
+| Follower row | stoppers under the coupling caps, the output and dummy followers with their class-AB sinks outside them, the base bias resistors and the vrep feed on the centre line; the detector and replica followers with their bleed sinks and en switches beside the hold caps, det and det_ref out to the side edges |
+| Left, lower part | output cap (32 um) with the out line down to its pin, the gate cap of the dummy sink (8.2 um), the detector coupling cap (8.2 um) and below it xrd and the detector bias chain (xrbt, the xqb diode, xrbb and xmb) |
+| Right, lower part | dummy load cap (18.7 um) with xrdum under its outer corner, the gate cap of the output sink (20 um) with xrgp under its corner, the replica cap with xrr, the pmos pair of the sink gate generator in one well with xmd beside it, xrgn up to the gn track, xcrep, and the row of xqd, xqc, xqs and xsg over the rails with xrs, xrg, xres and xrtop above it |
+| Bottom edge | vcc, gnd, vbias and en rails on Metal3, and vdb on Metal3 from the bias chain across to xrr |
+
+Ground runs on a Metal3 trunk between the followers and the output caps, on the bottom rail and on Metal4 lines at both edges, with a Metal3 bar over the npn row of the generators. vcc reaches the detector collectors, xrtop and the pmos pair on Metal4 lines at x = -57.09 and +57.09 um, and en and vbias reach the detector switches and bleed sinks on Metal4 lines at +-45.4 and +-46.05 um. Every nmos has a ptap1 beside it and every npn13G2 its own substrate ring (LU.b).
+
+Every resistor is drawn straight. xrg (18 um) is two straight 9 um halves in series, so that both its ends come out at the npn row. The bqn trickle is a single segment turned round, with its inner end on the dummy base and its outer end up into the bottom plate of the hold cap; fed from its outer end, its run across the replica detector gave bqn 11.3 fF against 7.4 fF on bqp. The replica cap has its top plate on br, as in the schematic, so br leaves it through a TopMetal1 strip and a TopVia1 island above the ground trunk, and its bottom plate joins the trunk beside them.
+
+| Port | Layer | Place |
+|---|---|---|
+| bp, bn | TopMetal2 | top edge, x = -25 to -5 um and 5 to 25 um |
+| out | TopMetal2 | 2.8 um above the bottom edge, x = -33.5 to -2.3 um |
+| outi | TopMetal1 | over the emitter strip of the output follower |
+| det, det_ref | Metal3 | left and right edges, y = -31.55 um |
+| vcc, gnd, vbias, en | Metal3 | left end of their rails at the bottom edge |
+
+The layout is checked with signoff/elvnr_output.toml (kind analog). `signoff run signoff/elvnr_output.toml --only drc,lvs,lef` on the layout and schematics of 2026-12-26 gives the following.
+
+| Check | Result |
+|---|---|
+| DRC | 0 errors, LU.b included |
+| LVS | 54 devices and 10 ports match, in the port order of the configuration |
+| lef | 117 by 84.8 um, 10 pins, no metal outside a PIN or an OBS |
+
+The configuration has no [[spec]] row yet, so a whole `signoff run` fails on spec; its pex check passes with 499.3 fF of wiring capacitance.
+
+Magic's capacitance of the base nets, from `signoff extract signoff/elvnr_output.toml` (2026-12-26), is balanced between the two sides.
+
+| Net | Total (fF) | To ground (fF) |
+|---|---|---|
+| bp | 7.04 | 2.77 |
+| bn | 7.04 | 2.84 |
+| ap | 16.63 | 11.63 |
+| an | 16.73 | 11.69 |
+| bqp | 7.36 | 2.86 |
+| bqn | 8.52 | 4.09 |
+
+bqn keeps 1.2 fF more than bqp, most of it the trickle to ground that bqp does not have. build/layout/elvnr_output.wiring.json gives the series runs of bp and bn to the coupling caps, of ap and an to the follower bases, of outi and outn from the follower emitters to their caps and of out from the output cap to its pin, each as strips of metal and counts of cuts.
