@@ -50,16 +50,17 @@ study: $(READY) extract
 crossings: $(READY) extract
 	$(PYTHON) tools/crossings.py
 
-# drawn core and output cell, from the kit's PCells; PYTHON_EXE is the python that has the klayout module
+# drawn cells, from the kit's PCells; PYTHON_EXE is the python that has the klayout module
 PYTHON_EXE ?= python3
 
 layout:
 	$(PYTHON_EXE) layout/elvnr_core.py
 	$(PYTHON_EXE) layout/elvnr_output.py
 
-# extracted core, which both configurations simulate: Magic's netlist with the varactor and the tank wiring resistance
+# extracted cells, which every configuration simulates: Magic's netlists with the varactor and the wiring resistance
 extract: layout
 	$(PYTHON_EXE) tools/extract_core.py
+	$(PYTHON_EXE) tools/extract_output.py
 
 clean:
 	rm -rf build

@@ -25,11 +25,17 @@ xrtop vcc vrep gnd rppd w=2u l=2u
 * diode in the collector, so xqc sees about 0.7 v where vrep alone gave 1.49 v at fast_cold
 xqd vrep vrep qc gnd npn13G2 Nx=1
 xqc qc tc gnd gnd npn13G2 Nx=1
-xtqc qc gnd gnd rhigh w=0.5u l=100u
+* the 100 um trickles are drawn as five 20 um segments, whose contact ends add about 2% to each
+xtqc0 qc tqc1 gnd rhigh w=0.5u l=20u
+xtqc1 tqc1 tqc2 gnd rhigh w=0.5u l=20u
+xtqc2 tqc2 tqc3 gnd rhigh w=0.5u l=20u
+xtqc3 tqc3 tqc4 gnd rhigh w=0.5u l=20u
+xtqc4 tqc4 gnd gnd rhigh w=0.5u l=20u
 * divider 6u over 18u, was 11u over 88u: less ptat and more vbe keep the clamp flat with temperature
 * so outi sits about 65 mV lower at ff, 105 c and 1.57 v, where the sink drain reached 1.33 v
 xrs vrep tc gnd rhigh w=0.5u l=6u
-xrg tc gnd gnd rhigh w=0.5u l=18u
+xrg0 tc rg1 gnd rhigh w=0.5u l=9u
+xrg1 rg1 gnd gnd rhigh w=0.5u l=9u
 * about 17 uA at typical
 xqs tc vbias es gnd npn13G2 Nx=1
 xres es gnd gnd rhigh w=0.5u l=2u
@@ -62,8 +68,16 @@ xrgp vg gp gnd rppd w=1u l=7.5u
 xrgn vg gn gnd rppd w=1u l=7.5u
 
 * trickle of a few uA
-xtp outi gnd gnd rhigh w=0.5u l=100u
-xtn outn gnd gnd rhigh w=0.5u l=100u
+xtp0 outi tp1 gnd rhigh w=0.5u l=20u
+xtp1 tp1 tp2 gnd rhigh w=0.5u l=20u
+xtp2 tp2 tp3 gnd rhigh w=0.5u l=20u
+xtp3 tp3 tp4 gnd rhigh w=0.5u l=20u
+xtp4 tp4 gnd gnd rhigh w=0.5u l=20u
+xtn0 outn tn1 gnd rhigh w=0.5u l=20u
+xtn1 tn1 tn2 gnd rhigh w=0.5u l=20u
+xtn2 tn2 tn3 gnd rhigh w=0.5u l=20u
+xtn3 tn3 tn4 gnd rhigh w=0.5u l=20u
+xtn4 tn4 gnd gnd rhigh w=0.5u l=20u
 
 * output coupling, 1.5 pF against 50 ohm
 xcout outi out cap_cmim w=32u l=32u
@@ -76,13 +90,18 @@ xrdum dum gnd gnd rppd w=3.5u l=1.65u
 * sink gate: en-gated npn source, pmos mirror, diode nmos
 xsg pd vbias sg gnd npn13G2 Nx=1
 xmsg sg en gnd gnd sg13_lv_nmos w=2u l=0.13u
-xtsg sg gnd gnd rhigh w=0.5u l=100u
+xtsg0 sg tsg1 gnd rhigh w=0.5u l=20u
+xtsg1 tsg1 tsg2 gnd rhigh w=0.5u l=20u
+xtsg2 tsg2 tsg3 gnd rhigh w=0.5u l=20u
+xtsg3 tsg3 tsg4 gnd rhigh w=0.5u l=20u
+xtsg4 tsg4 gnd gnd rhigh w=0.5u l=20u
 xmpd pd pd vcc vcc sg13_lv_pmos w=4u l=0.13u
 * mirror 1:2, was 1:3.5, since the gate networks now hold about 60% of the charge they held
 * the 0.36 mA still brings vg within 2% of its level about 1.1 ns after the en edge
 * with 155 uA the supply current was still rising 10 ns after en
 xmpm vg pd vcc vcc sg13_lv_pmos w=8u l=0.13u ng=4
-* diode w=2.55u, was 4u, for a sink to diode width ratio of 15.7
-xmd vg vg gnd gnd sg13_lv_nmos w=2.55u l=0.13u
+* diode w=2.2u, was 2.55u, for a sink to diode width ratio of 18.2
+* the drawn cell's wiring took 7 to 15% of the out peak with the sinks at their old current
+xmd vg vg gnd gnd sg13_lv_nmos w=2.2u l=0.13u
 
 .ends elvnr_buffer

@@ -178,8 +178,7 @@ lchoken bn ct 1"""
 
 # everything on the tank nodes but the coil: core, buffer and detector with their loads
 LOADED_CORE = """xcore vcc vdig 0 bp bn ct vtune band0 band1 band2 band3 tail0 tail1 tail2 en vbias elvnr_core
-xbuffer bp bn out outi vbias en vcc 0 elvnr_buffer
-xdetector outi det det_ref vbias en vcc 0 elvnr_detector
+xoutput bp bn out outi det det_ref vbias en vcc 0 elvnr_output
 rload out 0 50
 rdet det 0 1meg
 cdet det 0 10p

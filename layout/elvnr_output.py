@@ -732,7 +732,7 @@ via_at(1, 4, RIGHT_VCC_X, VCC_BAR_Y)
 for strip in strips[1::2]:
     strip_via(strip, -56.0)
     vwire("M2", strip.center().x, VG_Y, -56.0, 0.3)
-sink_diode = mos("nmos", 2.55, 0.13, 1, 54.2, -57.0)
+sink_diode = mos("nmos", 2.2, 0.13, 1, 54.2, -57.0)
 drain, source = sd_strips(sink_diode)
 pad = gate_strap(sink_diode, above=False)
 rect("M1", drain.left, pad.bottom, pad.right, pad.top)

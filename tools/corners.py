@@ -7,8 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 CORE_CELLS = ("elvnr_core", "elvnr_stage", "elvnr_bank", "elvnr_tail")
-OTHER_CELLS = ("elvnr_coil", "elvnr_buffer", "elvnr_detector")
-EXTRACTED_CORE = ROOT / "build" / "extracted_own" / "elvnr_core.spice"
+OUTPUT_CELLS = ("elvnr_output", "elvnr_buffer", "elvnr_detector")
+EXTRACTED = [ROOT / "build" / "extracted_own" / f"{cell}.spice" for cell in ("elvnr_core", "elvnr_output")]
 CORNER_LIBRARIES = {"typ": "typ", "wcs": "wcs", "bcs": "bcs"}
 
 
@@ -20,7 +20,7 @@ def corners():
 def prepare(name, folder, extracted=False, corner=None):
     """Write header, cells and .spiceinit for a corner and set the variables a bench reads.
 
-    extracted=True takes the core from make extract in place of its schematics. corner, when
+    extracted=True takes the core and the output cell from make extract in place of their schematics. corner, when
     given, is a corner of the limits file's form that the file does not hold, such as a crossing.
     """
     corner = corners()[name] if corner is None else corner
@@ -44,8 +44,8 @@ def prepare(name, folder, extracted=False, corner=None):
         f".param vdd={corner['vdd']}",
     ] + [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
     (folder / "header.spice").write_text("\n".join(header) + "\n")
-    core = [EXTRACTED_CORE] if extracted else [ROOT / "circuits" / f"{cell}.sp" for cell in CORE_CELLS]
-    sources = core + [ROOT / "circuits" / f"{cell}.sp" for cell in OTHER_CELLS]
+    drawn = EXTRACTED if extracted else [ROOT / "circuits" / f"{cell}.sp" for cell in CORE_CELLS + OUTPUT_CELLS]
+    sources = drawn + [ROOT / "circuits" / "elvnr_coil.sp"]
     (folder / "cells.spice").write_text("\n".join(source.read_text() for source in sources))
     osdi = MODELS / "osdi"
     init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]

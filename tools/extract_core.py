@@ -519,9 +519,9 @@ def rf_nets(lines, tank=TANK_NETS):
         found |= grown
 
 
-def merge_small_couplings(lines, limit=SMALL_COUPLING):
+def merge_small_couplings(lines, limit=SMALL_COUPLING, tank=TANK_NETS):
     """Couplings under limit between nets off the rf path moved to ground, one capacitor a net."""
-    keep = rf_nets(lines)
+    keep = rf_nets(lines, tank)
     moved = {}
     out = []
     for line in lines:
