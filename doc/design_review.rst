@@ -170,6 +170,40 @@ The macro with its drawn core was reviewed from its netlists, its extraction and
      - The larger varactor range covers it: with vdig at 1.26 V at slow_hot the trimmed band covers 23.531 to 24.567 GHz, and with vdig at 1.14 V at fast_cold 23.489 to 24.749 GHz. The varactor's gate bias and the tail switches still take their level from vdig, so the band moves about 40 MHz and the output peak about 35 mV over vdig's range (doc/crossings.md).
      - tuning and conductance with vdig at the other end, once outside CI; the function bench at every crossing (make crossings)
 
+Faults found with the drawn output cell
+---------------------------------------
+
+The buffer and the detector were drawn as a second cell, elvnr_output, and every row of the macro was run with both cells extracted. Of the review of the drawn core, this work covers the part of finding 15 that concerns the coupling caps' plates; the others were found on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The buffer's coupling caps had their bottom plates on bp and bn, so the plates' substrate capacitance would join the tank once drawn.
+     - tank capacitance and loss on the base (finding 15)
+     - The coupling caps have their top plates on bp and bn and their bottom plates on the follower side (circuits/elvnr_buffer.sp). Magic finds 7.0 fF on bp in the drawn cell, 2.8 fF of it to ground, and 16.6 fF on ap behind the cap (tools/extract_output.py, 2026-12-26).
+     - `make extract`; every row of the macro on both extracted cells (sign-off run of the working tree, 2026-12-26)
+   * - The drawn output path loads each base with about 31 fF where the schematic estimated 8 fF, and the trim's bands fell about two codes, which brought the ff part near the top of the bank.
+     - moves every trimmed band
+     - The coil was re-centred to 64.3 pH a side, and the tables were made again from the macro with both cells extracted (doc/failures/output-cell-band-shift.md). The trim picks band 0 for the ss part, 6 for tt and 14 for ff; the trimmed band covers 23.423 to 24.805 GHz over the five corners, with 31 MHz of room to 23.8 GHz at fast_hot.
+     - tuning bench at every corner, output table and band table generators
+   * - The drawn cell's wiring capacitance took 5.5 to 15.3% of the out peak, most of it on the sink gate lines gp and gn, so the sinks pulled less on the down swing.
+     - output_corners at slow_cold
+     - The sink gate generator's diode went from 2.55 to 2.2 um, a sink to diode width ratio of 18.2 in place of 15.7 (doc/failures/output-cell-wiring-loss.md). The macro reads 286.0 to 314.7 mV of trimmed output over the five corners.
+     - output_cell rows of signoff/elvnr_output.toml, output bench at every corner
+   * - The trickle resistors are drawn as five 20 um rhigh segments, whose contact ends made them about 2% larger than the single 100 um devices of the schematic.
+     - the drawn cell against its schematic
+     - The schematics write the segments as drawn (doc/failures/output-trickle-segments.md). The drawn devices read within 0.92% of the schematic on the reading and 0.53% on the out peak.
+     - output_cell rows of signoff/elvnr_output.toml at every corner
+   * - A layout slip that leaves the dummy's 143 ohm load unstrapped from ground would unbalance the bases.
+     - a layout fault of the new cell
+     - Planted as output_dummy_load_open; the sign-off's extraction in `make extract`, the first step of the cell's bench, refuses the patched layout.
+     - faults check of signoff/elvnr_output.toml
+
 Sleep mode, not built yet
 -------------------------
 

@@ -48,7 +48,7 @@ def main():
             table[(name, band)] = row
 
     lines = [
-        "# Every band at 12 vtune points, tail code 4, extracted core, from tools/sweep.py (make sweep).",
+        "# Every band at 12 vtune points, tail code 4, extracted core and output cell, from tools/sweep.py (make sweep).",
         "# Frequencies in GHz; nan marks a run that failed, with its reason printed by the tool.",
         "corner band " + " ".join(f"{vtune:.2f}" for vtune in VTUNE),
     ]

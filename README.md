@@ -21,7 +21,7 @@ elvnr is a trimmed voltage-controlled oscillator for the 24 GHz industrial radar
 
 ## Results
 
-The rows of signoff/elvnr.toml are simulated with the drawn core: elvnr_core is a leaf cell with its layout, and the macro runs on its extracted netlist (Magic's wiring capacitance, the varactor and the series resistance of the tank wiring, with parallel fingers merged and couplings under 0.3 fF off the rf path moved to ground, `make extract`, doc/run-time.md). The coil, buffer and detector are schematics. The corners are typical (tt, 1.5 V, 27 C, vdig 1.2 V), slow_cold (ss, 1.43 V, -40 C, vdig 1.14 V), slow_hot (ss, 1.43 V, 105 C, vdig 1.14 V), fast_cold (ff, 1.57 V, -40 C, vdig 1.26 V) and fast_hot (ff, 1.43 V, 105 C, vdig 1.14 V), with resistors, capacitors and HBTs at their matching corners. The stress rows run every corner at vcc 1.57 V and vdig 1.26 V. Rows that need codes run the production trim at 27 C, 1.5 V and vdig 1.2 V with the corner's process and hold those codes; it picked band 6 and tail code 5 at typical, band 1 and tail code 6 at both slow corners, and band 14 and tail code 4 at both fast corners.
+The rows of signoff/elvnr.toml are simulated with both drawn cells: elvnr_core and elvnr_output are leaf cells with their layouts, and the macro runs on their extracted netlists (Magic's wiring capacitance, the varactor, the series resistance of the tank wiring, of the buffer's base feeds and of its output line, with parallel fingers merged and couplings under 0.3 fF off the rf path moved to ground, `make extract`, doc/run-time.md, doc/layout.md). The coil is a lumped model (circuits/elvnr_coil.sp). The corners are typical (tt, 1.5 V, 27 C, vdig 1.2 V), slow_cold (ss, 1.43 V, -40 C, vdig 1.14 V), slow_hot (ss, 1.43 V, 105 C, vdig 1.14 V), fast_cold (ff, 1.57 V, -40 C, vdig 1.26 V) and fast_hot (ff, 1.43 V, 105 C, vdig 1.14 V), with resistors, capacitors and HBTs at their matching corners. The stress rows run every corner at vcc 1.57 V and vdig 1.26 V. Rows that need codes run the production trim at 27 C, 1.5 V and vdig 1.2 V with the corner's process and hold those codes; it picked band 6 and tail code 5 at typical, band 0 and tail code 7 at both slow corners, and band 14 and tail code 5 at both fast corners.
 
 Every figure below comes from one run of `.ci/run` on a clean clone of revision 93c82f2 (2026-12-26, empty HOME, under /usr/bin/time), which ended SIGNOFF PASS for signoff/elvnr_core.toml and SIGNOFF OPEN for signoff/elvnr.toml, every failure being on the pending list; the sign-off run of the working tree before it gave the same figures. The analog rows come from the extracted core, the logic rows from the RTL in Icarus, and the flow rows from the routed block of the band-search logic.
 
@@ -79,18 +79,20 @@ While en is low the PTAT reference keeps running from vcc, so the bias line neve
 
 The level above places each drawn cell from its LEF 5.8 abstract, which the cell's script writes beside its GDS through layout/lef.py; for the core, `make layout` writes build/layout/elvnr_core.lef. The abstract is a CLASS BLOCK macro of the cell's bounding box, 159.4 by 262.5 um for the core. Its geometry is in the cell's own coordinates, as in the GDS (FOREIGN at 0 0), and ORIGIN 74 106 puts the lower-left corner at 0,0, so the core's GDS origin lies on its centre line, 74 um from the left edge and 106 um from the bottom edge. Each port is a PIN on the metal of its label: vcc, vdig (USE POWER) and gnd (USE GROUND) on Metal2 at the bottom edge, band0 to band3, tail0 to tail2 and en on Metal3 at the left edge, bp, bn and ct on TopMetal2 and vtune on Metal1 at the top edge, and vbias on Metal4 inside the cell with no metal above it. All other metal, Metal1 to TopMetal2, is an obstruction of its own shape, so the tracks between the shapes stay open to a router, and the level above keeps its routes off the tank with blockages of its own. The coil belongs to neither cell: it joins bp, bn and ct at the core's top edge, and the sign-off simulates it as the lumped model circuits/elvnr_coil.sp (inductance, series resistance with its temperature coefficient, winding and substrate capacitance). The buffer and the detector take bp, bn and vbias from the core. The lef check of signoff/elvnr_core.toml holds the abstract to the GDS: its size, each pin on its own net's metal, and no metal outside a PIN or an OBS. The output cell's script writes build/layout/elvnr_output.lef in the same way, 117.0 by 84.8 um with ORIGIN 58.5 84.8, and signoff/elvnr_output.toml checks it.
 
+The two cells share the vertical centre line. The output cell's bp and bn pins lie on TopMetal2 along its top edge (x = -25 to -5 um and 5 to 25 um in its own coordinates, the output follower on bp), so the level above places it mirrored about its x axis (MX) above the core, with its pin edge facing the core's top edge and the coil between them: the coil's ends land on the core's bp and bn pins (x = -10.6 to -6.6 um and 6.6 to 10.6 um), its centre tap on ct, and two short TopMetal2 feeds continue from the coil's ends to the output cell's pins, which lie over the same x range. vcc, gnd and en of the output cell are Metal3 pins at the left end of its bottom rails, out leaves on TopMetal2 near its bottom edge, det and det_ref on Metal3 at its side edges, and vbias, a dc line from the core's reference, is routed from the core's Metal4 pin to the output cell's Metal3 pin. The feeds between the cells and the coil's own layout are not drawn here and are not in the simulation, which joins the cells' pins directly through the lumped coil; their capacitance adds to the tank's and must be kept to a few fF a side.
+
 ## Files
 
 | Path | Contents |
 |---|---|
-| circuits/ | one block a file: elvnr_stage, elvnr_bank, elvnr_tail, elvnr_core, elvnr_coil, elvnr_buffer, elvnr_detector and the macro elvnr |
+| circuits/ | one block a file: elvnr_stage, elvnr_bank, elvnr_tail, elvnr_core, elvnr_coil, elvnr_buffer, elvnr_detector, the output cell elvnr_output and the macro elvnr |
 | benches/ | ngspice decks (function, supply, block benches) and the command benches of the sign-off |
 | elvnr/ | measurements, the production trim, the detector table and the core model |
 | layout/ | the klayout.db scripts that draw elvnr_core and elvnr_output, and lef.py, which writes the LEF abstract of a drawn cell |
 | rtl/ | the band-search logic that drives band[3:0] from outside the macro (doc/logic.md) |
 | flow/ | the settings and constraints of the stock OpenROAD flow for the band-search logic (doc/flow.md) |
 | signoff/ | the sign-off configurations of the macro, of the drawn core and of the output cell, the locked limits and the list of open items |
-| tools/ | corner files for hand runs, the generators of the detector and output tables, the extraction of the drawn core, the band sweep, the model records and band table, the step-halving run and the plots |
+| tools/ | corner files for hand runs, the generators of the detector and output tables, the extraction of the drawn core and of the output cell, the band sweep, the model records and band table, the step-halving run and the plots |
 | doc/ | the datasheet (doc/datasheet.md), block notes, the design review and one note for each design failure |
 
 ## Running
@@ -103,12 +105,12 @@ simulates the whole macro at typical (band 8, tail 4, vtune 0.75 V, from the en 
 
     make test
 
-runs the unit tests and the same macro run. The macro is simulated with the drawn core, so both first run `make extract`, which draws the core and the output cell into build/layout/ with their LEF abstracts (`make layout`) and builds its extracted netlist in build/extracted_own/. These steps need PYTHON_EXE to name a Python that has the klayout module. CI (.ci/run) sets up the environment, runs `make extract` and `make test`, then `signoff run signoff/elvnr_core.toml` for the drawn core and `signoff run signoff/elvnr.toml` at every corner, and prints signoff/pending.
+runs the unit tests and the same macro run. The macro is simulated with the drawn core, so both first run `make extract`, which draws the core and the output cell into build/layout/ with their LEF abstracts (`make layout`) and builds their extracted netlists in build/extracted_own/. These steps need PYTHON_EXE to name a Python that has the klayout module. CI (.ci/run) sets up the environment, runs `make extract` and `make test`, then `signoff run signoff/elvnr_core.toml` for the drawn core, `signoff run signoff/elvnr_output.toml` for the drawn output cell and `signoff run signoff/elvnr.toml` at every corner, and prints signoff/pending.
 
 The frequency and settled runs are kept in build/runs under the digest of their whole input (deck, included cells and header, .spiceinit and the ngspice binary), so a run that several benches make alike, such as the trim of a corner, is simulated once and copied into each bench's folder (doc/run-time.md). `make clean` empties it with the rest of build/.
 
-`make records` runs the core model at every corner from block simulations of the extracted core, its frequency and KVCO over vtune and its negative conductance over the tail code, into doc/results/model_kvco.txt and model_conductance.txt with their plots, and `make bands` writes the band table of the band-search logic, benches/logic_bands.txt (doc/model.md). The run of 2026-12-25 took 4.8 minutes.
+`make records` runs the core model at every corner from block simulations of the extracted core, its frequency and KVCO over vtune and its negative conductance over the tail code, into doc/results/model_kvco.txt and model_conductance.txt with their plots, and `make bands` writes the band table of the band-search logic, benches/logic_bands.txt (doc/model.md). The records run of 2026-12-26 with both cells extracted took 4 minutes 55 s with two ngspice runs at once (491 s user and 17 s sys).
 
 `make study` runs the model's design study of the tank at every corner into doc/results/design_study.txt (doc/model.md, design study of the tank), and `make crossings` runs the function bench at the crossings of process, passives and supplies that the corners leave out into doc/results/crossings.txt (doc/crossings.md).
 
-`make sweep` runs every band at 12 vtune points at every corner, tail code 4, on the extracted core, into doc/results/sweep.txt, and `make plots` draws the curves of every corner from that file into doc/tuning.png and the datasheet curves from the output table and the recorded noise runs. Its frequency runs use the trapezoidal rule at 0.5 ps like the benches (doc/frequency-step.md). The run of 2026-12-25 (revision 261abee, three workers, no failed run), made with the start that held the bases apart and not yet with the charge kick, took 66 minutes, and its least overlap of adjacent bands is 482% of a band step (slow_hot, bands 3 and 4). It was made on an earlier tank and has not been run again on the tank of this revision, nor have the plots drawn from it, so doc/results/sweep.txt and doc/tuning.png show that earlier tank.
+`make sweep` runs every band at 12 vtune points at every corner, tail code 4, with both cells extracted, into doc/results/sweep.txt, and `make plots` draws the curves of every corner from that file into doc/tuning.png and the datasheet curves from the output table and the recorded noise runs. Its frequency runs use the trapezoidal rule at 0.5 ps like the benches (doc/frequency-step.md). The run of 2026-12-26 (revision 0346be4, five workers, no failed run) took 18 minutes 11 s of wall time and 4,971 s of CPU time, and its least overlap of adjacent bands is 738% of a band step (slow_hot, bands 1 and 2).

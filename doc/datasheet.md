@@ -26,26 +26,26 @@ elvnr is a trimmed voltage-controlled oscillator hard macro for the 24 GHz indus
 | Core stage | elvnr_stage | two npn13G2 (Nx=10), with C1 of 14.3 by 14.3 um and Ce of 15.2 by 15.2 um cap_cmim a side |
 | Bank | elvnr_bank | 15 binary-weighted units of two 3 by 3 um cap_cmim and an sg13_lv_nmos switch (w=10u, ng=4), and one sg13_hv_svaricap (Nx=10) ac-coupled across the bases |
 | Tail | elvnr_tail | PTAT reference (65.6 uA a branch at typical) and 3-bit DAC, 1.95 to 4.57 mA a side from code 0 to 7 at typical |
-| Coil | elvnr_coil | lumped model, 72.9 pH a side differential, Q 15 at 24 GHz (outside the drawn core) |
+| Coil | elvnr_coil | lumped model, 64.3 pH a side differential, Q 15 at 24 GHz (outside both drawn cells) |
 | Buffer | elvnr_buffer | ac-coupled emitter followers with cross-coupled nmos sinks, output and dummy |
 | Detector | elvnr_detector | emitter-follower peak detector with hold capacitor, and its replica |
 
-The stage, bank and tail are drawn as one cell, elvnr_core. The coil, buffer and detector are schematic blocks. The reference current comes from the reference bench and the tail currents from the model's block runs (`make records`), both on the extracted core on 2026-12-25, and the other sizes are those of the netlists.
+The stage, bank and tail are drawn as one cell, elvnr_core, and the buffer and detector as a second cell, elvnr_output. The coil is a lumped model. The reference current comes from the reference bench and the tail currents from the model's block runs (`make records`), both on the extracted core on 2026-12-25, and the other sizes are those of the netlists.
 
 ## Pins
 
-| Pin | Direction | Level | Function | Place on elvnr_core |
+| Pin | Direction | Level | Function | Place |
 |---|---|---|---|---|
-| vcc | supply | 1.43 to 1.57 V | core, buffer, detector, bias | bottom end of its Metal2 line |
-| vdig | supply | 1.14 to 1.26 V | control level for en, band and tail | bottom end of its Metal2 lines |
-| gnd | ground | 0 V | one ground, tied to the substrate | bottom ends of the Metal2 lines at x = +-60 um |
-| en | input | vdig CMOS | high enables the core, the buffer and the detector | left edge, Metal3 |
-| band[3:0] | input | vdig CMOS | bank code, band[3] is the MSB; a higher code lowers the frequency | left edge, Metal3, one in each driver row |
-| tail[2:0] | input | vdig CMOS | tail current code, binary weighted | left edge, Metal3 |
-| vtune | input | 0.2 to 1.3 V | varactor control, a higher voltage raises the frequency | top edge, Metal1, x = 41.8 um |
-| bp, bn, ct | RF | | tank nodes and coil centre tap, to the coil | top edge, TopMetal2, x = -8.6, +8.6 and 0 um |
-| out | output | RF | single-ended, ac-coupled, drives 50 ohm to ground | buffer |
-| det, det_ref | output | DC | detector output and its replica; the tester reads det minus det_ref | detector |
+| vcc | supply | 1.43 to 1.57 V | core, buffer, detector, bias | elvnr_core: bottom end of its Metal2 line; elvnr_output: left end of its Metal3 rail |
+| vdig | supply | 1.14 to 1.26 V | control level for en, band and tail | elvnr_core: bottom end of its Metal2 lines |
+| gnd | ground | 0 V | one ground, tied to the substrate | elvnr_core: bottom ends of the Metal2 lines at x = +-60 um; elvnr_output: left end of its Metal3 rail |
+| en | input | vdig CMOS | high enables the core, the buffer and the detector | elvnr_core: left edge, Metal3; elvnr_output: left end of its Metal3 rail |
+| band[3:0] | input | vdig CMOS | bank code, band[3] is the MSB; a higher code lowers the frequency | elvnr_core: left edge, Metal3, one in each driver row |
+| tail[2:0] | input | vdig CMOS | tail current code, binary weighted | elvnr_core: left edge, Metal3 |
+| vtune | input | 0.2 to 1.3 V | varactor control, a higher voltage raises the frequency | elvnr_core: top edge, Metal1, x = 41.8 um |
+| bp, bn, ct | RF | | tank nodes and coil centre tap, to the coil and the output cell | elvnr_core: top edge, TopMetal2, x = -8.6, +8.6 and 0 um; elvnr_output (bp, bn): top edge, TopMetal2, x = -25 to -5 and 5 to 25 um |
+| out | output | RF | single-ended, ac-coupled, drives 50 ohm to ground | elvnr_output, TopMetal2, 2.8 um above its bottom edge |
+| det, det_ref | output | DC | detector output and its replica; the tester reads det minus det_ref | elvnr_output, Metal3, its left and right edges |
 
 While en is low the PTAT reference keeps running from vcc, so the bias line never rests at vcc. The supplies may come up in either order. A vcc-first sequence with vdig and en following is covered by the rows sequence_vce_peak, sequence_mos_peak and sequence_settled below.
 
@@ -100,7 +100,7 @@ The rows conductance_ratio and trim_landing are not met at every corner, as the 
 
 ![Output peak against tail code](output_peak.png)
 
-The output peak at each tail code for the tt, ss and ff processes at their trimmed bands, 27 C and 1.5 V, comes from the output table that the trim uses (tools/output_table.py on the extracted core, 2026-12-26). The trim picks the code nearest 315 mV on a log scale.
+The output peak at each tail code for the tt, ss and ff processes at their trimmed bands, 27 C and 1.5 V, comes from the output table that the trim uses (tools/output_table.py with both cells extracted, 2026-12-26). The trim picks the code nearest 315 mV on a log scale.
 
 ![Phase noise](phase_noise.png)
 
@@ -108,11 +108,11 @@ The phase noise is a Leeson estimate from the .noise density of the loaded core 
 
 ![Tuning of every band](tuning.png)
 
-The tuning curves of every band at every corner at tail code 4 come from the transistors with the extracted core (`make sweep`, doc/results/sweep.txt, revision bc07048, 2026-12-26, 12 vtune points a band, no failed run). Adjacent bands overlap by at least 736% of a band step (slow_hot, bands 1 and 2). At fast_hot, band 14, which the ff part trims to, spans 23.788 to 24.868 GHz, and band 15 starts at 23.723 GHz.
+The tuning curves of every band at every corner at tail code 4 come from the transistors with both cells extracted (`make sweep`, doc/results/sweep.txt, revision 0346be4, 2026-12-26, 12 vtune points a band, no failed run). Adjacent bands overlap by at least 738% of a band step (slow_hot, bands 1 and 2). At fast_hot, band 14, which the ff part trims to, spans 23.762 to 24.809 GHz at tail code 4, and band 15 starts at 23.699 GHz. At both slow corners band 0, which the ss part trims to, spans 23.610 to 24.804 GHz (slow_cold) and 23.670 to 24.719 GHz (slow_hot).
 
 ![Model tuning and KVCO](model_kvco.png)
 
-The tuning curves and the KVCO of every band at every corner, each at its trimmed tail code, come from the model (doc/results/model_kvco.txt, `make records`, 2026-12-26). Its parameters are fitted from block simulations with the extracted core at that corner, and its range reads 3 to 7% wider than the transistor transient, so the tuning rows above are the transistors' figures.
+The tuning curves and the KVCO of every band at every corner, each at its trimmed tail code, come from the model (doc/results/model_kvco.txt, `make records`, 2026-12-26). Its parameters are fitted from block simulations with both cells extracted at that corner, and its range reads 4 to 8% wider than the transistor transient, so the tuning rows above are the transistors' figures.
 
 ![Model negative conductance](model_conductance.png)
 
@@ -171,6 +171,10 @@ The logic goes through the kit's stock OpenROAD flow (doc/flow.md) with clk_ref 
 elvnr_core is 159.4 um wide and 262.5 um tall (41,843 um2), drawn by layout/elvnr_core.py from the kit's PCells and mirrored about its vertical centre line (doc/layout.md). The coil pins bp, bn and ct leave on TopMetal2 at the top edge, vtune on Metal1 at the top edge, the control inputs on Metal3 at the left edge, and the supplies at the bottom ends of their Metal2 lines. DRC in the kit's KLayout deck shows no error, and LVS matches the schematics (signoff/elvnr_core.toml).
 
 ![Drawn core](layout.png)
+
+elvnr_output, the buffer and the detector, is 117.0 um wide and 84.8 um tall (9,922 um2), drawn by layout/elvnr_output.py with the output follower and the dummy mirrored about its centre line, the coupling caps' top plates on bp and bn at its top edge, and out on a wide TopMetal2 line near its bottom edge (doc/layout.md). DRC in the kit's KLayout deck shows no error, and its 54 devices match the schematics (signoff/elvnr_output.toml). Each cell's script writes a LEF abstract beside its GDS, and the README says how the level above places the two cells and the coil between them.
+
+![Drawn output cell](layout_output.png)
 
 ## Open items
 

@@ -216,7 +216,44 @@ The layout is checked with signoff/elvnr_output.toml (kind analog). `signoff run
 | LVS | 54 devices and 10 ports match, in the port order of the configuration |
 | lef | 117 by 84.8 um, 10 pins, no metal outside a PIN or an OBS |
 
-The configuration has no [[spec]] row yet, so a whole `signoff run` fails on spec; its pex check passes with 499.3 fF of wiring capacitance.
+Its pex check passes with 499.3 fF of wiring capacitance.
+
+### Extracted netlist of the output cell
+
+tools/extract_output.py (run by `make extract` after the core's) takes Magic's extraction of the cell from `signoff extract signoff/elvnr_output.toml`, keeps every wiring capacitance, merges parallel fingers as the core's extraction does and moves couplings under 0.3 fF to ground except on the base and follower nets (bp, bn, ap, an, bqp, bqn, outi, outn, out) and the nets that reach them through MIM caps, and inserts the series resistance of the base feeds, the emitter runs and the output line, computed from the strips and cut arrays of build/layout/elvnr_output.wiring.json. It writes build/extracted_own/elvnr_output.spice, which signoff/elvnr.toml names as the cell's extracted view, so every row of the macro runs on both extracted cells. The run of 2026-12-26 printed:
+
+| Run | Resistance (ohm) |
+|---|---|
+| bp, bn to the coupling caps | 0.039 |
+| ap, an to the follower bases | 0.457 |
+| follower base stack | 0.025 |
+| outi, output emitter to its cap | 0.348 |
+| outn, dummy emitter to its cap | 0.427 |
+| out, output cap to the pin | 0.112 |
+
+| Net | Total (fF) | To ground (fF) |
+|---|---|---|
+| bp, bn | 7.0 | 2.8 |
+| outi | 38.5 | 15.7 |
+| out | 24.7 | 15.7 |
+
+With the core's 89.3 fF on bp (34.4 fF to ground, the core's extraction of the same day), the drawn cells load each base with about 89 fF in the core, 7.0 fF on bp in the output cell and a further 24 fF on ap and bqp behind the coupling cap and stopper, where the schematic buffer estimated 8 fF. The bands fell about two codes, and the coil was re-centred (doc/failures/output-cell-band-shift.md).
+
+### Own rows and fault of the output cell
+
+benches/output_cell.py drives both bases of the cell alone in antiphase with 0.34 V at 24.15 GHz, with the tail reference on vbias, out into 50 ohm and det and det_ref into 1 Mohm and 10 pF, and reads the out peak and det minus det_ref over the last 2 ns of 14 ns. It runs three netlists: the full extraction, the extracted devices and wire resistance without the wiring capacitance, and the schematic. The two rows of signoff/elvnr_output.toml hold the drawn devices to the schematic within 2%; the loss that the wiring capacitance adds is printed and judged by the macro's rows. The whole `signoff run signoff/elvnr_output.toml` of the working tree on 2026-12-26 passed (extracted layout, sink diode 2.2 um):
+
+| Corner | Reading, devices against schematic | Out peak, devices against schematic | Out peak, extracted (mV) | Out peak, devices (mV) | Reading, extracted (mV) |
+|---|---|---|---|---|---|
+| typical | 0.65% | 0.51% | 293.3 | 311.1 | 178.2 |
+| slow_cold | 0.92% | 0.28% | 258.8 | 294.9 | 159.0 |
+| slow_hot | 0.75% | 0.42% | 269.8 | 290.6 | 148.7 |
+| fast_cold | 0.66% | 0.53% | 300.2 | 316.3 | 195.9 |
+| fast_hot | 0.58% | 0.52% | 289.9 | 305.1 | 174.4 |
+
+The wiring capacitance takes 5.0 to 12.2% of the out peak and 13.0 to 20.8% of the reading (doc/failures/output-cell-wiring-loss.md). The detector table is generated from the macro with both cells extracted, so the trim converts the extracted cell's reading.
+
+The planted fault output_dummy_load_open (tests/faults/output_dummy_load_open.patch) leaves out the strap from the dummy load resistor to the ground trunk, so that the 143 ohm load of the dummy follower hangs open. It is aimed at the cell's own bench through its first step, `make extract`, and is caught there: the sign-off's extraction refuses the patched layout because the resistor's end is on a net of its own (33 nets in the layout against 32 in the schematic), so no netlist for the bench is written.
 
 Magic's capacitance of the base nets, from `signoff extract signoff/elvnr_output.toml` (2026-12-26), is balanced between the two sides.
 

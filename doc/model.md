@@ -117,17 +117,17 @@ The conductance is small-signal, with the bias-point gm of each code, at the mod
 
 The band table holds the model frequency of every band at vtune 0.75 V and tail code 4 for the processes tt, ss and ff. Each is fitted at typical, slow_cold or fast_cold taken at test conditions (27 C, vcc 1.5 V, vdig 1.2 V) with that corner's device libraries.
 
-The figures below come from `make records` of 2026-12-26 on the extracted core of revision 93c82f2, model, which took 4.9 minutes with two ngspice runs at once. The tuning and conductance columns come from the closing CI run of that revision.
+The figures below come from `make records` of 2026-12-26 with both cells extracted (revision 0346be4, model), which took 4.9 minutes with two ngspice runs at once. The tuning and conductance columns come from the sign-off run of the same tree on 2026-12-26 (transistors, both cells extracted).
 
-| Corner | Trimmed codes | Model range of the band (GHz) | Tuning bench (GHz, CI) | Model KVCO of the band (GHz/V) | Model gneg_ratio | Conductance bench gneg_ratio |
+| Corner | Trimmed codes | Model range of the band (GHz) | Tuning bench (GHz) | Model KVCO of the band (GHz/V) | Model gneg_ratio | Conductance bench gneg_ratio |
 |---|---|---|---|---|---|---|
-| typical | band 6, tail 5 | 23.470 to 24.689 | 23.578 to 24.733 | 0.633 to 1.593 | 1.979 | 1.875 |
-| slow_cold | band 1, tail 6 | 23.474 to 24.746 | 23.502 to 24.698 | 0.619 to 1.750 | 2.745 | 2.513 |
-| slow_hot | band 1, tail 6 | 23.559 to 24.673 | 23.564 to 24.611 | 0.609 to 1.362 | 1.847 | 1.799 |
-| fast_cold | band 14, tail 4 | 23.255 to 24.560 | 23.444 to 24.696 | 0.575 to 1.847 | 1.973 | 1.817 |
-| fast_hot | band 14, tail 4 | 23.616 to 24.723 | 23.788 to 24.868 | 0.592 to 1.386 | 1.379 | 1.353 |
+| typical | band 6, tail 5 | 23.458 to 24.649 | 23.557 to 24.678 | 0.620 to 1.557 | 1.990 | 1.883 |
+| slow_cold | band 0, tail 7 | 23.589 to 24.858 | 23.609 to 24.788 | 0.617 to 1.747 | 3.019 | 2.702 |
+| slow_hot | band 0, tail 7 | 23.652 to 24.763 | 23.656 to 24.685 | 0.607 to 1.360 | 1.978 | 1.905 |
+| fast_cold | band 14, tail 5 | 23.237 to 24.513 | 23.423 to 24.626 | 0.564 to 1.807 | 2.011 | 1.830 |
+| fast_hot | band 14, tail 5 | 23.581 to 24.663 | 23.769 to 24.805 | 0.578 to 1.355 | 1.394 | 1.363 |
 
-The model reads the ratio 2 to 9% above the bench at every corner, so it cannot stand in for the conductance row. Its band lies up to 190 MHz lower than the transient's at the fast corners and its range is 3 to 7% wider, because the varactor enters at its bias point, while the swing of the transient averages its C-V curve.
+The model reads the ratio 2 to 12% above the bench at every corner, so it cannot stand in for the conductance row. Its band lies up to 190 MHz lower than the transient's at the fast corners and its range is 4 to 8% wider, because the varactor enters at its bias point, while the swing of the transient averages its C-V curve.
 
 ## Design study of the tank
 
