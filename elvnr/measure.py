@@ -465,3 +465,91 @@ def farthest_from_one(ratios):
     if min(values) <= 0:
         return min(values)
     return max(values, key=lambda value: abs(np.log(value)))
+
+
+def pushing(supplies, frequencies):
+    """Frequency change over supply in Hz/V, signed, between the lowest and the highest supply."""
+    supplies = _finite_array(supplies, "supplies")
+    frequencies = _finite_array(frequencies, "frequencies")
+    if supplies.ndim != 1 or supplies.shape != frequencies.shape:
+        raise ValueError("one frequency is needed for each supply")
+    if len(supplies) < 2:
+        raise ValueError("pushing needs at least two supplies")
+    low, high = int(np.argmin(supplies)), int(np.argmax(supplies))
+    if supplies[high] == supplies[low]:
+        raise ValueError("the supplies do not differ")
+    return float((frequencies[high] - frequencies[low]) / (supplies[high] - supplies[low]))
+
+
+def spread(values):
+    """Peak-to-peak spread of several readings."""
+    values = _finite_array(values, "readings")
+    if values.ndim != 1 or len(values) < 2:
+        raise ValueError("a spread needs at least two readings")
+    return float(values.max() - values.min())
+
+
+def least(values):
+    """Smallest of several readings."""
+    values = _finite_array(values, "readings")
+    if values.ndim != 1:
+        raise ValueError("readings must form one list")
+    return float(values.min())
+
+
+def conductance_ratio(stage, loaded, coil):
+    """Negative conductance of the stage over the conductance of the tank it sits in.
+
+    Each argument is a side admittance at the oscillation frequency: the stage alone,
+    everything on the tank nodes but the coil (which holds the stage), and the coil.
+    """
+    admittances = np.array([stage, loaded, coil], dtype=complex)
+    if not np.all(np.isfinite(admittances)):
+        raise ValueError("an admittance is not finite")
+    tank = loaded - stage + coil
+    if not tank.real > 0:
+        raise ValueError(f"the tank conductance {tank.real:g} S is not positive")
+    return float(-stage.real / tank.real)
+
+
+# dc and the harmonics up to this order are fitted together, so that none leaks into another
+FITTED_HARMONICS = 6
+
+
+def harmonic_dbc(t, v, window, order=2):
+    """Level of one harmonic over the fundamental, in dB, over the whole periods of the record's last window.
+
+    The fundamental is the one the rising crossings in that window give. DC and the
+    harmonics are fitted to the samples by least squares, which an uneven time grid
+    leaves exact where a sum over the samples would not be.
+    """
+    t, v = _waveform(t, v)
+    if not 2 <= order <= FITTED_HARMONICS:
+        raise ValueError(f"harmonic {order} is outside 2 to {FITTED_HARMONICS}")
+    if not window > 0:
+        raise ValueError("window must be positive")
+    end = t[-1]
+    if end - window < t[0]:
+        raise ValueError("record shorter than the window")
+    t, v = _window(t, v, end - window, end)
+    crossings = rising_crossings(t, v - _time_mean(t, v))
+    if len(crossings) < MIN_PERIODS + 1:
+        raise ValueError(f"{len(crossings) - 1} whole periods in the window, need {MIN_PERIODS}")
+    first, last = crossings[0], crossings[-1]
+    period = (last - first) / (len(crossings) - 1)
+
+    inside = (t >= first) & (t <= last)
+    times = t[inside] - first
+    values = v[inside]
+    if np.max(np.diff(times)) > period / (2 * FITTED_HARMONICS):
+        raise ValueError("record too coarse for the fitted harmonics")
+
+    phase = 2 * np.pi * times / period
+    columns = [np.ones_like(times)]
+    for harmonic in range(1, FITTED_HARMONICS + 1):
+        columns += [np.cos(harmonic * phase), np.sin(harmonic * phase)]
+    coefficients = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)[0]
+    amplitudes = np.hypot(coefficients[1::2], coefficients[2::2])
+    if not amplitudes[0] > 0 or not amplitudes[order - 1] > 0:
+        raise ValueError("no fundamental or no harmonic in the record")
+    return float(20 * np.log10(amplitudes[order - 1] / amplitudes[0]))

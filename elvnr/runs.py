@@ -51,8 +51,8 @@ def temperature_line(run_corner):
     return f".temp {run_corner['temp']:g}"
 
 
-def frequency(run_corner, band, tail, vtune, folder, name, method=FREQUENCY_METHOD, step=FREQUENCY_STEP, settle=SETTLE, measure_time=MEASURE, start="kick"):
-    """Oscillation frequency in Hz of a run that starts from the bias point with a charge kick."""
+def frequency(run_corner, band, tail, vtune, folder, name, method=FREQUENCY_METHOD, step=FREQUENCY_STEP, settle=SETTLE, measure_time=MEASURE, start="kick", load=spice.OUTPUT_LOAD):
+    """Oscillation frequency in Hz of a run that starts from the bias point with a charge kick, load on out."""
     def build(op_guide):
         return spice.macro_deck(
             run_corner,
@@ -69,6 +69,7 @@ def frequency(run_corner, band, tail, vtune, folder, name, method=FREQUENCY_METH
             wrdata=f"{name}.txt",
             title=f"elvnr frequency at band {band}, tail {tail}, vtune {vtune}",
             op_guide=op_guide,
+            load=load,
         )
 
     spice.run_guided(build, start, folder, name)
@@ -122,9 +123,15 @@ def settled(run_corner, band, tail, vtune, folder, name, save, stop, start):
     return measure.read_wrdata(Path(folder) / f"{name}.txt")
 
 
+def output_wave(run_corner, band, tail, folder, name):
+    """Time and v(out) of the settled output run into 50 ohm."""
+    time, (out,) = settled(run_corner, band, tail, 0.75, folder, name, ("v(out)",), SETTLED_STOP, "kick")
+    return time, out
+
+
 def output_peak(run_corner, band, tail, folder, name):
     """Settled output peak into 50 ohm, in volts."""
-    time, (out,) = settled(run_corner, band, tail, 0.75, folder, name, ("v(out)",), SETTLED_STOP, "kick")
+    time, out = output_wave(run_corner, band, tail, folder, name)
     return measure.settled_amplitude(time, out, SETTLED_WINDOW)
 
 
@@ -176,10 +183,12 @@ xtail emp emn vbias en tail0 tail1 tail2 vcc vdig 0 elvnr_tail
 lchokep bp ct 1
 lchoken bn ct 1"""
 
-# everything on the tank nodes but the coil: core, buffer and detector with their loads
-LOADED_CORE = """xcore vcc vdig 0 bp bn ct vtune band0 band1 band2 band3 tail0 tail1 tail2 en vbias elvnr_core
+
+def loaded_core(load=spice.OUTPUT_LOAD):
+    """Everything on the tank nodes but the coil: core, buffer and detector, with load on out."""
+    return f"""xcore vcc vdig 0 bp bn ct vtune band0 band1 band2 band3 tail0 tail1 tail2 en vbias elvnr_core
 xoutput bp bn out outi det det_ref vbias en vcc 0 elvnr_output
-rload out 0 50
+{load}
 rdet det 0 1meg
 cdet det 0 10p
 rdetref det_ref 0 1meg
@@ -187,12 +196,15 @@ cdetref det_ref 0 10p
 lchokep bp ct 1
 lchoken bn ct 1"""
 
+
+LOADED_CORE = loaded_core()
+
 COIL = """xcoil bp bn ct 0 elvnr_coil
 rfloat ct 0 1g"""
 
 # the whole macro with the coil
-MACRO = """xdut vcc vdig 0 en band0 band1 band2 band3 tail0 tail1 tail2 vtune out det det_ref elvnr
-rload out 0 50
+MACRO = f"""{spice.MACRO_INSTANCE}
+{spice.OUTPUT_LOAD}
 rdet det 0 1meg
 cdet det 0 10p
 rdetref det_ref 0 1meg
@@ -243,3 +255,21 @@ def side_admittance(run_corner, band, tail, body, frequency, folder, name):
     _, (real_p, imag_p, real_n, imag_n) = measure.read_wrdata(Path(folder) / f"{name}.txt")
     differential = (real_p[0] - real_n[0]) + 1j * (imag_p[0] - imag_n[0])
     return 2.0 / differential
+
+
+def conductance_ratio(run_corner, band, tail, frequency, folder, name, load=spice.OUTPUT_LOAD):
+    """Stage negative conductance over tank conductance at one frequency, with load on out.
+
+    The stage is split from the tank as the conductance bench splits it: the schematic
+    stage with its tail where the cells hold it, else the core with its tail on less the
+    core with it off.
+    """
+    loaded = side_admittance(run_corner, band, tail, loaded_core(load), frequency, folder, f"{name}_loaded_core")
+    coil = side_admittance(run_corner, band, tail, COIL, frequency, folder, f"{name}_coil")
+    if spice.has_subcircuit(run_corner, "elvnr_stage"):
+        stage = side_admittance(run_corner, band, tail, STAGE, frequency, folder, f"{name}_stage")
+    else:
+        core_on = side_admittance(run_corner, band, tail, CORE_ON, frequency, folder, f"{name}_core_on")
+        core_off = side_admittance(run_corner, band, tail, CORE_OFF, frequency, folder, f"{name}_core_off")
+        stage = core_on - core_off
+    return measure.conductance_ratio(stage, loaded, coil)

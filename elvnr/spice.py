@@ -331,6 +331,11 @@ def core_include(run_corner):
     return [f".include {path}" for path in core_files(run_corner)]
 
 
+# the macro's instance in every deck that spice.py and runs.py write, and its load on out
+MACRO_INSTANCE = "xdut vcc vdig 0 en band0 band1 band2 band3 tail0 tail1 tail2 vtune out det det_ref elvnr"
+OUTPUT_LOAD = "rload out 0 50"
+
+
 def macro_deck(
     run_corner,
     band,
@@ -350,6 +355,7 @@ def macro_deck(
     method="gear",
     noise_stop=None,
     op_guide=None,
+    load=OUTPUT_LOAD,
 ):
     """Deck of the whole macro with its bench sources and loads.
 
@@ -361,6 +367,7 @@ def macro_deck(
     and a short differential charge across the tank starts it near full swing.
     op_guide ("nodeset" or "gmin") helps the kick start's operating point, which the
     plain solve misses in a few decks at slow_hot; see OP_GUIDES.
+    load is the element lines on out, 50 ohm to ground unless given.
     """
     if op_guide not in OP_GUIDES or (op_guide and start != "kick"):
         raise ValueError(f"operating point guide {op_guide!r} for start {start!r}")
@@ -400,10 +407,10 @@ def macro_deck(
         f"vtune vtsrc 0 {vtune}",
         "rtune vtsrc vtune 1k",
         "",
-        "xdut vcc vdig 0 en band0 band1 band2 band3 tail0 tail1 tail2 vtune out det det_ref elvnr",
+        MACRO_INSTANCE,
         "",
-        "* loads: 50 ohm on out, tester inputs on det and det_ref",
-        "rload out 0 50",
+        "* loads on out, tester inputs on det and det_ref",
+        load,
         "rdet det 0 1meg",
         "cdet det 0 10p",
         "rdetref det_ref 0 1meg",

@@ -566,3 +566,133 @@ def test_farthest_from_one_refuses_a_missing_or_garbled_reading():
         measure.farthest_from_one([])
     with pytest.raises(ValueError):
         measure.farthest_from_one([1.0, float("nan")])
+
+
+# pushing
+
+
+def test_pushing_of_a_falling_line_in_both_orders():
+    supplies = [1.43, 1.57]
+    frequencies = [24.1e9 - 300e6 * (vcc - 1.5) for vcc in supplies]
+    assert measure.pushing(supplies, frequencies) == pytest.approx(-300e6, rel=1e-9)
+    assert measure.pushing(supplies[::-1], frequencies[::-1]) == pytest.approx(-300e6, rel=1e-9)
+
+
+def test_pushing_keeps_a_rising_sign():
+    assert measure.pushing([1.57, 1.43], [24.114e9, 24.100e9]) == pytest.approx(100e6, rel=1e-9)
+
+
+def test_pushing_refuses_missing_or_garbled_readings():
+    with pytest.raises(ValueError):
+        measure.pushing([1.43], [24e9])
+    with pytest.raises(ValueError):
+        measure.pushing([1.43, 1.43], [24e9, 24.1e9])
+    with pytest.raises(ValueError):
+        measure.pushing([1.43, 1.57], [24e9])
+    with pytest.raises(ValueError):
+        measure.pushing([1.43, 1.57], [24e9, float("nan")])
+    with pytest.raises(ValueError):
+        measure.pushing([1.43, "vcc"], [24e9, 24.1e9])
+
+
+# spread and least
+
+
+def test_spread_in_any_order():
+    assert measure.spread([24.05e9, 24.20e9, 24.10e9]) == pytest.approx(150e6)
+    assert measure.spread([24.20e9, 24.05e9, 24.10e9]) == pytest.approx(150e6)
+    assert measure.spread([24.10e9, 24.20e9, 24.05e9]) == pytest.approx(150e6)
+
+
+def test_least_in_both_orders():
+    assert measure.least([1.9, 1.4, 2.2]) == 1.4
+    assert measure.least([2.2, 1.4, 1.9]) == 1.4
+    assert measure.least([-0.5, 1.4]) == -0.5
+
+
+def test_spread_and_least_refuse_missing_or_garbled_readings():
+    for bad in ([], [24e9, float("nan")], [24e9, None]):
+        with pytest.raises(ValueError):
+            measure.spread(bad)
+        with pytest.raises(ValueError):
+            measure.least(bad)
+    with pytest.raises(ValueError):
+        measure.spread([24e9])
+
+
+# conductance_ratio
+
+
+def test_conductance_ratio_of_known_admittances():
+    stage = -16e-3 + 2e-3j
+    loaded = -6e-3 + 40e-3j
+    coil = 2e-3 - 45e-3j
+    # tank: -6 + 16 + 2 = 12 mS
+    assert measure.conductance_ratio(stage, loaded, coil) == pytest.approx(16 / 12)
+
+
+def test_conductance_ratio_turns_negative_for_a_lossy_stage():
+    assert measure.conductance_ratio(1e-3, 9e-3, 2e-3) == pytest.approx(-0.1)
+
+
+def test_conductance_ratio_refuses_a_tank_without_loss_or_nan():
+    with pytest.raises(ValueError):
+        measure.conductance_ratio(-16e-3, -20e-3, 2e-3)
+    with pytest.raises(ValueError):
+        measure.conductance_ratio(-16e-3, complex(float("nan"), 0), 2e-3)
+
+
+# harmonic_dbc
+
+
+def tone(t, levels, phases=(0.3, 1.1, -0.7), offset=0.4):
+    return offset + sum(level * np.sin(2 * np.pi * (k + 1) * F0 * t + phase) for k, (level, phase) in enumerate(zip(levels, phases)))
+
+
+def test_second_harmonic_of_a_known_tone():
+    t = uneven_time(8e-9, 2e-12)
+    v = tone(t, (0.3, 0.03, 0.01))
+    assert measure.harmonic_dbc(t, v, 1e-9) == pytest.approx(-20.0, abs=0.02)
+    assert measure.harmonic_dbc(t, v, 1e-9, order=3) == pytest.approx(-29.54, abs=0.02)
+
+
+def test_second_harmonic_is_not_the_third():
+    t = uneven_time(8e-9, 2e-12)
+    v = tone(t, (0.3, 0.0095, 0.095))
+    assert measure.harmonic_dbc(t, v, 1e-9) == pytest.approx(-30.0, abs=0.02)
+
+
+def test_second_harmonic_of_an_inverted_tone():
+    t = uneven_time(8e-9, 2e-12)
+    v = tone(t, (0.3, 0.03, 0.01))
+    assert measure.harmonic_dbc(t, -v, 1e-9) == pytest.approx(-20.0, abs=0.02)
+
+
+def test_second_harmonic_reads_the_last_window_only():
+    t = uneven_time(8e-9, 2e-12)
+    early = tone(t, (0.3, 0.15))
+    late = tone(t, (0.3, 0.015))
+    v = np.where(t < 6.5e-9, early, late)
+    assert measure.harmonic_dbc(t, v, 1e-9) == pytest.approx(-26.02, abs=0.02)
+
+
+def test_second_harmonic_refuses_missing_coarse_or_garbled_records():
+    t = uneven_time(8e-9, 2e-12)
+    v = tone(t, (0.3, 0.03))
+    with pytest.raises(ValueError):
+        measure.harmonic_dbc(t, np.where(t > 7.5e-9, np.nan, v), 1e-9)
+    with pytest.raises(ValueError):
+        measure.harmonic_dbc(t, v[:-1], 1e-9)
+    with pytest.raises(ValueError):
+        measure.harmonic_dbc([], [], 1e-9)
+    with pytest.raises(ValueError):
+        measure.harmonic_dbc(t, v, 0.1e-9)
+    with pytest.raises(ValueError):
+        measure.harmonic_dbc(t, v, 9e-9)
+    with pytest.raises(ValueError):
+        measure.harmonic_dbc(t, v, 1e-9, order=1)
+    with pytest.raises(ValueError):
+        measure.harmonic_dbc(t, np.full_like(t, 0.4), 1e-9)
+    coarse = uneven_time(8e-9, 8e-12)
+    with pytest.raises(ValueError):
+        measure.harmonic_dbc(coarse, tone(coarse, (0.3, 0.03)), 1e-9)

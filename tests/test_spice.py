@@ -165,6 +165,16 @@ def test_operating_point_guide_needs_the_kick_start(tmp_path):
         spice.macro_deck(kick_corner(tmp_path), 6, 5, 0.75, 5e-9, start="kick", op_guide="shake")
 
 
+def test_macro_deck_takes_its_load_on_out(tmp_path):
+    matched = spice.macro_deck(kick_corner(tmp_path), 6, 5, 0.75, 5e-9, start="kick")
+    loaded = spice.macro_deck(kick_corner(tmp_path), 6, 5, 0.75, 5e-9, start="kick", load="rload out load 40\nlload load 0 197.7p")
+    assert matched.splitlines().count("rload out 0 50") == 1
+    assert "rload out 0 50" not in loaded
+    assert "rload out load 40\nlload load 0 197.7p" in loaded
+    for deck in (matched, loaded):
+        assert deck.splitlines().count(spice.MACRO_INSTANCE) == 1
+
+
 def test_unknown_start_fails(tmp_path):
     with pytest.raises(ValueError, match="unknown start"):
         spice.macro_deck(kick_corner(tmp_path), 6, 5, 0.75, 5e-9, start="shake")
