@@ -17,7 +17,7 @@ INDUCTANCE = REACTANCE / (2 * math.pi * REACTANCE_FREQUENCY)
 CAPACITANCE = 1 / (2 * math.pi * REACTANCE_FREQUENCY * REACTANCE)
 
 # out is ac-coupled on chip, so a series capacitor would leave it with no dc path; 100 kohm returns
-# it to ground and moves the 50 ohm load by 0.05%
+# it to ground and moves that load by 0.05%
 LOADS = (
     ("25 ohm", "load25", "rload out 0 25"),
     ("100 ohm", "load100", "rload out 0 100"),
@@ -36,7 +36,7 @@ def main():
     matched = runs.frequency(corner, band, tail, VTUNE, folder, "oscillation")
 
     frequencies, ratios = [], []
-    for label, name, load in LOADS:
+    for _, name, load in LOADS:
         frequency = runs.frequency(corner, band, tail, VTUNE, folder, name, load=load)
         ratio = runs.conductance_ratio(corner, band, tail, frequency, folder, name, load=load)
         frequencies.append(frequency)
