@@ -207,7 +207,22 @@ The buffer and the detector were drawn as a second cell, elvnr_output, and every
 Sleep mode, not built yet
 -------------------------
 
-The review of the drawn core also found four faults of the planned sleep mode (findings 17 to 20: lv PMOS devices of the vcc domain with nearly all of vcc across them in sleep, about twenty npn13G2 at zero current, an active-high sleep pin that reads as awake while vdig is down, and the little isolation one emitter follower gives the oscillator from its load). The macro has no sleep mode, no bias_en pin and no pushing or pulling bench yet, so none of these is repaired or covered by a run. They are not rows of the specification's lock, and they stand as work still to do.
+The review of the drawn core also found three faults of the planned sleep mode (findings 17 to 19: lv PMOS devices of the vcc domain with nearly all of vcc across them in sleep, about twenty npn13G2 at zero current, and an active-high sleep pin that reads as awake while vdig is down). The macro has no sleep mode and no bias_en pin in this revision, so none of these is repaired or covered by a run. A first cut of the core's sleep devices put vcc across the reference's nx=8 device in sleep (doc/failures/sleep-first-cut.md) and was not taken into the macro. They are not rows of the specification's lock, and signoff/pending lists the mode as not built.
+
+The fourth finding, the little isolation that one emitter follower gives the oscillator from its load, is now measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Only the output follower lies between bp and out, so a load on the 2:1 VSWR circle moves the frequency (finding 20).
+     - pulling far above a radar LO's, and a conductance ratio that moves with the load
+     - The pulling and the conductance ratio into 25, 100, 40+j30 and 40-j30 ohm are measured and published as a stretch row (doc/vco_figures.md). The bench reads 102.7 to 115.9 MHz peak to peak against the goal of 20 MHz, and a least conductance ratio 0.03 to 0.10 under the ratio into 50 ohm (`signoff sim` at every corner, both cells extracted, 2026-12-26). A stage that isolates the base remains the remedy, and the goal stays open.
+     - pulling bench at every corner
 
 Faults found with the model, the logic and the flow
 ---------------------------------------------------

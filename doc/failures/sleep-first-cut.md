@@ -1,0 +1,17 @@
+# First cut of the sleep mode overstresses the reference
+
+A sleep mode was tried with a new vdig-level pin, bias_en, that turns off the PTAT reference, the bias line driver, the replica gate divider and the bank's dividers, and keeps every npn13G2 alive on a trickle from one high-value feed into vbias. To keep the reference's pmos mirror off in sleep, hv pmos holds pulled its gate line pg and the start-up node ss to vcc. The core's schematic and drawing of that cut were clean in DRC and LVS, and hand decks of the core with the lumped coil gave 0.5 to 1.6 uA of sleep current and 16 to 38 ns from the bias_en edge to 90% of the final amplitude at the five corners.
+
+The stress bench, run on the macro with that core extracted at fast_cold, 1.57 V and vdig 1.26 V, with three new cases (sleep with en high, bias_en falling under a running oscillation, and bias_en rising from sleep with the seeded noise), read the following (`signoff sim signoff/elvnr.toml stress --corner fast_cold`, 2026-12-26, 786 s of CPU for the seven cases).
+
+| Case | Worst npn13G2 VCE (V) | Worst lv MOS pair (V) |
+|---|---|---|
+| sleep | 1.569, the reference's nx=8 device | under 1.28 |
+| bias_en falling | 1.566, the same device | 1.383, a pmos of the output cell's sink-gate mirror; 1.318 on vdig-domain devices of the core |
+| bias_en rising | 1.591, the same device, 77 ps after the edge | 1.304 on vdig-domain devices of the core |
+
+The nx=8 device has its collector on pg, so the hold puts the whole of vcc across it while its emitter rests on ground through xrr2, and the edge lifts pg 20 mV above vcc. The output cell had no sleep devices yet, so its sink-gate mirror met the state that the design review's finding on sleep describes.
+
+## What a fix needs
+
+The mirror's gate line must be held a few hundred millivolts under vcc, or the nx=8 device's emitter lifted in sleep, so that no npn13G2 sees more than 1.5 V. The bias_en edges must not lift the vdig-domain gates above 1.3 V. The output cell needs its sleep devices drawn, so that its sink-gate mirror is held. None of this cut was taken into the macro, which has no sleep mode in this revision.
