@@ -22,7 +22,7 @@ The macro's instance and its 50 ohm load are written once, as MACRO_INSTANCE and
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/elvnr.toml BENCH --corner CORNER` of the output (with `--samples 0`), pushing and pulling benches at each corner, on revision bf9ed91 on 2026-12-26. They come from the transistors with both cells extracted, the core and the output cell, and the coil as its lumped model. The whole `signoff run` was not made.
+Every figure below comes from `signoff sim signoff/elvnr.toml BENCH --corner CORNER` of the output (with `--samples 0`), pushing and pulling benches at each corner, on revision bf9ed91 on 2026-12-26. They come from the transistors with both cells extracted, the core and the output cell, and the coil as its lumped model. The whole `signoff run` was not made then; the CI run of revision 9b95b77 (`.ci/run` on a clean clone, 2026-12-26) printed the same pushing, pulling and second-harmonic figures at every corner.
 
 | Corner | Band, tail | 1.43 V (GHz) | 1.57 V (GHz) | Pushing (MHz/V) | Sign | Pulling (MHz) | Least conductance ratio | Second harmonic (dBc) |
 |---|---|---|---|---|---|---|---|---|

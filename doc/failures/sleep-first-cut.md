@@ -12,6 +12,8 @@ The stress bench, run on the macro with that core extracted at fast_cold, 1.57 V
 
 The nx=8 device has its collector on pg, so the hold puts the whole of vcc across it while its emitter rests on ground through xrr2, and the edge lifts pg 20 mV above vcc. The output cell had no sleep devices yet, so its sink-gate mirror met the state that the design review's finding on sleep describes.
 
+The same cut gave the planted start-up fault a run that sees it. With the start-up pmos's gate tied to vcc (tests/faults/tail_startup_off.patch, made again for that cut) and the macro woken from sleep by bias_en at typical, the oscillation had not started 60 ns after the edge, and in a 1.5 us run with the tank damped the bias line stayed under 90% of its standby level to the end, where the unpatched cut started in 28.3 ns (hand runs of a wake bench, 2026-12-26). Sleep is the one state from which the reference must start from zero current, so a wake row is where that fault can be caught.
+
 ## What a fix needs
 
 The mirror's gate line must be held a few hundred millivolts under vcc, or the nx=8 device's emitter lifted in sleep, so that no npn13G2 sees more than 1.5 V. The bias_en edges must not lift the vdig-domain gates above 1.3 V. The output cell needs its sleep devices drawn, so that its sink-gate mirror is held. None of this cut was taken into the macro, which has no sleep mode in this revision.
