@@ -14,6 +14,8 @@ The nx=8 device has its collector on pg, so the hold puts the whole of vcc acros
 
 The same cut gave the planted start-up fault a run that sees it. With the start-up pmos's gate tied to vcc (tests/faults/tail_startup_off.patch, made again for that cut) and the macro woken from sleep by bias_en at typical, the oscillation had not started 60 ns after the edge, and in a 1.5 us run with the tank damped the bias line stayed under 90% of its standby level to the end, where the unpatched cut started in 28.3 ns (hand runs of a wake bench, 2026-12-26). Sleep is the one state from which the reference must start from zero current, so a wake row is where that fault can be caught.
 
+The output cell's sleep devices were then drawn (117 by 133.78 um, 165 devices, DRC clean and LVS matched by `signoff run signoff/elvnr_output.toml` on 2026-12-26), and the macro with both cut cells drew 1.10 uA in sleep at slow_cold and woke in 38.0 ns (sleep bench at slow_cold, hand run of 2026-12-26). In the vcc-first sequence at fast_cold, where vdig and so bias_en stay at 0 while vcc rises, the keep-alive charged the bias line with a time constant of about 5 us, so the bias line driver xmr3, an lv pmos from vcc to vbias, saw 1.420 V from drain to source while vbias was still low, and the reference's nx=8 device again 1.570 V (reference bench at fast_cold, hand run of 2026-12-26).
+
 ## What a fix needs
 
-The mirror's gate line must be held a few hundred millivolts under vcc, or the nx=8 device's emitter lifted in sleep, so that no npn13G2 sees more than 1.5 V. The bias_en edges must not lift the vdig-domain gates above 1.3 V. The output cell needs its sleep devices drawn, so that its sink-gate mirror is held. None of this cut was taken into the macro, which has no sleep mode in this revision.
+The mirror's gate line must be held a few hundred millivolts under vcc, or the nx=8 device's emitter lifted in sleep, so that no npn13G2 sees more than 1.5 V. The bias_en edges must not lift the vdig-domain gates above 1.3 V. The keep-alive must bring the bias line up within the vcc ramp, or xmr3 must be an hv device. The sleep and wake runs add about a fifth to the CPU time of CI, which a sleep mode must fit within the 12,000 s budget. None of this cut was taken into the macro, which has no sleep mode in this revision.
