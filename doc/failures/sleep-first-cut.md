@@ -16,6 +16,8 @@ The same cut gave the planted start-up fault a run that sees it. With the start-
 
 The output cell's sleep devices were then drawn (117 by 133.78 um, 165 devices, DRC clean and LVS matched by `signoff run signoff/elvnr_output.toml` on 2026-12-26), and the macro with both cut cells drew 1.10 uA in sleep at slow_cold and woke in 38.0 ns (sleep bench at slow_cold, hand run of 2026-12-26). In the vcc-first sequence at fast_cold, where vdig and so bias_en stay at 0 while vcc rises, the keep-alive charged the bias line with a time constant of about 5 us, so the bias line driver xmr3, an lv pmos from vcc to vbias, saw 1.420 V from drain to source while vbias was still low, and the reference's nx=8 device again 1.570 V (reference bench at fast_cold, hand run of 2026-12-26).
 
+A second step on the core put an hv nmos cascode, gate on vcc, between pg and the nx=8 device's collector, and a 120 fF cap on the tail logic's enable line. With it the core's own devices stayed within 1.243 V VCE and 1.286 V on any lv pair at fast_cold, slow_cold and fast_hot in the stress cases, and the core's sign-off passed. The macro's stress rows still failed in the output cell: its detector followers, with their collectors on vcc and det and det_ref held near ground by the tester's 1 Mohm, reached 1.525 to 1.550 V VCE in sleep and after the wake edge, and the output sink's gate pair reached 1.366 to 1.437 V (stress bench at those three corners, 2026-12-26).
+
 ## What a fix needs
 
 The mirror's gate line must be held a few hundred millivolts under vcc, or the nx=8 device's emitter lifted in sleep, so that no npn13G2 sees more than 1.5 V. The bias_en edges must not lift the vdig-domain gates above 1.3 V. The keep-alive must bring the bias line up within the vcc ramp, or xmr3 must be an hv device. The sleep and wake runs add about a fifth to the CPU time of CI, which a sleep mode must fit within the 12,000 s budget. None of this cut was taken into the macro, which has no sleep mode in this revision.
