@@ -25,7 +25,7 @@ def main():
     # the core with its tail off holds the bank, varactor, wiring and idle stage, which go to the tank
     # with the buffer and detector, and what the tail adds is the stage's own conductance
     tail_off_stage = core_on - core_off
-    tail_off_ratio = -tail_off_stage.real / (loaded - tail_off_stage + coil).real
+    tail_off_ratio = measure.conductance_ratio(tail_off_stage, loaded, coil)
 
     # a schematic core also gives the stage with its tail alone, whose own passive loss then stays with it
     if spice.has_subcircuit(corner, "elvnr_stage"):
@@ -35,7 +35,7 @@ def main():
         split = "tail off"
         stage = tail_off_stage
     tank = loaded - stage + coil
-    ratio = -stage.real / tank.real
+    ratio = measure.conductance_ratio(stage, loaded, coil)
 
     # common mode: the whole macro driven on both bases together
     control = ["ac dec 200 0.1g 200g", "wrdata common_mode.txt real(v(xdut.bp)) imag(v(xdut.bp))"]

@@ -83,26 +83,32 @@ def prepare(work):
     if removed != len(varactor):
         raise ExtractionError(f"expected {len(varactor)} SVaricap in the layout, found {removed}")
 
-    relative = work.relative_to(ROOT)
-    schematics = ", ".join(f'"{relative / (block + ".sp")}"' for block in BLOCKS)
-    (work / "core.toml").write_text(
-        'kind = "analog"\nkit = "ihp-sg13g2"\n\n[library]\ncells = ["elvnr_core"]\n\n'
-        f'[[cell]]\nname = "elvnr_core"\nlayout = "{relative / "elvnr_core.gds"}"\n'
-        f"schematic = [{schematics}]\n"
-    )
+    cell_configuration(work, "elvnr_core", BLOCKS)
     return varactor
 
 
-def magic_netlist(work):
+def cell_configuration(work, cell, blocks):
+    """Sign-off configuration of the copied cell and schematics in work, for its extraction."""
+    relative = work.relative_to(ROOT)
+    schematics = ", ".join(f'"{relative / (block + ".sp")}"' for block in blocks)
+    (work / f"{cell}.toml").write_text(
+        'kind = "analog"\nkit = "ihp-sg13g2"\n\n[library]\n'
+        f'cells = ["{cell}"]\n\n'
+        f'[[cell]]\nname = "{cell}"\nlayout = "{relative / (cell + ".gds")}"\n'
+        f"schematic = [{schematics}]\n"
+    )
+
+
+def magic_netlist(work, cell="elvnr_core", what="the core"):
     out = work / "out"
     shutil.rmtree(out, ignore_errors=True)
     done = subprocess.run(
-        ["signoff", "extract", str((work / "core.toml").relative_to(ROOT)), "elvnr_core", "--to", str(out)],
+        ["signoff", "extract", str((work / f"{cell}.toml").relative_to(ROOT)), cell, "--to", str(out)],
         cwd=ROOT, capture_output=True, text=True,
     )
-    path = out / "elvnr_core.spice"
+    path = out / f"{cell}.spice"
     if done.returncode != 0 or not path.exists():
-        raise ExtractionError(f"extraction of the core failed: {(done.stdout + done.stderr).strip()}")
+        raise ExtractionError(f"extraction of {what} failed: {(done.stdout + done.stderr).strip()}")
     return path.read_text()
 
 

@@ -2,7 +2,6 @@
 
 import json
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,14 +9,15 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 from extract_core import (  # noqa: E402
-    CUT,
     ExtractionError,
+    cell_configuration,
     device,
+    magic_netlist,
     merge_fingers,
     merge_small_couplings,
     net_capacitance,
+    path_resistance,
     split,
-    strip,
 )
 
 GDS = ROOT / "build" / "layout" / "elvnr_output.gds"
@@ -36,14 +36,9 @@ RF_NETS = ["bp", "bn", "outi", "out", "xbuffer_ap", "xbuffer_an", "xbuffer_bqp",
 REPORTED = ["bp", "bn", "outi", "out"]
 
 
-def run_resistance(run, name):
+def run_resistance(run):
     """Series resistance of one run: its metal strips and each cut level's array in series."""
-    total = sum(strip(metal, length, width) for metal, length, width in run["runs"])
-    for level, count in run.get("cuts", {}).items():
-        if count <= 0:
-            raise ExtractionError(f"no {level} cut on the run {name}")
-        total += CUT[level] / count
-    return total
+    return path_resistance(run.get("cuts", {}), run["runs"])
 
 
 def wire_resistances(wiring):
@@ -51,13 +46,13 @@ def wire_resistances(wiring):
     for net in ("bp", "bn", "outi", "outn", "out"):
         if net not in wiring:
             raise ExtractionError(f"the wiring file has no run {net}")
-        values[net] = run_resistance(wiring[net], net)
+        values[net] = run_resistance(wiring[net])
     for side in ("p", "n"):
         feed = wiring.get("a" + side)
         if feed is None or "to_base" not in feed:
             raise ExtractionError(f"the wiring file has no base feed a{side}")
-        values["a" + side] = run_resistance(feed, "a" + side)
-        values["base_" + side] = run_resistance({"runs": feed["to_base"]}, "base_" + side)
+        values["a" + side] = run_resistance(feed)
+        values["base_" + side] = run_resistance({"runs": feed["to_base"]})
     return values
 
 
@@ -66,26 +61,7 @@ def prepare(work):
     shutil.copyfile(GDS, work / "elvnr_output.gds")
     for block in BLOCKS:
         shutil.copyfile(ROOT / "circuits" / f"{block}.sp", work / f"{block}.sp")
-    relative = work.relative_to(ROOT)
-    schematics = ", ".join(f'"{relative / (block + ".sp")}"' for block in BLOCKS)
-    (work / "output.toml").write_text(
-        'kind = "analog"\nkit = "ihp-sg13g2"\n\n[library]\ncells = ["elvnr_output"]\n\n'
-        f'[[cell]]\nname = "elvnr_output"\nlayout = "{relative / "elvnr_output.gds"}"\n'
-        f"schematic = [{schematics}]\n"
-    )
-
-
-def magic_netlist(work):
-    out = work / "out"
-    shutil.rmtree(out, ignore_errors=True)
-    done = subprocess.run(
-        ["signoff", "extract", str((work / "output.toml").relative_to(ROOT)), "elvnr_output", "--to", str(out)],
-        cwd=ROOT, capture_output=True, text=True,
-    )
-    path = out / "elvnr_output.spice"
-    if done.returncode != 0 or not path.exists():
-        raise ExtractionError(f"extraction of the output cell failed: {(done.stdout + done.stderr).strip()}")
-    return path.read_text()
+    cell_configuration(work, "elvnr_output", BLOCKS)
 
 
 def move(lines, wanted, node, new_node):
@@ -131,7 +107,7 @@ def main():
     wiring = json.loads(WIRING.read_text())
     values = wire_resistances(wiring)
     prepare(WORK)
-    text = magic_netlist(WORK)
+    text = magic_netlist(WORK, "elvnr_output", "the output cell")
     lines = rewrite(text, values).splitlines()
     lines = merge_fingers(lines)
     lines, moved = merge_small_couplings(lines, tank=RF_NETS)
