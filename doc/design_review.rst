@@ -167,7 +167,7 @@ The macro with its drawn core was reviewed from its netlists, its extraction and
      - the output bench with 30 samples at fast_hot, once outside CI
    * - The tuning curve and the tail current follow vdig. A slow part at 105 C and 1.43 V with vdig at 1.26 V missed 24.5 GHz by 18 MHz.
      - misses tuning_high inside the specification's ranges
-     - The larger varactor range covers it: with vdig at 1.26 V at slow_hot the trimmed band covers 23.531 to 24.567 GHz, and with vdig at 1.14 V at fast_cold 23.489 to 24.749 GHz. The varactor's gate bias and the tail switches still take their level from vdig, so the band moves about 40 MHz and the output peak about 35 mV over vdig's range (doc/crossings.md).
+     - The larger varactor range covers it: with vdig at 1.26 V at slow_hot the trimmed band covers 23.626 to 24.642 GHz, and with vdig at 1.14 V at fast_cold 23.467 to 24.680 GHz (both cells extracted, 2026-12-26). The varactor's gate bias and the tail switches still take their level from vdig, so the band moves 30 to 54 MHz and the output peak about 33 mV over vdig's range (doc/crossings.md).
      - tuning and conductance with vdig at the other end, once outside CI; the function bench at every crossing (make crossings)
 
 Faults found with the drawn output cell
