@@ -62,7 +62,7 @@ Every row that is open stands in signoff/pending with its reason. The conductanc
 
 ### Continuous integration
 
-CI must fit 120 minutes on a 2-core machine, so its CPU time is held within 12,000 s (doc/run-time.md). The run of `.ci/run` on a clean clone of revision 9b95b77, which adds the output cell's sign-off and extraction and the pushing and pulling benches, took 28 minutes 59 s of wall time and 9,629 s of CPU time (9,489 s user and 139 s sys) on this 8-core machine, with other work running beside it (a load average near 14), which raises the CPU time that each run counts (doc/run-time.md). The run of revision 535214e, which adds only documents and the open item of the sleep mode to it, took 28 minutes 55 s and 9,170 s (9,037 s user and 133 s sys) with one helper's runs beside it, and printed the same figures. The run of revision e430a22, without the pushing and pulling benches and with the same load, took 36 minutes 39 s and 10,180 s. The run of revision bc07048, with the schematic output path and the band sweep running beside it, took 23 minutes 23 s and 6,780 s.
+CI must fit 120 minutes on a 2-core machine, so its CPU time is held within 12,000 s (doc/run-time.md). The run of `.ci/run` on a clean clone of revision 9b95b77, which adds the output cell's sign-off and extraction and the pushing and pulling benches, took 28 minutes 59 s of wall time and 9,629 s of CPU time (9,489 s user and 139 s sys) on this 8-core machine, with other work running beside it (a load average near 14), which raises the CPU time that each run counts (doc/run-time.md). The run of revision f473ea8, whose output-cell extraction takes its shared steps from the core's and writes the same netlists, took 25 minutes 19 s and 8,755 s (8,627 s user and 128 s sys) and printed the same figures. The run of revision 535214e, which adds only documents and the open item of the sleep mode to it, took 28 minutes 55 s and 9,170 s (9,037 s user and 133 s sys) with one helper's runs beside it, and printed the same figures. The run of revision e430a22, without the pushing and pulling benches and with the same load, took 36 minutes 39 s and 10,180 s. The run of revision bc07048, with the schematic output path and the band sweep running beside it, took 23 minutes 23 s and 6,780 s.
 
 ## Pins
 

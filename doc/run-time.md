@@ -133,6 +133,7 @@ Each run below is the whole of `.ci/run` on a clean clone with an empty HOME und
 | e430a22 | 5 | 36 min 39 s | 10,040 | 140 | 10,180 | exit 0: SIGNOFF PASS for the core and the output cell, SIGNOFF OPEN for the macro, both cells extracted; three helpers' runs beside it, load average near 14 |
 | 9b95b77 | 5 | 28 min 59 s | 9,489 | 139 | 9,629 | exit 0: as e430a22 with the pushing and pulling benches, the same figures; other runs beside it |
 | 535214e | 5 | 28 min 55 s | 9,037 | 133 | 9,170 | exit 0: the same figures as 9b95b77, with documents added; one helper's runs beside it |
+| f473ea8 | 5 | 25 min 19 s | 8,627 | 128 | 8,755 | exit 0: the same figures; the output cell's extraction shares the core's steps, with identical netlists; two signoff sim runs beside it for part of the time |
 
 The last three rows add the output cell: its own sign-off (about 150 s of spec and fault runs), its extraction in `make extract`, and a macro that simulates the extracted output cell in every run, whose netlist holds the cell's wiring capacitance and wire resistance. Their CPU times were taken with other simulations on the machine, which the a408a93 and 6e54c02 rows show can add a third. The a408a93 row is the closing run of this work. The 6e54c02 row is the same code with the documents added. It took a third less CPU for the same runs, on the same machine just after it had started and with nothing else running; what else ran beside the a408a93 run was not recorded. The a408a93 run: 10,389 s of CPU, 13% under the 12,000 s that a 2-core machine allows, or about 87 minutes of its 120 if it runs two jobs at once all the way. CPU time counts differently on another machine: on this one, eight runs side by side take about 28% more CPU each than one run alone (a kvco deck, 2.49 s alone and 2.9 to 3.9 s with seven others, hand runs of 2026-12-26), so a 2-core machine of the same speed should take less. The spec group took 1,250 s and the faults 399 s of wall time in that run. build/runs held 1,781 kept runs (120 MB) at its end.
 
