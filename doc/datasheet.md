@@ -60,7 +60,7 @@ While en is low the PTAT reference keeps running from vcc, so the bias line neve
 | Load on out | | 50 | | ohm to ground |
 | Load on det and det_ref | | 1 Mohm, 10 pF | | tester input |
 
-The sign-off corners are typical (tt, 1.5 V, 27 C, vdig 1.2 V), slow_cold (ss, 1.43 V, -40 C, vdig 1.14 V), slow_hot (ss, 1.43 V, 105 C, vdig 1.14 V), fast_cold (ff, 1.57 V, -40 C, vdig 1.26 V) and fast_hot (ff, 1.43 V, 105 C, vdig 1.14 V), with resistors, capacitors and HBTs at their matching corners. The stress rows run every corner at vcc 1.57 V and vdig 1.26 V.
+The sign-off corners are typical (tt, 1.5 V, 27 C, vdig 1.2 V), slow_cold (ss, 1.43 V, -40 C, vdig 1.14 V), slow_hot (ss, 1.43 V, 105 C, vdig 1.14 V), fast_cold (ff, 1.57 V, -40 C, vdig 1.26 V) and fast_hot (ff, 1.43 V, 105 C, vdig 1.14 V), with resistors, capacitors and HBTs at their matching corners. The stress rows run every corner at vcc 1.57 V and vdig 1.26 V. Every deck that holds the varactor selects the linear temperature law of the svaricap's well diode, with `altermod xdut.xcore.xbank.xvar:dsubw tlevc=1` and the same line for xdut.xcore.xbank.xvar2 placed first in the deck's control block (xdut being the bench's instance of elvnr), because under the kit's default law ngspice stops above about 50 C. The kit itself is not changed.
 
 ## Electrical characteristics
 
