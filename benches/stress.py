@@ -11,8 +11,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from elvnr import measure, netlist, runs, spice  # noqa: E402
 
+# steady oscillation and the en rising edge at the highest code, which swings widest
 TAIL = 7
 CASES = [(band, vtune) for band in (0, 15) for vtune in (0.2, 1.3)]
+
+# en cycled at the codes whose off gate lines lie beside falling ones: at code 5 the off bit-1 line
+# runs between bits 0 and 2, and at code 2 the off bit-2 line runs beside en and bit 1; the code
+# changes while en is low, so each edge of en falls on a settled oscillation at its code
+CYCLE_BAND, CYCLE_VTUNE = 0, 1.3
+CYCLE_TAIL = 5
+CYCLE_ENABLE = [(14e-9, 0), (16e-9, 1), (28e-9, 0), (30e-9, 1)]
+CYCLE_TAIL_STEPS = [(15e-9, 2), (29e-9, 5)]
+CYCLE_STOP = 34e-9
+CYCLE_STEADY = [(0.0, 14e-9), (16e-9, 28e-9)]
 
 # trapezoidal at 1 ps with the default truncation tolerance read the same peaks as gear with trtol 1
 # and a 0.5 ps step limit at fast_cold, where the core bases rise 0.65 V above the collectors,
@@ -46,13 +57,26 @@ def devices(corner):
 
 def case_peaks(corner, found, nodes, probes, case, folder):
     """Worst VCE and worst lv MOS pair of one case, each with where it occurs."""
-    band, vtune = case
     folder.mkdir(parents=True, exist_ok=True)
-    name = f"stress_band{band}_vtune{vtune:g}".replace(".", "p")
-    time, waves = runs.startup(corner, band, TAIL, vtune, folder, name, save=probes, stop=STOP, method=METHOD, step=STEP, noise_stop=NOISE_STOP)
+    if case == "cycle":
+        band, vtune = CYCLE_BAND, CYCLE_VTUNE
+        where = f"band {band} vtune {vtune} en cycled at tail 5 and 2"
+        time, waves = runs.startup(
+            corner, band, CYCLE_TAIL, vtune, folder, "stress_en_cycle", save=probes, stop=CYCLE_STOP,
+            method=METHOD, step=STEP, noise_stop=NOISE_STOP, enable_edges=CYCLE_ENABLE, tail_steps=CYCLE_TAIL_STEPS,
+        )
+        steady = CYCLE_STEADY
+    else:
+        band, vtune = case
+        where = f"band {band} vtune {vtune}"
+        name = f"stress_band{band}_vtune{vtune:g}".replace(".", "p")
+        time, waves = runs.startup(corner, band, TAIL, vtune, folder, name, save=probes, stop=STOP, method=METHOD, step=STEP, noise_stop=NOISE_STOP)
+        steady = [(0.0, time[-1])]
 
-    # every run must reach a steady oscillation, or its peaks mean nothing
-    measure.t90(time, waves[0] - waves[1], runs.ENABLE_TIME, runs.STARTUP_WINDOW)
+    # every run must reach a steady oscillation before en falls or the run ends, or its peaks mean nothing
+    for start, end in steady:
+        span = (time >= start) & (time <= end)
+        measure.t90(time[span], waves[0][span] - waves[1][span], max(start, runs.ENABLE_TIME), runs.STARTUP_WINDOW)
 
     voltage = dict(zip(nodes, waves[2:]))
     voltage["0"] = numpy.zeros_like(time)
@@ -62,12 +86,12 @@ def case_peaks(corner, found, nodes, probes, case, folder):
         if kind == "npn13g2":
             value = float(numpy.max(voltage[terminals["c"]] - voltage[terminals["e"]]))
             if value > vce_peak[0]:
-                vce_peak = (value, f"{path} band {band} vtune {vtune}")
+                vce_peak = (value, f"{path} {where}")
         else:
             for first, second in itertools.combinations("dgsb", 2):
                 value = float(numpy.max(numpy.abs(voltage[terminals[first]] - voltage[terminals[second]])))
                 if value > mos_peak[0]:
-                    mos_peak = (value, f"{path} {first}{second} band {band} vtune {vtune}")
+                    mos_peak = (value, f"{path} {first}{second} {where}")
     return vce_peak, mos_peak
 
 
@@ -78,11 +102,12 @@ def main():
     nodes = sorted({node for _, _, terminals in found for node in terminals.values()} - {"0"})
     probes = ("v(xdut.bp)", "v(xdut.bn)") + tuple(f"v({node})" for node in nodes)
 
-    # two cases at once, each in its own folder, because a 30 ns run of the extracted core takes 7 to 10 minutes
-    folders = [folder / f"case{index}" for index in range(len(CASES))]
-    count = len(CASES)
+    # two cases at once, each in its own folder, the longest first
+    cases = ["cycle", *CASES]
+    folders = [folder / f"case{index}" for index in range(len(cases))]
+    count = len(cases)
     with ProcessPoolExecutor(WORKERS) as pool:
-        peaks = list(pool.map(case_peaks, [corner] * count, [found] * count, [nodes] * count, [probes] * count, CASES, folders))
+        peaks = list(pool.map(case_peaks, [corner] * count, [found] * count, [nodes] * count, [probes] * count, cases, folders))
     vce_peak = max((vce for vce, _ in peaks), key=lambda item: item[0])
     mos_peak = max((mos for _, mos in peaks), key=lambda item: item[0])
 

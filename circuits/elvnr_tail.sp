@@ -90,6 +90,10 @@ xnb mid b gnd gnd sg13_lv_nmos w=1u l=0.13u
 * about 10 fF, so the en edge coupled through the gate-drain overlap kicks the output
 * a few mV above vdig instead of up to 63 mV
 xcy y gnd cap_cmim w=2.6u l=2.6u
+* about 30 fF on the series node, bottom plate on the node
+* a bit falling while en is low leaves the node between two off devices, and the bit's gate
+* kicked it 0.14 V below ground, 1.40 V across xna; this holds the kick near 20 mV
+xcm gnd mid cap_cmim w=4.5u l=4.5u
 .ends elvnr_tail_nand
 
 .subckt elvnr_tail_inv y a vdig gnd

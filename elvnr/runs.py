@@ -77,8 +77,11 @@ def frequency(run_corner, band, tail, vtune, folder, name, method=FREQUENCY_METH
     return measure.frequency(time, base_p - base_n, settle, settle + measure_time)
 
 
-def startup(run_corner, band, tail, vtune, folder, name, save=("v(xdut.bp)", "v(xdut.bn)", "v(out)", "v(det)", "v(det_ref)"), stop=STARTUP_STOP, options="", max_step=None, method="gear", step=1e-12, noise_stop=None):
-    """A run from the en edge with the seeded tank noise; returns its waveforms."""
+def startup(run_corner, band, tail, vtune, folder, name, save=("v(xdut.bp)", "v(xdut.bn)", "v(out)", "v(det)", "v(det_ref)"), stop=STARTUP_STOP, options="", max_step=None, method="gear", step=1e-12, noise_stop=None, enable_edges=(), tail_steps=()):
+    """A run from the en edge with the seeded tank noise; returns its waveforms.
+
+    enable_edges and tail_steps move en and the tail code later in the run (spice.macro_deck).
+    """
     deck = spice.macro_deck(
         run_corner,
         band,
@@ -95,6 +98,8 @@ def startup(run_corner, band, tail, vtune, folder, name, save=("v(xdut.bp)", "v(
         title=f"elvnr start-up at band {band}, tail {tail}, vtune {vtune}",
         max_step=max_step,
         noise_stop=noise_stop,
+        enable_edges=enable_edges,
+        tail_steps=tail_steps,
     )
     spice.run(deck, folder, name)
     return measure.read_wrdata(Path(folder) / f"{name}.txt")

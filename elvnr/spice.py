@@ -331,6 +331,30 @@ def core_include(run_corner):
     return [f".include {path}" for path in core_files(run_corner)]
 
 
+PIN_EDGE = 50e-12
+
+
+def pin_pwl(steps, levels=None, high=1.0):
+    """PWL points of a pin that holds each level from its time on, with a PIN_EDGE edge into it.
+
+    steps are (time, level) pairs, the first at 0; levels, where given, replace the second items
+    (a bit of a code). Times must rise by more than an edge.
+    """
+    if not steps or steps[0][0] != 0:
+        raise ValueError("pin steps must start at time 0")
+    values = [level for _, level in steps] if levels is None else list(levels)
+    if len(values) != len(steps) or any(value not in (0, 1) for value in values):
+        raise ValueError("pin levels must be 0 or 1, one for each step")
+    points = [(0.0, values[0])]
+    for (time, _), (next_time, _) in zip(steps, steps[1:]):
+        if not next_time > time + PIN_EDGE:
+            raise ValueError("pin steps must be more than an edge apart")
+    for (time, _), previous, value in zip(steps[1:], values, values[1:]):
+        if value != previous:
+            points += [(time, previous), (time + PIN_EDGE, value)]
+    return " ".join(f"{time:g} {value * high:g}" for time, value in points)
+
+
 # the macro's instance in every deck that spice.py and runs.py write, and its load on out
 MACRO_INSTANCE = "xdut vcc vdig 0 en band0 band1 band2 band3 tail0 tail1 tail2 vtune out det det_ref elvnr"
 OUTPUT_LOAD = "rload out 0 50"
@@ -356,6 +380,8 @@ def macro_deck(
     noise_stop=None,
     op_guide=None,
     load=OUTPUT_LOAD,
+    enable_edges=(),
+    tail_steps=(),
 ):
     """Deck of the whole macro with its bench sources and loads.
 
@@ -368,9 +394,13 @@ def macro_deck(
     op_guide ("nodeset" or "gmin") helps the kick start's operating point, which the
     plain solve misses in a few decks at slow_hot; see OP_GUIDES.
     load is the element lines on out, 50 ohm to ground unless given.
+    enable_edges (time, level) and tail_steps (time, code), with the noise start only,
+    move en and the tail pins later in the run, each by a 50 ps edge.
     """
     if op_guide not in OP_GUIDES or (op_guide and start != "kick"):
         raise ValueError(f"operating point guide {op_guide!r} for start {start!r}")
+    if (enable_edges or tail_steps) and start != "noise":
+        raise ValueError(f"pin edges need the noise start, not {start!r}")
     vdig = run_corner["vdig"]
     lines = [
         title,
@@ -387,9 +417,8 @@ def macro_deck(
         "* enable edge, 50 ps, from a 200 ohm driver",
     ]
     if start == "noise":
-        lines.append(
-            f"venable esrc 0 pwl(0 0 {enable_time:g} 0 {enable_time + 50e-12:g} {vdig})"
-        )
+        steps = [(0.0, 0), (enable_time, 1), *enable_edges]
+        lines.append(f"venable esrc 0 pwl({pin_pwl(steps, high=vdig)})")
     elif start in ("ic", "kick"):
         lines.append(f"venable esrc 0 {vdig}")
     else:
@@ -400,8 +429,13 @@ def macro_deck(
     for index, level in enumerate(bits(band, 4)):
         lines.append(f"vband{index} b{index}src 0 {level * vdig}")
         lines.append(f"rband{index} b{index}src band{index} 1k")
-    for index, level in enumerate(bits(tail, 3)):
-        lines.append(f"vtail{index} t{index}src 0 {level * vdig}")
+    tail_codes = [(0.0, tail), *tail_steps]
+    for index in range(3):
+        levels = [bits(code, 3)[index] for _, code in tail_codes]
+        if tail_steps:
+            lines.append(f"vtail{index} t{index}src 0 pwl({pin_pwl(tail_codes, levels, vdig)})")
+        else:
+            lines.append(f"vtail{index} t{index}src 0 {levels[0] * vdig}")
         lines.append(f"rtail{index} t{index}src tail{index} 1k")
     lines += [
         f"vtune vtsrc 0 {vtune}",

@@ -631,7 +631,10 @@ LEG_X = 14.0
 LEG_PITCH = 9.0
 LEG_TOP = c1_y - 0.6 - 6.0
 LEGS = [("b", 10, 20.0, 4, "en", -1), ("2", 8, 16.0, 4, "g2", 1), ("1", 4, 8.0, 2, "g1", 1), ("0", 2, 4.0, 1, "g0", -1)]
-SIGNAL_X = {"en": -30.3, "g2": -30.9, "g1": -31.5, "g0": -32.1}
+# the enable lines alternate with ground shields, because an off gate line that ran between two
+# falling ones took 46 fF from them and was pulled 0.17 V below ground when en fell
+SIGNAL_X = {"en": -30.3, "g2": -31.5, "g1": -32.7, "g0": -33.9}
+SHIELD_X = [-30.9, -32.1, -33.3]
 EMP_X, EMN_X, VBIAS_X = -1.6, 1.6, 0.0
 legs_bottom = LEG_TOP - (len(LEGS) - 1) * LEG_PITCH - 4.0
 
@@ -858,6 +861,7 @@ hwire("M3", -GROUND_X, 64.98, RAIL_Y, 0.6)
 LOGIC_X = -50.0
 ENABLE_X = -57.0
 LOGIC_ROWS = {0: -85.5, 1: -77.0, 2: -68.5}
+MID_CAP, MID_CAP_X = 4.5, -56.0
 for bit, y in LOGIC_ROWS.items():
     x0, x1 = LOGIC_X, LOGIC_X + 3.8
     signal = f"g{bit}"
@@ -898,6 +902,20 @@ for bit, y in LOGIC_ROWS.items():
     hwire("M2", output.center().x, SIGNAL_X[signal], y + 5.1, 0.3)
     via_at(2, 4, SIGNAL_X[signal], y + 5.1)
 
+    # series node cap left of the row, bottom plate on the node and top plate on ground
+    # a bit falling while en is low leaves the node between two off devices, and the bit's gate
+    # kicked it 0.14 V below ground, 1.40 V across the en device
+    mid_x = (na_right.center().x + nb_left.center().x) / 2
+    place("cmim", {"w": um(MID_CAP), "l": um(MID_CAP)}, MID_CAP_X, y + 1.6)
+    via_at(1, 2, mid_x, y + 1.7)
+    vwire("M2", mid_x, y + 1.0, y + 1.7, 0.3)
+    hwire("M2", MID_CAP_X + 1.0, mid_x, y + 1.0, 0.3)
+    via_at(2, 5, MID_CAP_X + 1.0, y + 1.0)
+    rect("TM1", MID_CAP_X - 2.6, y + 1.1, MID_CAP_X + MID_CAP - 0.065, y + 1.6 + MID_CAP - 0.065)
+    rect("M5", MID_CAP_X - 2.5, y + 0.25, MID_CAP_X - 1.3, y + 2.4)
+    vias(5, 6, MID_CAP_X - 2.2, y + 1.5, MID_CAP_X - 1.6, y + 2.1)
+    vias(3, 5, MID_CAP_X - 2.5, y + 0.25, MID_CAP_X - 1.3, y + 0.55)
+
     # nand output cap over the row, bottom plate on the ground rail
     place("cmim", {"w": "2.6u", "l": "2.6u"}, x0 + 0.5, y + 1.0)
     rect("TM1", x0 + 0.565, y + 1.065, x1 + 1.54, y + 4.92)
@@ -934,7 +952,8 @@ via_at(2, 3, ENABLE_X, LOGIC_ROWS[2] + 1.5)
 label("M3", "en", -EDGE_X, LOGIC_ROWS[2] + 1.35, -EDGE_X + 1.0, LOGIC_ROWS[2] + 1.65)
 
 # enables across to the right-hand legs
-CROSS_Y = {"en": -60.0, "g2": -60.6, "g1": -61.2, "g0": -61.8}
+CROSS_Y = {"en": -58.2, "g2": -59.4, "g1": -60.6, "g0": -61.8}
+SHIELD_Y = [-58.8, -60.0, -61.2]
 vwire("M2", ENABLE_X, LOGIC_ROWS[0] + 2.6, CROSS_Y["en"], 0.3)
 via_at(2, 3, ENABLE_X, CROSS_Y["en"])
 for signal, y in CROSS_Y.items():
@@ -946,6 +965,18 @@ for signal, y in CROSS_Y.items():
     vwire("M4", -SIGNAL_X[signal], y, legs_bottom, 0.3)
 for bit, y in LOGIC_ROWS.items():
     vwire("M4", SIGNAL_X[f"g{bit}"], y + 5.1, CROSS_Y[f"g{bit}"], 0.3)
+
+# shields across and up both sides, grounded on every leg rail; on the left each one
+# reaches down as far as the lower of its two neighbours
+leg_rails = [LEG_TOP - row * LEG_PITCH - 3.25 for row in range(len(LEGS))]
+shield_bottoms = [SHIELD_Y[0], LOGIC_ROWS[2] + 5.1, LOGIC_ROWS[1] + 5.1]
+for x, y, left_bottom in zip(SHIELD_X, SHIELD_Y, shield_bottoms):
+    hwire("M3", x, -x, y, 0.3)
+    vwire("M4", x, left_bottom, LEG_TOP + 3.5, 0.3)
+    vwire("M4", -x, y, LEG_TOP + 3.5, 0.3)
+    for side in (x, -x):
+        for rail_y in (y, *leg_rails):
+            via_at(3, 4, side, rail_y)
 
 # supply and ground lines along both edges
 for x in (-GROUND_X, GROUND_X, VDIG_X, VDIG_LEFT_X):

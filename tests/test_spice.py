@@ -216,6 +216,56 @@ def test_noise_start_with_stop_uses_a_pwl_that_ends(tmp_path):
     assert "trrandom" in spice.macro_deck(kick_corner(tmp_path), 0, 7, 1.3, 30e-9, start="noise")
 
 
+
+def test_pin_pwl_steps_each_level_in_an_edge():
+    text = spice.pin_pwl([(0.0, 0), (1e-9, 1), (3e-9, 0)], high=1.26)
+    assert text == "0 0 1e-09 0 1.05e-09 1.26 3e-09 1.26 3.05e-09 0"
+
+
+def test_pin_pwl_takes_a_bit_of_each_code():
+    steps = [(0.0, 5), (15e-9, 2), (29e-9, 5)]
+    assert spice.pin_pwl(steps, [1, 0, 1], high=1.2) == "0 1.2 1.5e-08 1.2 1.505e-08 0 2.9e-08 0 2.905e-08 1.2"
+    # bit 2 of codes 5, 2, 5 in the other order of levels
+    assert spice.pin_pwl(steps, [0, 1, 0], high=1.2) == "0 0 1.5e-08 0 1.505e-08 1.2 2.9e-08 1.2 2.905e-08 0"
+    # a level that does not change makes no edge
+    assert spice.pin_pwl(steps, [1, 1, 1], high=1.2) == "0 1.2"
+
+
+def test_pin_pwl_refuses_steps_out_of_order_or_too_close():
+    for steps in ([(0.0, 0), (2e-9, 1), (1e-9, 0)], [(0.0, 0), (1e-9, 1), (1.03e-9, 0)], [(1e-9, 0)], []):
+        with pytest.raises(ValueError):
+            spice.pin_pwl(steps)
+    with pytest.raises(ValueError):
+        spice.pin_pwl([(0.0, 0), (1e-9, 2)])
+    with pytest.raises(ValueError):
+        spice.pin_pwl([(0.0, 0), (1e-9, 1)], [1])
+
+
+def test_noise_start_cycles_en_and_steps_the_tail_code(tmp_path):
+    deck = spice.macro_deck(
+        kick_corner(tmp_path), 0, 5, 1.3, 34e-9, start="noise", noise_stop=5e-9,
+        enable_edges=[(14e-9, 0), (16e-9, 1)], tail_steps=[(15e-9, 2)],
+    )
+    lines = deck.splitlines()
+    assert "venable esrc 0 pwl(0 0 2e-10 0 2.5e-10 1.2 1.4e-08 1.2 1.405e-08 0 1.6e-08 0 1.605e-08 1.2)" in lines
+    # code 5 to code 2: bits 0 and 2 fall and bit 1 rises, while en is low
+    assert "vtail0 t0src 0 pwl(0 1.2 1.5e-08 1.2 1.505e-08 0)" in lines
+    assert "vtail1 t1src 0 pwl(0 0 1.5e-08 0 1.505e-08 1.2)" in lines
+    assert "vtail2 t2src 0 pwl(0 1.2 1.5e-08 1.2 1.505e-08 0)" in lines
+
+
+def test_plain_noise_start_keeps_its_single_en_edge_and_fixed_codes(tmp_path):
+    lines = spice.macro_deck(kick_corner(tmp_path), 0, 5, 1.3, 30e-9, start="noise").splitlines()
+    assert "venable esrc 0 pwl(0 0 2e-10 0 2.5e-10 1.2)" in lines
+    assert "vtail0 t0src 0 1.2" in lines and "vtail1 t1src 0 0.0" in lines
+
+
+def test_pin_edges_need_the_noise_start(tmp_path):
+    with pytest.raises(ValueError):
+        spice.macro_deck(kick_corner(tmp_path), 0, 5, 1.3, 5e-9, start="kick", enable_edges=[(1e-9, 0)])
+    with pytest.raises(ValueError):
+        spice.macro_deck(kick_corner(tmp_path), 0, 5, 1.3, 5e-9, start="ic", tail_steps=[(1e-9, 2)])
+
 # the run store, with a stand-in ngspice that writes its wrdata file and counts its runs
 
 
