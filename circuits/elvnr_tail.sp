@@ -15,17 +15,27 @@ xrr2 er2 gnd gnd rppd w=1u l=2.54u
 * a separate diode keeps the leg base current out of the ptat loop
 xmr3 vbias pg vcc vcc sg13_lv_pmos w=60u l=0.5u ng=12
 xqr3 vbias vbias er3 gnd npn13G2 Nx=2
-* replica of the leg switches, two units wide
-xmr3s er3 rg gnd gnd sg13_lv_nmos w=4u l=0.13u
+* replica of the leg switches, two units wide, on the legs' own gate level
+* vcc and vdig come from separate regulators, and a replica gate at 0.8 vcc lost the output 9%
+* against the legs at vdig 1.14 V and vcc 1.57 V
+xmr3s er3 en gnd gnd sg13_lv_nmos w=4u l=0.13u
+* standby replica, on while en is low, so the bias line holds its level then
+xmr3b er3 rgb gnd gnd sg13_lv_nmos w=4u l=0.13u
+* rgb is rg with en low and ground with en high; the pmos well sits on rg
+xmbp rgb en rg rg sg13_lv_pmos w=1u l=0.13u
+xmbn rgb en gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 
-* replica gate at 0.8 vcc, about 2.5 uA
+* standby gate level at 0.8 vcc, about 2.5 uA
 * this equals vdig at every corner (1.144, 1.2, 1.256 V) and never comes from vdig,
-* so the bias line holds its level while vdig is still down
+* so the bias line holds its level while en is low or vdig is still down
 xrg0 vcc rg gnd rhigh w=0.5u l=40u
 xrg1 rg rg1 gnd rhigh w=0.5u l=40u
 xrg2 rg1 rg2 gnd rhigh w=0.5u l=40u
 xrg3 rg2 rg3 gnd rhigh w=0.5u l=40u
 xrg4 rg3 gnd gnd rhigh w=0.5u l=40u
+* about 80 fF on rg, which pays the charge of the standby gate when en falls
+* without it rg dipped from 1.24 to 0.75 V and the bias line rose 0.12 V for a nanosecond
+xcrg rg gnd cap_cmim w=12u l=4.4u
 
 * start-up
 * with the core off, ss sits at ground and xmsu pulls vr up

@@ -807,12 +807,39 @@ via_at(1, 4, 19.45, NPN_Y + 1.24)
 vwire("M4", 19.45, NPN_Y, NPN_Y + 1.24, 0.3)
 hwire("M4", VBIAS_X, 27.0, NPN_Y, 0.3)
 rect("M2", 18.7, NPN_Y - 0.4, 22.65, NPN_Y + 0.4)
+# the replica on en beside the one on the standby gate, which is on while en is low
 replica = mos("nmos", 4.0, 0.13, 1, 22.5, NPN_Y - 2.0)
-left_strip, right_strip = sd_strips(replica)
-strip_via(left_strip, NPN_Y)
-rect("M1", right_strip.left, RAIL_Y, right_strip.right, right_strip.bottom + 0.01)
-via_at(1, 3, right_strip.center().x, RAIL_Y)
+standby = mos("nmos", 4.0, 0.13, 1, 24.2, NPN_Y - 2.0)
+for device in (replica, standby):
+    left_strip, right_strip = sd_strips(device)
+    strip_via(left_strip, NPN_Y)
+    rect("M1", right_strip.left, RAIL_Y, right_strip.right, right_strip.bottom + 0.01)
+    via_at(1, 3, right_strip.center().x, RAIL_Y)
+rect("M2", 22.4, NPN_Y - 0.2, left_strip.center().x, NPN_Y + 0.2)
 replica_pad = gate_strap(replica)
+standby_pad = gate_strap(standby)
+
+# standby gate inverter: rg while en is low, ground while en is high, well and source on rg
+MUX_X, MUX_Y = 26.0, -86.0
+lower, upper, finger, drain, mux_ptap, mux_ntap = inverter(MUX_X, MUX_Y, False)
+mux_pad = gate_pad(finger, MUX_Y + 2.5, -1)
+rect("M1", mux_ptap.boxes("M1")[0].left, RAIL_Y - 0.3, mux_ptap.boxes("M1")[0].right, mux_ptap.boxes("M1")[0].top)
+via_at(1, 3, mux_ptap.boxes("M1")[0].center().x, RAIL_Y)
+output = sd_strips(upper)[1]
+strip_via(output, MUX_Y + 3.9)
+vwire("M2", output.center().x, MUX_Y + 3.9, standby_pad.center().y, 0.3)
+hwire("M2", standby_pad.center().x, output.center().x, standby_pad.center().y, 0.3)
+via_at(1, 2, standby_pad.center().x, standby_pad.center().y)
+
+# en down from its crossing line to both gates
+EN_DROP_X = 28.5
+via_at(3, 4, EN_DROP_X, -58.2)
+vwire("M4", EN_DROP_X, MUX_Y + 2.5, -58.2, 0.3)
+via_at(1, 4, mux_pad.center().x, MUX_Y + 2.5)
+hwire("M4", mux_pad.center().x, EN_DROP_X, MUX_Y + 2.5, 0.3)
+via_at(1, 3, replica_pad.center().x, replica_pad.center().y)
+hwire("M3", replica_pad.center().x, EN_DROP_X, replica_pad.center().y, 0.3)
+via_at(3, 4, EN_DROP_X, replica_pad.center().y)
 
 # bias line decoupling behind xrvb
 place("rppd", {"w": "2u", "l": "1u"}, 26.0, -70.0)
@@ -835,10 +862,21 @@ vwire("M1", 24.22, contact_y[3], contact_y[4], 0.3)
 hwire("M1", 64.78, 65.6, contact_y[0] + 0.5, 0.3)
 vwire("M1", 64.78, contact_y[0], contact_y[0] + 0.5, 0.3)
 via_at(1, 2, 65.4, contact_y[0] + 0.5)
-vwire("M2", 65.4, contact_y[0] + 0.5, replica_pad.center().y, 0.3)
-via_at(2, 3, 65.4, replica_pad.center().y)
-hwire("M3", replica_pad.center().x, 65.4, replica_pad.center().y, 0.3)
-via_at(1, 3, replica_pad.center().x, replica_pad.center().y)
+# onto the left end of the tap, clear of the standby gate line
+mux_tap = mux_ntap.boxes("M1")[0]
+tap_x, tap_y = mux_tap.left + 0.2, mux_tap.center().y
+vwire("M2", 65.4, contact_y[0] + 0.5, tap_y, 0.3)
+via_at(2, 3, 65.4, tap_y)
+hwire("M3", 23.0, 65.4, tap_y, 0.3)
+via_at(1, 3, tap_x, tap_y)
+
+# rg reservoir under the reference, bottom plate on the ground rail, top plate to rg at its right end
+place("cmim", {"w": "12u", "l": "4.4u"}, 9.0, RAIL_Y + 0.6)
+vias(3, 5, 9.0, RAIL_Y - 0.3, 21.0, RAIL_Y + 0.3)
+rect("TM1", 20.0, RAIL_Y + 0.9, 24.0, tap_y + 0.6)
+rect("M5", 22.3, tap_y - 1.4, 23.7, tap_y + 0.3)
+vias(5, 6, 22.7, tap_y - 1.2, 23.3, tap_y - 0.6)
+via_at(3, 5, 23.0, tap_y)
 vwire("M1", 64.78, contact_y[4], RAIL_Y, 0.3)
 via_at(1, 3, 64.78, RAIL_Y)
 vwire("M1", 24.22, -99.5, contact_y[0], 0.3)
