@@ -95,7 +95,7 @@ The first cut was reviewed from its netlists, benches and the waveforms of its s
      - model bench; planted fault model_bias_point_frequency (frequency at the bias-point gm), which reads 4.4% high at typical
    * - The reference needs vdig for its emitter switch, so with vcc up first the bias line and its 0.9 pF rise to vcc, and an en that rises with vdig starts the core with a 1.9 times overshoot.
      - stress and start-up in an untested sequence
-     - The PTAT reference runs from vcc alone, with its replica switch gate at 0.8 vcc from a divider, so the bias line rests at 0.89 V with vdig at 0.
+     - The PTAT reference runs from vcc alone. While en is low, and so while vdig is down, a standby replica switch with its gate at 0.8 vcc from a divider holds the bias line at 0.89 V.
      - reference bench, vcc-first sequence at fast_cold (rows sequence_vce_peak, sequence_mos_peak, sequence_settled)
 
 Faults found with the drawn core
@@ -203,6 +203,14 @@ The buffer and the detector were drawn as a second cell, elvnr_output, and every
      - a layout fault of the new cell
      - Planted as output_dummy_load_open; the sign-off's extraction in `make extract`, the first step of the cell's bench, refuses the patched layout.
      - faults check of signoff/elvnr_output.toml
+   * - en falling at tail code 5 pulls the off bit-1 gate line 0.17 V below ground (1.43 V on its inverter pmos).
+     - blocks mos_peak
+     - Shielded enable lines, 30 fF on each nand series node (doc/failures/tail-gate-line-coupling.md).
+     - stress bench en cycle
+   * - A trimmed ff part with slow passives drives 236 mV at -40 C, 1.57 V, vdig 1.14 V, because the replica gate followed vcc.
+     - blocks output at a crossing
+     - Replica gate on en (doc/failures/output-vdig-replica.md).
+     - make crossings, output case
 
 Sleep mode, not built yet
 -------------------------

@@ -116,6 +116,6 @@ The frequency and settled runs are kept in build/runs under the digest of their 
 
 `make records` runs the core model at every corner from block simulations of the extracted core, its frequency and KVCO over vtune and its negative conductance over the tail code, into doc/results/model_kvco.txt and model_conductance.txt with their plots, and `make bands` writes the band table of the band-search logic, benches/logic_bands.txt (doc/model.md). The records run of 2026-12-26 with both cells extracted took 4 minutes 55 s with two ngspice runs at once (491 s user and 17 s sys).
 
-`make study` runs the model's design study of the tank at every corner into doc/results/design_study.txt (doc/model.md, design study of the tank), and `make crossings` runs the function bench at the crossings of process, passives and supplies that the corners leave out into doc/results/crossings.txt (doc/crossings.md).
+`make study` runs the model's design study of the tank at every corner into doc/results/design_study.txt (doc/model.md, design study of the tank), and `make crossings` runs the function bench at the crossings of process, passives and supplies that the corners leave out into doc/results/crossings.txt, and the output bench, trimmed at test conditions, at the crossing where the output falls furthest into doc/results/crossings_output.txt (doc/crossings.md).
 
 `make sweep` runs every band at 12 vtune points at every corner, tail code 4, with both cells extracted, into doc/results/sweep.txt, and `make plots` draws the curves of every corner from that file into doc/tuning.png and the datasheet curves from the output table and the recorded noise runs. Its frequency runs use the trapezoidal rule at 0.5 ps like the benches (doc/frequency-step.md). The run of 2026-12-26 (revision 0346be4, five workers, no failed run) took 18 minutes 11 s of wall time and 4,971 s of CPU time, and its least overlap of adjacent bands is 738% of a band step (slow_hot, bands 1 and 2).

@@ -77,8 +77,8 @@ The function rows run at fixed codes (band 8, tail 4) from the en edge. Every ot
 | Negative conductance over tank conductance, model | | | 1.979 | 2.745 | 1.847 | 1.973 | 1.379 | model |
 | Unstable common-mode resonances | common_mode_stability | 0 | 0 | 0 | 0 | 0 | 0 | extracted, .ac |
 | Start-up to 90% of final amplitude after en (ns) | startup_time | at most 10 | 2.98 | 4.46 | 3.75 | 2.22 | 2.73 | extracted |
-| Peak VCE of any npn13G2 at 1.57 V, vdig 1.26 V (V) | vce_peak | at most 1.5 | 1.3096 | 1.2884 | 1.2873 | 1.3318 | 1.2877 | extracted |
-| Peak voltage of any lv MOS terminal pair at 1.57 V, vdig 1.26 V (V) | mos_peak | at most 1.3 | 1.2889 | 1.2899 | 1.2895 | 1.2883 | 1.2876 | extracted |
+| Peak VCE of any npn13G2 at 1.57 V, vdig 1.26 V, every tail code and both en edges (V) | vce_peak | at most 1.5 | 1.3096 | 1.2884 | 1.2873 | 1.3318 | 1.2877 | extracted |
+| Peak voltage of any lv MOS terminal pair at 1.57 V, vdig 1.26 V, every tail code and both en edges (V) | mos_peak | at most 1.3 | 1.2889 | 1.2899 | 1.2895 | 1.2883 | 1.2876 | extracted |
 | Output peak into 50 ohm (mV) | output_corners | 250 to 400 | 310.6 | 286.0 | 303.1 | 314.7 | 293.3 | extracted |
 | Output peak into 50 ohm, 30 mismatch samples at typical (mV) | output_mismatch | 250 to 400 | 299.9 to 348.7 |  |  |  |  | extracted |
 | Distance of the trimmed output from 315 mV (tail steps) | trim_landing | at most 0.5 | 0.15 | 1.11 | 0.44 | 0.01 | 0.75 | extracted |

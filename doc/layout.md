@@ -1,10 +1,10 @@
 # Layout
 
-elvnr_core (stage, bank and tail) is drawn as one cell by layout/elvnr_core.py, a klayout.db script that places the kit's PCells one at a time at fixed coordinates and draws every wire as a rectangle. `make layout` writes build/layout/elvnr_core.gds and its LEF abstract, build/layout/elvnr_core.lef. The cell is 159.4 um wide and 262.5 um tall (41,843 um2) and holds 271 PCell instances. The coil, buffer, detector and supply decoupling stay schematic.
+elvnr_core (stage, bank and tail) is drawn as one cell by layout/elvnr_core.py, a klayout.db script that places the kit's PCells one at a time at fixed coordinates and draws every wire as a rectangle. `make layout` writes build/layout/elvnr_core.gds and its LEF abstract, build/layout/elvnr_core.lef. The cell is 159.4 um wide and 262.5 um tall (41,843 um2) and holds 280 PCell instances. The coil, buffer, detector and supply decoupling stay schematic.
 
 ![Drawn core](layout.png)
 
-The plot is made by tools/plot_layout.py from the layout of 2026-12-26.
+The plot is made by tools/plot_layout.py from the layout of 2026-12-27.
 
 ## Floorplan
 
@@ -17,8 +17,8 @@ The cell is mirrored about its vertical centre line, the emp side (bp, emp) on t
 | Bank drivers | four rows of band and gate inverters at the centre, each with its bias divider (40 um to the left, 40 um to the right) |
 | Stage | Q1 and Q2 (Nx=10) with their bases on top, C1 (14.3 um) under each emitter and Ce (15.2 um) beside it, the centre-tap rppd between the collectors |
 | Tail legs | four rows of leg transistors with their emitter switches at the outer ends |
-| Tail reference | the pmos row over qr1, qr2 and qr3, the bit enables on the left with each nand output cap over its row, the bias line decoupling on the right |
-| Bottom edge | the replica gate chain and the two start-up resistors |
+| Tail reference | the pmos row over qr1, qr2 and qr3, the replica and standby replica switches beside qr3 with the standby gate inverter under them and the rg cap under qr3, the bit enables on the left with each nand output cap over its row and its series node cap beside it, the bias line decoupling on the right |
+| Bottom edge | the standby gate chain and the two start-up resistors |
 
 Base wiring runs on a TopMetal2 spine (mirrored on the right), which joins the coil pin at the top edge, the bottom plates of the coupling caps, the top plates of the bank unit caps and, through a stacked via band over the whole base bar, the base of Q1. Its width changes with the region it crosses, as the table below gives for the left side.
 
@@ -37,6 +37,8 @@ The emitter bar of Q1 is stacked up to Metal5 over the collector band as well (1
 The gate decoupling caps (9.7 um) of a bit share one TopMetal1 plate, which reaches the bit's gate track through a TopVia1 island at x = -38 um, outside the decoupling block, and a Metal4 link under the block. The links cross the unit stacks in the gap above a unit row (rows 2, 6, 8 and 10 for bits 3, 2, 1 and 0, counted from 0 at the bottom), at heights where the TopMetal1 of each island strip keeps clear of the MIM edges of the block (MIM.e). The caps sit at a pitch of 10.5 um across and 10.6 um up, which keeps the plates of two bits 1.7 um apart (TM1.b). The ground stack of the block sits between the links of bits 3 and 2. Each side holds four caps of bit 3, two of bit 2 and one of bit 1. The single cap of bit 0 sits on the left, and a dummy cap with both plates on ground takes its place on the right, so that the two base nets see the same surroundings.
 
 The tail legs are centred at x = +-14 um. The emp legs sit left in rows b and 0 and right in rows 2 and 1, so the Nx-weighted centroid of each side falls on the centre line (10 + 2 = 8 + 4 fingers a side of it). The leg collectors reach the emp and emn lines (Metal4, x = -1.6 and +1.6 um) on Metal3, and the bases share the vbias line (Metal4, x = 0) through a Metal2 strap a row. Every trickle rhigh runs straight up its own column outside the supply lines and is tied to ground at its top end.
+
+The bit enables reach the legs on Metal4 lines at x = -30.3 (en), -31.5 (g2), -32.7 (g1) and -33.9 um (g0) on the left, mirrored on the right, and cross between the sides on Metal3 under the legs at y = -58.2 to -61.8 um. A grounded shield runs between each pair of neighbouring lines on both metals, the Metal4 shields tied to every leg rail, so the extracted couplings between the lines stay under 0.3 fF and each line sees 33 to 51 fF to ground (doc/failures/tail-gate-line-coupling.md). en also drops on Metal4 at x = 28.5 um to the replica switch and the standby gate inverter.
 
 Every resistor is drawn straight. A bent PCell resistor is reported by the kit's LVS deck with the length of one leg and its bend count, which never matches the schematic's total length (doc/failures/layout-bent-resistors.md). The gate feed and gate bias resistors of the varactor run down a column just outside the left and right bias lines, and the four 380 um lift resistors of the bit dividers run in columns outside the right-hand trickles. The cell is not 380 um tall, so each lift resistor is drawn as two straight 190 um halves in adjacent columns, joined at their lower ends. Both LVS decks add the lengths of resistors in series, and the extracted netlist holds the two halves. The four extra columns widen the cell by 6.4 um on the right.
 
@@ -61,14 +63,14 @@ The layout is checked with signoff/elvnr_core.toml (kind analog). DRC runs the k
 | Check | Result |
 |---|---|
 | DRC | 0 errors, LU.b included |
-| LVS | 197 devices and 16 ports match, in the port order of the configuration |
-| pex | the project's own extracted netlist matches the schematics and holds 1,723 fF of wiring capacitance |
+| LVS | 205 devices and 16 ports match, in the port order of the configuration |
+| pex | the project's own extracted netlist matches the schematics and holds 1,843 fF of wiring capacitance |
 | core_tail_match | at most 0.001% at every corner |
 | layout_leg_via_open | caught, `make extract` refuses the layout |
 
 The lef check holds the abstract to the GDS: its size, the 16 ports each on its own net's metal, and no metal outside a PIN or an OBS (`signoff run signoff/elvnr_core.toml --only lef`).
 
-The configuration passes every check (`signoff run signoff/elvnr_core.toml`, 2026-12-26). The macro configuration, signoff/elvnr.toml, lists elvnr_core as a leaf with this layout and simulates the same extracted netlist.
+The configuration passes every check (`signoff run signoff/elvnr_core.toml`, 2026-12-27). The macro configuration, signoff/elvnr.toml, lists elvnr_core as a leaf with this layout and simulates the same extracted netlist.
 
 ## Extracted netlist
 

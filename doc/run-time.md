@@ -88,6 +88,8 @@ The seeded noise that starts the stress runs now ends 5 ns after the start. ngsp
 
 The runs at 0.5 ps read the drain-source peak of the buffer's sink nmos xmp at fast_hot 1.9 to 2.7 mV above the run at 1 ps with the noise kept, and within 0.9 mV of the run at 1 ps with the noise ended, so the breakpoints had read it low by their first-order steps. That corner's mos_peak misses the limit either way, and it is listed in signoff/pending. Raising the truncation tolerance from 7 to 20 was also tried and saved 2% (478 s against 490 s at fast_hot, 1.2653 and 1.3251 V), so it was not kept.
 
+The en cycle case runs 34 ns at tail code 5, with en falling at 14 ns and rising at 16 ns, the code changed to 2 while en is low, and en falling at 28 ns and rising at 30 ns, each edge on a settled oscillation. It took 149 s of wall time at fast_hot beside 154, 205, 129 and 135 s for the four cases of 30 ns (`signoff sim` of the stress bench, two workers, four runs on the machine, 2026-12-27), so it adds about a third to the stress bench.
+
 ## Figures before and after at typical
 
 Before is the revision of 7e682fd, each bench run once at typical with `signoff sim`, all eleven side by side on 8 cores, with their CPU time. After is the closing CI run of revision a408a93, where the wall time of each bench's typical run folder (first file to last) is given; in that run about six runs shared the 8 cores at any time, the trim of each corner was made once and taken from build/runs by the other benches, and the stress bench ran 1.57 V and vdig 1.26 V. The CPU and wall columns compare only roughly; the whole-CI figures below are the fair comparison.
