@@ -24,6 +24,9 @@ xmr3b er3 rgb gnd gnd sg13_lv_nmos w=4u l=0.13u
 * rgb is rg with en low and ground with en high; the pmos well sits on rg
 xmbp rgb en rg rg sg13_lv_pmos w=1u l=0.13u
 xmbn rgb en gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+* about 10 fF, so the en edge coupled through the inverter's overlap kicks rgb a few mV above rg
+* instead of 40 mV, where it reached 1.295 V against ground at slow_cold and 1.57 V
+xcgb gnd rgb cap_cmim w=2.6u l=2.6u
 
 * standby gate level at 0.8 vcc, about 2.5 uA
 * this equals vdig at every corner (1.144, 1.2, 1.256 V) and never comes from vdig,

@@ -831,6 +831,14 @@ vwire("M2", output.center().x, MUX_Y + 3.9, standby_pad.center().y, 0.3)
 hwire("M2", standby_pad.center().x, output.center().x, standby_pad.center().y, 0.3)
 via_at(1, 2, standby_pad.center().x, standby_pad.center().y)
 
+# standby gate cap over the inverter, bottom plate on the gate line, top plate to the ground rail
+place("cmim", {"w": "2.6u", "l": "2.6u"}, 25.6, NPN_Y - 2.6)
+via_at(2, 5, output.center().x, NPN_Y - 1.0)
+rect("TM1", 25.6, NPN_Y - 5.7, 28.2, NPN_Y - 2.0)
+vias(5, 6, 26.2, NPN_Y - 5.2, 26.8, NPN_Y - 4.6)
+rect("M5", 25.9, RAIL_Y - 0.3, 27.1, NPN_Y - 4.0)
+vias(3, 5, 25.9, RAIL_Y - 0.3, 27.1, RAIL_Y + 0.3)
+
 # en down from its crossing line to both gates
 EN_DROP_X = 28.5
 via_at(3, 4, EN_DROP_X, -58.2)
@@ -873,7 +881,7 @@ via_at(1, 3, tap_x, tap_y)
 # rg reservoir under the reference, bottom plate on the ground rail, top plate to rg at its right end
 place("cmim", {"w": "12u", "l": "4.4u"}, 9.0, RAIL_Y + 0.6)
 vias(3, 5, 9.0, RAIL_Y - 0.3, 21.0, RAIL_Y + 0.3)
-rect("TM1", 20.0, RAIL_Y + 0.9, 24.0, tap_y + 0.6)
+rect("TM1", 20.0, RAIL_Y + 0.9, 23.9, tap_y + 0.6)
 rect("M5", 22.3, tap_y - 1.4, 23.7, tap_y + 0.3)
 vias(5, 6, 22.7, tap_y - 1.2, 23.3, tap_y - 0.6)
 via_at(3, 5, 23.0, tap_y)

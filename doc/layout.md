@@ -1,6 +1,6 @@
 # Layout
 
-elvnr_core (stage, bank and tail) is drawn as one cell by layout/elvnr_core.py, a klayout.db script that places the kit's PCells one at a time at fixed coordinates and draws every wire as a rectangle. `make layout` writes build/layout/elvnr_core.gds and its LEF abstract, build/layout/elvnr_core.lef. The cell is 159.4 um wide and 262.5 um tall (41,843 um2) and holds 280 PCell instances. The coil, buffer, detector and supply decoupling stay schematic.
+elvnr_core (stage, bank and tail) is drawn as one cell by layout/elvnr_core.py, a klayout.db script that places the kit's PCells one at a time at fixed coordinates and draws every wire as a rectangle. `make layout` writes build/layout/elvnr_core.gds and its LEF abstract, build/layout/elvnr_core.lef. The cell is 159.4 um wide and 262.5 um tall (41,843 um2) and holds 281 PCell instances. The coil, buffer, detector and supply decoupling stay schematic.
 
 ![Drawn core](layout.png)
 
@@ -17,7 +17,7 @@ The cell is mirrored about its vertical centre line, the emp side (bp, emp) on t
 | Bank drivers | four rows of band and gate inverters at the centre, each with its bias divider (40 um to the left, 40 um to the right) |
 | Stage | Q1 and Q2 (Nx=10) with their bases on top, C1 (14.3 um) under each emitter and Ce (15.2 um) beside it, the centre-tap rppd between the collectors |
 | Tail legs | four rows of leg transistors with their emitter switches at the outer ends |
-| Tail reference | the pmos row over qr1, qr2 and qr3, the replica and standby replica switches beside qr3 with the standby gate inverter under them and the rg cap under qr3, the bit enables on the left with each nand output cap over its row and its series node cap beside it, the bias line decoupling on the right |
+| Tail reference | the pmos row over qr1, qr2 and qr3, the replica and standby replica switches beside qr3 with the standby gate inverter and its gate cap beside them and the rg cap under qr3, the bit enables on the left with each nand output cap over its row and its series node cap beside it, the bias line decoupling on the right |
 | Bottom edge | the standby gate chain and the two start-up resistors |
 
 Base wiring runs on a TopMetal2 spine (mirrored on the right), which joins the coil pin at the top edge, the bottom plates of the coupling caps, the top plates of the bank unit caps and, through a stacked via band over the whole base bar, the base of Q1. Its width changes with the region it crosses, as the table below gives for the left side.
@@ -63,8 +63,8 @@ The layout is checked with signoff/elvnr_core.toml (kind analog). DRC runs the k
 | Check | Result |
 |---|---|
 | DRC | 0 errors, LU.b included |
-| LVS | 205 devices and 16 ports match, in the port order of the configuration |
-| pex | the project's own extracted netlist matches the schematics and holds 1,843 fF of wiring capacitance |
+| LVS | 206 devices and 16 ports match, in the port order of the configuration |
+| pex | the project's own extracted netlist matches the schematics and holds 1,845 fF of wiring capacitance |
 | core_tail_match | at most 0.001% at every corner |
 | layout_leg_via_open | caught, `make extract` refuses the layout |
 
