@@ -24,6 +24,8 @@ The macro's instance and its 50 ohm load are written once, as MACRO_INSTANCE and
 
 Every figure below comes from `signoff sim signoff/elvnr.toml BENCH --corner CORNER` of the output (with `--samples 0`), pushing and pulling benches at each corner, on revision bf9ed91 on 2026-12-26. They come from the transistors with both cells extracted, the core and the output cell, and the coil as its lumped model. The whole `signoff run` was not made then; the CI run of revision 9b95b77 (`.ci/run` on a clean clone, 2026-12-26) printed the same pushing, pulling and second-harmonic figures at every corner.
 
+The replica switch that sets the bias line now takes its gate from en in place of 0.8 vcc (doc/failures/output-vdig-replica.md), so the tail current no longer falls as vcc rises against a fixed vdig. The CI run of revision 70a4cc7 (2026-12-27) reads pushing of 163.4, 130.9, 166.1, 149.0 and 184.6 MHz/V at typical, slow_cold, slow_hot, fast_cold and fast_hot, and pulling and the second harmonic within 0.1 MHz and 0.3 dB of the table below. The table is the record of revision bf9ed91.
+
 | Corner | Band, tail | 1.43 V (GHz) | 1.57 V (GHz) | Pushing (MHz/V) | Sign | Pulling (MHz) | Least conductance ratio | Second harmonic (dBc) |
 |---|---|---|---|---|---|---|---|---|
 | typical | 6, 5 | 24.14731 | 24.16628 | 135.5 | rises with vcc | 115.2 | 1.831 | -25.18 |
