@@ -60,7 +60,8 @@ def case_peaks(corner, found, nodes, probes, case, folder):
     folder.mkdir(parents=True, exist_ok=True)
     if case == "cycle":
         band, vtune = CYCLE_BAND, CYCLE_VTUNE
-        where = f"band {band} vtune {vtune} en cycled at tail 5 and 2"
+        codes = " and ".join(str(code) for code in (CYCLE_TAIL, *(code for _, code in CYCLE_TAIL_STEPS[:-1])))
+        where = f"band {band} vtune {vtune} en cycled at tail {codes}"
         time, waves = runs.startup(
             corner, band, CYCLE_TAIL, vtune, folder, "stress_en_cycle", save=probes, stop=CYCLE_STOP,
             method=METHOD, step=STEP, noise_stop=NOISE_STOP, enable_edges=CYCLE_ENABLE, tail_steps=CYCLE_TAIL_STEPS,

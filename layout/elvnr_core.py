@@ -1036,7 +1036,7 @@ label("M2", "vdig", VDIG_X - 0.2, BOTTOM_Y + 1.0, VDIG_X + 0.2, BOTTOM_Y + 2.0)
 label("M4", "vbias", VBIAS_X - 0.15, -62.0, VBIAS_X + 0.15, -61.5)
 
 # every metal3 ground rail lands on both ground lines
-rails = [LEG_TOP - row * LEG_PITCH - 3.25 for row in range(len(LEGS))]
+rails = list(leg_rails)
 rails += [CONTROL_Y + bit * CONTROL_PITCH + 0.4 for bit in range(4)]
 rails += [RAIL_Y]
 for y in rails:

@@ -7,6 +7,7 @@ import os
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -50,7 +51,16 @@ CROSSINGS = {
 OUTPUT_CROSSINGS = {
     "ff_wcs_cold_trimmed": (crossing("ff", "wcs", "bcs", 1.57, -40, 1.14), 0.2),
 }
-OUTPUT_LIMITS = (250.0, 400.0)
+
+
+def output_limits():
+    """min and max of the output rows, from the limits file."""
+    limits = tomllib.loads((ROOT / "signoff" / "elvnr.limits.toml").read_text())
+    row = next(spec for spec in limits["spec"] if spec["name"] == "output_corners")
+    return float(row["min"]), float(row["max"])
+
+
+OUTPUT_LIMITS = output_limits()
 
 
 def run_output_crossing(job):
