@@ -1,7 +1,9 @@
 elvnr function at band 8, tail 4, vtune 0.75 V
 .include $ROOT/circuits/elvnr.sp
 * trapezoidal at 0.5 ps reads the frequency within 0.1%, where gear at this step read 0.3% low
-.option method=trap reltol=1e-4
+* 1 Tohm from every node to ground: with en low the operating point at ss, 105 C, 1.57 V and vdig 1.26 V
+* stopped on an off leg, and the shunt moves the figures of the typical deck by less than their last digit
+.option method=trap reltol=1e-4 rshunt=1e12
 
 * supplies through their source resistance
 vsupply vsrc 0 {vdd}

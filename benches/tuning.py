@@ -1,4 +1,4 @@
-"""Tuning range of the trimmed band and the overlap of every pair of adjacent bands."""
+"""Tuning range of the trimmed band and the overlap of every pair of adjacent bands, converged frequencies."""
 
 import sys
 from pathlib import Path
@@ -20,7 +20,7 @@ def main():
     for band in range(16):
         for vtune in VTUNE_ENDS:
             name = f"band{band}_vtune{vtune:g}".replace(".", "p")
-            ends[vtune].append(runs.frequency(corner, band, tail, vtune, folder, name))
+            ends[vtune].append(runs.converged_frequency(corner, band, tail, vtune, folder, name))
 
     overlap, pair = measure.overlap_pct(ends[0.2], ends[1.3])
     trimmed = [ends[vtune][codes["band"]] for vtune in VTUNE_ENDS]

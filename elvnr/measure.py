@@ -86,6 +86,24 @@ def frequency(t, v, start, stop):
     return (len(crossings) - 1) / (crossings[-1] - crossings[0])
 
 
+def trapezoidal_frequency(reading, step):
+    """Frequency in Hz that a trapezoidal run held at step (s) converges to, from the frequency it read.
+
+    The trapezoidal rule advances a linear oscillator of angular frequency w by 2 atan(w h / 2) a
+    step h, so the run reads w (1 - (w h)^2 / 12 + ...); this inverts it: w h / 2 = tan(pi f_read h).
+    """
+    reading = float(reading)
+    step = float(step)
+    if not (np.isfinite(reading) and reading > 0):
+        raise ValueError(f"frequency reading {reading!r} is not a positive number")
+    if not (np.isfinite(step) and step > 0):
+        raise ValueError(f"time step {step!r} is not a positive number")
+    half_phase = np.pi * reading * step
+    if half_phase >= 0.25 * np.pi:
+        raise ValueError(f"{reading:.6g} Hz at a {step:.3g} s step is under four steps a period")
+    return float(np.tan(half_phase) / (np.pi * step))
+
+
 def rising_crossings(t, v):
     """Times at which v rises through zero, linearly interpolated.
 

@@ -16,8 +16,8 @@ TEST_CONDITIONS = {"vdd": 1.5, "vdig": 1.2, "temp": 27.0}
 SETTLE = 0.75e-9
 MEASURE = 0.5e-9
 
-# gear at 1 ps read 0.75% low at 24 GHz; trapezoidal at 0.5 ps reads within 0.1%
-# of the converged frequency at the cost of gear at 0.5 ps (doc/frequency-step.md)
+# gear at 1 ps read 0.75% low at 24 GHz; trapezoidal at 0.5 ps reads (w h)^2/12, about 0.05%, low;
+# converged_frequency corrects for that and lands within 1 MHz of the converged frequency (doc/frequency-step.md)
 FREQUENCY_METHOD = "trap"
 FREQUENCY_STEP = 0.5e-12
 
@@ -52,7 +52,11 @@ def temperature_line(run_corner):
 
 
 def frequency(run_corner, band, tail, vtune, folder, name, method=FREQUENCY_METHOD, step=FREQUENCY_STEP, settle=SETTLE, measure_time=MEASURE, start="kick", load=spice.OUTPUT_LOAD):
-    """Oscillation frequency in Hz of a run that starts from the bias point with a charge kick, load on out."""
+    """Oscillation frequency in Hz of a run that starts from the bias point with a charge kick, load on out.
+
+    This is the run's own reading, which the trapezoidal rule puts about 0.05% low at 0.5 ps; the trim
+    decides on it (trim.TARGET_FREQUENCY), and converged_frequency gives the figure a limit is judged on.
+    """
     def build(op_guide):
         return spice.macro_deck(
             run_corner,
@@ -75,6 +79,12 @@ def frequency(run_corner, band, tail, vtune, folder, name, method=FREQUENCY_METH
     spice.run_guided(build, start, folder, name)
     time, (base_p, base_n) = measure.read_wrdata(Path(folder) / f"{name}.txt")
     return measure.frequency(time, base_p - base_n, settle, settle + measure_time)
+
+
+def converged_frequency(run_corner, band, tail, vtune, folder, name):
+    """Frequency in Hz of the trapezoidal frequency run, corrected for the rule's known fall."""
+    reading = frequency(run_corner, band, tail, vtune, folder, name, FREQUENCY_METHOD, FREQUENCY_STEP)
+    return measure.trapezoidal_frequency(reading, FREQUENCY_STEP)
 
 
 def startup(run_corner, band, tail, vtune, folder, name, save=("v(xdut.bp)", "v(xdut.bn)", "v(out)", "v(det)", "v(det_ref)"), stop=STARTUP_STOP, options="", max_step=None, method="gear", step=1e-12, noise_stop=None, enable_edges=(), tail_steps=()):

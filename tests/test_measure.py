@@ -75,6 +75,36 @@ def test_read_rejects_empty_file_or_no_path(tmp_path):
 # frequency
 
 
+def trapezoidal_oscillator(frequency, step, stop):
+    """An lc oscillator integrated by the trapezoidal rule at a fixed step: time and one state."""
+    w = 2 * np.pi * frequency
+    a = np.array([[0.0, w], [-w, 0.0]])
+    update = np.linalg.solve(np.eye(2) - 0.5 * step * a, np.eye(2) + 0.5 * step * a)
+    states = [np.array([1.0, 0.0])]
+    for _ in range(int(round(stop / step))):
+        states.append(update @ states[-1])
+    return step * np.arange(len(states)), np.array(states)[:, 0]
+
+
+def test_trapezoidal_frequency_undoes_the_rule_at_24_ghz():
+    step = 0.5e-12
+    t, v = trapezoidal_oscillator(F0, step, 1.2e-9)
+    reading = measure.frequency(t, v, 0.1e-9, 1.2e-9)
+    # the rule reads low by (w h)^2 / 12, 0.048% here; a factor 2 in the correction misses by as much
+    assert reading / F0 - 1 == pytest.approx(-((2 * np.pi * F0 * step) ** 2) / 12, rel=0.02)
+    assert measure.trapezoidal_frequency(reading, step) == pytest.approx(F0, rel=2e-5)
+
+
+def test_trapezoidal_frequency_grows_with_the_step():
+    assert measure.trapezoidal_frequency(24e9, 1e-12) > measure.trapezoidal_frequency(24e9, 0.5e-12) > 24e9
+
+
+@pytest.mark.parametrize("reading, step", [(-24e9, 0.5e-12), (24e9, 0.0), (float("nan"), 0.5e-12), (24e9, -1e-12), (24e9, 20e-12), ("x", 1e-12)])
+def test_trapezoidal_frequency_rejects_a_garbled_input(reading, step):
+    with pytest.raises(ValueError):
+        measure.trapezoidal_frequency(reading, step)
+
+
 def test_frequency_of_sine_on_uneven_grid():
     t = uneven_time(2e-9, 0.5e-12)
     v = 0.8 + 0.3 * np.sin(2 * np.pi * F0 * t + 0.4)

@@ -16,4 +16,6 @@ The table comes from one run of `python tools/frequency_step.py` (schematic, typ
 
 Both series fall with the square of the step. Extrapolated from their two finest runs they converge at 24.101 GHz (gear) and 24.098 GHz (trapezoidal), so the trapezoidal rule at 0.5 ps reads about 0.07% low, within the 0.1% that the frequency runs need, for 1.2 times the run time of gear at 1 ps.
 
+The trapezoidal rule advances an oscillator of angular frequency w by 2 atan(w h/2) a step h, so a run held at the step reads w (1 - (w h)^2/12), 0.047% or 11 MHz low at 24 GHz and 0.5 ps, close to the 0.06% of the table. The tuning bench and the tuning crossing of tools/crossings.py report the converged frequency: runs.converged_frequency inverts that law on the reading at 0.5 ps (measure.trapezoidal_frequency). For the fast part of the tuning crossing, at band 14, tail code 5 and vtune 0.2 V, the corrected figures at 0.5, 0.25 and 0.125 ps are 23.78984, 23.78998 and 23.79002 GHz, where the raw readings are 23.77877, 23.78721 and 23.78932 GHz (hand runs, extracted core, 2026-12-27). The trim still decides on the raw reading at 0.5 ps, against its 24.2 GHz target; the model bench, whose limit is 3%, and the kvco, pushing and pulling benches, which take ratios or differences, also read it raw.
+
 The function deck integrates in the same way at 0.5 ps. The table above was made with the start that held the bases apart and with windows of 1.5 and 1 ns. The frequency runs of the benches now start from a charge kick at the bias point, settle for 0.75 ns and measure over 0.5 ns, because the old start left the varactor gates off their bias (doc/failures/frequency-start-varactor-bias.md, doc/run-time.md). The start-up and supply runs keep gear at their own steps. The output, detector and amplitude runs integrate by the trapezoidal rule at 2 ps and the stress runs at 1 ps, because gear's numerical damping read the settled output 2% low (doc/run-time.md).
