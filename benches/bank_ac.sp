@@ -4,7 +4,8 @@ elvnr_bank per-side admittance at 24.15 GHz
 
 .param code=0 vt=0.75
 
-* supply
+* supplies
+vvcc vcc 0 {vdd}
 vvdig vdig 0 {vdig}
 
 * base bias and differential drive
@@ -25,7 +26,7 @@ rb3 bs3 band3 1k
 vvt vts 0 {vt}
 rvt vts vtune 1k
 
-xbank bp bn vtune band0 band1 band2 band3 vdig 0 elvnr_bank
+xbank bp bn vtune band0 band1 band2 band3 vcc vdig 0 elvnr_bank
 
 .control
 set num_threads=1

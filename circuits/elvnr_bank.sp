@@ -1,4 +1,4 @@
-.subckt elvnr_bank bp bn vtune band0 band1 band2 band3 vdig gnd
+.subckt elvnr_bank bp bn vtune band0 band1 band2 band3 vcc vdig gnd
 
 * bit drivers
 * the bias node sits at 0.53 vdig for an off bit, so an off switch keeps its drain above the substrate and under 1.3 V from its gate
@@ -50,11 +50,15 @@ xu3f bp bn gate3 bias3 gnd elvnr_bank_unit
 xu3g bp bn gate3 bias3 gnd elvnr_bank_unit
 xu3h bp bn gate3 bias3 gnd elvnr_bank_unit
 
-* varactor gate bias, 0.38 vdig
+* varactor gate bias, 0.2 vcc + 0.131 vdig, 0.457 V at 1.5 and 1.2 V
 * puts more of the tuning range below vtune 0.75 V, where the trim reads, because the bottom of a fast
 * part's band rises about 270 MHz from -40 to 105 C while a slow part's stays (doc/failures/band-bottom-hot.md)
-xrgtop vdig vgbias gnd rppd w=0.5u l=62u
-xrgbot vgbias gnd gnd rppd w=0.5u l=38u
+* the vcc share lowers the frequency as vcc rises, against the junctions on the tank that raise it, and
+* 0.38 vdig alone let a fast part's band bottom reach 23.806 GHz at 105 C, vcc 1.57 V and vdig 1.14 V
+* 30.1, 46.1 and 9.0 kohm, half the source resistance of the 62 and 38 um divider
+xrgvcc vcc vgbias gnd rppd w=0.5u l=59u
+xrgtop vdig vgbias gnd rppd w=0.5u l=90.4u
+xrgbot vgbias gnd gnd rppd w=0.5u l=17.43u
 
 * varactor pair
 * the gates are ac coupled because at the 1.5 V base level the svaricap sits in flat accumulation

@@ -151,7 +151,7 @@ The macro with its drawn core was reviewed from its netlists, its extraction and
      - Covered by
    * - The fast, hot end of the range was not a corner. At ff, 1.43 V and 105 C a fast part trimmed to band 13 covered 23.898 to 24.740 GHz and its conductance ratio was 1.409.
      - misses tuning_low and conductance_ratio at a corner of the specification
-     - fast_hot is a corner of the lock and of signoff/elvnr_core.toml. The bottom of a fast part's band rose about 270 MHz from -40 to 105 C, about half of it from the stage's capacitance at the amplitude, which falls as the PTAT tail rises, and about 40% from the varactor. A second varactor device (Nx=4), 40 um coupling caps and a gate bias of 0.38 vdig put more of the range below vtune 0.75 V (doc/failures/band-bottom-hot.md). The trimmed band at fast_hot now covers 23.788 to 24.868 GHz. The conductance ratio at fast_hot, 1.353, is still open.
+     - fast_hot is a corner of the lock and of signoff/elvnr_core.toml. The bottom of a fast part's band rose about 270 MHz from -40 to 105 C, about half of it from the stage's capacitance at the amplitude, which falls as the PTAT tail rises, and about 40% from the varactor. A second varactor device (Nx=4), 40 um coupling caps and a lower gate bias (now 0.2 vcc plus 0.131 vdig) put more of the range below vtune 0.75 V (doc/failures/band-bottom-hot.md). The trimmed band at fast_hot now covers 23.788 to 24.868 GHz. The conductance ratio at fast_hot, 1.353, is still open.
      - every row at fast_hot; tuning bench at every corner (sign-off run of the working tree, 2026-12-26)
    * - The stage's real part is at most w Cs/2, and the coil's loss grows with the tank's capacitance and with temperature, so the ratio is at most about (Q/2)(Cs/Ctot).
      - the route of the plan cannot close conductance_ratio
@@ -167,7 +167,7 @@ The macro with its drawn core was reviewed from its netlists, its extraction and
      - the output bench with 30 samples at fast_hot, once outside CI
    * - The tuning curve and the tail current follow vdig. A slow part at 105 C and 1.43 V with vdig at 1.26 V missed 24.5 GHz by 18 MHz.
      - misses tuning_high inside the specification's ranges
-     - The larger varactor range covers it: with vdig at 1.26 V at slow_hot the trimmed band covers 23.626 to 24.642 GHz, and with vdig at 1.14 V at fast_cold 23.467 to 24.680 GHz (both cells extracted, 2026-12-26). The varactor's gate bias and the tail switches still take their level from vdig, so the band moves 30 to 54 MHz and the output peak about 33 mV over vdig's range (doc/crossings.md).
+     - The larger varactor range covers it: with vdig at 1.26 V at slow_hot the trimmed band covers 23.626 to 24.642 GHz, and with vdig at 1.14 V at fast_cold 23.467 to 24.680 GHz (both cells extracted, 2026-12-26). In that revision the varactor's gate bias and the tail switches took their level from vdig, so the band moved 30 to 54 MHz and the output peak about 33 mV over vdig's range (doc/crossings.md). The replica switch now takes its gate from en and the gate bias takes 0.2 vcc plus 0.131 vdig, and these two points were not run again.
      - tuning and conductance with vdig at the other end, once outside CI; the function bench at every crossing (make crossings)
 
 Faults found with the drawn output cell
@@ -211,6 +211,14 @@ The buffer and the detector were drawn as a second cell, elvnr_output, and every
      - blocks output at a crossing
      - Replica gate on en (doc/failures/output-vdig-replica.md).
      - make crossings, output case
+   * - A trimmed ff part runs at 23.806 GHz at 105 C, 1.57 V, vdig 1.14 V, vtune 0.2 V.
+     - blocks tuning at a crossing
+     - Varactor gate bias 0.2 vcc plus 0.131 vdig (doc/failures/band-bottom-vcc-vdig.md): 23.790 GHz.
+     - make crossings, tuning case
+   * - A trimmed ff part with slow passives drives 240.5 mV at -40 C, 1.43 V, vtune 0.2 V.
+     - blocks output at a crossing
+     - Not mended after three attempts; listed in signoff/pending (doc/failures/output-cold-low-vcc.md).
+     - make crossings, output cases
 
 Sleep mode, not built yet
 -------------------------

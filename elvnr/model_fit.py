@@ -18,7 +18,7 @@ SWEEP = "dec 20 1g 100g"
 TRIM_VTUNE = 0.75
 
 # the varactor pair with its coupling caps and gate bias, as the bank draws it
-VARACTOR_DEVICES = ("xcvp", "xcvn", "xrvp", "xrvn", "xrwell", "xvar", "xvar2", "xrgtop", "xrgbot")
+VARACTOR_DEVICES = ("xcvp", "xcvn", "xrvp", "xrvn", "xrwell", "xvar", "xvar2", "xrgvcc", "xrgtop", "xrgbot")
 
 
 def stage_device():
@@ -185,6 +185,7 @@ def varactor_deck(corner, vtune, name):
         f"elvnr varactor at vtune {vtune:g}",
         f".include {corner['header']}",
         runs.temperature_line(corner),
+        f"vsupply vcc 0 {corner['vdd']}",
         f"vdigital vdig 0 {corner['vdig']}",
         f"vtune vtsrc 0 {vtune:g}",
         "rtune vtsrc vtune 1k",

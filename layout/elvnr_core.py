@@ -530,11 +530,14 @@ for half in (LEFT, RIGHT):
     half.via_at(1, 3, -56.05, feed_y)
     half.via_at(1, 4, -56.05, gate_bias_y)
 
-# gate bias divider beside it, one vgbias net across
-GATE_TOP, GATE_BOTTOM = 62.0, 38.0
+# gate bias divider beside it, one vgbias net across: vdig, ground and vcc legs in three columns
+GATE_TOP, GATE_BOTTOM, GATE_VCC = 90.4, 17.43, 59.0
 place("rppd", {"w": "0.5u", "l": um(GATE_TOP)}, -57.9, gate_bias_y + 0.28)
 place("rppd", {"w": "0.5u", "l": um(GATE_BOTTOM)}, -59.5, gate_bias_y + 0.28)
-hwire("M1", -59.48, -55.82, gate_bias_y, 0.3)
+place("rppd", {"w": "0.5u", "l": um(GATE_VCC)}, -61.1, gate_bias_y + 0.28)
+hwire("M1", -61.08, -55.82, gate_bias_y, 0.3)
+hwire("M1", VCC_X, -60.52, gate_bias_y + GATE_VCC + 0.56, 0.3)
+via_at(1, 2, VCC_X, gate_bias_y + GATE_VCC + 0.56)
 hwire("M4", -56.05, 56.05, gate_bias_y, 0.3)
 via_at(1, 3, -57.65, gate_bias_y + GATE_TOP + 0.56)
 hwire("M3", VDIG_LEFT_X, -57.65, gate_bias_y + GATE_TOP + 0.56, 0.3)

@@ -54,7 +54,7 @@ xinner a b elvnr_bank
 .ends wrapper
 xdut vcc vdig 0 en band0 band1 band2 band3 tail0 tail1 tail2 vtune out det det_ref elvnr
 xcore vcc vdig 0 bp bn ct vtune band0 band1 band2 band3 tail0 tail1 tail2 en vbias elvnr_core
-XB bp bn vtune band0 band1 band2 band3 vdig 0 elvnr_bank
+XB bp bn vtune band0 band1 band2 band3 vcc vdig 0 elvnr_bank
 xstage vcc bp bn emp emn ct 0 elvnr_stage
 xq c b e 0 npn13G2 Nx=8
 .control
@@ -90,7 +90,7 @@ def test_deck_without_varactor_is_unchanged():
 
 
 def test_varactor_deck_without_control_fails():
-    deck = "bank alone\nxbank bp bn vtune b0 b1 b2 b3 vdig 0 elvnr_bank\n.op\n.end\n"
+    deck = "bank alone\nxbank bp bn vtune b0 b1 b2 b3 vcc vdig 0 elvnr_bank\n.op\n.end\n"
     with pytest.raises(spice.SimulationError, match="control"):
         spice.with_varactor_fixes(deck)
 

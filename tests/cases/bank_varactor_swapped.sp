@@ -1,4 +1,5 @@
-.subckt elvnr_bank bp bn vtune vdig gnd
+.subckt elvnr_bank bp bn vtune vcc vdig gnd
+xrgvcc vcc vgbias gnd rppd w=0.5u l=59u
 xrgtop vdig vgbias gnd rppd w=0.5u l=55u
 xrgbot vgbias gnd gnd rppd w=0.5u l=45u
 xcvp vgp bp cap_cmim w=30u l=30u

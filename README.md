@@ -78,7 +78,7 @@ CI must fit 120 minutes on a 2-core machine, so its CPU time is held within 12,0
 | out | output | RF | single-ended, AC-coupled on chip, drives 50 ohm to ground |
 | det, det_ref | output | DC | detector output and its replica; the tester reads det minus det_ref |
 
-While en is low the PTAT reference keeps running from vcc, so the bias line never rests at vcc, and the bank's bias dividers draw from vdig. The specification has no row for the current of a disabled macro, and this revision has no bench for it.
+While en is low the PTAT reference keeps running from vcc, so the bias line never rests at vcc, and the bank's bias dividers draw from vdig, and the varactor's gate bias divider from vcc and vdig. The specification has no row for the current of a disabled macro, and this revision has no bench for it.
 
 ## Placing the cells
 

@@ -40,7 +40,7 @@ The tail legs are centred at x = +-14 um. The emp legs sit left in rows b and 0 
 
 The bit enables reach the legs on Metal4 lines at x = -30.3 (en), -31.5 (g2), -32.7 (g1) and -33.9 um (g0) on the left, mirrored on the right, and cross between the sides on Metal3 under the legs at y = -58.2 to -61.8 um. A grounded shield runs between each pair of neighbouring lines on both metals, the Metal4 shields tied to every leg rail, so the extracted couplings between the lines stay under 0.3 fF and each line sees 33 to 51 fF to ground (doc/failures/tail-gate-line-coupling.md). en also drops on Metal4 at x = 28.5 um to the replica switch and the standby gate inverter.
 
-Every resistor is drawn straight. A bent PCell resistor is reported by the kit's LVS deck with the length of one leg and its bend count, which never matches the schematic's total length (doc/failures/layout-bent-resistors.md). The gate feed and gate bias resistors of the varactor run down a column just outside the left and right bias lines, and the four 380 um lift resistors of the bit dividers run in columns outside the right-hand trickles. The cell is not 380 um tall, so each lift resistor is drawn as two straight 190 um halves in adjacent columns, joined at their lower ends. Both LVS decks add the lengths of resistors in series, and the extracted netlist holds the two halves. The four extra columns widen the cell by 6.4 um on the right.
+Every resistor is drawn straight. A bent PCell resistor is reported by the kit's LVS deck with the length of one leg and its bend count, which never matches the schematic's total length (doc/failures/layout-bent-resistors.md). The gate feed resistors of the varactor run down a column just outside the left and right bias lines, the gate bias divider's legs from vdig, ground and vcc in three columns beside the left one, and the four 380 um lift resistors of the bit dividers run in columns outside the right-hand trickles. The cell is not 380 um tall, so each lift resistor is drawn as two straight 190 um halves in adjacent columns, joined at their lower ends. Both LVS decks add the lengths of resistors in series, and the extracted netlist holds the two halves. The four extra columns widen the cell by 6.4 um on the right.
 
 Ground runs on Metal2 lines at x = +-60 um with a Metal3 rail in every row, and every nmos has a substrate tie within 20 um (LU.b), either a ptap1 beside it or the substrate ring of an npn13G2. vcc runs on a Metal2 line at x = -63 um with Metal5 feeds to the reference and the replica chain, and vdig on Metal2 lines at x = -61.5 and +63 um joined along the top edge.
 
