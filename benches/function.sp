@@ -1,9 +1,9 @@
 elvnr function at band 8, tail 4, vtune 0.75 V
 .include $ROOT/circuits/elvnr.sp
 * trapezoidal at 0.5 ps reads the frequency within 0.1%, where gear at this step read 0.3% low
-* 1 Tohm from every node to ground: with en low the operating point at ss, 105 C, 1.57 V and vdig 1.26 V
-* stopped on an off leg, and the shunt moves the figures of the typical deck by less than their last digit
-.option method=trap reltol=1e-4 rshunt=1e12
+* the tolerances of the macro's other decks: with the default 1 uV and 1 pA the operating point with en low
+* stopped on an off leg at ss and 105 C, with passives of either corner, and the typical deck reads the same
+.option method=trap reltol=1e-4 vntol=1e-5 abstol=1e-10
 
 * supplies through their source resistance
 vsupply vsrc 0 {vdd}
