@@ -87,9 +87,19 @@ def deck(run_corner, title, body, control, damped):
 
 
 def operating_point(run_corner, folder, name, body):
+    """Reference current and bias line at the operating point of body.
+
+    A solve that stops is tried again with the guides of the kick start (spice.OP_GUIDES): the plain
+    solve at fast_hot stopped on a NaN in the self-heating node of the reference's nx=8 device.
+    """
     probe = reference_probe(run_corner)
     control = ["op", f"print {probe} {BIAS}"]
-    log = spice.run(deck(run_corner, f"elvnr reference, {name}", body, control, damped=True), folder, name)
+
+    def build(guide):
+        guided = body + spice.guide_lines(guide, run_corner["vdd"], ("xdut.bp", "xdut.bn"))
+        return deck(run_corner, f"elvnr reference, {name}", guided, control, damped=True)
+
+    log = spice.run_with_guides(build, spice.OP_GUIDES, folder, name)
     try:
         values = measure.printed_values(log, [probe, BIAS])
     except ValueError as error:
