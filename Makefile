@@ -46,7 +46,8 @@ records: $(READY) extract
 study: $(READY) extract
 	$(PYTHON) tools/design_study.py
 
-# the function bench at the crossings that the corners leave out; results go to doc/results/crossings.txt
+# the function bench at the crossings that the corners leave out, and the trimmed output and tuning cases;
+# results go to doc/results/crossings.txt, crossings_output.txt and crossings_tuning.txt
 crossings: $(READY) extract
 	$(PYTHON) tools/crossings.py
 

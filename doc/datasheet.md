@@ -24,7 +24,7 @@ elvnr is a trimmed voltage-controlled oscillator hard macro for the 24 GHz indus
 | Block | Cell | Contents |
 |---|---|---|
 | Core stage | elvnr_stage | two npn13G2 (Nx=10), with C1 of 14.3 by 14.3 um and Ce of 15.2 by 15.2 um cap_cmim a side |
-| Bank | elvnr_bank | 15 binary-weighted units of two 3 by 3 um cap_cmim and an sg13_lv_nmos switch (w=10u, ng=4), and one sg13_hv_svaricap (Nx=10) ac-coupled across the bases |
+| Bank | elvnr_bank | 15 binary-weighted units of two 3 by 3 um cap_cmim and an sg13_lv_nmos switch (w=10u, ng=4), and two sg13_hv_svaricap (Nx=10 and Nx=4) ac-coupled across the bases, their gates biased at 0.2 vcc plus 0.131 vdig |
 | Tail | elvnr_tail | PTAT reference (65.6 uA a branch at typical) and 3-bit DAC, 1.95 to 4.57 mA a side from code 0 to 7 at typical |
 | Coil | elvnr_coil | lumped model, 64.3 pH a side differential, Q 15 at 24 GHz (outside both drawn cells) |
 | Buffer | elvnr_buffer | ac-coupled emitter followers with cross-coupled nmos sinks, output and dummy |
@@ -36,8 +36,8 @@ The stage, bank and tail are drawn as one cell, elvnr_core, and the buffer and d
 
 | Pin | Direction | Level | Function | Place |
 |---|---|---|---|---|
-| vcc | supply | 1.43 to 1.57 V | core, buffer, detector, bias | elvnr_core: bottom end of its Metal2 line; elvnr_output: left end of its Metal3 rail |
-| vdig | supply | 1.14 to 1.26 V | control level for en, band and tail | elvnr_core: bottom end of its Metal2 lines |
+| vcc | supply | 1.43 to 1.57 V | core, buffer, detector, bias, a share of the varactor's gate bias | elvnr_core: bottom end of its Metal2 line; elvnr_output: left end of its Metal3 rail |
+| vdig | supply | 1.14 to 1.26 V | control level for en, band and tail, and a share of the varactor's gate bias | elvnr_core: bottom end of its Metal2 lines |
 | gnd | ground | 0 V | one ground, tied to the substrate | elvnr_core: bottom ends of the Metal2 lines at x = +-60 um; elvnr_output: left end of its Metal3 rail |
 | en | input | vdig CMOS | high enables the core, the buffer and the detector | elvnr_core: left edge, Metal3; elvnr_output: left end of its Metal3 rail |
 | band[3:0] | input | vdig CMOS | bank code, band[3] is the MSB; a higher code lowers the frequency | elvnr_core: left edge, Metal3, one in each driver row |
@@ -69,35 +69,35 @@ The function rows run at fixed codes (band 8, tail 4) from the en edge. Every ot
 | Parameter | Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | Source |
 |---|---|---|---|---|---|---|---|---|
 | Frequency at band 8, tail 4, vtune 0.75 V (GHz) | function_typical | 22.5 to 26 | 23.958 |  |  |  |  | extracted |
-| Output peak into 50 ohm at band 8, tail 4, vtune 0.75 V (mV) | function_corners | at least 100 | 272.1 | 202.1 | 194.4 | 311.1 | 301.2 | extracted |
-| Lowest frequency of the trimmed band, vtune 0.2 V (GHz) | tuning_low | at most 23.8 | 23.556 | 23.608 | 23.656 | 23.422 | 23.769 | extracted |
-| Highest frequency of the trimmed band, vtune 1.3 V (GHz) | tuning_high | at least 24.5 | 24.678 | 24.788 | 24.686 | 24.626 | 24.805 | extracted |
+| Output peak into 50 ohm at band 8, tail 4, vtune 0.75 V (mV) | function_corners | at least 100 | 272.1 | 202.1 | 194.3 | 311.1 | 301.2 | extracted |
+| Lowest frequency of the trimmed band, vtune 0.2 V (GHz) | tuning_low | at most 23.8 | 23.568 | 23.619 | 23.668 | 23.434 | 23.781 | extracted |
+| Highest frequency of the trimmed band, vtune 1.3 V (GHz) | tuning_high | at least 24.5 | 24.692 | 24.801 | 24.699 | 24.640 | 24.819 | extracted |
 | Overlap of adjacent bands (% of a band step) | band_overlap | at least 25 | 867 | 753 | 730 | 1070 | 1072 | extracted |
-| Negative conductance over tank conductance | conductance_ratio | at least 2 | 1.883 | 2.705 | 1.908 | 1.830 | 1.363 | extracted, .ac |
+| Negative conductance over tank conductance | conductance_ratio | at least 2 | 1.883 | 2.705 | 1.908 | 1.831 | 1.363 | extracted, .ac |
 | Negative conductance over tank conductance, model |  |  | 1.989 | 3.024 | 1.981 | 2.010 | 1.394 | model |
 | Unstable common-mode resonances | common_mode_stability | 0 | 0 | 0 | 0 | 0 | 0 | extracted, .ac |
-| Start-up to 90% of final amplitude after en (ns) | startup_time | at most 10 | 2.95 | 4.37 | 3.75 | 2.21 | 2.76 | extracted |
-| Peak VCE of any npn13G2 at 1.57 V, vdig 1.26 V, every tail code and both en edges (V) | vce_peak | at most 1.5 | 1.3079 | 1.2867 | 1.2851 | 1.3374 | 1.2861 | extracted |
+| Start-up to 90% of final amplitude after en (ns) | startup_time | at most 10 | 2.95 | 4.37 | 3.75 | 2.20 | 2.76 | extracted |
+| Peak VCE of any npn13G2 at 1.57 V, vdig 1.26 V, every tail code and both en edges (V) | vce_peak | at most 1.5 | 1.3079 | 1.2867 | 1.2850 | 1.3378 | 1.2860 | extracted |
 | Peak voltage of any lv MOS terminal pair at 1.57 V, vdig 1.26 V, every tail code and both en edges (V) | mos_peak | at most 1.3 | 1.2878 | 1.2902 | 1.2880 | 1.2883 | 1.2879 | extracted |
-| Output peak into 50 ohm (mV) | output_corners | 250 to 400 | 308.1 | 285.0 | 301.6 | 312.1 | 291.5 | extracted |
-| Output peak into 50 ohm, 30 mismatch samples at typical (mV) | output_mismatch | 250 to 400 | 277.5 to 337.3 |  |  |  |  | extracted |
-| Distance of the trimmed output from 315 mV (tail steps) | trim_landing | at most 0.5 | 0.23 | 1.15 | 0.50 | 0.10 | 0.81 | extracted |
-| Supply current at tail code 7 (mA) | supply_current | at most 26 | 22.82 |  |  |  |  | extracted |
-| Model frequency error against the transient (%) | model_agreement | at most 3 | 0.39 | 0.12 | 0.13 | 0.69 | 0.73 | model against extracted |
+| Output peak into 50 ohm (mV) | output_corners | 250 to 400 | 308.2 | 285.1 | 301.6 | 312.2 | 291.6 | extracted |
+| Output peak into 50 ohm, 30 mismatch samples at typical (mV) | output_mismatch | 250 to 400 | 293.5 to 344.8 |  |  |  |  | extracted |
+| Distance of the trimmed output from 315 mV (tail steps) | trim_landing | at most 0.5 | 0.23 | 1.15 | 0.50 | 0.09 | 0.81 | extracted |
+| Supply current at tail code 7 (mA) | supply_current | at most 26 | 22.84 |  |  |  |  | extracted |
+| Model frequency error against the transient (%) | model_agreement | at most 3 | 0.40 | 0.11 | 0.12 | 0.70 | 0.74 | model against extracted |
 | Reference current after the vcc ramp over its operating point | reference_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | extracted |
-| Peak VCE in the vcc-first sequence (V) | sequence_vce_peak | at most 1.5 |  |  |  | 1.3238 |  | extracted |
-| Peak lv MOS pair in the vcc-first sequence (V) | sequence_mos_peak | at most 1.3 |  |  |  | 1.2696 |  | extracted |
-| Amplitude change over the last 2 ns of the sequence (%) | sequence_settled | at most 1 |  |  |  | 0.069 |  | extracted |
-| Phase noise at 1 MHz offset, Leeson estimate (dBc/Hz) | phase_noise (stretch) | at most -90 | -104.21 | -105.80 | -101.14 | -106.02 | -99.84 | extracted, .noise |
-| Lowest KVCO over the band mean, central 80% of vtune | kvco_low (stretch) | at least 0.5 | 0.837 | 0.766 | 0.845 | 0.835 | 0.847 | extracted |
-| Highest KVCO over the band mean, central 80% of vtune | kvco_high (stretch) | at most 1.5 | 1.316 | 1.399 | 1.283 | 1.355 | 1.278 | extracted |
-| Pushing, vcc 1.43 to 1.57 V, vtune 0.75 V (MHz/V) | pushing (stretch) | at most 100 | 163.4 | 130.9 | 166.1 | 149.0 | 184.6 | extracted |
-| Pulling, peak to peak over a 2:1 VSWR at out (MHz) | pulling (stretch) | at most 20 | 115.1 | 113.2 | 116.0 | 102.6 | 110.1 | extracted |
-| Second harmonic at out into 50 ohm (dBc) | second_harmonic (stretch) | at most -20 | -25.23 | -15.00 | -20.74 | -24.48 | -38.82 | extracted |
+| Peak VCE in the vcc-first sequence (V) | sequence_vce_peak | at most 1.5 |  |  |  | 1.3222 |  | extracted |
+| Peak lv MOS pair in the vcc-first sequence (V) | sequence_mos_peak | at most 1.3 |  |  |  | 1.2693 |  | extracted |
+| Amplitude change over the last 2 ns of the sequence (%) | sequence_settled | at most 1 |  |  |  | 0.094 |  | extracted |
+| Phase noise at 1 MHz offset, Leeson estimate (dBc/Hz) | phase_noise (stretch) | at most -90 | -104.21 | -105.80 | -101.15 | -106.02 | -99.86 | extracted, .noise |
+| Lowest KVCO over the band mean, central 80% of vtune | kvco_low (stretch) | at least 0.5 | 0.834 | 0.765 | 0.843 | 0.832 | 0.845 | extracted |
+| Highest KVCO over the band mean, central 80% of vtune | kvco_high (stretch) | at most 1.5 | 1.317 | 1.399 | 1.284 | 1.356 | 1.279 | extracted |
+| Pushing, vcc 1.43 to 1.57 V, vtune 0.75 V (MHz/V) | pushing (stretch) | at most 100 | 93.5 | 130.4 | 56.1 | 139.9 | 49.7 | extracted |
+| Pulling, peak to peak over a 2:1 VSWR at out (MHz) | pulling (stretch) | at most 20 | 115.2 | 113.2 | 116.1 | 102.7 | 110.1 | extracted |
+| Second harmonic at out into 50 ohm (dBc) | second_harmonic (stretch) | at most -20 | -25.21 | -15.00 | -20.74 | -24.45 | -38.84 | extracted |
 
-Every figure comes from one run of `.ci/run` on a clean clone of revision 70a4cc7 (2026-12-27), the sign-off of this design; the model's conductance is the model bench's figure in that run, at the trimmed codes. Frequency runs start from a charge kick at the macro's bias point (doc/failures/frequency-start-varactor-bias.md), which moved the kvco ratios and the tuning ends against earlier runs (doc/run-time.md).
+Every figure comes from one run of `.ci/run` on a clean clone of revision 1d4a476 (2026-12-27), the sign-off of this design; the tuning rows are converged frequencies, corrected for the trapezoidal rule's known fall (doc/frequency-step.md); the model's conductance is the model bench's figure in that run, at the trimmed codes. Frequency runs start from a charge kick at the macro's bias point (doc/failures/frequency-start-varactor-bias.md), which moved the kvco ratios and the tuning ends against earlier runs (doc/run-time.md).
 
-The rows conductance_ratio and trim_landing are not met at every corner, as the open items below say. tuning_low at fast_hot is met with 31 MHz of room. trim_landing, common_mode_stability and the reference and sequence rows are the project's own. The phase noise is a Leeson estimate from .noise and the tank Q, not a periodic noise analysis. Pushing, pulling and the second harmonic are described with their benches, the loads and the reasons for their misses in doc/vco_figures.md. The frequency rises with vcc at every corner, mostly through the output follower's base-collector junction on bp and the core's own junctions, and pulling moves the frequency by +49 to +63 MHz into 40+j30 ohm and -50 to -57 MHz into 40-j30 ohm, because one follower is all that lies between the base and out.
+The rows conductance_ratio and trim_landing are not met at every corner, as the open items below say. tuning_low at fast_hot is met with 19 MHz of room, on frequencies corrected for the trapezoidal rule's known fall (doc/frequency-step.md), and a fast part held at 105 C, vcc 1.57 V, vdig 1.14 V and vtune 0.2 V, a crossing of supplies that the corners leave out, reads 23.790 GHz (doc/crossings.md). trim_landing, common_mode_stability and the reference and sequence rows are the project's own. The phase noise is a Leeson estimate from .noise and the tank Q, not a periodic noise analysis. Pushing, pulling and the second harmonic are described with their benches, the loads and the reasons for their misses in doc/vco_figures.md. The frequency falls as vcc rises at every corner at vtune 0.75 V, because the varactor's gate takes a fifth of vcc and that outweighs the junctions on the tank, which raise it, and pulling moves the frequency by +49 to +63 MHz into 40+j30 ohm and -50 to -57 MHz into 40-j30 ohm, because one follower is all that lies between the base and out.
 
 ## Curves
 
@@ -181,13 +181,14 @@ elvnr_output, the buffer and the detector, is 117.0 um wide and 84.8 um tall (9,
 
 ## Open items
 
-The following stand in signoff/pending and are printed by every sign-off run. Their figures come from both extracted cells in the CI run of revision 70a4cc7.
+The following stand in signoff/pending and are printed by every sign-off run. Their figures come from both extracted cells in the CI run of revision 1d4a476, and those of the output crossing from `make crossings` on revision 8d9a259.
 
 | Item | State |
 |---|---|
-| conductance_ratio | 1.883 at typical, 1.908 at slow_hot, 1.830 at fast_cold and 1.363 at fast_hot against at least 2 (2.705 at slow_cold). The stage's real part is at most w Cs/2, and the coil's loss grows with the tank's capacitance and with temperature. The model's design study and five attempts (doc/model.md, doc/failures/extracted-conductance.md) show that 2 at both hot corners needs a larger stage, more core current and less fixed capacitance on the tank than this revision has. The core still starts within 4.37 ns at every corner. |
-| trim_landing | the project's own row, 0.23 tail steps at typical and 1.15, 0.50, 0.10 and 0.81 at slow_cold, slow_hot, fast_cold and fast_hot against at most 0.5. The ss part trims to tail code 7, the top of the DAC, so it has no code above it at slow_cold. The codes are trimmed at 27 C and held, so the output drifts with temperature and supply, and the ff and ss parts' detector readings are converted by the typical part's detector table. The output stays within 250 to 400 mV at every corner. |
+| conductance_ratio | 1.883 at typical, 1.908 at slow_hot, 1.831 at fast_cold and 1.363 at fast_hot against at least 2 (2.705 at slow_cold). The stage's real part is at most w Cs/2, and the coil's loss grows with the tank's capacitance and with temperature. The model's design study and five attempts (doc/model.md, doc/failures/extracted-conductance.md) show that 2 at both hot corners needs a larger stage, more core current and less fixed capacitance on the tank than this revision has. The core still starts within 4.37 ns at every corner. |
+| trim_landing | the project's own row, 0.23 tail steps at typical and 1.15, 0.50, 0.09 and 0.81 at slow_cold, slow_hot, fast_cold and fast_hot against at most 0.5. The ss part trims to tail code 7, the top of the DAC, so it has no code above it at slow_cold. The codes are trimmed at 27 C and held, so the output drifts with temperature and supply, and the ff and ss parts' detector readings are converted by the typical part's detector table. The output stays within 250 to 400 mV at every corner. |
 | planted fault tail_startup_off | the PTAT reference starts with its start-up pmos disabled, because the nx 1 to nx 8 cell's loop gain of about 8 at low current amplifies the mirror's leakage, so none of the start-up runs made (1 us and 100 us ramps of vcc and a dc sweep) catches this fault. |
+| output at -40 C and vcc 1.43 V, crossing | a fast part with slow passives (ff MOS, wcs resistors and capacitors, bcs HBTs), trimmed at test conditions to band 3 and tail code 4, drives 240.5 mV with vdig at 1.14 V and 241.7 mV at 1.26 V at -40 C, vcc 1.43 V and vtune 0.2 V, under 250 mV. The trim lands it at 290.5 mV against its 315 mV target, and vtune 0.2 V, -40 C and vcc 1.43 V take 8%, 6% and 4% more. Three attempts are recorded in doc/failures/output-cold-low-vcc.md. |
 | own_rule_script | the specification asks for a script of the project's own that measures LU.b and the wide-line spacing rules; the kit's KLayout DRC deck, which the sign-off runs, holds LU.b, M1.e, M2.e to M5.e and TM2.bR, so no such script is written. |
 
 The band-search block has no LVS, because the flow's `make lvs` does not run on this installation, and its minimal KLayout deck reports the 15 chip-level density rules, since the block carries no fill.

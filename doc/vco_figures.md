@@ -24,7 +24,7 @@ The macro's instance and its 50 ohm load are written once, as MACRO_INSTANCE and
 
 Every figure below comes from `signoff sim signoff/elvnr.toml BENCH --corner CORNER` of the output (with `--samples 0`), pushing and pulling benches at each corner, on revision bf9ed91 on 2026-12-26. They come from the transistors with both cells extracted, the core and the output cell, and the coil as its lumped model. The whole `signoff run` was not made then; the CI run of revision 9b95b77 (`.ci/run` on a clean clone, 2026-12-26) printed the same pushing, pulling and second-harmonic figures at every corner.
 
-The replica switch that sets the bias line now takes its gate from en in place of 0.8 vcc (doc/failures/output-vdig-replica.md), so the tail current no longer falls as vcc rises against a fixed vdig. The CI run of revision 70a4cc7 (2026-12-27) reads pushing of 163.4, 130.9, 166.1, 149.0 and 184.6 MHz/V at typical, slow_cold, slow_hot, fast_cold and fast_hot, and pulling and the second harmonic within 0.1 MHz and 0.3 dB of the table below. The table is the record of revision bf9ed91.
+Two changes came after that record. The replica switch that sets the bias line takes its gate from en in place of 0.8 vcc (doc/failures/output-vdig-replica.md), so the tail current no longer falls as vcc rises against a fixed vdig, and the varactor's gate bias takes 0.2 vcc plus 0.131 vdig in place of 0.38 vdig (doc/failures/band-bottom-vcc-vdig.md), so a rise of vcc lifts the gate against the well and lowers the frequency. The CI run of revision 1d4a476 (2026-12-27) reads pushing of 93.5, 130.4, 56.1, 139.9 and 49.7 MHz/V at typical, slow_cold, slow_hot, fast_cold and fast_hot, with the frequency falling as vcc rises at every corner, and pulling and the second harmonic within 0.2 MHz and 0.3 dB of the table below. The table is the record of revision bf9ed91.
 
 | Corner | Band, tail | 1.43 V (GHz) | 1.57 V (GHz) | Pushing (MHz/V) | Sign | Pulling (MHz) | Least conductance ratio | Second harmonic (dBc) |
 |---|---|---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ These were hand runs of the same decks through elvnr/runs.py on 2026-12-26, with
 
 Pulling misses its goal by a factor of 5 to 6 at every corner. Only the output follower xqp lies between bp and out, and at 24 GHz its current gain is small, so the load reaches the base. At the bias point at typical the four loads change the capacitance on bp by -1.8 to +3.0 fF and its conductance by -0.34 to +0.29 mS against 50 ohm (.ac of the core with the output cell and each load, at 24.158 GHz). The inductive load raises the frequency by 49 to 63 MHz and the capacitive one lowers it by 50 to 57 MHz. The conductance ratio moves with the load as well, and at fast_hot its least value over the four loads is 1.337. Meeting 20 MHz takes an output path that isolates the base from out, which this revision does not have.
 
-Pushing misses its goal at every corner, by 1 to 3% at slow_cold and fast_cold and by a factor of 2 at slow_hot, and the frequency rises with vcc everywhere. The base level follows vcc to within a millivolt, while several junctions on the tank keep one end at a level that does not. The follower base of the output cell sits on vrep, which the clamp holds 30 to 44 mV under vcc at 1.43 V and 68 to 94 mV under it at 1.57 V, so the collector-base voltage of xqp grows by 28 to 64 mV (operating points of the pushing runs at typical, slow_hot and fast_cold). The varactor and the bank take their bias from vdig and vtune, which these runs hold. At the bias point, the capacitance that the output cell puts on bp falls by 0.41 to 0.63 fF from 1.43 to 1.57 V, and that of the core with its tail off, which holds the stage's junctions, the bank and the varactor, falls by 0.20 to 0.33 fF (.ac at fast_cold, typical and slow_hot). Against about 600 fF a side, together they account for about 89, 111 and 137 MHz/V of the 103, 136 and 199 MHz/V measured there. The stage's own small-signal capacitance at the bias point rises by 3 to 4 fF with vcc, but it follows the bias-point gm, which the oscillation replaces with the large-signal Gm that the tank's loss sets (doc/model.md), so it is left out of that sum. The base amplitude falls by 5 to 6% from 1.43 to 1.57 V, which runs at tail codes 4 to 6 put at about 2 MHz of the 19 MHz at typical.
+Pushing now meets its goal at typical, slow_hot and fast_hot and misses it by 30 and 40% at slow_cold and fast_cold, with the frequency falling as vcc rises (CI run of revision 1d4a476). The rest of this paragraph is the analysis of revision bf9ed91, where it missed at every corner, by 1 to 3% at slow_cold and fast_cold and by a factor of 2 at slow_hot, and the frequency rose with vcc everywhere. The base level follows vcc to within a millivolt, while several junctions on the tank keep one end at a level that does not. The follower base of the output cell sits on vrep, which the clamp holds 30 to 44 mV under vcc at 1.43 V and 68 to 94 mV under it at 1.57 V, so the collector-base voltage of xqp grows by 28 to 64 mV (operating points of the pushing runs at typical, slow_hot and fast_cold). The varactor and the bank took their bias from vdig and vtune, which these runs hold. At the bias point, the capacitance that the output cell puts on bp falls by 0.41 to 0.63 fF from 1.43 to 1.57 V, and that of the core with its tail off, which holds the stage's junctions, the bank and the varactor, falls by 0.20 to 0.33 fF (.ac at fast_cold, typical and slow_hot). Against about 600 fF a side, together they account for about 89, 111 and 137 MHz/V of the 103, 136 and 199 MHz/V measured there. The stage's own small-signal capacitance at the bias point rises by 3 to 4 fF with vcc, but it follows the bias-point gm, which the oscillation replaces with the large-signal Gm that the tank's loss sets (doc/model.md), so it is left out of that sum. The base amplitude falls by 5 to 6% from 1.43 to 1.57 V, which runs at tail codes 4 to 6 put at about 2 MHz of the 19 MHz at typical. The varactor's gate now takes a fifth of vcc, sized for the band bottom at vtune 0.2 V, and at vtune 0.75 V it outweighs these junctions, so the frequency falls as vcc rises (pushing bench).
 
 The second harmonic meets its goal at four corners and misses it at slow_cold, at -14.99 dBc. There the ss part runs at tail code 7, and the output's falling edge, which the class-AB sink drives, takes 12.5 ps from 80 to 20% of the swing against 7.3 ps for the rising edge that the follower drives, so out leans like a sawtooth. The harmonic follows that lean at every corner. In the last nanosecond of the output runs above the edges take 8.7 and 10.2 ps at typical, with -25.18 dBc, and 8.7 and 8.6 ps at fast_hot, with -38.57 dBc. The bases carry only -27 to -30 dBc of second harmonic each at every corner (the 50 ohm frequency runs of the pulling bench), so most of it at slow_cold comes from the buffer's sink. slow_hot meets the goal by 0.7 dB.
 
