@@ -83,7 +83,7 @@ def frequency(run_corner, band, tail, vtune, folder, name, method=FREQUENCY_METH
 
 def converged_frequency(run_corner, band, tail, vtune, folder, name):
     """Frequency in Hz of the trapezoidal frequency run, corrected for the rule's known fall."""
-    reading = frequency(run_corner, band, tail, vtune, folder, name, FREQUENCY_METHOD, FREQUENCY_STEP)
+    reading = frequency(run_corner, band, tail, vtune, folder, name, "trap", FREQUENCY_STEP)
     return measure.trapezoidal_frequency(reading, FREQUENCY_STEP)
 
 
