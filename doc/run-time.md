@@ -140,6 +140,7 @@ Each run below is the whole of `.ci/run` on a clean clone with an empty HOME und
 | 70a4cc7 | 5 | 2 h 15 min 48 s | 15,626 | 204 | 15,830 | exit 0: as 36c3f44 with the standby gate's cap; held to two cores with taskset, so the sign-off ran two jobs at a time, 2026-12-27 |
 | 8d9a259 | 5 | 41 min 54 s | 11,976 | 109 | 12,085 | exit 1: SIGNOFF PASS for the core and the output cell, SIGNOFF FAIL for the macro, because the reference bench's operating point at fast_hot stopped (doc/failures/operating-point-self-heating-nan.md); the varactor divider from vcc and vdig; held to six cores with taskset while `make crossings` ran on the other two, 2026-12-27 |
 | 1d4a476 | 5 | 1 h 44 min 33 s | 12,050 | 97 | 12,147 | exit 0: SIGNOFF PASS for the core and the output cell, SIGNOFF OPEN for the macro; as 8d9a259 with the reference bench's guided operating point, the same figure for every other row; held to two cores with taskset and nothing else on them, 2026-12-27 |
+| adc45d3 | 5 | 37 min 59 s | 14,136 | 130 | 14,266 | exit 0: as 1d4a476, with every value of the sign-off's table the same; the crossings tool's refactor and the documents of the 1d4a476 run; all eight cores, nothing else running, 2026-12-27 |
 
 The runs of 2026-12-27 are over the 12,000 s, the last one by 147 s, and signoff/pending lists the CI time. On that day one frequency deck of the kvco bench took 3.8, 4.4 and 4.6 s of CPU alone on this machine, against 2.49 s alone on 2026-12-26, and the function deck at typical took 86 s for revision 06afaad and 95 s for 36c3f44 side by side (the same 31,205 timepoints and 97,000 iterations in both, 94 and 86 s in a second pair), so the machine, not the netlist, accounts for most of the rise. The en cycle of the stress bench adds about 150 s a corner. In the two-core run the spec group took 6,941 s and the faults 644 s of wall time.
 
