@@ -235,7 +235,9 @@ emitter_x1, emitter_x2 = core_x - 0.925, core_x + 13.875 + stretch
 C1_SIZE, CE_SIZE = 14.3, 15.2
 c1_x = (emitter_x1 + emitter_x2) / 2 - C1_SIZE / 2
 c1_y = STAGE_Y - 5.1 - C1_SIZE
-ce_x = c1_x - 4.7 - CE_SIZE
+# ce's metal5 plate, 0.6 um past the cap, stands 0.625 um from the emitter strap beside c1:
+# a plate wider than 10 um needs 0.6 um of space over a run of more than 10 um (M5.f)
+ce_x = c1_x - 5.1 - CE_SIZE
 ce_y = c1_y
 EMITTER_BOTTOM = STAGE_Y - 4.4
 COLLECTOR_BOTTOM = STAGE_Y - 2.1
