@@ -213,9 +213,9 @@ The buffer and the detector were drawn as a second cell, elvnr_output, and every
      - make crossings, output case
    * - A trimmed ff part runs at 23.806 GHz at 105 C, 1.57 V, vdig 1.14 V, vtune 0.2 V.
      - blocks tuning at a crossing
-     - Varactor gate bias 0.2 vcc plus 0.131 vdig (doc/failures/band-bottom-vcc-vdig.md): 23.790 GHz.
+     - Varactor gate bias 0.2 vcc plus 0.131 vdig (doc/failures/band-bottom-vcc-vdig.md): 23.798 GHz.
      - make crossings, tuning case
-   * - A trimmed ff part with slow passives drives 240.5 mV at -40 C, 1.43 V, vtune 0.2 V.
+   * - A trimmed ff part with slow passives drives 240.9 mV at -40 C, 1.43 V, vtune 0.2 V.
      - blocks output at a crossing
      - Not mended after three attempts; listed in signoff/pending (doc/failures/output-cold-low-vcc.md).
      - make crossings, output cases

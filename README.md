@@ -23,29 +23,29 @@ elvnr is a trimmed voltage-controlled oscillator for the 24 GHz industrial radar
 
 The rows of signoff/elvnr.toml are simulated with both drawn cells: elvnr_core and elvnr_output are leaf cells with their layouts, and the macro runs on their extracted netlists (Magic's wiring capacitance, the varactor, the series resistance of the tank wiring, of the buffer's base feeds and of its output line, with parallel fingers merged and couplings under 0.3 fF off the rf path moved to ground, `make extract`, doc/run-time.md, doc/layout.md). The coil is a lumped model (circuits/elvnr_coil.sp). The corners are typical (tt, 1.5 V, 27 C, vdig 1.2 V), slow_cold (ss, 1.43 V, -40 C, vdig 1.14 V), slow_hot (ss, 1.43 V, 105 C, vdig 1.14 V), fast_cold (ff, 1.57 V, -40 C, vdig 1.26 V) and fast_hot (ff, 1.43 V, 105 C, vdig 1.14 V), with resistors, capacitors and HBTs at their matching corners. The stress rows run every corner at vcc 1.57 V and vdig 1.26 V. Rows that need codes run the production trim at 27 C, 1.5 V and vdig 1.2 V with the corner's process and hold those codes; it picked band 6 and tail code 5 at typical, band 0 and tail code 7 at both slow corners, and band 14 and tail code 5 at both fast corners.
 
-Every figure below comes from one run of `.ci/run` on a clean clone of revision 1d4a476 (2026-12-27, empty HOME, under /usr/bin/time, held to two cores of this machine), which ended SIGNOFF PASS for signoff/elvnr_core.toml and signoff/elvnr_output.toml and SIGNOFF OPEN for signoff/elvnr.toml, every failure being on the pending list. The tuning rows are converged frequencies, corrected for the trapezoidal rule's known fall, which puts them 11 MHz (at 23.8 GHz) to 12 MHz (at 24.5 GHz) above the raw readings that earlier revisions printed. The run of revision 8d9a259 on six cores gave the same figure for every row but reference_start, whose operating point at fast_hot stopped there (doc/failures/operating-point-self-heating-nan.md). The mismatch samples differ from those of earlier revisions, because the varactor divider's third resistor is a new device in the seeded draw. The analog rows come from the macro with both cells extracted, the logic rows from the RTL in Icarus, and the flow rows from the routed block of the band-search logic.
+Every figure below comes from one run of `.ci/run` on a clean clone of revision 21d5fb7 (2026-12-27, empty HOME, under /usr/bin/time, held to two cores of this machine), which ended SIGNOFF PASS for signoff/elvnr_core.toml and signoff/elvnr_output.toml and SIGNOFF OPEN for signoff/elvnr.toml, every failure being on the pending list. The tuning rows are converged frequencies, corrected for the trapezoidal rule's known fall, which puts them 11 MHz (at 23.8 GHz) to 12 MHz (at 24.5 GHz) above the raw readings that earlier revisions printed. In that revision Ce stands 0.625 um from the emitter strap beside C1 (M5.f, doc/layout.md), which took 1.9 fF of each emitter's capacitance to ground and raised the frequencies by 7 to 8 MHz against the run of revision 1d4a476. The mismatch samples differ from those of revision 1d4a476 (286.5 to 342.5 mV against 293.5 to 344.8 mV); the extraction numbered the core's device lines anew after the layout change, and how the sign-off's seeded draw falls on them was not looked into. The analog rows come from the macro with both cells extracted, the logic rows from the RTL in Icarus, and the flow rows from the routed block of the band-search logic.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| function_typical (GHz) | 22.5 to 26 | 23.958 |  |  |  |  | met |
-| function_corners (mV) | at least 100 | 272.1 | 202.1 | 194.3 | 311.1 | 301.2 | met |
-| tuning_low (GHz) | at most 23.8 | 23.568 | 23.619 | 23.668 | 23.434 | 23.781 | met |
-| tuning_high (GHz) | at least 24.5 | 24.692 | 24.801 | 24.699 | 24.640 | 24.819 | met |
-| band_overlap (%) | at least 25 | 867 | 753 | 730 | 1070 | 1072 | met |
-| conductance_ratio | at least 2 | 1.883 | 2.705 | 1.908 | 1.831 | 1.363 | open at typical, slow_hot, fast_cold and fast_hot |
+| function_typical (GHz) | 22.5 to 26 | 23.965 |  |  |  |  | met |
+| function_corners (mV) | at least 100 | 272.6 | 202.4 | 194.8 | 311.7 | 301.8 | met |
+| tuning_low (GHz) | at most 23.8 | 23.575 | 23.626 | 23.675 | 23.441 | 23.789 | met |
+| tuning_high (GHz) | at least 24.5 | 24.699 | 24.808 | 24.706 | 24.647 | 24.827 | met |
+| band_overlap (%) | at least 25 | 867 | 754 | 730 | 1070 | 1072 | met |
+| conductance_ratio | at least 2 | 1.882 | 2.704 | 1.908 | 1.828 | 1.361 | open at typical, slow_hot, fast_cold and fast_hot |
 | common_mode_stability | 0 unstable resonances | 0 | 0 | 0 | 0 | 0 | met |
-| startup_time (ns) | at most 10 | 2.95 | 4.37 | 3.75 | 2.20 | 2.76 | met |
-| vce_peak at 1.57 V, vdig 1.26 V (V) | at most 1.5 | 1.3079 | 1.2867 | 1.2850 | 1.3378 | 1.2860 | met |
-| mos_peak at 1.57 V, vdig 1.26 V (V) | at most 1.3 | 1.2878 | 1.2902 | 1.2880 | 1.2883 | 1.2879 | met |
-| output_corners (mV) | 250 to 400 | 308.2 | 285.1 | 301.6 | 312.2 | 291.6 | met |
-| output_mismatch (mV), 30 samples | 250 to 400 | 293.5 to 344.8 |  |  |  |  | met |
-| trim_landing (tail steps) | at most 0.5 | 0.23 | 1.15 | 0.50 | 0.09 | 0.81 | open at slow_cold and fast_hot |
-| supply_current (mA) | at most 26 | 22.84 |  |  |  |  | met |
-| model_agreement (%) | at most 3 | 0.40 | 0.11 | 0.12 | 0.70 | 0.74 | met |
+| startup_time (ns) | at most 10 | 2.96 | 4.38 | 3.75 | 2.20 | 2.77 | met |
+| vce_peak at 1.57 V, vdig 1.26 V (V) | at most 1.5 | 1.3080 | 1.2868 | 1.2851 | 1.3369 | 1.2861 | met |
+| mos_peak at 1.57 V, vdig 1.26 V (V) | at most 1.3 | 1.2882 | 1.2902 | 1.2880 | 1.2879 | 1.2881 | met |
+| output_corners (mV) | 250 to 400 | 308.7 | 285.5 | 302.0 | 312.8 | 292.1 | met |
+| output_mismatch (mV), 30 samples | 250 to 400 | 286.5 to 342.5 |  |  |  |  | met |
+| trim_landing (tail steps) | at most 0.5 | 0.21 | 1.13 | 0.48 | 0.07 | 0.79 | open at slow_cold and fast_hot |
+| supply_current (mA) | at most 26 | 22.85 |  |  |  |  | met |
+| model_agreement (%) | at most 3 | 0.39 | 0.12 | 0.13 | 0.69 | 0.73 | met |
 | reference_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | met |
-| sequence_vce_peak (V) | at most 1.5 |  |  |  | 1.3222 |  | met |
-| sequence_mos_peak (V) | at most 1.3 |  |  |  | 1.2693 |  | met |
-| sequence_settled (%) | at most 1 |  |  |  | 0.094 |  | met |
+| sequence_vce_peak (V) | at most 1.5 |  |  |  | 1.3225 |  | met |
+| sequence_mos_peak (V) | at most 1.3 |  |  |  | 1.2694 |  | met |
+| sequence_settled (%) | at most 1 |  |  |  | 0.097 |  | met |
 | phase_noise, stretch (dBc/Hz) | at most -90 | -104.21 | -105.80 | -101.15 | -106.02 | -99.86 | met |
 | kvco_low, stretch | at least 0.5 | 0.834 | 0.765 | 0.843 | 0.832 | 0.845 | met |
 | kvco_high, stretch | at most 1.5 | 1.317 | 1.399 | 1.284 | 1.356 | 1.279 | met |
@@ -58,11 +58,11 @@ Every figure below comes from one run of `.ci/run` on a clean clone of revision 
 | flow_slack_slow (ns) | at least 0 | 0.252 |  |  |  |  | met |
 | flow_slack_fast (ns) | at least 0 | 0.1036 |  |  |  |  | met |
 
-Every row that is open stands in signoff/pending with its reason. The conductance ratio on the extracted core is short at four corners: the stage's real part is at most w Cs/2, the coil's loss grows with the tank's capacitance, and the coil loses Q when hot. A design study with the model (doc/model.md) and five attempts (doc/failures/extracted-conductance.md) show what closing it takes. The tank of this revision has a bank unit of Q 15 at fast_hot, a larger varactor that gives a fast part's band its bottom at 105 C (doc/failures/band-bottom-hot.md), and a leaner buffer (doc/failures/buffer-lean.md), which took mos_peak under 1.3 V at fast_hot and the supply from 23.8 to 22.0 mA, and together they cost the ratio 0.05 to 0.11 at every corner against the previous revision. The drawn output cell in place of the schematic buffer and detector, with its sinks at more current and the coil re-centred for its wiring (doc/failures/output-cell-band-shift.md, doc/failures/output-cell-wiring-loss.md), raised the ratio by 0.008 to 0.189, moved the trimmed output by -10.8 mV at typical and +7.5 to +20.6 mV at the other corners (the ff part now trims to tail code 5, the ss part to 7), and lowered the bottom of a fast part's band at fast_hot, which now reads 23.781 GHz on the converged frequency, 19 MHz inside 23.8 GHz. Of the five planted faults of signoff/elvnr.toml, four are caught (coil_coupling_sign and coil_inductance_digit by function_typical, model_bias_point_frequency by model_agreement, logic_tie_upper by logic_bench). tail_startup_off is not, because the PTAT reference starts from leakage without its start-up circuit (doc/design_review.rst), and it is listed. The phase noise is a Leeson estimate from .noise at the bias point and the loaded tank Q, not a periodic noise analysis. Pushing, pulling and the second harmonic are stretch rows of the project's own with the goals of a radar LO's datasheet (doc/vco_figures.md). Pulling misses its goal by five times, because one emitter follower gives the base little isolation from the load. Pushing meets its goal at typical, slow_hot and fast_hot and misses it at the cold corners, and the frequency now falls as vcc rises, since the varactor's gate bias takes a fifth of vcc (doc/failures/band-bottom-vcc-vdig.md). That divider keeps a trimmed fast part's band bottom at 23.790 GHz at 105 C, vcc 1.57 V and vdig 1.14 V, a crossing of supplies that the corners leave out. At the crossing of -40 C, vcc 1.43 V and vtune 0.2 V a fast part with slow passives drives 240.5 mV with vdig at 1.14 V and 241.7 mV at 1.26 V, under the 250 mV of the output rows, and the case is listed with three recorded attempts (doc/crossings.md, doc/failures/output-cold-low-vcc.md). The stress rows include an en cycle at tail codes 5 and 2 with the code changed while en is low (doc/failures/tail-gate-line-coupling.md, doc/failures/tail-nand-series-node.md), and the bias line is set by a replica switch on en (doc/failures/output-vdig-replica.md). trim_landing, common_mode_stability and the reference and sequence rows are the project's own. Frequency runs start from a charge kick at the macro's bias point and integrate by the trapezoidal rule at 0.5 ps, and the tuning figures are corrected for the rule's known fall of (w h)^2/12, about 11 MHz (doc/frequency-step.md, doc/failures/frequency-start-varactor-bias.md), and every run uses the KLU solver but the .noise run, which ngspice only runs with its sparse solver.
+Every row that is open stands in signoff/pending with its reason. The conductance ratio on the extracted core is short at four corners: the stage's real part is at most w Cs/2, the coil's loss grows with the tank's capacitance, and the coil loses Q when hot. A design study with the model (doc/model.md) and five attempts (doc/failures/extracted-conductance.md) show what closing it takes. The tank of this revision has a bank unit of Q 15 at fast_hot, a larger varactor that gives a fast part's band its bottom at 105 C (doc/failures/band-bottom-hot.md), and a leaner buffer (doc/failures/buffer-lean.md), which took mos_peak under 1.3 V at fast_hot and the supply from 23.8 to 22.0 mA, and together they cost the ratio 0.05 to 0.11 at every corner against the previous revision. The drawn output cell in place of the schematic buffer and detector, with its sinks at more current and the coil re-centred for its wiring (doc/failures/output-cell-band-shift.md, doc/failures/output-cell-wiring-loss.md), raised the ratio by 0.008 to 0.189, moved the trimmed output by -10.8 mV at typical and +7.5 to +20.6 mV at the other corners (the ff part now trims to tail code 5, the ss part to 7), and lowered the bottom of a fast part's band at fast_hot, which now reads 23.789 GHz on the converged frequency, 11 MHz inside 23.8 GHz. Of the five planted faults of signoff/elvnr.toml, four are caught (coil_coupling_sign and coil_inductance_digit by function_typical, model_bias_point_frequency by model_agreement, logic_tie_upper by logic_bench). tail_startup_off is not, because the PTAT reference starts from leakage without its start-up circuit (doc/design_review.rst), and it is listed. The phase noise is a Leeson estimate from .noise at the bias point and the loaded tank Q, not a periodic noise analysis. Pushing, pulling and the second harmonic are stretch rows of the project's own with the goals of a radar LO's datasheet (doc/vco_figures.md). Pulling misses its goal by five times, because one emitter follower gives the base little isolation from the load. Pushing meets its goal at typical, slow_hot and fast_hot and misses it at the cold corners, and the frequency now falls as vcc rises, since the varactor's gate bias takes a fifth of vcc (doc/failures/band-bottom-vcc-vdig.md). That divider keeps a trimmed fast part's band bottom at 23.798 GHz at 105 C, vcc 1.57 V and vdig 1.14 V, a crossing of supplies that the corners leave out, 1.8 MHz inside the limit. At the crossing of -40 C, vcc 1.43 V and vtune 0.2 V a fast part with slow passives drives 240.9 mV with vdig at 1.14 V and 241.9 mV at 1.26 V, under the 250 mV of the output rows, and the case is listed with three recorded attempts (doc/crossings.md, doc/failures/output-cold-low-vcc.md). The stress rows include an en cycle at tail codes 5 and 2 with the code changed while en is low (doc/failures/tail-gate-line-coupling.md, doc/failures/tail-nand-series-node.md), and the bias line is set by a replica switch on en (doc/failures/output-vdig-replica.md). trim_landing, common_mode_stability and the reference and sequence rows are the project's own. Frequency runs start from a charge kick at the macro's bias point and integrate by the trapezoidal rule at 0.5 ps, and the tuning figures are corrected for the rule's known fall of (w h)^2/12, about 11 MHz (doc/frequency-step.md, doc/failures/frequency-start-varactor-bias.md), and every run uses the KLU solver but the .noise run, which ngspice only runs with its sparse solver.
 
 ### Continuous integration
 
-CI must fit 120 minutes on a 2-core machine, so its CPU time is held within 12,000 s (doc/run-time.md). This revision misses that by 1% on this machine today, and signoff/pending lists it. The run of `.ci/run` on a clean clone of revision 1d4a476, held to two cores with taskset, took 1 hour 44 minutes 33 s of wall time and 12,147 s of CPU time (12,050 s user and 97 s sys), with nothing else on those two cores. The run of revision 70a4cc7, held to two cores in the same way, took 2 hours 15 minutes 48 s and 15,830 s (15,626 s user and 204 s sys). The run of revision 36c3f44 on all eight cores took 48 minutes 48 s and 18,039 s (17,802 s user and 237 s sys). The en cycle of the stress bench adds about 750 s of that. On the same day a frequency deck of the kvco bench took 3.8 to 4.6 s alone, where it took 2.49 s alone on 2026-12-26, so the earlier runs below, taken on the same kind of machine, counted about half the CPU time for nearly the same work. The run of revision f473ea8 took 25 minutes 19 s and 8,755 s (8,627 s user and 128 s sys) on eight cores, with two other runs beside it for part of the time, and the run of revision 9b95b77 28 minutes 59 s and 9,629 s.
+CI must fit 120 minutes on a 2-core machine, so its CPU time is held within 12,000 s (doc/run-time.md). This revision misses that on this machine today, and signoff/pending lists it. The run of `.ci/run` on a clean clone of revision 21d5fb7, held to two cores with taskset, took 3 hours 40 minutes 15 s of wall time and 25,770 s of CPU time (25,494 s user and 277 s sys), with `make crossings` on two other cores for its first 20 minutes. The run of revision 1d4a476, the same benches on netlists of the same size, held in the same way with nothing else on those two cores, took 1 hour 44 minutes 33 s and 12,147 s (12,050 s user and 97 s sys). The run of revision 70a4cc7, held to two cores in the same way, took 2 hours 15 minutes 48 s and 15,830 s (15,626 s user and 204 s sys). The run of revision 36c3f44 on all eight cores took 48 minutes 48 s and 18,039 s (17,802 s user and 237 s sys). The en cycle of the stress bench adds about 750 s of that. On the same day a frequency deck of the kvco bench took 3.8 to 4.6 s alone, where it took 2.49 s alone on 2026-12-26, so the earlier runs below, taken on the same kind of machine, counted about half the CPU time for nearly the same work. The run of revision f473ea8 took 25 minutes 19 s and 8,755 s (8,627 s user and 128 s sys) on eight cores, with two other runs beside it for part of the time, and the run of revision 9b95b77 28 minutes 59 s and 9,629 s.
 
 ## Pins
 

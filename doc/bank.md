@@ -17,7 +17,7 @@ Each band bit drives two local inverters on vdig. The second inverter gives the 
 
 The stress columns come from the stress bench at fast_cold, vcc 1.57 V and vdig 1.26 V (tail code 7, bands 0 and 15, both vtune ends, schematic core with the single varactor of that day, 2026-12-26). The largest pair of any lv MOS device in the bank there is 1.2659 V, and at slow_cold with the same supplies it is 1.2633 V (the gate line of bit 3 against ground in both). The previous unit gave 1.2680 and 1.2643 V in the same bench (schematic, 2026-12-25). These runs were made on the schematic core only, before the drawn core took the present unit.
 
-The varactor is two sg13_hv_svaricap devices in parallel (w=9.74u, l=0.3u, Nx=10 and Nx=4, since the kit's PCell draws at most ten columns and only l=0.3u or 0.8u). Their gates are AC coupled to bp and bn through 40u by 40u cap_cmim (about 2.4 pF) and biased through 40 kohm rppd from a divider that gives 0.2 vcc plus 0.131 vdig, 0.457 V at 1.5 and 1.2 V. The vcc share lowers the frequency as vcc rises, against the junctions on the tank that raise it, and vdig moves the gate a third as much as a divider of vdig alone did, so a fast part's band bottom stays under 23.8 GHz with vcc at 1.57 V and vdig at 1.14 V (23.790 GHz, tuning crossing of `make crossings` on revision 8d9a259, both cells extracted, doc/failures/band-bottom-vcc-vdig.md). The well is fed from vtune through 20 kohm rppd and sits at the differential virtual ground, so the well resistance carries no RF current. A higher vtune lowers the capacitance and raises the frequency. The second device, the larger coupling caps and the lower gate bias put more of the tuning range below vtune 0.75 V, where the trim reads, because the bottom of a fast part's band rises about 270 MHz from -40 to 105 C while a slow part's stays (doc/failures/band-bottom-hot.md). The gates cannot sit on the bases directly, because at 1.5 V the varactor is in flat accumulation over the whole vtune range.
+The varactor is two sg13_hv_svaricap devices in parallel (w=9.74u, l=0.3u, Nx=10 and Nx=4, since the kit's PCell draws at most ten columns and only l=0.3u or 0.8u). Their gates are AC coupled to bp and bn through 40u by 40u cap_cmim (about 2.4 pF) and biased through 40 kohm rppd from a divider that gives 0.2 vcc plus 0.131 vdig, 0.457 V at 1.5 and 1.2 V. The vcc share lowers the frequency as vcc rises, against the junctions on the tank that raise it, and vdig moves the gate a third as much as a divider of vdig alone did, so a fast part's band bottom stays under 23.8 GHz with vcc at 1.57 V and vdig at 1.14 V (23.798 GHz, tuning crossing of `make crossings` on revision 21d5fb7, both cells extracted, doc/failures/band-bottom-vcc-vdig.md). The well is fed from vtune through 20 kohm rppd and sits at the differential virtual ground, so the well resistance carries no RF current. A higher vtune lowers the capacitance and raises the frequency. The second device, the larger coupling caps and the lower gate bias put more of the tuning range below vtune 0.75 V, where the trim reads, because the bottom of a fast part's band rises about 270 MHz from -40 to 105 C while a slow part's stays (doc/failures/band-bottom-hot.md). The gates cannot sit on the bases directly, because at 1.5 V the varactor is in flat accumulation over the whole vtune range.
 
 Wire loads of 3 fF (cparasitic) are placed on bp and bn. At fast_cold the bank draws 112 uA from vdig with band code 5, most of it in the bit dividers (operating point, schematic, 2026-12-26). The longer lift resistors took 17 uA off the 129 uA of the previous dividers.
 

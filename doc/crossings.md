@@ -4,25 +4,25 @@ The five corners of the lock pair the slow MOS process with slow passives and HB
 
 ## Function bench at every crossing
 
-`make crossings` (tools/crossings.py) runs the function deck at each crossing with both drawn cells extracted, with the codes held at band 8, tail code 4 and vtune 0.75 V, and reads its frequency, output peak and common-mode content with the bench's own measurement. In the crossings of passives the resistors and capacitors take the other corner, and the HBTs stay with their transistors. The run of 2026-12-27 on revision 8d9a259, with the varactor's gate bias from vcc and vdig (doc/results/crossings.txt, extracted core and output cell, two workers, 8.4 minutes with the output and tuning cases below), gave:
+`make crossings` (tools/crossings.py) runs the function deck at each crossing with both drawn cells extracted, with the codes held at band 8, tail code 4 and vtune 0.75 V, and reads its frequency, output peak and common-mode content with the bench's own measurement. In the crossings of passives the resistors and capacitors take the other corner, and the HBTs stay with their transistors. The run of 2026-12-27 on revision 21d5fb7, with the varactor's gate bias from vcc and vdig (doc/results/crossings.txt, extracted core and output cell, two workers, 20.2 minutes with the output and tuning cases below, beside a CI run on two other cores), gave:
 
 | Crossing | MOS | Resistors and capacitors | HBT | vcc (V) | Temperature (C) | vdig (V) | Frequency (GHz) | Output peak (mV) | Common mode (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss with fast passives, cold | ss | bcs | wcs | 1.43 | -40 | 1.14 | 24.402 | 253.2 | 0.428 |
-| ss with fast passives, hot | ss | bcs | wcs | 1.43 | 105 | 1.14 | 24.466 | 252.1 | 0.189 |
-| ff with slow passives, cold | ff | wcs | bcs | 1.57 | -40 | 1.26 | 23.453 | 248.1 | 0.431 |
-| ff with slow passives, hot | ff | wcs | bcs | 1.57 | 105 | 1.26 | 23.599 | 255.8 | 0.220 |
-| ss at 1.57 V, cold | ss | wcs | wcs | 1.57 | -40 | 1.26 | 23.233 | 224.4 | 0.463 |
-| ss at 1.57 V, hot | ss | wcs | wcs | 1.57 | 105 | 1.26 | 23.314 | 215.1 | 0.197 |
-| ff at 1.43 V, cold | ff | bcs | bcs | 1.43 | -40 | 1.14 | 24.657 | 284.5 | 0.393 |
-| typical, vdig 1.14 V | tt | typ | typ | 1.5 | 27 | 1.14 | 23.980 | 269.7 | 0.362 |
-| typical, vdig 1.26 V | tt | typ | typ | 1.5 | 27 | 1.26 | 23.939 | 273.8 | 0.354 |
-| slow_cold, vdig 1.26 V | ss | wcs | wcs | 1.43 | -40 | 1.26 | 23.247 | 207.6 | 0.431 |
-| slow_hot, vdig 1.26 V | ss | wcs | wcs | 1.43 | 105 | 1.26 | 23.316 | 199.9 | 0.186 |
-| fast_cold, vdig 1.14 V | ff | bcs | bcs | 1.57 | -40 | 1.14 | 24.634 | 308.6 | 0.436 |
-| fast_hot, vdig 1.26 V | ff | bcs | bcs | 1.43 | 105 | 1.26 | 24.765 | 304.8 | 0.186 |
+| ss with fast passives, cold | ss | bcs | wcs | 1.43 | -40 | 1.14 | 24.409 | 253.6 | 0.427 |
+| ss with fast passives, hot | ss | bcs | wcs | 1.43 | 105 | 1.14 | 24.473 | 252.7 | 0.189 |
+| ff with slow passives, cold | ff | wcs | bcs | 1.57 | -40 | 1.26 | 23.460 | 248.6 | 0.431 |
+| ff with slow passives, hot | ff | wcs | bcs | 1.57 | 105 | 1.26 | 23.606 | 256.3 | 0.220 |
+| ss at 1.57 V, cold | ss | wcs | wcs | 1.57 | -40 | 1.26 | 23.239 | 224.8 | 0.463 |
+| ss at 1.57 V, hot | ss | wcs | wcs | 1.57 | 105 | 1.26 | 23.320 | 215.6 | 0.197 |
+| ff at 1.43 V, cold | ff | bcs | bcs | 1.43 | -40 | 1.14 | 24.665 | 285.0 | 0.393 |
+| typical, vdig 1.14 V | tt | typ | typ | 1.5 | 27 | 1.14 | 23.987 | 270.3 | 0.362 |
+| typical, vdig 1.26 V | tt | typ | typ | 1.5 | 27 | 1.26 | 23.946 | 274.4 | 0.355 |
+| slow_cold, vdig 1.26 V | ss | wcs | wcs | 1.43 | -40 | 1.26 | 23.253 | 207.9 | 0.431 |
+| slow_hot, vdig 1.26 V | ss | wcs | wcs | 1.43 | 105 | 1.26 | 23.322 | 200.3 | 0.186 |
+| fast_cold, vdig 1.14 V | ff | bcs | bcs | 1.57 | -40 | 1.14 | 24.642 | 309.2 | 0.435 |
+| fast_hot, vdig 1.26 V | ff | bcs | bcs | 1.43 | 105 | 1.26 | 24.773 | 305.5 | 0.186 |
 
-Every crossing oscillates with at least 199.9 mV at the output against the 100 mV of function_corners, and its frequency at these fixed codes lies between 23.2 and 24.8 GHz. At typical the output moves by 4.1 mV over vdig's range (269.7 against 273.8 mV), because the replica switch that sets the bias line takes its gate from en, the same level as the legs' switches (doc/failures/output-vdig-replica.md), and the frequency by 41 MHz (23.980 against 23.939 GHz), where it moved 80 MHz with the varactor's gate bias at 0.38 vdig (doc/failures/band-bottom-vcc-vdig.md). The function deck runs at the tolerances of the macro's other decks, because at the default ones its operating point with en low stopped on an off leg at ss_157_hot and ss_bcs_hot. The frequencies of this table are at fixed codes, not at the codes that the trim would pick.
+Every crossing oscillates with at least 200.3 mV at the output against the 100 mV of function_corners, and its frequency at these fixed codes lies between 23.2 and 24.8 GHz. At typical the output moves by 4.1 mV over vdig's range (270.3 against 274.4 mV), because the replica switch that sets the bias line takes its gate from en, the same level as the legs' switches (doc/failures/output-vdig-replica.md), and the frequency by 41 MHz (23.987 against 23.946 GHz), where it moved 80 MHz with the varactor's gate bias at 0.38 vdig (doc/failures/band-bottom-vcc-vdig.md). The function deck runs at the tolerances of the macro's other decks, because at the default ones its operating point with en low stopped on an off leg at ss_157_hot and ss_bcs_hot. The frequencies of this table are at fixed codes, not at the codes that the trim would pick.
 
 ## Output after trim, fast part with slow passives
 
@@ -30,9 +30,9 @@ The same run takes the output bench to the crossing where each drift of a trimme
 
 | Crossing | Trimmed band, tail | Output peak (mV) | Limit (mV) | Status |
 |---|---|---|---|---|
-| ff with slow passives, -40 C, 1.57 V, vdig 1.14 V, vtune 0.2 V | 3, 4 | 257.6 | 250 to 400 | met |
-| ff with slow passives, -40 C, 1.43 V, vdig 1.14 V, vtune 0.2 V | 3, 4 | 240.5 | 250 to 400 | missed |
-| ff with slow passives, -40 C, 1.43 V, vdig 1.26 V, vtune 0.2 V | 3, 4 | 241.7 | 250 to 400 | missed |
+| ff with slow passives, -40 C, 1.57 V, vdig 1.14 V, vtune 0.2 V | 3, 4 | 258.2 | 250 to 400 | met |
+| ff with slow passives, -40 C, 1.43 V, vdig 1.14 V, vtune 0.2 V | 3, 4 | 240.9 | 250 to 400 | missed |
+| ff with slow passives, -40 C, 1.43 V, vdig 1.26 V, vtune 0.2 V | 3, 4 | 241.9 | 250 to 400 | missed |
 
 The two points at 1.43 V are open and listed in signoff/pending. The trim lands this part at 290.5 mV at test conditions against its 315 mV target, and vtune 0.2 V, -40 C and vcc 1.43 V take 8%, 6% and 4% more; three attempts are recorded in doc/failures/output-cold-low-vcc.md.
 
@@ -42,9 +42,9 @@ The same run takes the tuning bench's frequency run to a fast part (ff MOS with 
 
 | Crossing | Trimmed band, tail | Frequency at vtune 0.2 V (GHz) | Limit (GHz) | Status |
 |---|---|---|---|---|
-| ff with fast passives, 105 C, 1.57 V, vdig 1.14 V | 14, 5 | 23.7898 | at most 23.8 | met |
+| ff with fast passives, 105 C, 1.57 V, vdig 1.14 V | 14, 5 | 23.7982 | at most 23.8 | met |
 
-It read 23.8061 GHz with the varactor's gate bias at 0.38 vdig (doc/failures/band-bottom-vcc-vdig.md).
+That leaves 1.8 MHz of room. It read 23.8061 GHz with the varactor's gate bias at 0.38 vdig (doc/failures/band-bottom-vcc-vdig.md).
 
 ## vdig at the other end from vcc, trimmed
 

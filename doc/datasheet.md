@@ -68,36 +68,36 @@ The function rows run at fixed codes (band 8, tail 4) from the en edge. Every ot
 
 | Parameter | Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | Source |
 |---|---|---|---|---|---|---|---|---|
-| Frequency at band 8, tail 4, vtune 0.75 V (GHz) | function_typical | 22.5 to 26 | 23.958 |  |  |  |  | extracted |
-| Output peak into 50 ohm at band 8, tail 4, vtune 0.75 V (mV) | function_corners | at least 100 | 272.1 | 202.1 | 194.3 | 311.1 | 301.2 | extracted |
-| Lowest frequency of the trimmed band, vtune 0.2 V (GHz) | tuning_low | at most 23.8 | 23.568 | 23.619 | 23.668 | 23.434 | 23.781 | extracted |
-| Highest frequency of the trimmed band, vtune 1.3 V (GHz) | tuning_high | at least 24.5 | 24.692 | 24.801 | 24.699 | 24.640 | 24.819 | extracted |
-| Overlap of adjacent bands (% of a band step) | band_overlap | at least 25 | 867 | 753 | 730 | 1070 | 1072 | extracted |
-| Negative conductance over tank conductance | conductance_ratio | at least 2 | 1.883 | 2.705 | 1.908 | 1.831 | 1.363 | extracted, .ac |
-| Negative conductance over tank conductance, model |  |  | 1.989 | 3.024 | 1.981 | 2.010 | 1.394 | model |
+| Frequency at band 8, tail 4, vtune 0.75 V (GHz) | function_typical | 22.5 to 26 | 23.965 |  |  |  |  | extracted |
+| Output peak into 50 ohm at band 8, tail 4, vtune 0.75 V (mV) | function_corners | at least 100 | 272.6 | 202.4 | 194.8 | 311.7 | 301.8 | extracted |
+| Lowest frequency of the trimmed band, vtune 0.2 V (GHz) | tuning_low | at most 23.8 | 23.575 | 23.626 | 23.675 | 23.441 | 23.789 | extracted |
+| Highest frequency of the trimmed band, vtune 1.3 V (GHz) | tuning_high | at least 24.5 | 24.699 | 24.808 | 24.706 | 24.647 | 24.827 | extracted |
+| Overlap of adjacent bands (% of a band step) | band_overlap | at least 25 | 867 | 754 | 730 | 1070 | 1072 | extracted |
+| Negative conductance over tank conductance | conductance_ratio | at least 2 | 1.882 | 2.704 | 1.908 | 1.828 | 1.361 | extracted, .ac |
+| Negative conductance over tank conductance, model |  |  | 1.986 | 3.017 | 1.979 | 2.003 | 1.391 | model |
 | Unstable common-mode resonances | common_mode_stability | 0 | 0 | 0 | 0 | 0 | 0 | extracted, .ac |
-| Start-up to 90% of final amplitude after en (ns) | startup_time | at most 10 | 2.95 | 4.37 | 3.75 | 2.20 | 2.76 | extracted |
-| Peak VCE of any npn13G2 at 1.57 V, vdig 1.26 V, every tail code and both en edges (V) | vce_peak | at most 1.5 | 1.3079 | 1.2867 | 1.2850 | 1.3378 | 1.2860 | extracted |
-| Peak voltage of any lv MOS terminal pair at 1.57 V, vdig 1.26 V, every tail code and both en edges (V) | mos_peak | at most 1.3 | 1.2878 | 1.2902 | 1.2880 | 1.2883 | 1.2879 | extracted |
-| Output peak into 50 ohm (mV) | output_corners | 250 to 400 | 308.2 | 285.1 | 301.6 | 312.2 | 291.6 | extracted |
-| Output peak into 50 ohm, 30 mismatch samples at typical (mV) | output_mismatch | 250 to 400 | 293.5 to 344.8 |  |  |  |  | extracted |
-| Distance of the trimmed output from 315 mV (tail steps) | trim_landing | at most 0.5 | 0.23 | 1.15 | 0.50 | 0.09 | 0.81 | extracted |
-| Supply current at tail code 7 (mA) | supply_current | at most 26 | 22.84 |  |  |  |  | extracted |
-| Model frequency error against the transient (%) | model_agreement | at most 3 | 0.40 | 0.11 | 0.12 | 0.70 | 0.74 | model against extracted |
+| Start-up to 90% of final amplitude after en (ns) | startup_time | at most 10 | 2.96 | 4.38 | 3.75 | 2.20 | 2.77 | extracted |
+| Peak VCE of any npn13G2 at 1.57 V, vdig 1.26 V, every tail code and both en edges (V) | vce_peak | at most 1.5 | 1.3080 | 1.2868 | 1.2851 | 1.3369 | 1.2861 | extracted |
+| Peak voltage of any lv MOS terminal pair at 1.57 V, vdig 1.26 V, every tail code and both en edges (V) | mos_peak | at most 1.3 | 1.2882 | 1.2902 | 1.2880 | 1.2879 | 1.2881 | extracted |
+| Output peak into 50 ohm (mV) | output_corners | 250 to 400 | 308.7 | 285.5 | 302.0 | 312.8 | 292.1 | extracted |
+| Output peak into 50 ohm, 30 mismatch samples at typical (mV) | output_mismatch | 250 to 400 | 286.5 to 342.5 |  |  |  |  | extracted |
+| Distance of the trimmed output from 315 mV (tail steps) | trim_landing | at most 0.5 | 0.21 | 1.13 | 0.48 | 0.07 | 0.79 | extracted |
+| Supply current at tail code 7 (mA) | supply_current | at most 26 | 22.85 |  |  |  |  | extracted |
+| Model frequency error against the transient (%) | model_agreement | at most 3 | 0.39 | 0.12 | 0.13 | 0.69 | 0.73 | model against extracted |
 | Reference current after the vcc ramp over its operating point | reference_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | extracted |
-| Peak VCE in the vcc-first sequence (V) | sequence_vce_peak | at most 1.5 |  |  |  | 1.3222 |  | extracted |
-| Peak lv MOS pair in the vcc-first sequence (V) | sequence_mos_peak | at most 1.3 |  |  |  | 1.2693 |  | extracted |
-| Amplitude change over the last 2 ns of the sequence (%) | sequence_settled | at most 1 |  |  |  | 0.094 |  | extracted |
-| Phase noise at 1 MHz offset, Leeson estimate (dBc/Hz) | phase_noise (stretch) | at most -90 | -104.21 | -105.80 | -101.15 | -106.02 | -99.86 | extracted, .noise |
+| Peak VCE in the vcc-first sequence (V) | sequence_vce_peak | at most 1.5 |  |  |  | 1.3225 |  | extracted |
+| Peak lv MOS pair in the vcc-first sequence (V) | sequence_mos_peak | at most 1.3 |  |  |  | 1.2694 |  | extracted |
+| Amplitude change over the last 2 ns of the sequence (%) | sequence_settled | at most 1 |  |  |  | 0.097 |  | extracted |
+| Phase noise at 1 MHz offset, Leeson estimate (dBc/Hz) | phase_noise (stretch) | at most -90 | -104.21 | -105.80 | -101.16 | -106.03 | -99.87 | extracted, .noise |
 | Lowest KVCO over the band mean, central 80% of vtune | kvco_low (stretch) | at least 0.5 | 0.834 | 0.765 | 0.843 | 0.832 | 0.845 | extracted |
-| Highest KVCO over the band mean, central 80% of vtune | kvco_high (stretch) | at most 1.5 | 1.317 | 1.399 | 1.284 | 1.356 | 1.279 | extracted |
-| Pushing, vcc 1.43 to 1.57 V, vtune 0.75 V (MHz/V) | pushing (stretch) | at most 100 | 93.5 | 130.4 | 56.1 | 139.9 | 49.7 | extracted |
-| Pulling, peak to peak over a 2:1 VSWR at out (MHz) | pulling (stretch) | at most 20 | 115.2 | 113.2 | 116.1 | 102.7 | 110.1 | extracted |
-| Second harmonic at out into 50 ohm (dBc) | second_harmonic (stretch) | at most -20 | -25.21 | -15.00 | -20.74 | -24.45 | -38.84 | extracted |
+| Highest KVCO over the band mean, central 80% of vtune | kvco_high (stretch) | at most 1.5 | 1.317 | 1.399 | 1.284 | 1.355 | 1.279 | extracted |
+| Pushing, vcc 1.43 to 1.57 V, vtune 0.75 V (MHz/V) | pushing (stretch) | at most 100 | 93.3 | 130.2 | 56.0 | 139.8 | 49.4 | extracted |
+| Pulling, peak to peak over a 2:1 VSWR at out (MHz) | pulling (stretch) | at most 20 | 115.4 | 113.2 | 116.1 | 103.0 | 110.5 | extracted |
+| Second harmonic at out into 50 ohm (dBc) | second_harmonic (stretch) | at most -20 | -25.12 | -14.97 | -20.68 | -24.35 | -38.91 | extracted |
 
-Every figure comes from one run of `.ci/run` on a clean clone of revision 1d4a476 (2026-12-27), the sign-off of this design; the tuning rows are converged frequencies, corrected for the trapezoidal rule's known fall (doc/frequency-step.md); the model's conductance is the model bench's figure in that run, at the trimmed codes. Frequency runs start from a charge kick at the macro's bias point (doc/failures/frequency-start-varactor-bias.md), which moved the kvco ratios and the tuning ends against earlier runs (doc/run-time.md).
+Every figure comes from one run of `.ci/run` on a clean clone of revision 21d5fb7 (2026-12-27), the sign-off of this design; the tuning rows are converged frequencies, corrected for the trapezoidal rule's known fall (doc/frequency-step.md); the model's conductance is the model bench's figure in that run, at the trimmed codes. Frequency runs start from a charge kick at the macro's bias point (doc/failures/frequency-start-varactor-bias.md), which moved the kvco ratios and the tuning ends against earlier runs (doc/run-time.md).
 
-The rows conductance_ratio and trim_landing are not met at every corner, as the open items below say. tuning_low at fast_hot is met with 19 MHz of room, on frequencies corrected for the trapezoidal rule's known fall (doc/frequency-step.md), and a fast part held at 105 C, vcc 1.57 V, vdig 1.14 V and vtune 0.2 V, a crossing of supplies that the corners leave out, reads 23.790 GHz (doc/crossings.md). trim_landing, common_mode_stability and the reference and sequence rows are the project's own. The phase noise is a Leeson estimate from .noise and the tank Q, not a periodic noise analysis. Pushing, pulling and the second harmonic are described with their benches, the loads and the reasons for their misses in doc/vco_figures.md. The frequency falls as vcc rises at every corner at vtune 0.75 V, because the varactor's gate takes a fifth of vcc and that outweighs the junctions on the tank, which raise it, and pulling moves the frequency by +49 to +63 MHz into 40+j30 ohm and -50 to -57 MHz into 40-j30 ohm, because one follower is all that lies between the base and out.
+The rows conductance_ratio and trim_landing are not met at every corner, as the open items below say. tuning_low at fast_hot is met with 11 MHz of room, on frequencies corrected for the trapezoidal rule's known fall (doc/frequency-step.md), and a fast part held at 105 C, vcc 1.57 V, vdig 1.14 V and vtune 0.2 V, a crossing of supplies that the corners leave out, reads 23.798 GHz, 1.8 MHz inside the limit (doc/crossings.md). trim_landing, common_mode_stability and the reference and sequence rows are the project's own. The phase noise is a Leeson estimate from .noise and the tank Q, not a periodic noise analysis. Pushing, pulling and the second harmonic are described with their benches, the loads and the reasons for their misses in doc/vco_figures.md. The frequency falls as vcc rises at every corner at vtune 0.75 V, because the varactor's gate takes a fifth of vcc and that outweighs the junctions on the tank, which raise it, and pulling moves the frequency by +49 to +63 MHz into 40+j30 ohm and -50 to -57 MHz into 40-j30 ohm, because one follower is all that lies between the base and out.
 
 ## Curves
 
@@ -181,14 +181,14 @@ elvnr_output, the buffer and the detector, is 117.0 um wide and 84.8 um tall (9,
 
 ## Open items
 
-The following stand in signoff/pending and are printed by every sign-off run. Their figures come from both extracted cells in the CI run of revision 1d4a476, and those of the output crossing from `make crossings` on revision 8d9a259.
+The following stand in signoff/pending and are printed by every sign-off run. Their figures come from both extracted cells in the CI run of revision 21d5fb7, and those of the output crossing from `make crossings` on the same revision.
 
 | Item | State |
 |---|---|
-| conductance_ratio | 1.883 at typical, 1.908 at slow_hot, 1.831 at fast_cold and 1.363 at fast_hot against at least 2 (2.705 at slow_cold). The stage's real part is at most w Cs/2, and the coil's loss grows with the tank's capacitance and with temperature. The model's design study and five attempts (doc/model.md, doc/failures/extracted-conductance.md) show that 2 at both hot corners needs a larger stage, more core current and less fixed capacitance on the tank than this revision has. The core still starts within 4.37 ns at every corner. |
-| trim_landing | the project's own row, 0.23 tail steps at typical and 1.15, 0.50, 0.09 and 0.81 at slow_cold, slow_hot, fast_cold and fast_hot against at most 0.5. The ss part trims to tail code 7, the top of the DAC, so it has no code above it at slow_cold. The codes are trimmed at 27 C and held, so the output drifts with temperature and supply, and the ff and ss parts' detector readings are converted by the typical part's detector table. The output stays within 250 to 400 mV at every corner. |
+| conductance_ratio | 1.882 at typical, 1.908 at slow_hot, 1.828 at fast_cold and 1.361 at fast_hot against at least 2 (2.704 at slow_cold). The stage's real part is at most w Cs/2, and the coil's loss grows with the tank's capacitance and with temperature. The model's design study and five attempts (doc/model.md, doc/failures/extracted-conductance.md) show that 2 at both hot corners needs a larger stage, more core current and less fixed capacitance on the tank than this revision has. The core still starts within 4.38 ns at every corner. |
+| trim_landing | the project's own row, 0.21 tail steps at typical and 1.13, 0.48, 0.07 and 0.79 at slow_cold, slow_hot, fast_cold and fast_hot against at most 0.5. The ss part trims to tail code 7, the top of the DAC, so it has no code above it at slow_cold. The codes are trimmed at 27 C and held, so the output drifts with temperature and supply, and the ff and ss parts' detector readings are converted by the typical part's detector table. The output stays within 250 to 400 mV at every corner. |
 | planted fault tail_startup_off | the PTAT reference starts with its start-up pmos disabled, because the nx 1 to nx 8 cell's loop gain of about 8 at low current amplifies the mirror's leakage, so none of the start-up runs made (1 us and 100 us ramps of vcc and a dc sweep) catches this fault. |
-| output at -40 C and vcc 1.43 V, crossing | a fast part with slow passives (ff MOS, wcs resistors and capacitors, bcs HBTs), trimmed at test conditions to band 3 and tail code 4, drives 240.5 mV with vdig at 1.14 V and 241.7 mV at 1.26 V at -40 C, vcc 1.43 V and vtune 0.2 V, under 250 mV. The trim lands it at 290.5 mV against its 315 mV target, and vtune 0.2 V, -40 C and vcc 1.43 V take 8%, 6% and 4% more. Three attempts are recorded in doc/failures/output-cold-low-vcc.md. |
-| own_rule_script | the specification asks for a script of the project's own that measures LU.b and the wide-line spacing rules; the kit's KLayout DRC deck, which the sign-off runs, holds LU.b, M1.e, M2.e to M5.e and TM2.bR, so no such script is written. |
+| output at -40 C and vcc 1.43 V, crossing | a fast part with slow passives (ff MOS, wcs resistors and capacitors, bcs HBTs), trimmed at test conditions to band 3 and tail code 4, drives 240.9 mV with vdig at 1.14 V and 241.9 mV at 1.26 V at -40 C, vcc 1.43 V and vtune 0.2 V, under 250 mV. The trim lands it at 290.5 mV against its 315 mV target, and vtune 0.2 V, -40 C and vcc 1.43 V take 8%, 6% and 4% more. Three attempts are recorded in doc/failures/output-cold-low-vcc.md. |
+| own_rule_script | the specification asks for a script of the project's own that measures LU.b and the wide-line spacing rules; the kit's KLayout DRC deck, which the sign-off runs, holds LU.b, M1.e, M2.e to M5.e and TM2.bR, so no such script is written. The deck runs M1.f to M5.f as well, but on an earlier layout it did not report a 0.225 um space beside Ce's 16.4 um Metal5 plate, which broke M5.f and is mended, so the deck does not stand in for the whole script. |
 
 The band-search block has no LVS, because the flow's `make lvs` does not run on this installation, and its minimal KLayout deck reports the 15 chip-level density rules, since the block carries no fill.

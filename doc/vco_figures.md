@@ -24,7 +24,7 @@ The macro's instance and its 50 ohm load are written once, as MACRO_INSTANCE and
 
 Every figure below comes from `signoff sim signoff/elvnr.toml BENCH --corner CORNER` of the output (with `--samples 0`), pushing and pulling benches at each corner, on revision bf9ed91 on 2026-12-26. They come from the transistors with both cells extracted, the core and the output cell, and the coil as its lumped model. The whole `signoff run` was not made then; the CI run of revision 9b95b77 (`.ci/run` on a clean clone, 2026-12-26) printed the same pushing, pulling and second-harmonic figures at every corner.
 
-Two changes came after that record. The replica switch that sets the bias line takes its gate from en in place of 0.8 vcc (doc/failures/output-vdig-replica.md), so the tail current no longer falls as vcc rises against a fixed vdig, and the varactor's gate bias takes 0.2 vcc plus 0.131 vdig in place of 0.38 vdig (doc/failures/band-bottom-vcc-vdig.md), so a rise of vcc lifts the gate against the well and lowers the frequency. The CI run of revision 1d4a476 (2026-12-27) reads pushing of 93.5, 130.4, 56.1, 139.9 and 49.7 MHz/V at typical, slow_cold, slow_hot, fast_cold and fast_hot, with the frequency falling as vcc rises at every corner, and pulling and the second harmonic within 0.2 MHz and 0.3 dB of the table below. The table is the record of revision bf9ed91.
+Two changes came after that record. The replica switch that sets the bias line takes its gate from en in place of 0.8 vcc (doc/failures/output-vdig-replica.md), so the tail current no longer falls as vcc rises against a fixed vdig, and the varactor's gate bias takes 0.2 vcc plus 0.131 vdig in place of 0.38 vdig (doc/failures/band-bottom-vcc-vdig.md), so a rise of vcc lifts the gate against the well and lowers the frequency. The CI run of revision 1d4a476 (2026-12-27) reads pushing of 93.5, 130.4, 56.1, 139.9 and 49.7 MHz/V at typical, slow_cold, slow_hot, fast_cold and fast_hot, with the frequency falling as vcc rises at every corner, and pulling and the second harmonic within 0.2 MHz and 0.3 dB of the table below. The CI run of revision 21d5fb7 (2026-12-27), with Ce moved 0.4 um out from the emitter strap (doc/layout.md), reads 93.3, 130.2, 56.0, 139.8 and 49.4 MHz/V, and pulling and the second harmonic within 0.4 MHz and 0.4 dB of the table below. The table is the record of revision bf9ed91.
 
 | Corner | Band, tail | 1.43 V (GHz) | 1.57 V (GHz) | Pushing (MHz/V) | Sign | Pulling (MHz) | Least conductance ratio | Second harmonic (dBc) |
 |---|---|---|---|---|---|---|---|---|

@@ -20,5 +20,8 @@ The varactor's gate bias now comes from a three-way divider: 0.2 vcc plus 0.131 
 | 0.12 vcc + 0.231 vdig | 14, 5 | 23.7960 | extracted core, divider changed in the netlist |
 | 0.2 vcc + 0.131 vdig (the fix) | 14, 5 | 23.7898 | extracted core, divider changed in the netlist |
 | 0.2 vcc + 0.131 vdig, drawn | 14, 5 | 23.7898 | drawn and extracted core |
+| 0.2 vcc + 0.131 vdig, drawn, Ce 0.625 um from the emitter strap (M5.f) | 14, 5 | 23.7982 | drawn and extracted core, `make crossings` on revision 21d5fb7 |
+
+The present layout leaves the case 1.8 MHz inside the limit: moving Ce out from the emitter strap took 1.9 fF of the emitter's capacitance to ground.
 
 The fix moves the output crossings by at most 1.1 mV: 257.6 against 258.7 mV at vcc 1.57 V and vdig 1.14 V, and 240.5 and 241.7 against 240.5 and 241.1 mV at vcc 1.43 V (doc/crossings.md).
