@@ -235,9 +235,11 @@ emitter_x1, emitter_x2 = core_x - 0.925, core_x + 13.875 + stretch
 C1_SIZE, CE_SIZE = 14.3, 15.2
 c1_x = (emitter_x1 + emitter_x2) / 2 - C1_SIZE / 2
 c1_y = STAGE_Y - 5.1 - C1_SIZE
-# ce's metal5 plate, 0.6 um past the cap, stands 0.625 um from the emitter strap beside c1:
-# a plate wider than 10 um needs 0.6 um of space over a run of more than 10 um (M5.f)
-ce_x = c1_x - 5.1 - CE_SIZE
+# the emitter strap on metal5 beside c1 runs from here to c1's plate
+strap_x1 = c1_x - 3.875
+# ce's metal5 plate reaches 0.6 um past the cap and keeps 0.625 um from the strap: a plate
+# wider than 10 um needs 0.6 um of space over a run of more than 10 um (M5.f)
+ce_x = strap_x1 - 0.625 - 0.6 - CE_SIZE
 ce_y = c1_y
 EMITTER_BOTTOM = STAGE_Y - 4.4
 COLLECTOR_BOTTOM = STAGE_Y - 2.1
@@ -266,9 +268,9 @@ for half in (LEFT, RIGHT):
     half.rect("TM1", max(base_x1, c1_x + inset), c1_y + C1_SIZE / 2, min(base_x2, c1_x + C1_SIZE - inset), BASE_TOP)
 
     # emitter onto the ce top plate
-    half.rect("M5", c1_x - 3.875, c1_y - 0.6, c1_x - 0.6, c1_y + C1_SIZE + 0.6)
-    half.vias(5, 6, c1_x - 3.875, c1_y - 0.2, c1_x - 1.6, c1_y + C1_SIZE + 0.2)
-    half.rect("TM1", ce_x + CE_SIZE - 1.0, c1_y - 0.2, c1_x - 3.875, c1_y + C1_SIZE + 0.2)
+    half.rect("M5", strap_x1, c1_y - 0.6, c1_x - 0.6, c1_y + C1_SIZE + 0.6)
+    half.vias(5, 6, strap_x1, c1_y - 0.2, c1_x - 1.6, c1_y + C1_SIZE + 0.2)
+    half.rect("TM1", ce_x + CE_SIZE - 1.0, c1_y - 0.2, strap_x1, c1_y + C1_SIZE + 0.2)
 
     # collector band on metal1 under the emitter stack, up to metal3 at both ends
     ends = ((emitter_x1 - 3.0, emitter_x1 - 0.3), (emitter_x2 + 0.3, -2.0))
@@ -1117,8 +1119,8 @@ wiring = {
     "base": [base_x1, STAGE_Y + 1.02, base_x2, STACK_TOP],
     "emitter": [emitter_x1, EMITTER_BOTTOM, emitter_x2, STAGE_Y + 0.785],
     "emitter_sheet": [emitter_x1, c1_y + C1_SIZE, emitter_x2, EMITTER_BOTTOM],
-    "ce_feed": [c1_x - 3.875, c1_y - 0.2, c1_x - 1.6, c1_y + C1_SIZE + 0.2],
-    "ce_strip": [ce_x + CE_SIZE - 1.0, c1_y - 0.2, c1_x - 3.875, c1_y + C1_SIZE + 0.2],
+    "ce_feed": [strap_x1, c1_y - 0.2, c1_x - 1.6, c1_y + C1_SIZE + 0.2],
+    "ce_strip": [ce_x + CE_SIZE - 1.0, c1_y - 0.2, strap_x1, c1_y + C1_SIZE + 0.2],
     "units": unit_paths,
     "varactor": [{"w": "9.74u", "l": "0.3u", "Nx": NX_VARACTOR}, {"w": "9.74u", "l": "0.3u", "Nx": NX_VARACTOR_LOWER}],
 }

@@ -32,7 +32,7 @@ Over the coupling cap the spine lies on the cap's top plate, so that the capacit
 
 The base via band ends 3.5 um above the stage origin on Metal1 to Metal3 and 2.1 um higher from Metal4 up, so Via4, TopVia1 and TopVia2 carry 351, 84 and 18 cuts against 156 on each level below. Raising the lower levels as well would take the stack to 0.190 ohm but add 3.1 fF to each base against 1.0 fF, most of it to ground.
 
-The emitter bar of Q1 is stacked up to Metal5 over the collector band as well (11 rows of Via2 to Via4 across the bar), and Metal5 runs straight down into the bottom plate of C1 and reaches the top plate of Ce through a 2 by 17 TopVia1 array along the side of C1. Ce stands 5.1 um out from C1, so that its Metal5 bottom plate, 16.4 um wide, keeps 0.625 um from that Metal5 strap over their 15.5 um run, where the kit asks 0.6 um beside a line wider than 10 um (M5.f). The collector band therefore stays on Metal1 under the emitter stack and goes up to Metal3 only at its two ends, through 48 and 32 cuts a level. The bank units are ordered 3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3 from the bottom, so every bit is centred on the middle row. The switch has six 2.33 um fingers (schematic ng=6) and spans x = -1.68 to +1.68 um, because fewer and wider fingers would not fit the 5 um unit pitch with the gate strap and the source bar. Node a (the drains) is on the left and node b (the sources) on the right. Each drain carries five Via1 onto a Metal2 finger, and the three fingers join on a Metal2 bar over the gate strap, which runs to the stack of node a. The four sources join on a Metal1 bar under the device, which runs to the stack of node b. The stacks stand between the switch and the caps at x = +-1.885 to +-6.3 um, 3.4 um tall, with 63 cuts (9 by 7) of each of Via4, Via3 and Via2, and on node b of Via1 as well. Metal5 runs from the stack straight into the bottom plate, so the path holds no TopVia1. The gate of each switch reaches its track at x = +-0.6 or +-1.2 um through a via 4.42 um above the bottom of its row, clear of the drain bar.
+The emitter bar of Q1 is stacked up to Metal5 over the collector band as well (11 rows of Via2 to Via4 across the bar), and Metal5 runs straight down into the bottom plate of C1 and reaches the top plate of Ce through a 2 by 17 TopVia1 array along the side of C1. The collector band therefore stays on Metal1 under the emitter stack and goes up to Metal3 only at its two ends, through 48 and 32 cuts a level. Ce stands 5.1 um out from C1, so that its Metal5 bottom plate, 16.4 um wide, keeps 0.625 um from that Metal5 strap over their 15.5 um run, where the kit asks 0.6 um beside a line wider than 10 um (M5.f, doc/failures/layout-ce-plate-space.md). The bank units are ordered 3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3 from the bottom, so every bit is centred on the middle row. The switch has six 2.33 um fingers (schematic ng=6) and spans x = -1.68 to +1.68 um, because fewer and wider fingers would not fit the 5 um unit pitch with the gate strap and the source bar. Node a (the drains) is on the left and node b (the sources) on the right. Each drain carries five Via1 onto a Metal2 finger, and the three fingers join on a Metal2 bar over the gate strap, which runs to the stack of node a. The four sources join on a Metal1 bar under the device, which runs to the stack of node b. The stacks stand between the switch and the caps at x = +-1.885 to +-6.3 um, 3.4 um tall, with 63 cuts (9 by 7) of each of Via4, Via3 and Via2, and on node b of Via1 as well. Metal5 runs from the stack straight into the bottom plate, so the path holds no TopVia1. The gate of each switch reaches its track at x = +-0.6 or +-1.2 um through a via 4.42 um above the bottom of its row, clear of the drain bar.
 
 The gate decoupling caps (9.7 um) of a bit share one TopMetal1 plate, which reaches the bit's gate track through a TopVia1 island at x = -38 um, outside the decoupling block, and a Metal4 link under the block. The links cross the unit stacks in the gap above a unit row (rows 2, 6, 8 and 10 for bits 3, 2, 1 and 0, counted from 0 at the bottom), at heights where the TopMetal1 of each island strip keeps clear of the MIM edges of the block (MIM.e). The caps sit at a pitch of 10.5 um across and 10.6 um up, which keeps the plates of two bits 1.7 um apart (TM1.b). The ground stack of the block sits between the links of bits 3 and 2. Each side holds four caps of bit 3, two of bit 2 and one of bit 1. The single cap of bit 0 sits on the left, and a dummy cap with both plates on ground takes its place on the right, so that the two base nets see the same surroundings.
 
@@ -120,7 +120,7 @@ The capacitors of the extracted netlist on bp and its pieces add up as follows (
 | other nets | 3.1 | 2.5 |
 | total | 87.9 | 79.6 |
 
-Ce's move to 0.625 um from the emitter strap came after these figures too: with it emp (emn alike) carries 57.9 fF, 21.3 fF of it to ground, and the Ce feed reads 0.0674 ohm (`make extract`, 2026-12-27). The 40 um coupling caps and the second varactor device came after these figures. With them `make extract` gives 89.3 fF on bp, 34.4 fF of it to ground, and 89.4 fF on bn (2026-12-26), because the larger coupling cap's bottom plate sits on the base. The second svaricap sits under the first on the same gate bars, which a Metal1 to Metal3 stack joins to the gate feeds, and its well pin reaches the first one's through a Metal2 line up the centre.
+The 40 um coupling caps and the second varactor device came after these figures. With them `make extract` gives 89.3 fF on bp, 34.4 fF of it to ground, and 89.4 fF on bn (2026-12-26), because the larger coupling cap's bottom plate sits on the base. With Ce 0.625 um from the emitter strap, `make extract` gives 57.9 fF on emp (emn alike), 21.3 fF of it to ground, and 0.0674 ohm for the Ce feed (2026-12-27). The second svaricap sits under the first on the same gate bars, which a Metal1 to Metal3 stack joins to the gate feeds, and its well pin reaches the first one's through a Metal2 line up the centre.
 
 The unit bottom plates have left the base, which took 5.7 fF to ground and 2.7 fF to the gate lines off bp. Most of what bp keeps to ground is the substrate capacitance of the coupling cap's bottom plate and of the spine, which the cap_cmim model does not carry. To ground, the gate lines and ct together, which all stand still at the tank frequency, bp sees 37.4 fF against 46.0 fF before.
 

@@ -143,7 +143,7 @@ Each run below is the whole of `.ci/run` on a clean clone with an empty HOME und
 | adc45d3 | 5 | 37 min 59 s | 14,136 | 130 | 14,266 | exit 0: as 1d4a476, with every value of the sign-off's table the same; the crossings tool's refactor and the documents of the 1d4a476 run; all eight cores, nothing else running, 2026-12-27 |
 | 21d5fb7 | 5 | 3 h 40 min 15 s | 25,494 | 277 | 25,770 | exit 0: SIGNOFF PASS for the core and the output cell, SIGNOFF OPEN for the macro, the same open items as 1d4a476; Ce 0.4 um out from the emitter strap (M5.f), frequencies 7 to 8 MHz up; held to two cores with taskset, `make crossings` on two other cores for its first 20 minutes; the spec group took 11,350 s and the faults 889 s of wall time, against 6,941 and 644 s for 1d4a476, 2026-12-27 |
 
-The runs of 2026-12-27 are over the 12,000 s, that of 1d4a476 by 147 s and that of 21d5fb7 by more than twice, and signoff/pending lists the CI time. The 21d5fb7 run simulated the same benches, corners, samples and faults on netlists of the same size as 1d4a476, and took 1.6 times its wall time in the spec group; the speed of the machine during that run was not measured apart from it. On that day one frequency deck of the kvco bench took 3.8, 4.4 and 4.6 s of CPU alone on this machine, against 2.49 s alone on 2026-12-26, and the function deck at typical took 86 s for revision 06afaad and 95 s for 36c3f44 side by side (the same 31,205 timepoints and 97,000 iterations in both, 94 and 86 s in a second pair), so the machine, not the netlist, accounts for most of the rise. The en cycle of the stress bench adds about 150 s a corner. In the two-core run the spec group took 6,941 s and the faults 644 s of wall time.
+The runs of 2026-12-27 are over the 12,000 s, that of 1d4a476 by 147 s and that of 21d5fb7 by 13,770 s, and signoff/pending lists the CI time. The 21d5fb7 run simulated the same benches, corners, samples and faults on netlists of the same size as 1d4a476, and took 1.6 times its wall time in the spec group; the speed of the machine during that run was not measured apart from it. On that day one frequency deck of the kvco bench took 3.8, 4.4 and 4.6 s of CPU alone on this machine, against 2.49 s alone on 2026-12-26, and the function deck at typical took 86 s for revision 06afaad and 95 s for 36c3f44 side by side (the same 31,205 timepoints and 97,000 iterations in both, 94 and 86 s in a second pair), so the machine, not the netlist, accounts for most of the rise. The en cycle of the stress bench adds about 150 s a corner. In the two-core run the spec group took 6,941 s and the faults 644 s of wall time.
 
 The last three rows add the output cell: its own sign-off (about 150 s of spec and fault runs), its extraction in `make extract`, and a macro that simulates the extracted output cell in every run, whose netlist holds the cell's wiring capacitance and wire resistance. Their CPU times were taken with other simulations on the machine, which the a408a93 and 6e54c02 rows show can add a third. The a408a93 row is the closing run of this work. The 6e54c02 row is the same code with the documents added. It took a third less CPU for the same runs, on the same machine just after it had started and with nothing else running; what else ran beside the a408a93 run was not recorded. The a408a93 run: 10,389 s of CPU, 13% under the 12,000 s that a 2-core machine allows, or about 87 minutes of its 120 if it runs two jobs at once all the way. CPU time counts differently on another machine: on this one, eight runs side by side take about 28% more CPU each than one run alone (a kvco deck, 2.49 s alone and 2.9 to 3.9 s with seven others, hand runs of 2026-12-26), so a 2-core machine of the same speed should take less. The spec group took 1,250 s and the faults 399 s of wall time in that run. build/runs held 1,781 kept runs (120 MB) at its end.
 
